@@ -1,0 +1,29 @@
+channel at one corner
+.include ../spice/lahar.spice
+.include ../spice/preamp.spice
+.include ../spice/lowpass.spice
+.include rig.sp
+
+.control
+set num_threads=1
+set wr_singlescale
+option interp=0
+
+* run in phase, +20 mV
+tran 1u 8m 0 2u
+wrdata channel_plus.txt v(out)-v(vrefo) -i(vdd)
+
+* run in phase, -20 mV
+alterparam amp=-0.02
+reset
+tran 1u 8m 0 2u
+wrdata channel_minus.txt v(out)-v(vrefo) -i(vdd)
+
+* run in quadrature, +20 mV
+alterparam amp=0.02
+alterparam phase=90
+reset
+tran 1u 8m 0 2u
+wrdata channel_quadrature.txt v(out)-v(vrefo) -i(vdd)
+.endc
+.end

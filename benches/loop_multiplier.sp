@@ -1,0 +1,26 @@
+multiplier regulator loops
+.include ../spice/lowpass.spice
+.param sx=0 sy=0
+
+* supply and bias
+vdd vdd 0 {vdd}
+iibias vdd ibias 10u
+ribias vdd ibias 10meg
+xbias vdd 0 ibias ibpre ibmul iblpf vcmi vda refcm vrefo bias
+rpre vdd ibpre 100k
+
+* ports held at one point of the dc grid, 100 Ohm sources
+exp xps vcmi vol='sx/2'
+exn xns vcmi vol='-sx/2'
+eyp yps refcm vol='sy/2'
+eyn yns refcm vol='-sy/2'
+rxp xps xp 100
+rxn xns xn 100
+ryp yps yp 100
+ryn yns yn 100
+
+* multiplier loaded by the lowpass
+xdut vdd 0 xp xn yp yn op on vda ibmul multiplier
+xlpf vdd 0 op on out vrefo iblpf lowpass
+cload out 0 2p
+.end

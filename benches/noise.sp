@@ -1,0 +1,35 @@
+input noise with the reference at its peak
+.include ../spice/lahar.spice
+.include ../spice/preamp.spice
+.include ../spice/lowpass.spice
+
+* supply and bias current
+vdd vdd 0 {vdd}
+iibias vdd ibias 10u
+ribias vdd ibias 10meg
+
+* noiseless 500 Ohm bridge halves about vdd/2, driven by one source
+vin sig 0 dc 0 ac 1
+ebp bps 0 vol='vdd/2 + 0.5*v(sig)'
+ebn bns 0 vol='vdd/2 - 0.5*v(sig)'
+rbp bps inp 500 noisy=0
+rbn bns inn 500 noisy=0
+
+* reference held at +400 mV differential
+vrefp refps refcm dc 0.2
+vrefn refns refcm dc -0.2
+rrefp refps refp 1k
+rrefn refns refn 1k
+
+xdut vdd 0 inp inn refp refn refcm ibias out vrefo lahar
+cload out 0 2p
+
+.control
+set num_threads=1
+noise v(out,vrefo) vin lin 1 10k 10k
+setplot noise1
+let input_nv = inoise_spectrum[0] * 1e9
+let output_nv = onoise_spectrum[0] * 1e9
+print input_nv output_nv
+.endc
+.end

@@ -1,0 +1,24 @@
+output offset referred to the bridge
+.include ../spice/lahar.spice
+.include ../spice/preamp.spice
+.include ../spice/lowpass.spice
+.include rig.sp
+
+.control
+set num_threads=1
+set wr_singlescale
+option interp=0
+
+* run with no input
+alterparam amp=0
+reset
+tran 1u 8m 0 2u
+wrdata offset_zero.txt v(out)-v(vrefo)
+
+* run +20 mV in phase for this sample's gain
+alterparam amp=0.02
+reset
+tran 1u 8m 0 2u
+wrdata offset_plus.txt v(out)-v(vrefo)
+.endc
+.end

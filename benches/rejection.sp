@@ -1,0 +1,36 @@
+rejection of a 30 kHz input
+.include ../spice/lahar.spice
+.include ../spice/preamp.spice
+.include ../spice/lowpass.spice
+.include rig.sp
+
+.control
+set num_threads=1
+set wr_singlescale
+option interp=0
+
+* run with no input
+alterparam amp=0
+reset
+tran 1u 8m 0 2u
+wrdata rejection_zero.txt v(out)-v(vrefo)
+
+* run 10 kHz in phase
+alterparam amp=0.02
+reset
+tran 1u 8m 0 2u
+wrdata rejection_inphase.txt v(out)-v(vrefo)
+
+* run 30 kHz at 0 degrees
+alterparam fin=30k
+reset
+tran 1u 8m 0 2u
+wrdata rejection_at0.txt v(out)-v(vrefo)
+
+* run 30 kHz at 90 degrees
+alterparam phase=90
+reset
+tran 1u 8m 0 2u
+wrdata rejection_at90.txt v(out)-v(vrefo)
+.endc
+.end

@@ -1,0 +1,45 @@
+Design review
+=============
+
+The architecture was reviewed before design work by reviewers who had no part in it and were given only the specification and the plan. Each finding below was shown with a failing case, and the plan was fixed before any circuit was drawn. A second reading of the plan raised the case listed last, which was worked into the lowpass.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 35 27
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Multiplier outputs leave saturation at -40 C. With betap*R_L = 0.40 V, V(OP) at V12 = V34 = +400 mV reached 1.33 V (tt) and 1.41 V (slow_cold) against the 1.10 V limit of M4 and M8, and the square-law error was about 15 % of full scale.
+     - serious
+     - betap*R_L = 0.27 V at 27 C (R_L = 6.8 kOhm), so V(OP) peaks at 0.94 V at slow_cold and 1.03 V for fast transistors with high resistors at -40 C.
+     - linearity bench at slow_cold, 3.0 V and 3.6 V (nonlinearity row), and the crossing run of the shortest benches
+   * - Nominal conversion gain outside the 36 to 44 V/V window. K = 1.2 per volt with R3 = 200 kOhm gave 45.7 V/V.
+     - serious
+     - One design point with loading, G = 4 K R4/(R3 + R_L), with R3 set from the K of the first multiplier schematic.
+     - channel bench at tt (function_typical row)
+   * - OUT reaches the rails at -40 C. The gain follows mobility, so 20 mV gave 58 to 66 V/V and drove OUT to 0.11 V and 2.89 V at 3.0 V.
+     - serious
+     - R3 in rhigh and R4 in rppd, so R4/R3 rises with temperature and takes out most of the mobility drift. OUT is budgeted at VREFO +- 1.0 V at -40 C and ota_se is linear from 0.3 V to VDD - 0.3 V.
+     - gain bench at -40 C and 3.0 V (gain_ratio row), channel bench at slow_cold (function_corners row)
+   * - Noise closed only at tt. At fast_hot the preamp and multiplier gain that divides the later noise falls from 6.2 to 4.1, and the total reached 39 to 43 nV/rtHz.
+     - serious
+     - Budget made at tt and at fast_hot, with ota_fd held to 20 nV/rtHz differential at tt (34.6 nV/rtHz total at fast_hot).
+     - noise bench at fast_hot (noise row)
+   * - A one-stage PMOS-input regulator cannot reach the tail gate, which must sit between 1.96 V and 3.08 V while the amplifier output stops near 1.5 V.
+     - serious
+     - Each regulator is a PMOS-input transconductor whose output current is mirrored into its tail through a PMOS diode that shares the tail gate.
+     - linearity bench at every corner, loop_multiplier bench
+   * - Multiplier loop margin taken at one point. I_A runs from 8 to 44 uA over the grid, and a loop with 60 degrees at rest fell to 47 to 50 degrees at a grid corner.
+     - serious
+     - The DA and DB loops are measured at rest and at the four grid corners, at every corner, and the least margin is judged.
+     - loop_multiplier bench (pm_multiplier row)
+   * - Fixed common modes in the multiplier bench hide headroom faults, because REFCM moves from about 0.4 V to 0.8 V over the corners.
+     - minor
+     - Every bench takes VCMI, VDA, REFCM and VREFO from the bias cell at the same corner.
+     - construction of every bench (each instantiates the bias cell)
+   * - The gain goes as rppd squared over rhigh, and the two films can move apart. With rppd 10 % high and rhigh 10 % low the gain is 1.33 times typical before any MOS spread, while the kit corners move both films together and hide it.
+     - serious
+     - R3 is split between rhigh and rppd so that opposite film skews stay inside +-30 %, and a gain run with the films skewed both ways is kept as a row of the project.
+     - gain_skew bench (project rows gain_skew_rppd_high and gain_skew_rhigh_high)

@@ -1,0 +1,279 @@
+# Channel measurements
+
+namespace eval measure {
+    namespace export check_log read_table cycle_mean ripple_pp fit_kxy rejection_db phase_margin crossover least typical_header
+}
+
+# Fail on an ngspice log that shows an error or a fallen-back operating point
+proc measure::check_log {text} {
+    foreach pattern {
+        {^Error}
+        {error:}
+        {[Tt]imestep too small}
+        {aborted}
+        {Transient op}
+        {no convergence}
+    } {
+        if {[regexp -line -- "^.*$pattern.*\$" $text line]} {
+            error "ngspice: [string trim $line]"
+        }
+    }
+    if {![regexp {Doing analysis at TEMP} $text]} {
+        error "ngspice ran no analysis"
+    }
+}
+
+# Read a whitespace table of numbers, every row with at least the given columns
+proc measure::read_table {path columns} {
+    if {![file readable $path]} {
+        error "no data file $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+
+    set rows {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] < $columns} {
+            error "$path line $number: [llength $fields] columns, $columns wanted"
+        }
+        foreach field $fields {
+            if {![string is double -strict $field] || [regexp -nocase {nan|inf} $field]} {
+                error "$path line $number: '$field' is not a number"
+            }
+        }
+        lappend rows [lrange $fields 0 [expr {$columns - 1}]]
+    }
+    if {[llength $rows] < 2} {
+        error "$path holds fewer than two rows"
+    }
+    return $rows
+}
+
+# Interpolate a column linearly at time t
+proc measure::value_at {rows t} {
+    set previous [lindex $rows 0]
+    foreach row $rows {
+        lassign $row time value
+        if {$time >= $t} {
+            lassign $previous time0 value0
+            if {$time == $time0} {
+                return $value
+            }
+            return [expr {$value0 + ($value - $value0) * ($t - $time0) / ($time - $time0)}]
+        }
+        set previous $row
+    }
+    error "time $t lies after the last sample"
+}
+
+# Pick the samples of a window, with interpolated end points
+proc measure::window {rows start stop} {
+    set first [lindex $rows 0 0]
+    set last [lindex $rows end 0]
+    if {$start < $first - 1e-15 || $stop > $last * (1 + 1e-9)} {
+        error "window $start to $stop is not inside the record ($first to $last)"
+    }
+    set stop [expr {min($stop, $last)}]
+    set inside [list [list $start [value_at $rows $start]]]
+    foreach row $rows {
+        set time [lindex $row 0]
+        if {$time > $start && $time < $stop} {
+            lappend inside [lrange $row 0 1]
+        }
+    }
+    lappend inside [list $stop [value_at $rows $stop]]
+    return $inside
+}
+
+# Average over the last whole carrier cycles before stop
+proc measure::cycle_mean {rows period cycles {stop ""}} {
+    if {$period <= 0 || $cycles < 1} {
+        error "period and cycle count must be positive"
+    }
+    if {$stop eq ""} {
+        set stop [lindex $rows end 0]
+    }
+    set start [expr {$stop - $cycles * $period}]
+    set area 0.0
+    set previous ""
+    foreach row [window $rows $start $stop] {
+        if {$previous ne ""} {
+            lassign $previous time0 value0
+            lassign $row time value
+            set area [expr {$area + 0.5 * ($value + $value0) * ($time - $time0)}]
+        }
+        set previous $row
+    }
+    return [expr {$area / ($stop - $start)}]
+}
+
+# Peak-to-peak over the same window
+proc measure::ripple_pp {rows period cycles {stop ""}} {
+    if {$stop eq ""} {
+        set stop [lindex $rows end 0]
+    }
+    set values {}
+    foreach row [window $rows [expr {$stop - $cycles * $period}] $stop] {
+        lappend values [lindex $row 1]
+    }
+    set sorted [lsort -real $values]
+    return [expr {[lindex $sorted end] - [lindex $sorted 0]}]
+}
+
+# Fit v = k*x*y + c by least squares and give the worst deviation as a share of k*xfs*yfs
+proc measure::fit_kxy {rows xfs yfs} {
+    set count 0
+    set sum_p 0.0
+    set sum_pp 0.0
+    set sum_v 0.0
+    set sum_pv 0.0
+    foreach row $rows {
+        lassign $row x y v
+        set p [expr {$x * $y}]
+        set sum_p [expr {$sum_p + $p}]
+        set sum_pp [expr {$sum_pp + $p * $p}]
+        set sum_v [expr {$sum_v + $v}]
+        set sum_pv [expr {$sum_pv + $p * $v}]
+        incr count
+    }
+    set determinant [expr {$count * $sum_pp - $sum_p * $sum_p}]
+    if {$count < 4 || abs($determinant) < 1e-30} {
+        error "the grid does not span x*y"
+    }
+    set k [expr {($count * $sum_pv - $sum_p * $sum_v) / $determinant}]
+    set c [expr {($sum_v - $k * $sum_p) / $count}]
+    if {$k == 0} {
+        error "the fitted gain is zero"
+    }
+
+    set worst 0.0
+    foreach row $rows {
+        lassign $row x y v
+        set worst [expr {max($worst, abs($v - $k * $x * $y - $c))}]
+    }
+    return [list $k $c [expr {100.0 * $worst / abs($k * $xfs * $yfs)}]]
+}
+
+# Rejection of the 30 kHz input against the in-phase 10 kHz DC
+proc measure::rejection_db {zero inphase at0 at90} {
+    set wanted [expr {abs($inphase - $zero)}]
+    set unwanted [expr {hypot($at0 - $zero, $at90 - $zero)}]
+    if {$wanted == 0} {
+        error "the in-phase run gave no DC"
+    }
+    if {$unwanted == 0} {
+        error "the 30 kHz runs gave exactly the zero-input DC"
+    }
+    return [expr {20.0 * log10($wanted / $unwanted)}]
+}
+
+# Phase margin from return-ratio rows of frequency, real and imaginary part
+proc measure::phase_margin {rows} {
+    set pi [expr {acos(-1)}]
+    lassign [lindex $rows 0] frequency real imaginary
+    set phase [expr {atan2($imaginary, $real) * 180 / $pi}]
+    if {$phase < -120 || $phase > 30} {
+        error "the return ratio is not positive at the lowest frequency, so the loop is not negative feedback or the sign is swapped"
+    }
+    if {hypot($real, $imaginary) <= 1} {
+        error "the loop gain is below one at the lowest frequency"
+    }
+
+    set unwrapped 0.0
+    set last_phase [expr {atan2($imaginary, $real)}]
+    set previous [list $frequency [expr {hypot($real, $imaginary)}] $last_phase]
+    foreach row [lrange $rows 1 end] {
+        lassign $row frequency real imaginary
+        set phase [expr {atan2($imaginary, $real)}]
+        set step [expr {$phase - $last_phase}]
+        set step [expr {$step - 2 * $pi * round($step / (2 * $pi))}]
+        set unwrapped [expr {[lindex $previous 2] + $step}]
+        set last_phase $phase
+        set magnitude [expr {hypot($real, $imaginary)}]
+        lassign $previous frequency0 magnitude0 phase0
+        if {$magnitude0 > 1 && $magnitude <= 1} {
+            set fraction [expr {log($magnitude0) / (log($magnitude0) - log($magnitude))}]
+            set crossing [expr {$phase0 + $fraction * ($unwrapped - $phase0)}]
+            return [expr {180.0 + $crossing * 180.0 / $pi}]
+        }
+        set previous [list $frequency $magnitude $unwrapped]
+    }
+    error "the loop gain never falls to one"
+}
+
+# Frequency where the loop gain falls through one
+proc measure::crossover {rows} {
+    set previous ""
+    foreach row $rows {
+        lassign $row frequency real imaginary
+        set magnitude [expr {hypot($real, $imaginary)}]
+        if {$previous ne ""} {
+            lassign $previous frequency0 magnitude0
+            if {$magnitude0 > 1 && $magnitude <= 1} {
+                set fraction [expr {log($magnitude0) / (log($magnitude0) - log($magnitude))}]
+                return [expr {exp(log($frequency0) + $fraction * (log($frequency) - log($frequency0)))}]
+            }
+        }
+        set previous [list $frequency $magnitude]
+    }
+    error "the loop gain never falls to one"
+}
+
+# Least of a list of figures
+proc measure::least {values} {
+    if {[llength $values] == 0} {
+        error "no figures to compare"
+    }
+    set result [lindex $values 0]
+    foreach value $values {
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            error "'$value' is not a number"
+        }
+        set result [expr {min($result, $value)}]
+    }
+    return $result
+}
+
+# Turn a corner's model header into the typical corner's at the same temperature
+proc measure::typical_header {text vdd} {
+    set sections {
+        {cornerMOShv.lib mos_} mos_tt
+        {cornerMOSlv.lib mos_} mos_tt
+        {cornerRES.lib res_} res_typ
+        {cornerCAP.lib cap_} cap_typ
+        {cornerHBT.lib hbt_} hbt_typ
+        {cornerDIO.lib dio_} dio_tt
+    }
+    set out {}
+    set found 0
+    set supply 0
+    foreach line [split $text \n] {
+        foreach {pattern typical} $sections {
+            lassign $pattern file prefix
+            if {[regexp "^\\.lib (\\S*$file) ${prefix}\\w*\$" $line -> path]} {
+                set mismatch [expr {[string match *_mismatch $line] ? "_mismatch" : ""}]
+                set line ".lib $path $typical$mismatch"
+                if {$file eq "cornerMOShv.lib"} {
+                    incr found
+                }
+            }
+        }
+        if {[regexp {^\.param vdd=} $line]} {
+            set line ".param vdd=$vdd"
+            incr supply
+        }
+        lappend out $line
+    }
+    if {$found != 1 || $supply != 1} {
+        error "the header has $found hv MOS model lines and $supply supply lines, one of each wanted"
+    }
+    return [join $out \n]
+}

@@ -1,0 +1,3 @@
+* loop test header
+.temp 27
+.param vdd=3.3

@@ -1,0 +1,242 @@
+# Measurement script tests
+
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] .. scripts measure.tcl]
+
+set pi [expr {acos(-1)}]
+set scratch [makeDirectory scratch]
+
+# Write rows to a scratch file
+proc write_rows {name rows} {
+    set path [file join $::scratch $name]
+    set handle [open $path w]
+    foreach row $rows {
+        puts $handle [join $row " "]
+    }
+    close $handle
+    return $path
+}
+
+# Sample a carrier record with uneven steps
+proc carrier_record {function cycles} {
+    set period 1e-4
+    set rows {}
+    set time 0.0
+    set step 0
+    while {$time < $cycles * $period} {
+        lappend rows [list $time [$function $time]]
+        set time [expr {$time + ($step % 3 == 0 ? 0.7e-6 : 1.9e-6)}]
+        incr step
+    }
+    lappend rows [list [expr {$cycles * $period}] [$function [expr {$cycles * $period}]]]
+    return $rows
+}
+
+proc demodulated {time} {
+    expr {0.5 + 0.3 * sin(2 * $::pi * 1e4 * $time) + 0.1 * cos(4 * $::pi * 1e4 * $time)}
+}
+
+proc ramp {time} {
+    expr {1e3 * $time}
+}
+
+# Cycle average
+test cycle-mean-known {mean of a DC level with carrier and 2f ripple} -body {
+    format %.5f [measure::cycle_mean [carrier_record demodulated 80] 1e-4 40]
+} -result 0.50000
+
+test cycle-mean-window {a ramp gives the mean of the last 40 cycles, not the first} -body {
+    format %.4f [measure::cycle_mean [carrier_record ramp 80] 1e-4 40]
+} -result 6.0000
+
+test cycle-mean-stop {an explicit stop moves the window} -body {
+    format %.4f [measure::cycle_mean [carrier_record ramp 80] 1e-4 40 6e-3]
+} -result 4.0000
+
+test cycle-mean-short {a record shorter than the window fails} -body {
+    measure::cycle_mean [carrier_record ramp 30] 1e-4 40
+} -returnCodes error -match glob -result {window * is not inside the record*}
+
+test ripple-known {2f ripple peak to peak} -body {
+    proc two_f {time} {expr {0.2 + 0.05 * sin(4 * $::pi * 1e4 * $time)}}
+    format %.3f [measure::ripple_pp [carrier_record two_f 80] 1e-4 40]
+} -result 0.100
+
+# Log check
+test log-clean {a log with gmin stepping and a singular-matrix warning passes} -body {
+    measure::check_log "Doing analysis at TEMP = 27\nWarning: singular matrix:  check node x.rn2\nNote: Dynamic gmin stepping completed"
+} -result {}
+
+test log-timestep {a run stopped by a small timestep fails} -body {
+    measure::check_log "Doing analysis at TEMP = 27\nError: Timestep too small; time = 1e-3"
+} -returnCodes error -match glob -result {ngspice: Error: Timestep too small*}
+
+test log-transient-op {an operating point that fell back to a transient one fails} -body {
+    measure::check_log "Doing analysis at TEMP = 27\nNote: Transient op finished successfully"
+} -returnCodes error -match glob -result {*Transient op*}
+
+test log-empty {a log with no analysis fails} -body {
+    measure::check_log "Circuit: loop gain"
+} -returnCodes error -result {ngspice ran no analysis}
+
+# Table reading
+test read-table {reads numbers} -body {
+    measure::read_table [write_rows good.txt {{0 1.5} {1e-3 -2}}] 2
+} -result {{0 1.5} {1e-3 -2}}
+
+test read-missing {a missing file fails} -body {
+    measure::read_table [file join $scratch absent.txt] 2
+} -returnCodes error -match glob -result {no data file*}
+
+test read-garbled {a garbled line fails} -body {
+    measure::read_table [write_rows garbled.txt {{0 1} {1e-3 nan} {2e-3 1}}] 2
+} -returnCodes error -match glob -result {*'nan' is not a number}
+
+test read-short-row {a row with too few columns fails} -body {
+    measure::read_table [write_rows short.txt {{0 1} {1e-3} {2e-3 1}}] 2
+} -returnCodes error -match glob -result {*1 columns, 2 wanted}
+
+test read-empty {an empty file fails} -body {
+    measure::read_table [write_rows empty.txt {}] 2
+} -returnCodes error -match glob -result {*fewer than two rows}
+
+# Build a 9 by 9 grid about zero
+proc grid {function} {
+    set rows {}
+    for {set i -4} {$i <= 4} {incr i} {
+        for {set j -4} {$j <= 4} {incr j} {
+            set x [expr {$i * 0.1}]
+            set y [expr {$j * 0.1}]
+            lappend rows [list $x $y [$function $x $y]]
+        }
+    }
+    return $rows
+}
+
+proc ideal {x y} {expr {0.8 * $x * $y + 0.01}}
+proc bowed {x y} {expr {0.8 * $x * $y + 0.01 + 0.1 * ($x * $x - 0.6 / 9)}}
+proc inverted {x y} {expr {-0.8 * $x * $y}}
+
+# Four-quadrant fit
+test fit-ideal {an ideal multiplier has no deviation} -body {
+    lassign [measure::fit_kxy [grid ideal] 0.4 0.4] k c nonlinearity
+    format "%.4f %.4f %.4f" $k $c $nonlinearity
+} -result {0.8000 0.0100 0.0000}
+
+test fit-bowed {a square term orthogonal to x*y gives a known deviation} -body {
+    lassign [measure::fit_kxy [grid bowed] 0.4 0.4] k c nonlinearity
+    format "%.4f %.3f" $k $nonlinearity
+} -result {0.8000 7.292}
+
+test fit-inverted {a negative gain is judged by its magnitude} -body {
+    lassign [measure::fit_kxy [grid inverted] 0.4 0.4] k c nonlinearity
+    format "%.4f %.4f" $k $nonlinearity
+} -result {-0.8000 0.0000}
+
+test fit-degenerate {a grid with one port at zero fails} -body {
+    measure::fit_kxy {{0 0.1 1} {0 0.2 1} {0 0.3 1} {0 0.4 1}} 0.4 0.4
+} -returnCodes error -match glob -result {*does not span*}
+
+# Rejection
+test rejection-known {in-phase 0.8 V against 10 mV from the 30 kHz runs} -body {
+    format %.2f [measure::rejection_db 1.0 1.8 1.006 0.992]
+} -result 38.06
+
+test rejection-order {swapping the in-phase and 30 kHz figures changes the answer} -body {
+    format %.2f [measure::rejection_db 1.0 1.006 1.8 0.992]
+} -result -42.50
+
+test rejection-no-signal {no in-phase DC fails} -body {
+    measure::rejection_db 1.0 1.0 1.006 0.992
+} -returnCodes error -match glob -result {*no DC}
+
+# Return ratio of an integrator with a second pole at the unity frequency
+proc return_ratio {sign} {
+    set rows {}
+    for {set n 0} {$n <= 600} {incr n} {
+        set r [expr {pow(10, -3 + $n * 0.01)}]
+        set real [expr {-1.0 / (1 + $r * $r)}]
+        set imaginary [expr {-1.0 / ($r * (1 + $r * $r))}]
+        lappend rows [list [expr {1e6 * $r}] [expr {$sign * $real}] [expr {$sign * $imaginary}]]
+    }
+    return $rows
+}
+
+# Return ratio with DC gain 1000 and poles at 1 kHz and 100 kHz
+proc two_pole {} {
+    set rows {}
+    for {set n 0} {$n <= 600} {incr n} {
+        set f [expr {pow(10, $n * 0.01)}]
+        set a [expr {1.0}]
+        set b [expr {$f / 1e3}]
+        set c [expr {1.0}]
+        set d [expr {$f / 1e5}]
+        set denominator_real [expr {$a * $c - $b * $d}]
+        set denominator_imaginary [expr {$a * $d + $b * $c}]
+        set magnitude [expr {$denominator_real ** 2 + $denominator_imaginary ** 2}]
+        lappend rows [list $f [expr {1000 * $denominator_real / $magnitude}] [expr {-1000 * $denominator_imaginary / $magnitude}]]
+    }
+    return $rows
+}
+
+# Phase margin
+test margin-integrator {integrator and second pole at crossover: 180 - 90 - atan(0.786)} -body {
+    format %.2f [measure::phase_margin [return_ratio 1]]
+} -result 51.83
+
+test margin-two-pole {two real poles, the second well inside the crossover} -body {
+    expr {abs([measure::phase_margin [two_pole]] - 18.150) < 0.02}
+} -result 1
+
+test margin-swapped-sign {a return ratio of the wrong sign fails} -body {
+    measure::phase_margin [return_ratio -1]
+} -returnCodes error -match glob -result {*not negative feedback*}
+
+test margin-no-crossing {a loop that never reaches one fails} -body {
+    measure::phase_margin [lrange [return_ratio 1] 0 200]
+} -returnCodes error -match glob -result {*never falls to one}
+
+test crossover-integrator {the integrator with a pole at 1 MHz crosses at 0.786 MHz} -body {
+    format %.3f [expr {[measure::crossover [return_ratio 1]] / 1e6}]
+} -result 0.786
+
+# Least of several
+test least-both-orders {the least is found whichever comes first} -body {
+    list [measure::least {61.5 57.25 70}] [measure::least {70 57.25 61.5}]
+} -result {57.25 57.25}
+
+test least-garbled {a word among the figures fails} -body {
+    measure::least {61.5 none 70}
+} -returnCodes error -match glob -result {'none' is not a number}
+
+test least-empty {no figures fail} -body {
+    measure::least {}
+} -returnCodes error -result {no figures to compare}
+
+# Typical header
+set header {* slow_cold
+.lib /kit/models/cornerMOSlv.lib mos_ss
+.lib /kit/models/cornerMOShv.lib mos_ss_mismatch
+.lib /kit/models/cornerRES.lib res_wcs
+.lib /kit/models/cornerCAP.lib cap_wcs
+.option seed=3 reltol=1e-4
+.temp -40
+.param vdd=3.0}
+
+test typical-header {process and supply turn typical, temperature and seed stay} -body {
+    measure::typical_header $header 3.3
+} -result {* slow_cold
+.lib /kit/models/cornerMOSlv.lib mos_tt
+.lib /kit/models/cornerMOShv.lib mos_tt_mismatch
+.lib /kit/models/cornerRES.lib res_typ
+.lib /kit/models/cornerCAP.lib cap_typ
+.option seed=3 reltol=1e-4
+.temp -40
+.param vdd=3.3}
+
+test typical-header-missing {a header without hv models fails} -body {
+    measure::typical_header ".temp 27\n.param vdd=3.3" 3.3
+} -returnCodes error -match glob -result {*0 hv MOS model lines*}
+
+cleanupTests
