@@ -11,19 +11,25 @@ option interp=0
 
 * run in phase, +20 mV
 tran 1u 8m 0 2u
-wrdata channel_plus.txt v(out)-v(vrefo) -i(vdd)
+let output = v(out) - v(vrefo)
+let supply = -i(vdd)
+wrdata channel_plus.txt output supply
 
 * run in phase, -20 mV
 alterparam amp=-0.02
 reset
 tran 1u 8m 0 2u
-wrdata channel_minus.txt v(out)-v(vrefo) -i(vdd)
+let output = v(out) - v(vrefo)
+let supply = -i(vdd)
+wrdata channel_minus.txt output supply
 
 * run in quadrature, +20 mV
 alterparam amp=0.02
 alterparam phase=90
 reset
 tran 1u 8m 0 2u
-wrdata channel_quadrature.txt v(out)-v(vrefo) -i(vdd)
+let output = v(out) - v(vrefo)
+let supply = -i(vdd)
+wrdata channel_quadrature.txt output supply
 .endc
 .end

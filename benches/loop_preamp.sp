@@ -1,0 +1,22 @@
+preamp loops in the channel
+.include ../spice/lahar.spice
+.include ../spice/preamp.spice
+.include ../spice/lowpass.spice
+
+* supply and bias current
+vdd vdd 0 {vdd}
+iibias vdd ibias 10u
+ribias vdd ibias 10meg
+
+* balanced bridge, 500 Ohm per side about vdd/2
+vexc exc 0 {vdd/2}
+rbp exc inp 500
+rbn exc inn 500
+
+* reference at rest, 1k each side
+rrefp refcm refp 1k
+rrefn refcm refn 1k
+
+xdut vdd 0 inp inn refp refn refcm ibias out vrefo lahar
+cload out 0 2p
+.end
