@@ -28,8 +28,8 @@ cload out 0 2p
 set num_threads=1
 noise v(out,vrefo) vin lin 1 10k 10k
 setplot noise1
-let input_nv = inoise_spectrum[0] * 1e9
-let output_nv = onoise_spectrum[0] * 1e9
+let input_nv = inoise_spectrum * 1e9
+let output_nv = onoise_spectrum * 1e9
 print input_nv output_nv
 .endc
 .end

@@ -42,6 +42,7 @@ wrdata NAME_minus.txt v(out)-v(vrefo)
 
     puts "running $name"
     file delete -force [file join $folder ${name}_plus.txt] [file join $folder ${name}_minus.txt]
+    cd $folder
     if {[catch {exec ngspice -b $deck -o [file join $folder $name.log] 2>@1} message]} {
         error "ngspice failed on $name: $message"
     }

@@ -4,9 +4,13 @@
 * amplifier
 XOTA VDD VSS NP NM OUT IB ota_se
 
-* input resistors R3, 156k rhigh (2u wide for matching)
-XR3N INP NM VSS rhigh w=2e-6 l=220.1e-6 m=1 b=0
-XR3P INN NP VSS rhigh w=2e-6 l=220.1e-6 m=1 b=0
+* input resistors R3, 156k as 54.6k rhigh and 101.4k rppd (2u wide for matching)
+* The split keeps the gain within 30 % when the two films move apart, and the
+* rhigh share still takes out part of the mobility drift of the multiplier.
+XR3NH INP R3N VSS rhigh w=2e-6 l=77.0e-6 m=1 b=0
+XR3NP R3N NM VSS rppd w=2e-6 l=784.4e-6 m=1 b=0
+XR3PH INN R3P VSS rhigh w=2e-6 l=77.0e-6 m=1 b=0
+XR3PP R3P NP VSS rppd w=2e-6 l=784.4e-6 m=1 b=0
 
 * feedback R4, 2M rppd as four 500k segments (rppd is limited to 1 mm)
 XR4N1 OUT RN1 VSS rppd w=0.5e-6 l=984.4e-6 m=1 b=0
