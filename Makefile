@@ -23,8 +23,11 @@ test:
 check: netlist
 	bash scripts/check.sh
 
-# Type out the regular multiplier schematic
+# Type out the schematics that scripts draw
 xschem/multiplier.sch: xschem/multiplier_sch.py
+	python3 $< $@
+
+xschem/ota_fd.sch: xschem/ota_fd_sch.py
 	python3 $< $@
 
 # Netlist one leaf cell as a subcircuit

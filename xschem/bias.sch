@@ -183,3 +183,8 @@ C {sg13g2_pr/rppd.sym} 2450 -300 0 0 {name=R7 w=0.5e-6 l=194.3e-6 model=rppd bod
 C {lab_pin.sym} 2450 -330 0 1 {name=l101 lab=VREFO}
 C {lab_pin.sym} 2450 -270 0 1 {name=l102 lab=VSS}
 T {100k, equal to R6} 2480 -310 0 0 0.2 0.2 {}
+T {level bypass} 2750 -720 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 2750 -450 0 0 {name=C3 model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2750 -480 0 1 {name=l103 lab=VCMI}
+C {lab_pin.sym} 2750 -420 0 1 {name=l104 lab=VSS}
+T {4 pF, holds VCMI against the gate coupling of the CMFB pair} 2780 -460 0 0 0.2 0.2 {}
