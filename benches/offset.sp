@@ -4,6 +4,10 @@ output offset referred to the bridge
 .include ../spice/lowpass.spice
 .include rig.sp
 
+* supply and bias current, settled from the operating point
+vdd vdd 0 {vdd}
+iibias vdd ibias 10u
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -12,13 +16,13 @@ option interp=0
 * run with no input
 alterparam amp=0
 reset
-tran 1u 8m 0 2u
+tran 1u 8m 0 1u
 wrdata offset_zero.txt v(out)-v(vrefo)
 
 * run +20 mV in phase for this sample's gain
 alterparam amp=0.02
 reset
-tran 1u 8m 0 2u
+tran 1u 8m 0 1u
 wrdata offset_plus.txt v(out)-v(vrefo)
 .endc
 .end

@@ -4,6 +4,10 @@ rejection of a 30 kHz input
 .include ../spice/lowpass.spice
 .include rig.sp
 
+* supply and bias current, settled from the operating point
+vdd vdd 0 {vdd}
+iibias vdd ibias 10u
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -12,25 +16,25 @@ option interp=0
 * run with no input
 alterparam amp=0
 reset
-tran 1u 8m 0 2u
+tran 1u 8m 0 1u
 wrdata rejection_zero.txt v(out)-v(vrefo)
 
 * run 10 kHz in phase
 alterparam amp=0.02
 reset
-tran 1u 8m 0 2u
+tran 1u 8m 0 1u
 wrdata rejection_inphase.txt v(out)-v(vrefo)
 
 * run 30 kHz at 0 degrees
 alterparam fin=30k
 reset
-tran 1u 8m 0 2u
+tran 1u 8m 0 1u
 wrdata rejection_at0.txt v(out)-v(vrefo)
 
 * run 30 kHz at 90 degrees
 alterparam phase=90
 reset
-tran 1u 8m 0 2u
+tran 1u 8m 0 1u
 wrdata rejection_at90.txt v(out)-v(vrefo)
 .endc
 .end

@@ -2,11 +2,7 @@
 
 .param vexc=0.5 amp=0.02 phase=0 fin=10k fref=10k
 
-* supply ramp, so every loop starts from zero
-vdd vdd 0 pwl(0 0 20u {vdd})
-
-* bias current, 10 uA with 10 Meg in parallel
-iibias vdd ibias 10u
+* bias current source impedance
 ribias vdd ibias 10meg
 
 * bridge, 1k arms imbalanced by amp/(2 vexc) about vdd/2

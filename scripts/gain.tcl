@@ -26,15 +26,17 @@ proc run_gain {name header} {
         puts $handle ".include [file join $root $level]"
     }
     puts $handle [string map [list NAME $name] {
+vdd vdd 0 {vdd}
+iibias vdd ibias 10u
 .control
 set num_threads=1
 set wr_singlescale
 option interp=0
-tran 1u 8m 0 2u
+tran 1u 8m 0 1u
 wrdata NAME_plus.txt v(out)-v(vrefo)
 alterparam amp=-0.02
 reset
-tran 1u 8m 0 2u
+tran 1u 8m 0 1u
 wrdata NAME_minus.txt v(out)-v(vrefo)
 .endc
 .end}]
