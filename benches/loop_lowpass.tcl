@@ -6,3 +6,8 @@ set loops {
     lowpass {mode single probes {{spice/lowpass.spice lowpass xlpf XOTA NM load}}}
 }
 set points {rest {sx 0 sy 0}}
+
+# Hold the output on VREFO before the loop is judged
+set checks {
+    output {v(out)-v(vrefo)} -0.05 0.05
+}

@@ -17,3 +17,9 @@ set points {
     np {sx -0.4 sy 0.4}
     nn {sx -0.4 sy -0.4}
 }
+
+# Hold the drains on VDA at rest before the loops are judged
+set checks {
+    drain_a {v(xdut.da)-v(vda)} -0.15 0.15
+    drain_d {v(xdut.dd)-v(vda)} -0.15 0.15
+}

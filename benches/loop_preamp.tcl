@@ -9,3 +9,9 @@ set loops {
     }}
 }
 set points {rest {}}
+
+# Hold the outputs on VCMI before the loop is judged
+set checks {
+    output_cm {(v(xdut.xp)+v(xdut.xn))/2-v(xdut.vcmi)} -0.05 0.05
+    output_dm {v(xdut.xp)-v(xdut.xn)} -0.05 0.05
+}

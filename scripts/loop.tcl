@@ -137,6 +137,18 @@ foreach line [lrange [split [slurp $template] \n] 1 end] {
 
 # Run each loop at each operating point, voltage then current injection
 puts $handle ".control\nset num_threads=1\nset wr_singlescale"
+
+# Check the operating state before any loop is judged
+if {![info exists checks]} {
+    set checks {}
+}
+if {[llength $checks]} {
+    puts $handle "op"
+    foreach {name expression low high} $checks {
+        puts $handle "let check_$name = $expression"
+        puts $handle "print check_$name"
+    }
+}
 set analysis 0
 set results {}
 foreach {point settings} $points {
@@ -196,6 +208,18 @@ if {[catch {exec ngspice -b $deck_path -o $log 2>@1} message]} {
     error "ngspice failed: $message"
 }
 measure::check_log [slurp $log]
+
+# Hold the operating state to its window
+set text [slurp $log]
+foreach {name expression low high} $checks {
+    if {![regexp -line "^check_$name = (\\S+)" $text -> value] || ![string is double -strict $value]} {
+        error "the operating point check $name printed no value"
+    }
+    if {$value < $low || $value > $high} {
+        error "the operating point is wrong: $name = $value, outside $low to $high"
+    }
+    puts [format "op_%s = %.5f" $name $value]
+}
 
 # Judge every loop at every point
 set margins {}

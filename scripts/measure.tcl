@@ -4,14 +4,22 @@ namespace eval measure {
     namespace export check_log read_table cycle_mean ripple_pp fit_kxy rejection_db phase_margin crossover least typical_header
 }
 
-# Fail on an ngspice log that shows an error or a fallen-back operating point
+# Fail on an ngspice log that shows an error or an unfinished operating point
+#
+# ngspice falls back to a pseudo-transient operating point where gmin and
+# source stepping fail (the preamp at -40 C). That result is a converged dc
+# solution and is accepted, but every fallback must also report success.
 proc measure::check_log {text} {
+    set started [regexp -all {Transient op started} $text]
+    set finished [regexp -all {Transient op finished successfully} $text]
+    if {$started != $finished} {
+        error "ngspice: $started transient operating points started and $finished finished"
+    }
     foreach pattern {
         {^Error}
         {error:}
         {[Tt]imestep too small}
         {aborted}
-        {Transient op}
         {no convergence}
     } {
         if {[regexp -line -- "^.*$pattern.*\$" $text line]} {

@@ -83,6 +83,10 @@ test loop-common {a pair with no common-mode gain has no common-mode loop, which
     run_loop loop_common.tcl
 } -returnCodes error -match glob -result {*below one at the lowest frequency*}
 
+test loop-operating-window {an operating point outside its window fails} -constraints ngspice -body {
+    run_loop loop_checked.tcl
+} -returnCodes error -match glob -result {*operating point is wrong: output = 0*}
+
 test loop-missing-instance {a probe on an instance that is not there fails} -constraints ngspice -body {
     set folder [makeDirectory bad]
     set handle [open [file join $folder bad.tcl] w]

@@ -72,9 +72,13 @@ test log-timestep {a run stopped by a small timestep fails} -body {
     measure::check_log "Doing analysis at TEMP = 27\nError: Timestep too small; time = 1e-3"
 } -returnCodes error -match glob -result {ngspice: Error: Timestep too small*}
 
-test log-transient-op {an operating point that fell back to a transient one fails} -body {
-    measure::check_log "Doing analysis at TEMP = 27\nNote: Transient op finished successfully"
-} -returnCodes error -match glob -result {*Transient op*}
+test log-transient-op {a transient operating point that finished passes} -body {
+    measure::check_log "Doing analysis at TEMP = 27\nNote: Transient op started\nNote: Transient op finished successfully"
+} -result {}
+
+test log-transient-op-unfinished {a transient operating point that never finished fails} -body {
+    measure::check_log "Doing analysis at TEMP = 27\nNote: Transient op started\nNote: Transient op started\nNote: Transient op finished successfully"
+} -returnCodes error -result {ngspice: 2 transient operating points started and 1 finished}
 
 test log-empty {a log with no analysis fails} -body {
     measure::check_log "Circuit: loop gain"
