@@ -1,5 +1,8 @@
 # lahar-demod build and checks
 
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
 CELLS := bias ota_fd multiplier ota_se
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
