@@ -1,13 +1,17 @@
-# Preamp differential loop
+# Preamp differential or common-mode loop
+
+# Take the loop from the command line, dm or cm
+set mode [lindex $arguments 0]
+if {$mode ni {dm cm}} {
+    error "loop_preamp.tcl wants dm or cm, not '$mode'"
+}
 
 # Break both outputs between the second stage and its series resistor
 set deck loop_preamp.sp
-set loops {
-    differential {mode dm probes {
-        {cells ota_fd xdut.xpre.xota XR5 OUTP driver}
-        {cells ota_fd xdut.xpre.xota XR6 OUTN driver}
-    }}
-}
+set loops [list $mode [list mode $mode probes {
+    {cells ota_fd xdut.xpre.xota XR5 OUTP driver}
+    {cells ota_fd xdut.xpre.xota XR6 OUTN driver}
+}]]
 set points {rest {}}
 
 # Hold the outputs on VCMI before the loop is judged

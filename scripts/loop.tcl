@@ -67,6 +67,7 @@ proc insert_probe {text subckt instance net side tag voltages currents} {
 
 # Read the loop description
 set spec [file normalize [lindex $argv 0]]
+set arguments [lrange $argv 1 end]
 source $spec
 set template [file join [file dirname $spec] $deck]
 

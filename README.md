@@ -13,7 +13,7 @@ The nominal conversion gain is 40 V/V: OUT moves by 40 mV, relative to VREFO, fo
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists from xschem, with estimated wire loads). No figure comes from an extracted layout or from the model yet, because neither exists. The run behind each figure is `signoff run signoff/lahar.toml` on the committed sources (run 4 of the first channel build, verdict SIGNOFF OPEN with only the model row open). The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, slow passives) and fast_hot (ff, 3.6 V, 105 C, fast passives).
+Every figure below comes from the schematic (transistor netlists from xschem, with estimated wire loads). No figure comes from an extracted layout or from the model yet, because neither exists. The run behind each figure is `signoff run signoff/lahar.toml` on the sources of the commit that added this table, whose verdict was SIGNOFF OPEN with only the model row open. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, slow passives) and fast_hot (ff, 3.6 V, 105 C, fast passives).
 
 | Row | Limit | Worst figure | Worst corner | From | Bench |
 |---|---|---|---|---|---|

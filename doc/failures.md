@@ -1,0 +1,45 @@
+# Design failures
+
+Each note gives the failure as it was met, its cause and the fix. Figures come from the block benches run while each cell was designed, unless a channel bench is named.
+
+## Multiplier
+
+**One core missed the 2 % nonlinearity limit.** A single core gave 5.9 % of full scale at tt, almost all of it a V12·V34² term. The term comes from the vertical-field mobility reduction of M3-M8, so longer PMOS channels (4.2, 8 and 12 um) only reached 5.5 %. A second core with both ports inverted (M11-M20, half-size devices, summed at OP/ON) cancels it, and the grid now gives 0.8 to 0.9 % with ideal levels and 0.3 to 1.45 % with the bias cell (linearity bench).
+
+**DA sat far from VDA.** With a W/L 1 sensing pair the regulator ran unbalanced, DA sat at 1.11 V at rest and moved 0.3 V over the grid, and M3 came close to leaving saturation. A wide 10/1 pair in weak inversion, against four fingers on the VDA side, holds DA within 0.81 to 0.95 V.
+
+**Regulator loops oscillated.** With 0.6 pF on DA the loops crossed at 9 to 35 MHz with negative margin, and 5.4 pF alone gave 49 degrees because of the SA and tail-gate poles at the low-current grid corner. A 7.35 pF cap_cmim with 3.1 kOhm in series (zero near 7 MHz) gives at least 61.8 degrees over the twenty loops (loop_multiplier bench).
+
+**Output noise of 54 nV/rtHz.** Flicker noise of M1, M2, M11 and M12 at L = 2 um dominated at 10 kHz. L = 6 um brings the output noise to 36.8 nV/rtHz.
+
+## ota_fd and preamp
+
+**Load noise of 33 nV/rtHz.** The first-stage loads were small devices driven from the CMFB diodes, and their 1/f noise was twice that of the input pair. The loads are now 66u/12u devices on their own diode, and the CMFB injects current into the first-stage outputs, which gives 15.9 nV/rtHz.
+
+**Crossover of 2.7 MHz.** A 1.35 pF Miller capacitor was too large for a feedback factor of 1/21. 0.5 pF gives 6.8 to 7.3 MHz.
+
+**Output common mode 63 mV off VCM.** The NMOS load feed ran at a different Vds from the tail, and the strong-inversion error pair had too little gm to take up the 1.2 % current error. A PMOS level shift, a weak-inversion error pair and a two-unit feed bring the error to 0.4 to 1.4 mV.
+
+**Level-shift device off.** Its gate was drawn on its own source, so NB collapsed. The saturation table of the dc bench showed it.
+
+**Common-mode margin of 55 degrees at fast_hot.** The gate capacitance of the error device against 0.1 pF sense bypass capacitors put a pole-zero pair near crossover. 0.3 pF bypass capacitors restored 67 degrees in the block bench.
+
+**Common-mode margin of 48.8 degrees in the channel.** The block bench held VCM with an ideal source, while in the channel VCM is VCMI from the bias cell, a 50 kOhm node. The gate capacitance of the CMFB pair moved it with the loop. A 4 pF cap_cmim on VCMI in the bias cell gives 61.2 to 69.0 degrees (loop_preamp_cm bench).
+
+**Singular first Newton step.** A short 2 kOhm nulling resistor (rppd 1u by 7.4u) made the first iteration singular at -40 C. Gmin stepping recovered, but a 4u by 30.5u resistor removes the warning.
+
+## ota_se and lowpass
+
+**Phase margin of 27 degrees.** A 20 kOhm nulling resistor put the Miller zero near 2 MHz, so the loop gain flattened and crossed at 18 MHz. 6.5 kOhm, a little above 1/gm of the second stage, gives 71 to 92 degrees.
+
+**Lowpass noise of 87 nV/rtHz.** The plain NMOS mirror load was in moderate inversion and added 28 nV/rtHz per side. 20 kOhm source degeneration, and the input pair bulk on VDD to leave room for it, fixed that part.
+
+**Lowpass noise still 79 nV/rtHz.** The input pair thermal noise dominated the amplifier share. A 30 uA tail and a 240 um pair give 77.8 nV/rtHz.
+
+**Systematic offset of 0.64 mV.** The degenerated load held one drain near 1.2 V while the other sat at the second-stage Vgs. A narrower second stage and less degeneration bring it to 0.36 mV, which still puts OUT 4.8 mV below VREFO at tt (0.15 mV referred to the bridge). It is not removed.
+
+**Loop margin read 5 degrees high.** Voltage injection alone at the amplifier gate overstated the margin, because the 480 um² gate is not a high impedance against the summing node near 5 MHz. Every loop bench combines voltage and current injection.
+
+## Channel
+
+**Gain 1.61 times typical with the films skewed.** With R3 all rhigh the gain goes as rppd²/rhigh, so rppd at its high and rhigh at its low sheet value (the kit's res_wcs and res_bcs figures) lift it by 61 %. R3 is now 54.6 kOhm rhigh in series with 101.4 kOhm rppd, which gives 1.25 and 0.78 times typical (gain_skew bench) and keeps part of the temperature compensation.
