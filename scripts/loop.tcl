@@ -25,6 +25,7 @@ proc insert_probe {text subckt instance net side tag voltages currents} {
     set found 0
     set out {}
     foreach line $lines {
+        regsub {\s\$\s.*$} $line "" line
         set words [regexp -all -inline {\S+} $line]
         set first [string tolower [lindex $words 0]]
         if {$first eq ".subckt" && [string equal -nocase [lindex $words 1] $subckt]} {
