@@ -42,4 +42,4 @@ The architecture was reviewed before design work by reviewers who had no part in
    * - The gain goes as rppd squared over rhigh, and the two films can move apart. With rppd 10 % high and rhigh 10 % low the gain is 1.33 times typical before any MOS spread, while the kit corners move both films together and hide it.
      - serious
      - R3 is split between rhigh and rppd so that opposite film skews stay inside +-30 %, and a gain run with the films skewed both ways is kept as a row of the project.
-     - gain_skew bench (project rows gain_skew_rppd_high and gain_skew_rhigh_high)
+     - gain_skew bench at -40, 27 and 105 C and 3.0 V, where OUT swings furthest (project rows gain_skew_rppd_high and gain_skew_rhigh_high)

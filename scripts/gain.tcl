@@ -71,14 +71,15 @@ switch -- $mode {
         puts [format "ratio = %.5f" [expr {$corner_gain / $typical_gain}]]
     }
     skew {
-        # Skew the two films apart to the kit's res_wcs and res_bcs sheet values
+        # Skew the two films apart to the kit's res_wcs and res_bcs sheet values, at this supply
         set typical [measure::typical_header $header $typical_vdd]
         set typical_gain [run_gain typical $typical]
         if {$typical_gain <= 0} {
             error "the typical run gave no positive gain"
         }
-        set rppd_high [run_gain rppd_high "$typical\n.param rsh_rppd=286.0 rsh_rhigh=1020"]
-        set rhigh_high [run_gain rhigh_high "$typical\n.param rsh_rppd=234.0 rsh_rhigh=1700"]
+        set skewed [measure::typical_header $header $env(SIGNOFF_VDD)]
+        set rppd_high [run_gain rppd_high "$skewed\n.param rsh_rppd=286.0 rsh_rhigh=1020"]
+        set rhigh_high [run_gain rhigh_high "$skewed\n.param rsh_rppd=234.0 rsh_rhigh=1700"]
         puts [format "gain_typ_vv = %.4f" $typical_gain]
         puts [format "ratio_rppd_high = %.5f" [expr {$rppd_high / $typical_gain}]]
         puts [format "ratio_rhigh_high = %.5f" [expr {$rhigh_high / $typical_gain}]]

@@ -32,8 +32,8 @@ Every figure below comes from the schematic (transistor netlists from xschem, wi
 | Phase margin, lowpass loop | at least 55 deg | 72.1 deg | fast_hot | schematic | loop_lowpass |
 | Phase margin, multiplier regulator loops (least of 20 loops at 5 grid points) | at least 55 deg | 61.8 deg | fast_hot | schematic | loop_multiplier |
 | Model conversion gain against the transistor channel | at most 5 % | not measured | | | model (not built) |
-| Gain with rppd high and rhigh low, against typical (project row) | 0.7 to 1.3 | 1.250 | tt | schematic | gain_skew |
-| Gain with rhigh high and rppd low, against typical (project row) | 0.7 to 1.3 | 0.777 | tt | schematic | gain_skew |
+| Gain with rppd high and rhigh low, against typical (project row) | 0.7 to 1.3 | 1.265 | tt, -40 C, 3.0 V | schematic | gain_skew |
+| Gain with rhigh high and rppd low, against typical (project row) | 0.7 to 1.3 | 0.768 | tt, -40 C, 3.0 V | schematic | gain_skew |
 
 The noise stretch row (25 nV/rtHz) is missed at fast_hot, where the preamp and multiplier gain that divides the later noise has fallen. It is met at tt (22.0 nV/rtHz) and slow_cold (18.3 nV/rtHz).
 
@@ -88,7 +88,7 @@ The CPU time below is the wall time of the single-threaded runs in the full sign
 |---|---|---|---|
 | channel | deck with supply ramp, 3 transients | 3 corners | 137 s (16 s a transient) |
 | gain | Tcl command, 4 transients | 18 points | 1109 s (15 s a transient) |
-| gain_skew | Tcl command, 6 transients | tt | 89 s |
+| gain_skew | Tcl command, 6 transients | tt at -40, 27 and 105 C, 3.0 V | about 90 s a point |
 | rejection | deck, 4 transients | 3 corners | 194 s |
 | offset | deck, 2 transients | 20 mismatch samples at tt | 632 s |
 | linearity | deck, 17 x 17 dc grid | 6 points | 20 s |

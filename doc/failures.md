@@ -42,4 +42,4 @@ Each note gives the failure as it was met, its cause and the fix. Figures come f
 
 ## Channel
 
-**Gain 1.61 times typical with the films skewed.** With R3 all rhigh the gain goes as rppd²/rhigh, so rppd at its high and rhigh at its low sheet value (the kit's res_wcs and res_bcs figures) lift it by 61 %. R3 is now 54.6 kOhm rhigh in series with 101.4 kOhm rppd, which gives 1.25 and 0.78 times typical (gain_skew bench) and keeps part of the temperature compensation.
+**Gain 1.61 times typical with the films skewed.** With R3 all rhigh the gain goes as rppd²/rhigh, so rppd at its high and rhigh at its low sheet value (the kit's res_wcs and res_bcs figures) gave 1.606 times typical, and the opposite skew 0.640 (gain_skew bench at tt, 27 C, 3.0 V, on the first lowpass). R3 is now 54.6 kOhm rhigh in series with 101.4 kOhm rppd, which gives 1.23 to 1.27 and 0.77 to 0.79 times typical from -40 C to 105 C at 3.0 V (gain_skew bench) and keeps part of the temperature compensation.
