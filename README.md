@@ -13,7 +13,7 @@ The nominal conversion gain is 40 V/V: OUT moves by 40 mV, relative to VREFO, fo
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists from xschem, with estimated wire loads). No figure comes from an extracted layout or from the model yet, because neither exists. The run behind each figure is `signoff run signoff/lahar.toml` on the sources of the commit that added this table, whose verdict was SIGNOFF OPEN with only the model row open. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, slow passives) and fast_hot (ff, 3.6 V, 105 C, fast passives).
+Every figure below comes from the schematic (transistor netlists from xschem, with estimated wire loads). No figure comes from an extracted layout or from the model yet, because neither exists. The run behind each figure is the full `signoff run signoff/lahar.toml` that `make check` made in a clean clone of commit 77bfa0e, whose verdict was SIGNOFF OPEN with only the model row open. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, slow passives) and fast_hot (ff, 3.6 V, 105 C, fast passives).
 
 | Row | Limit | Worst figure | Worst corner | From | Bench |
 |---|---|---|---|---|---|
@@ -82,7 +82,7 @@ The multiplier departs from a single core. One core left a V12·V34² term from 
 
 Every bench instantiates the bias cell, so VCMI, VDA, REFCM and VREFO move with the corner. The bridge is a bench model with 1 kOhm arms about VDD/2, the reference comes from two 0.2 V peak sines floating on REFCM through 1 kOhm each, and IBIAS is 10 uA with 10 MOhm in parallel. OUT is loaded with 2 pF. Transient benches run 80 carrier cycles (8 ms) and average over the last 40. Every run uses `rshunt=1e12` (1 TOhm from every node to ground), because without it the operating point at -40 C fails on the nodes between series poly resistors. Where gmin and source stepping still fail (the preamp at slow_cold), ngspice reaches the operating point by its pseudo-transient method. The scripts accept that only when ngspice reports it finished, and the loop benches then check the operating state before judging a loop.
 
-The CPU time below is the wall time of the single-threaded runs in the full signoff run on a loaded 8-core machine.
+The CPU time below is the wall time of the single-threaded runs in a full signoff run of commit ae20a06 on a loaded 8-core machine. The gain_skew bench gained its temperature points later, and its figure is a single `signoff sim` of that bench.
 
 | Bench | Kind | Runs | CPU time |
 |---|---|---|---|

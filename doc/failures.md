@@ -2,6 +2,12 @@
 
 Each note gives the failure as it was met, its cause and the fix. Figures come from the block benches run while each cell was designed, unless a channel bench is named.
 
+## Bias
+
+**Input mirror out of saturation at fast_hot.** The self-biased cascode first used 30 kOhm of rhigh, and with fast resistors at 105 C its drop fell to about 0.18 V, so MN1 sat at Vds = 0.16 V. 40 kOhm keeps the drop at 0.25 V or more at every corner.
+
+**Vov0 of M1/M2 short by 60 mV.** VCMI was first set as the replica plus 0.44 V, on the idea that the replica carries 0.06 V of overdrive. The multiplier was sized for the replica plus 0.50 V, and 0.44 V raised its nonlinearity to 1.3 to 1.5 %. R3 is now 50 kOhm, and the levels VDA, REFCM and VREFO were trimmed to 85 kOhm, 130 kOhm and 100 kOhm at the same time.
+
 ## Multiplier
 
 **One core missed the 2 % nonlinearity limit.** A single core gave 5.9 % of full scale at tt, almost all of it a V12·V34² term. The term comes from the vertical-field mobility reduction of M3-M8, so longer PMOS channels (4.2, 8 and 12 um) only reached 5.5 %. A second core with both ports inverted (M11-M20, half-size devices, summed at OP/ON) cancels it, and the grid now gives 0.8 to 0.9 % with ideal levels and 0.3 to 1.45 % with the bias cell (linearity bench).
@@ -37,6 +43,8 @@ Each note gives the failure as it was met, its cause and the fix. Figures come f
 **Lowpass noise still 79 nV/rtHz.** The input pair thermal noise dominated the amplifier share. A 30 uA tail and a 240 um pair give 77.8 nV/rtHz.
 
 **Systematic offset of 0.64 mV.** The degenerated load held one drain near 1.2 V while the other sat at the second-stage Vgs. A narrower second stage and less degeneration bring it to 0.36 mV, which still puts OUT 4.8 mV below VREFO at tt (0.15 mV referred to the bridge). It is not removed.
+
+**VREF leg shortened by the divider resistance.** A 1.95 MOhm R4 on the VREF side, meant to absorb the 50 kOhm Thevenin resistance of the VREFO divider, put OUT 31 mV above VREFO. The divider drop moves VREFO itself, and OUT follows the node it is given, so both legs are 2 MOhm.
 
 **Loop margin read 5 degrees high.** Voltage injection alone at the amplifier gate overstated the margin, because the 480 um² gate is not a high impedance against the summing node near 5 MHz. Every loop bench combines voltage and current injection.
 
