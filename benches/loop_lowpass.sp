@@ -4,8 +4,7 @@ lowpass amplifier loop
 
 * supply and bias
 vdd vdd 0 {vdd}
-iibias vdd ibias 10u
-ribias vdd ibias 10meg
+.include sources.sp
 xbias vdd 0 ibias ibpre ibmul iblpf vcmi vda refcm vrefo bias
 rpre vdd ibpre 100k
 

@@ -5,8 +5,7 @@ preamp loops in the channel
 
 * supply and bias current
 vdd vdd 0 {vdd}
-iibias vdd ibias 10u
-ribias vdd ibias 10meg
+.include sources.sp
 
 * balanced bridge, 500 Ohm per side about vdd/2
 vexc exc 0 {vdd/2}

@@ -5,8 +5,7 @@ input noise with the reference at its peak
 
 * supply and bias current
 vdd vdd 0 {vdd}
-iibias vdd ibias 10u
-ribias vdd ibias 10meg
+.include sources.sp
 
 * noiseless 500 Ohm bridge halves about vdd/2, driven by one source
 vin sig 0 dc 0 ac 1
@@ -16,8 +15,8 @@ rbp bps inp 500 noisy=0
 rbn bns inn 500 noisy=0
 
 * reference held at +400 mV differential
-vrefp refps refcm dc 0.2
-vrefn refns refcm dc -0.2
+vrefp refps refcm dc {vref}
+vrefn refns refcm dc {-vref}
 rrefp refps refp 1k
 rrefn refns refn 1k
 

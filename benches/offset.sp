@@ -6,7 +6,6 @@ output offset referred to the bridge
 
 * supply and bias current, settled from the operating point
 vdd vdd 0 {vdd}
-iibias vdd ibias 10u
 
 .control
 set num_threads=1
@@ -14,13 +13,13 @@ set wr_singlescale
 option interp=0
 
 * run with no input
-alterparam amp=0
+alterparam drive=0
 reset
 tran 1u 8m 0 1u
 wrdata offset_zero.txt v(out)-v(vrefo)
 
-* run +20 mV in phase for this sample's gain
-alterparam amp=0.02
+* run in phase for this sample's gain
+alterparam drive=1
 reset
 tran 1u 8m 0 1u
 wrdata offset_plus.txt v(out)-v(vrefo)

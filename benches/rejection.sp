@@ -6,7 +6,6 @@ rejection of a 30 kHz input
 
 * supply and bias current, settled from the operating point
 vdd vdd 0 {vdd}
-iibias vdd ibias 10u
 
 .control
 set num_threads=1
@@ -14,13 +13,13 @@ set wr_singlescale
 option interp=0
 
 * run with no input
-alterparam amp=0
+alterparam drive=0
 reset
 tran 1u 8m 0 1u
 wrdata rejection_zero.txt v(out)-v(vrefo)
 
 * run 10 kHz in phase
-alterparam amp=0.02
+alterparam drive=1
 reset
 tran 1u 8m 0 1u
 wrdata rejection_inphase.txt v(out)-v(vrefo)

@@ -1,23 +1,20 @@
 * channel testbench rig
 
-.param vexc=0.5 amp=0.02 phase=0 fin=10k fref=10k
+.include sources.sp
 
-* bias current source impedance
-ribias vdd ibias 10meg
-
-* bridge, 1k arms imbalanced by amp/(2 vexc) about vdd/2
+* bridge, 1k arms imbalanced by drive*amp/(2 vexc) about vdd/2
 vexp exp 0 dc {vdd/2} sin({vdd/2} {vexc} {fin} 0 0 {phase})
 vexn exn 0 dc {vdd/2} sin({vdd/2} {-vexc} {fin} 0 0 {phase})
 rexp exp exps 10
 rexn exn exns 10
-rbpa exps inp {1k*(1-amp/(2*vexc))}
-rbpb inp exns {1k*(1+amp/(2*vexc))}
-rbna exps inn {1k*(1+amp/(2*vexc))}
-rbnb inn exns {1k*(1-amp/(2*vexc))}
+rbpa exps inp {1k*(1-drive*amp/(2*vexc))}
+rbpb inp exns {1k*(1+drive*amp/(2*vexc))}
+rbna exps inn {1k*(1+drive*amp/(2*vexc))}
+rbnb inn exns {1k*(1-drive*amp/(2*vexc))}
 
-* reference, 0.2 V peak each side floating on REFCM, 1k each
-vrefp refps refcm sin(0 0.2 {fref})
-vrefn refns refcm sin(0 -0.2 {fref})
+* reference, vref peak each side floating on REFCM, 1k each
+vrefp refps refcm sin(0 {vref} {fref})
+vrefn refns refcm sin(0 {-vref} {fref})
 rrefp refps refp 1k
 rrefn refns refn 1k
 

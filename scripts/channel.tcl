@@ -3,9 +3,9 @@
 source [file join [file dirname [info script]] measure.tcl]
 
 set folder $env(SIGNOFF_DIR)
-set period 1e-4
-set cycles 40
-set amplitude 0.02
+set period [expr {1.0 / [measure::stimulus fref]}]
+set cycles $measure::cycles
+set amplitude [measure::stimulus amp]
 
 # Read the three runs
 foreach run {plus minus quadrature} {

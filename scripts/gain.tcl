@@ -5,18 +5,12 @@ source [file join [file dirname [info script]] measure.tcl]
 set root [file normalize [file join [file dirname [info script]] ..]]
 set folder $env(SIGNOFF_DIR)
 set typical_vdd 3.3
-
-# Read a whole file
-proc slurp {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
+set period [expr {1.0 / [measure::stimulus fref]}]
+set amplitude [measure::stimulus amp]
 
 # Write and run one deck with runs at +20 and -20 mV, and return its gain
 proc run_gain {name header} {
-    global root folder env
+    global root folder env period amplitude
     set deck [file join $folder $name.sp]
     set handle [open $deck w]
     puts $handle "gain run $name"
@@ -27,14 +21,13 @@ proc run_gain {name header} {
     }
     puts $handle [string map [list NAME $name] {
 vdd vdd 0 {vdd}
-iibias vdd ibias 10u
 .control
 set num_threads=1
 set wr_singlescale
 option interp=0
 tran 1u 8m 0 1u
 wrdata NAME_plus.txt v(out)-v(vrefo)
-alterparam amp=-0.02
+alterparam drive=-1
 reset
 tran 1u 8m 0 1u
 wrdata NAME_minus.txt v(out)-v(vrefo)
@@ -48,15 +41,15 @@ wrdata NAME_minus.txt v(out)-v(vrefo)
     if {[catch {exec ngspice -b $deck -o [file join $folder $name.log] 2>@1} message]} {
         error "ngspice failed on $name: $message"
     }
-    measure::check_log [slurp [file join $folder $name.log]]
+    measure::check_log [measure::slurp [file join $folder $name.log]]
 
     foreach run {plus minus} {
-        set dc($run) [measure::cycle_mean [measure::read_table [file join $folder ${name}_$run.txt] 2] 1e-4 40]
+        set dc($run) [measure::cycle_mean [measure::read_table [file join $folder ${name}_$run.txt] 2] $period $measure::cycles]
     }
-    return [expr {($dc(plus) - $dc(minus)) / 0.04}]
+    return [expr {($dc(plus) - $dc(minus)) / (2 * $amplitude)}]
 }
 
-set header [slurp $env(SIGNOFF_HEADER)]
+set header [measure::slurp $env(SIGNOFF_HEADER)]
 set mode [expr {[llength $argv] ? [lindex $argv 0] : "corner"}]
 
 switch -- $mode {

@@ -5,14 +5,6 @@ source [file join [file dirname [info script]] measure.tcl]
 set root [file normalize [file join [file dirname [info script]] ..]]
 set folder $env(SIGNOFF_DIR)
 
-# Read a whole file
-proc slurp {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # Split a net at one instance and add the two injection sources
 #
 # The instance's pins on the net move to NET__probe. With side driver the
@@ -105,7 +97,7 @@ dict for {site settings} $sites {
 }
 foreach {file changes} $edits {
     set source [expr {$file eq "cells" ? $env(SIGNOFF_NETLIST) : [file join $root $file]}]
-    set text [slurp $source]
+    set text [measure::slurp $source]
     foreach change $changes {
         set text [insert_probe $text {*}$change]
     }
@@ -120,11 +112,11 @@ foreach {file changes} $edits {
 set deck_path [file join $folder loop.sp]
 set handle [open $deck_path w]
 puts $handle "loop gain [file rootname [file tail $spec]]"
-puts $handle [slurp $env(SIGNOFF_HEADER)]
+puts $handle [measure::slurp $env(SIGNOFF_HEADER)]
 set cells [file normalize $env(SIGNOFF_NETLIST)]
 puts $handle ".include [expr {[dict exists $replacements $cells] ? [dict get $replacements $cells] : $cells}]"
 puts $handle ".param [join [lmap parameter $parameters {string cat $parameter =0}] { }]"
-foreach line [lrange [split [slurp $template] \n] 1 end] {
+foreach line [lrange [split [measure::slurp $template] \n] 1 end] {
     if {[regexp -nocase {^\.include\s+(\S+)} $line -> name]} {
         set included [file normalize [file join [file dirname $template] $name]]
         if {[dict exists $replacements $included]} {
@@ -209,10 +201,10 @@ set log [file join $folder loop.log]
 if {[catch {exec ngspice -b $deck_path -o $log 2>@1} message]} {
     error "ngspice failed: $message"
 }
-measure::check_log [slurp $log]
+measure::check_log [measure::slurp $log]
 
 # Hold the operating state to its window
-set text [slurp $log]
+set text [measure::slurp $log]
 foreach {name expression low high} $checks {
     if {![regexp -line "^check_$name = (\\S+)" $text -> value] || ![string is double -strict $value]} {
         error "the operating point check $name printed no value"

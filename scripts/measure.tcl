@@ -1,7 +1,55 @@
 # Channel measurements
 
 namespace eval measure {
-    namespace export check_log read_table cycle_mean ripple_pp fit_kxy rejection_db phase_margin crossover least typical_header
+    namespace export slurp printed stimulus check_log read_table cycle_mean ripple_pp fit_kxy rejection_db phase_margin crossover least typical_header
+    variable sources [file normalize [file join [file dirname [info script]] .. benches sources.sp]]
+
+    # DC figures average the last half of the 80 carrier cycles
+    variable cycles 40
+}
+
+# Read a whole file
+proc measure::slurp {path} {
+    if {![file readable $path]} {
+        error "no file $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Pick one figure that a deck printed as name = number
+proc measure::printed {text name} {
+    if {![regexp -line "^$name = (\\S+)\\s*\$" $text -> value]} {
+        error "no figure $name in the log"
+    }
+    if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+        error "figure $name is '$value', not a number"
+    }
+    return $value
+}
+
+# Read a stimulus constant from the bench sources, with SPICE suffixes
+proc measure::stimulus {name} {
+    variable sources
+    foreach line [split [slurp $sources] \n] {
+        if {![regexp -nocase {^\.param\s+(.*)$} $line -> assignments]} {
+            continue
+        }
+        foreach {-> key value} [regexp -all -inline {(\w+)=(\S+)} $assignments] {
+            if {$key ne $name} {
+                continue
+            }
+            if {![regexp -nocase {^([-+0-9.eE]+)(meg|[kmunp])?$} $value -> number suffix]
+                    || ![string is double -strict $number]} {
+                error "stimulus $name is '$value', not a number"
+            }
+            set scale [dict get {"" 1 k 1e3 meg 1e6 m 1e-3 u 1e-6 n 1e-9 p 1e-12} [string tolower $suffix]]
+            return [expr {$number * $scale}]
+        }
+    }
+    error "no stimulus $name in $sources"
 }
 
 # Fail on an ngspice log that shows an error or an unfinished operating point

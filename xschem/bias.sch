@@ -15,10 +15,10 @@ C {opin.sym} -400 -520 0 0 {name=p8 lab=VDA}
 C {opin.sym} -400 -480 0 0 {name=p9 lab=REFCM}
 C {opin.sym} -400 -440 0 0 {name=p10 lab=VREFO}
 T {input mirror} 0 -320 0 0 0.3 0.3 {}
-C {sg13g2_pr/rhigh.sym} 0 -200 0 0 {name=R1 w=1e-6 l=28e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=R1 w=0.5e-6 l=77.55e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -230 0 1 {name=l1 lab=IBIAS}
 C {lab_pin.sym} 0 -170 0 1 {name=l2 lab=NX}
-T {40k, IR of 0.25 V or more keeps MN1 saturated at fast_hot} 30 -210 0 0 0.2 0.2 {}
+T {40k rppd, so IR holds 0.40 V with a V/R IBIAS of the same film and MN1 stays saturated hot} 30 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MN2 l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=NX}
 C {lab_pin.sym} -20 0 0 0 {name=l4 lab=IBIAS}
@@ -97,10 +97,10 @@ C {lab_pin.sym} 1030 -450 0 0 {name=l50 lab=PB}
 C {lab_pin.sym} 1070 -420 0 1 {name=l51 lab=PY}
 C {lab_pin.sym} 1070 -450 0 1 {name=l52 lab=VDD}
 T {cascode, same size as MP1} 1110 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1050 -300 0 0 {name=R2 w=1e-6 l=28e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1050 -300 0 0 {name=R2 w=0.5e-6 l=77.55e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1050 -330 0 1 {name=l53 lab=PY}
 C {lab_pin.sym} 1050 -270 0 1 {name=l54 lab=PB}
-T {40k, cascode headroom as R1} 1080 -310 0 0 0.2 0.2 {}
+T {40k rppd, cascode headroom as R1} 1080 -310 0 0 0.2 0.2 {}
 C {capa.sym} 930 -600 0 0 {name=C2 value=20f m=1}
 C {lab_pin.sym} 930 -630 0 0 {name=l55 lab=PY}
 C {lab_pin.sym} 930 -570 0 0 {name=l56 lab=VDD}
@@ -118,10 +118,10 @@ C {lab_pin.sym} 1330 -450 0 0 {name=l62 lab=PB}
 C {lab_pin.sym} 1370 -420 0 1 {name=l63 lab=VCMI}
 C {lab_pin.sym} 1370 -450 0 1 {name=l64 lab=VDD}
 T {cascode} 1410 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1350 -300 0 0 {name=R3 w=0.5e-6 l=97e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1350 -300 0 0 {name=R3 w=0.5e-6 l=112.56e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1350 -330 0 1 {name=l65 lab=VCMI}
 C {lab_pin.sym} 1350 -270 0 1 {name=l66 lab=NT}
-T {50k, Vov0 of M1/M2 held at 0.50 V above the replica} 1380 -310 0 0 0.2 0.2 {}
+T {58k, Vov0 of M1/M2 held at 0.58 V above the replica for x_min margin} 1380 -310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1350 -150 0 0 {name=MN12 l=2u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1370 -180 0 1 {name=l67 lab=NT}
 C {lab_pin.sym} 1330 -150 0 0 {name=l68 lab=NT}
