@@ -243,4 +243,32 @@ test typical-header-missing {a header without hv models fails} -body {
     measure::typical_header ".temp 27\n.param vdd=3.3" 3.3
 } -returnCodes error -match glob -result {*0 hv MOS model lines*}
 
+test stimulus-known {the bench sources give the amplitude and the carrier} -body {
+    list [measure::stimulus amp] [measure::stimulus fref] [measure::stimulus vref]
+} -result {0.02 10000.0 0.2}
+
+test stimulus-missing {a name that the sources lack fails} -body {
+    measure::stimulus nokey
+} -returnCodes error -match glob -result {no stimulus nokey in *}
+
+test stimulus-garbled {a value that is no number fails} -body {
+    set saved $measure::sources
+    set measure::sources [write_rows garbled_sources.sp {{.param amp=twenty fref=10k}}]
+    set code [catch {measure::stimulus amp} message]
+    set measure::sources $saved
+    list $code $message
+} -result {1 {stimulus amp is 'twenty', not a number}}
+
+test printed-known {a printed figure is read by its name} -body {
+    measure::printed "margin_a_mv = 12.5\nmargin_b_mv = 7" margin_b_mv
+} -result 7
+
+test printed-missing {a figure that was not printed fails} -body {
+    measure::printed "margin_a_mv = 12.5" margin_b_mv
+} -returnCodes error -result {no figure margin_b_mv in the log}
+
+test printed-garbled {a figure printed as nan fails} -body {
+    measure::printed "margin_a_mv = nan" margin_a_mv
+} -returnCodes error -result {figure margin_a_mv is 'nan', not a number}
+
 cleanupTests

@@ -21,6 +21,14 @@ proc write_record {folder name level {supply 0.8e-3} {columns 3}} {
     close $handle
 }
 
+# Read a whole file
+proc measure_text {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 # Run a bench script on a folder and return its output
 proc run_script {script folder} {
     exec env SIGNOFF_DIR=$folder tclsh [file join $::root scripts $script] 2>@1
@@ -96,14 +104,36 @@ test offset-negative-gain {a sample with the gain reversed fails} -body {
 } -returnCodes error -match glob -result {*no positive gain*}
 
 # Write a dc grid as ngspice writes it, with the sweep scale first
-proc write_grid {folder gain bow {points 17}} {
+proc write_grid {folder gain bow {points 17} {full 0.4}} {
     set handle [open [file join $folder linearity_grid.txt] w]
+    set step [expr {2.0 * $full / ($points - 1)}]
     for {set j 0} {$j < $points} {incr j} {
         for {set i 0} {$i < $points} {incr i} {
-            set x [expr {-0.4 + 0.05 * $i}]
-            set y [expr {-0.4 + 0.05 * $j}]
+            set x [expr {-$full + $step * $i}]
+            set y [expr {-$full + $step * $j}]
             puts $handle "$x $x $y [expr {$gain * $x * $y + $bow * $y * $y}]"
         }
+    }
+    close $handle
+    write_margins $folder {}
+}
+
+# Write the margin lines of a linearity run log, 100 mV unless given
+proc write_margins {folder margins {bias_count 19}} {
+    set names {}
+    foreach device {1 2 11 12 3 6 13 16 9 10 19 20} {
+        lappend names margin_sat_xc${device}_mv
+    }
+    foreach device {4 5 7 8 14 15 17 18} {
+        lappend names margin_ov_xc${device}_mv
+    }
+    for {set index 0} {$index < $bias_count} {incr index} {
+        lappend names margin_bias_xm$index\_mv
+    }
+    set handle [open [file join $folder run.log] w]
+    foreach name $names {
+        set value [expr {[dict exists $margins $name] ? [dict get $margins $name] : 100.0}]
+        puts $handle "$name = $value"
     }
     close $handle
 }
@@ -121,10 +151,64 @@ test linearity-bowed {a y squared term of 0.0162 gives 1.25 percent} -body {
     figure [run_script linearity.tcl $bowed] nonlinearity_pct
 } -result 1.2500
 
+test linearity-full-scale {a grid to 0.2 V takes its full scale from the grid} -body {
+    set narrow [makeDirectory narrow]
+    write_grid $narrow 0.81 0.0162 17 0.2
+    figure [run_script linearity.tcl $narrow] nonlinearity_pct
+} -result 1.2500
+
 test linearity-short {a grid with missing points fails} -body {
     set short [makeDirectory short]
     write_grid $short 0.81 0 16
     run_script linearity.tcl $short
 } -returnCodes error -match glob -result {*256 points, 289 wanted*}
+
+test linearity-margins {each group gives its least margin} -body {
+    set margins [makeDirectory margins]
+    write_grid $margins 0.81 0
+    write_margins $margins {
+        margin_sat_xc1_mv 230 margin_sat_xc12_mv 210
+        margin_sat_xc16_mv 61.5 margin_sat_xc20_mv 190.25
+        margin_ov_xc4_mv 67 margin_ov_xc18_mv 80
+        margin_bias_xm7_mv 74.5
+    }
+    set output [run_script linearity.tcl $margins]
+    lmap name {margin_input_mv margin_drain_mv margin_tail_mv margin_x_mv margin_bias_mv} {figure $output $name}
+} -result {100.00 61.50 100.00 67.00 74.50}
+
+test linearity-margins-order {the least margin is found first or last in its group} -body {
+    set first [makeDirectory first]
+    write_grid $first 0.81 0
+    write_margins $first {margin_sat_xc9_mv 40 margin_sat_xc20_mv 45}
+    set last [makeDirectory last]
+    write_grid $last 0.81 0
+    write_margins $last {margin_sat_xc9_mv 45 margin_sat_xc20_mv 40}
+    list [figure [run_script linearity.tcl $first] margin_tail_mv] [figure [run_script linearity.tcl $last] margin_tail_mv]
+} -result {40.00 40.00}
+
+test linearity-negative-margin {a device out of saturation reads negative} -body {
+    set out [makeDirectory out]
+    write_grid $out 0.81 0
+    write_margins $out {margin_ov_xc15_mv -12.5}
+    figure [run_script linearity.tcl $out] margin_x_mv
+} -result -12.50
+
+test linearity-missing-margin {a log without a device's margin fails} -body {
+    set missing [makeDirectory missing]
+    write_grid $missing 0.81 0
+    set path [file join $missing run.log]
+    set text [::measure_text $path]
+    set handle [open $path w]
+    puts -nonewline $handle [string map {"margin_sat_xc6_mv = 100.0\n" ""} $text]
+    close $handle
+    run_script linearity.tcl $missing
+} -returnCodes error -match glob -result {*no figure margin_sat_xc6_mv*}
+
+test linearity-bias-count {a log with a bias margin short fails} -body {
+    set few [makeDirectory few]
+    write_grid $few 0.81 0
+    write_margins $few {} 18
+    run_script linearity.tcl $few
+} -returnCodes error -match glob -result {*18 bias cell margins, 19 wanted*}
 
 cleanupTests

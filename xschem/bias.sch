@@ -90,7 +90,7 @@ C {lab_pin.sym} 1070 -630 0 1 {name=l45 lab=VDD}
 C {lab_pin.sym} 1030 -600 0 0 {name=l46 lab=PY}
 C {lab_pin.sym} 1070 -570 0 1 {name=l47 lab=PS1}
 C {lab_pin.sym} 1070 -600 0 1 {name=l48 lab=VDD}
-T {W/L 25, Vov 0.17 V at 10 uA} 1110 -610 0 0 0.2 0.2 {}
+T {W/L 25, Vov 0.12 V at 10 uA} 1110 -610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1050 -450 0 0 {name=MP2 l=2u w=50u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1070 -480 0 1 {name=l49 lab=PS1}
 C {lab_pin.sym} 1030 -450 0 0 {name=l50 lab=PB}
@@ -167,7 +167,7 @@ C {lab_pin.sym} 1970 -330 0 1 {name=l91 lab=NREF}
 C {lab_pin.sym} 1930 -300 0 0 {name=l92 lab=REFCM}
 C {lab_pin.sym} 1970 -270 0 1 {name=l93 lab=REFCM}
 C {lab_pin.sym} 1970 -300 0 1 {name=l94 lab=NREF}
-T {Vtp replica, own well; W/L 50 leaves 0.1 V overdrive} 2010 -250 0 0 0.2 0.2 {}
+T {Vtp replica, own well; W/L 50 leaves 0.06 V overdrive} 2010 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1950 -100 0 0 {name=MN11 l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1970 -130 0 1 {name=l95 lab=REFCM}
 C {lab_pin.sym} 1930 -100 0 0 {name=l96 lab=NX}
