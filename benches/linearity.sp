@@ -22,7 +22,7 @@ ryn yns yn 100
 * multiplier loaded by the lowpass
 xdut vdd 0 xp xn yp yn op on vda ibmul multiplier
 xlpf vdd 0 op on out vrefo iblpf lowpass
-cload out 0 2p
+cload out 0 {cload}
 
 * Copies of the core devices on their nodes' voltages give vth and vdss from
 * node voltages alone, since the extracted cell renumbers its devices. Their

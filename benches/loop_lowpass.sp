@@ -21,5 +21,5 @@ ryn yns yn 100
 * multiplier loaded by the lowpass
 xdut vdd 0 xp xn yp yn op on vda ibmul multiplier
 xlpf vdd 0 op on out vrefo iblpf lowpass
-cload out 0 2p
+cload out 0 {cload}
 .end

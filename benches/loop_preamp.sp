@@ -7,15 +7,15 @@ preamp loops in the channel
 vdd vdd 0 {vdd}
 .include sources.sp
 
-* balanced bridge, 500 Ohm per side about vdd/2
+* balanced bridge, rbridge per side about vdd/2
 vexc exc 0 {vdd/2}
-rbp exc inp 500
-rbn exc inn 500
+rbp exc inp {rbridge}
+rbn exc inn {rbridge}
 
 * reference at rest, 1k each side
 rrefp refcm refp 1k
 rrefn refcm refn 1k
 
 xdut vdd 0 inp inn refp refn refcm ibias out vrefo lahar
-cload out 0 2p
+cload out 0 {cload}
 .end

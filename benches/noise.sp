@@ -7,12 +7,12 @@ input noise with the reference at its peak
 vdd vdd 0 {vdd}
 .include sources.sp
 
-* noiseless 500 Ohm bridge halves about vdd/2, driven by one source
+* noiseless bridge halves of rbridge about vdd/2, driven by one source
 vin sig 0 dc 0 ac 1
 ebp bps 0 vol='vdd/2 + 0.5*v(sig)'
 ebn bns 0 vol='vdd/2 - 0.5*v(sig)'
-rbp bps inp 500 noisy=0
-rbn bns inn 500 noisy=0
+rbp bps inp {rbridge} noisy=0
+rbn bns inn {rbridge} noisy=0
 
 * reference held at +400 mV differential
 vrefp refps refcm dc {vref}
@@ -21,7 +21,7 @@ rrefp refps refp 1k
 rrefn refns refn 1k
 
 xdut vdd 0 inp inn refp refn refcm ibias out vrefo lahar
-cload out 0 2p
+cload out 0 {cload}
 
 .control
 set num_threads=1

@@ -2,15 +2,15 @@
 
 .include sources.sp
 
-* bridge, 1k arms imbalanced by drive*amp/(2 vexc) about vdd/2
+* bridge, arms of 2 rbridge imbalanced by drive*amp/(2 vexc) about vdd/2
 vexp exp 0 dc {vdd/2} sin({vdd/2} {vexc} {fin} 0 0 {phase})
 vexn exn 0 dc {vdd/2} sin({vdd/2} {-vexc} {fin} 0 0 {phase})
 rexp exp exps 10
 rexn exn exns 10
-rbpa exps inp {1k*(1-drive*amp/(2*vexc))}
-rbpb inp exns {1k*(1+drive*amp/(2*vexc))}
-rbna exps inn {1k*(1+drive*amp/(2*vexc))}
-rbnb inn exns {1k*(1-drive*amp/(2*vexc))}
+rbpa exps inp {2*rbridge*(1-drive*amp/(2*vexc))}
+rbpb inp exns {2*rbridge*(1+drive*amp/(2*vexc))}
+rbna exps inn {2*rbridge*(1+drive*amp/(2*vexc))}
+rbnb inn exns {2*rbridge*(1-drive*amp/(2*vexc))}
 
 * reference, vref peak each side floating on REFCM, 1k each
 vrefp refps refcm sin(0 {vref} {fref})
@@ -20,4 +20,4 @@ rrefn refns refn 1k
 
 * channel and its 2 pF load
 xdut vdd 0 inp inn refp refn refcm ibias out vrefo lahar
-cload out 0 2p
+cload out 0 {cload}

@@ -8,7 +8,7 @@ set typical_vdd 3.3
 set period [expr {1.0 / [measure::stimulus fref]}]
 set amplitude [measure::stimulus amp]
 
-# Write and run one deck with runs at +20 and -20 mV, and return its gain
+# Write and run one deck with both signs of drive, and return its gain
 proc run_gain {name header} {
     global root folder env period amplitude
     set deck [file join $folder $name.sp]
@@ -19,6 +19,7 @@ proc run_gain {name header} {
     foreach level {spice/lahar.spice spice/preamp.spice spice/lowpass.spice benches/rig.sp} {
         puts $handle ".include [file join $root $level]"
     }
+    puts $handle [measure::header_params $header]
     puts $handle [string map [list NAME $name] {
 vdd vdd 0 {vdd}
 .control

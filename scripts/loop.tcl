@@ -129,6 +129,9 @@ foreach line [lrange [split [measure::slurp $template] \n] 1 end] {
     puts $handle $line
 }
 
+# Let the corner's parameters override the deck's own defaults
+puts $handle [measure::header_params [measure::slurp $env(SIGNOFF_HEADER)]]
+
 # Run each loop at each operating point, voltage then current injection
 puts $handle ".control\nset num_threads=1\nset wr_singlescale"
 

@@ -1,7 +1,7 @@
 # Channel measurements
 
 namespace eval measure {
-    namespace export slurp printed stimulus check_log read_table cycle_mean ripple_pp fit_kxy rejection_db phase_margin crossover least typical_header
+    namespace export slurp printed stimulus header_params check_log read_table cycle_mean ripple_pp fit_kxy rejection_db phase_margin crossover least typical_header
     variable sources [file normalize [file join [file dirname [info script]] .. benches sources.sp]]
 
     # DC figures average the last half of the 80 carrier cycles
@@ -296,6 +296,17 @@ proc measure::least {values} {
         set result [expr {min($result, $value)}]
     }
     return $result
+}
+
+# Take the parameter lines of a header, to repeat after a deck's own defaults
+proc measure::header_params {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\.param\s} $line]} {
+            lappend lines $line
+        }
+    }
+    return [join $lines \n]
 }
 
 # Turn a corner's model header into the typical corner's at the same temperature

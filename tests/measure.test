@@ -271,4 +271,12 @@ test printed-garbled {a figure printed as nan fails} -body {
     measure::printed "margin_a_mv = nan" margin_a_mv
 } -returnCodes error -result {figure margin_a_mv is 'nan', not a number}
 
+test header-params {only the parameter lines of a header are kept, in order} -body {
+    measure::header_params ".lib models.lib mos_tt\n.param vdd=3.0\n.temp 27\n.param cload=20p"
+} -result ".param vdd=3.0\n.param cload=20p"
+
+test header-params-none {a header without parameters gives nothing} -body {
+    measure::header_params ".lib models.lib mos_tt\n.temp 27"
+} -result {}
+
 cleanupTests
