@@ -7,8 +7,9 @@ CELLS := bias ota_fd multiplier ota_se
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_HOME := build/xschem-home
+JOBS ?= 4
 
-.PHONY: all netlist sim test check clean
+.PHONY: all netlist sim test check crossings tables clean
 
 all: netlist
 
@@ -25,6 +26,14 @@ test:
 # Run the tests and every signoff configuration
 check: netlist
 	bash scripts/check.sh
+
+# Run the shortest benches at the crossings, outside CI
+crossings: netlist
+	tclsh scripts/crossings.tcl $(JOBS)
+
+# Write the operating-condition tables for the datasheet
+tables: netlist
+	tclsh scripts/tables.tcl $(JOBS)
 
 # Type out the schematics that scripts draw
 xschem/multiplier.sch: xschem/multiplier_sch.py
