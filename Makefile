@@ -1,14 +1,15 @@
 # lahar-demod build and checks
 
 PDK_ROOT ?= /opt/pdk
-export PDK_ROOT
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PDK_ROOT PYTHON_EXE
 
 CELLS := bias ota_fd multiplier ota_se
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_HOME := build/xschem-home
 
-.PHONY: all netlist sim test check clean
+.PHONY: all netlist sim test check rules clean
 
 all: netlist
 
@@ -25,6 +26,10 @@ test:
 # Run the tests and every signoff configuration
 check: netlist
 	bash scripts/check.sh
+
+# Measure LU.b and the wide-line spacing on the multiplier layout
+rules:
+	$(PYTHON_EXE) scripts/rules.py build/gds/multiplier.gds multiplier
 
 # Type out the schematics that scripts draw
 xschem/multiplier.sch: xschem/multiplier_sch.py

@@ -11,6 +11,8 @@ apt-get install -y -qq tcl make patch python3 >/dev/null
 for tool in ngspice xschem signoff; do
     command -v "$tool" >/dev/null || { echo "missing tool: $tool"; exit 1; }
 done
+PYTHON_EXE=${PYTHON_EXE:-/opt/eda/bin/python3}
+"$PYTHON_EXE" -c 'import klayout.db' 2>/dev/null || { echo "missing tool: klayout module of $PYTHON_EXE"; exit 1; }
 PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 test -d "$PDK_ROOT/ihp-sg13g2" || { echo "missing kit: $PDK_ROOT/ihp-sg13g2"; exit 1; }
 echo "tools found"

@@ -1,0 +1,238 @@
+# Latch-up and wide-line spacing rules
+
+import argparse
+import math
+import os
+import sys
+
+try:
+    import klayout.db as db
+except ImportError:
+    print("rules cannot run: this python has no klayout module", file=sys.stderr)
+    sys.exit(2)
+
+LAYERS = {
+    "Activ": (1, 0),
+    "nSD.block": (7, 21),
+    "pSD": (14, 0),
+    "NWell": (31, 0),
+    "PWell.block": (46, 21),
+    "IND": (27, 0),
+    "Metal1": (8, 0),
+    "Metal2": (10, 0),
+    "Metal3": (30, 0),
+    "Metal4": (50, 0),
+    "Metal5": (67, 0),
+    "TopMetal2": (134, 0),
+}
+
+LU_B = 20.0
+
+# name, layer, space, width above which a line is wide, run above which the space applies
+SPACING = [("M1.e", "Metal1", 0.22, 0.3, 1.0), ("M1.f", "Metal1", 0.6, 10.0, 10.0)]
+for number in range(2, 6):
+    SPACING.append((f"M{number}.e", f"Metal{number}", 0.24, 0.39, 1.0))
+    SPACING.append((f"M{number}.f", f"Metal{number}", 0.6, 10.0, 10.0))
+SPACING.append(("TM2.bR", "TopMetal2", 5.0, 5.0, 50.0))
+
+CIRCLE_POINTS = 256
+SHOWN = 10
+
+
+class CannotRun(Exception):
+    pass
+
+
+def figure_name(rule):
+    return rule.lower().replace(".", "_")
+
+
+def plural(count, noun):
+    return f"{count} {noun}" + ("" if count == 1 else "s")
+
+
+def disk(radius):
+    points = []
+    for step in range(CIRCLE_POINTS):
+        angle = 2 * math.pi * step / CIRCLE_POINTS
+        points.append(db.Point(round(radius * math.cos(angle)), round(radius * math.sin(angle))))
+    return db.Polygon(points)
+
+
+def centre(box, dbu):
+    return f"({box.center().x * dbu:.3f}, {box.center().y * dbu:.3f})"
+
+
+def read_top(path, top_name):
+    if not os.path.isfile(path):
+        raise CannotRun(f"no GDS file {path}")
+    with open(path, "rb") as handle:
+        start = handle.read(4)
+    if start != b"\x00\x06\x00\x02" and start[:2] != b"\x1f\x8b":
+        raise CannotRun(f"{path} is not a GDS II stream")
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except Exception as error:
+        raise CannotRun(f"cannot read {path}: {error}")
+    top = layout.cell(top_name)
+    if top is None:
+        names = ", ".join(sorted(cell.name for cell in layout.top_cells())) or "none"
+        raise CannotRun(f"{path} has no cell {top_name} (top cells: {names})")
+    return layout, top
+
+
+def flat_regions(layout, top):
+    regions = {}
+    for name, (number, datatype) in LAYERS.items():
+        index = layout.find_layer(number, datatype)
+        if index is None:
+            regions[name] = db.Region()
+        else:
+            regions[name] = db.Region(top.begin_shapes_rec(index))
+        regions[name].merge()
+    return regions
+
+
+def uncovered(nplus, ties, radius):
+    return nplus - ties.minkowski_sum(disk(radius))
+
+
+def check_latchup(regions, dbu):
+    outside = regions["NWell"] + regions["PWell.block"]
+    activ = regions["Activ"] - outside
+    nplus = activ - regions["pSD"] - regions["nSD.block"]
+    ties = activ & regions["pSD"]
+    print(f"nplus_areas = {nplus.count()}")
+    print(f"substrate_ties = {ties.count()}")
+    if nplus.is_empty():
+        raise CannotRun("no N+ area outside NWell, so LU.b cannot be measured")
+    if ties.is_empty():
+        print("lu_b_um = none")
+        print(f"LU.b fail: no substrate tie for {nplus.count()} N+ areas")
+        return 1
+
+    # Bisect the least tie growth that covers every N+ point
+    extent = (nplus + ties).bbox()
+    low = 0
+    high = math.ceil(math.hypot(extent.width(), extent.height())) + 1
+    if not uncovered(nplus, ties, high).is_empty():
+        raise CannotRun("N+ area left uncovered by ties grown over the whole layout")
+    while high - low > 1:
+        middle = (low + high) // 2
+        if uncovered(nplus, ties, middle).is_empty():
+            high = middle
+        else:
+            low = middle
+    farthest = uncovered(nplus, ties, low).bbox()
+    print(f"lu_b_um = {high * dbu:.3f}")
+    print(f"farthest N+ point near {centre(farthest, dbu)}")
+
+    # Judge at the bound itself
+    outside_bound = uncovered(nplus, ties, round(LU_B / dbu))
+    outside_bound.merge()
+    if outside_bound.is_empty():
+        print(f"LU.b pass: every N+ point lies within {high * dbu:.3f} um of a substrate tie, bound {LU_B:g} um")
+        return 0
+    print(f"LU.b fail: {plural(outside_bound.count(), 'N+ part')} farther than {LU_B:g} um from a substrate tie")
+    for polygon in list(outside_bound.each())[:SHOWN]:
+        print(f"  LU.b at {centre(polygon.bbox(), dbu)}")
+    return outside_bound.count()
+
+
+def check_spacing(rule, layer, space, width, run, regions, dbu):
+    name = figure_name(rule)
+    metal = regions[layer]
+    source = metal - regions["IND"] if layer == "TopMetal2" else metal
+    half = round(width / 2 / dbu)
+    wide = source.sized(-half).sized(half)
+    if wide.is_empty():
+        print(f"{name}_um = none")
+        print(f"{rule} pass: no {layer} line wider than {width:g} um")
+        return 0
+    least_run = round(run / dbu) + 1
+    metric = db.Region.Euclidian
+
+    # Search twice the bound for the least space
+    search = metal.separation_check(wide, round(2 * space / dbu), False, metric, None, least_run, None)
+    if search.is_empty():
+        print(f"{name}_um = none")
+        print(f"{rule} pass: no {layer} space below {2 * space:g} um beside lines wider than {width:g} um"
+              f" over runs above {run:g} um")
+        return 0
+    least = min(pair.distance() for pair in search.each()) * dbu
+    print(f"{name}_um = {least:.3f}")
+
+    # Flag spaces below the bound as the kit measures them
+    violations = metal.separation_check(wide, round(space / dbu), False, metric, None, least_run, None)
+    verdict = "fail" if violations.count() else "pass"
+    print(f"{rule} {verdict}: least space {least:.3f} um beside {layer} lines wider than {width:g} um"
+          f" over runs above {run:g} um, bound {space:g} um")
+    for pair in list(violations.each())[:SHOWN]:
+        print(f"  {rule} at {centre(pair.bbox(), dbu)} space {pair.distance() * dbu:.3f} um")
+    return violations.count()
+
+
+def list_rules():
+    for name, (number, datatype) in LAYERS.items():
+        print(f"layer {name} {number}/{datatype}")
+    print(f"rule LU.b distance {LU_B:g}")
+    for rule, layer, space, width, run in SPACING:
+        print(f"rule {rule} {layer} space {space:g} width {width:g} run {run:g}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Measure LU.b and the wide-line spacing rules on a GDS cell")
+    parser.add_argument("gds", nargs="?")
+    parser.add_argument("top", nargs="?")
+    parser.add_argument("--expect", default="Metal1",
+                        help="comma-separated metal layers that the cell must contain (default Metal1)")
+    parser.add_argument("--list", action="store_true", help="print the layers and bounds, then stop")
+    options = parser.parse_args()
+    if options.list:
+        list_rules()
+        return 0
+    if options.gds is None or options.top is None:
+        parser.print_usage(sys.stderr)
+        raise CannotRun("give a GDS file and a top cell")
+    expected = [name for name in options.expect.split(",") if name]
+    for name in expected:
+        if name not in {layer for _, layer, _, _, _ in SPACING}:
+            raise CannotRun(f"unknown metal layer {name} in --expect")
+
+    print(f"reading {options.gds}, top cell {options.top}")
+    layout, top = read_top(options.gds, options.top)
+    dbu = layout.dbu
+    regions = flat_regions(layout, top)
+
+    # Measure the latch-up distance
+    violations = check_latchup(regions, dbu)
+
+    # Measure the space beside wide lines
+    for layer in dict.fromkeys(layer for _, layer, _, _, _ in SPACING):
+        count = regions[layer].count()
+        print(f"{layer.lower()}_shapes = {count}")
+        if count == 0 and layer in expected:
+            raise CannotRun(f"no {layer} shapes in {options.top}")
+    if all(regions[layer].is_empty() for _, layer, _, _, _ in SPACING):
+        raise CannotRun(f"no metal on any rule layer in {options.top}")
+    for rule, layer, space, width, run in SPACING:
+        if regions[layer].is_empty():
+            print(f"{rule} not measured: no {layer} shapes")
+            continue
+        violations += check_spacing(rule, layer, space, width, run, regions, dbu)
+
+    if violations:
+        print(f"rules fail: {plural(violations, 'violation')}")
+        return 1
+    print("rules pass")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except CannotRun as reason:
+        sys.stdout.flush()
+        print(f"rules cannot run: {reason}", file=sys.stderr)
+        sys.exit(2)

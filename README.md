@@ -48,7 +48,7 @@ Two commands do everything on a fresh machine, including the installation of the
 
 `make check` netlists the leaf cells, runs the Tcl tests and then `signoff run` on each configuration in signoff/, and ends with a line of the form `N passed, N failed`. A configuration counts as passed when signoff exits with 0, which it does for SIGNOFF PASS and SIGNOFF OPEN. The whole check takes about 8 minutes on 8 cores.
 
-The project needs these tools on the machine, outside the package manager: ngspice 45 with the kit's OSDI models, xschem, and `signoff`, the sign-off command of this workplace. The kit is read from `$PDK_ROOT/ihp-sg13g2`. `signoff` judges every row of the specification from the project's benches, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+The project needs these tools on the machine, outside the package manager: ngspice 45 with the kit's OSDI models, xschem, the klayout module of the Python at `$PYTHON_EXE` (default /opt/eda/bin/python3), and `signoff`, the sign-off command of this workplace. The kit is read from `$PDK_ROOT/ihp-sg13g2`. `signoff` judges every row of the specification from the project's benches, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
 ## Ports
 
@@ -97,7 +97,34 @@ The CPU time below is the wall time of the single-threaded runs in a full signof
 | loop_lowpass | Tcl command | 3 corners | 4 s |
 | loop_multiplier | Tcl command, 4 loops at 5 grid points | 3 corners | 74 s |
 
-The measurement scripts in scripts/ are Tcl: measure.tcl holds the cycle average, ripple, k·x·y fit, rejection, phase margin and crossover, the typical-corner header and the ngspice log check. The tests in tests/ feed them signals with known answers, swapped inputs and broken files, and run the loop script on a textbook loop through ngspice.
+The measurement scripts in scripts/ are Tcl: measure.tcl holds the cycle average, ripple, k·x·y fit, rejection, phase margin and crossover, the typical-corner header and the ngspice log check. The tests in tests/ feed them signals with known answers, swapped inputs and broken files, and run the loop script on a textbook loop through ngspice. tests/rules.test writes small GDS cases with known answers from tests/cases/rules/writer.tcl into build/tests/rules, one on each side of every bound of the layout rules below.
+
+## Layout rules
+
+`make rules` measures two of the kit's rules, LU.b and the space beside wide lines, on build/gds/multiplier.gds (top cell multiplier). You can run the script on any cell with `$PYTHON_EXE scripts/rules.py FILE.gds TOP`. It is written in Python rather than Tcl because it needs KLayout's geometry engine (the klayout module) to read GDS and measure distances, and plain tclsh can do neither.
+
+The script reads the drawing datatypes of the kit's layer map and flattens the top cell. An N+ area is Activ outside NWell and PWell block that is covered by neither pSD nor nSD block. A substrate tie is Activ under pSD outside NWell and PWell block. LU.b is met when every point of every N+ area lies within 20 um of a tie. Note that this is stricter than the kit's own deck, which passes an N+ shape as soon as any part of it is within reach of a tie. Distances are Euclidean and accurate to about 2 nm.
+
+A wide line is what remains of a metal shape after it is shrunk and regrown by half the width bound, so it must be strictly wider than the bound. The space is measured from that part to every other shape on the same layer, and to notches of the same shape, where the two edges run side by side for more than the run bound.
+
+| Rule | Layer | Line wider than | Run above | Least space |
+|---|---|---|---|---|
+| M1.e | Metal1 | 0.3 um | 1 um | 0.22 um |
+| M1.f | Metal1 | 10 um | 10 um | 0.6 um |
+| M2.e to M5.e | Metal2 to Metal5 | 0.39 um | 1 um | 0.24 um |
+| M2.f to M5.f | Metal2 to Metal5 | 10 um | 10 um | 0.6 um |
+| TM2.bR | TopMetal2 outside IND | 5 um | 50 um | 5 um |
+
+The script prints these figures as it runs and ends with `rules pass`, `rules fail` or `rules cannot run`. Each violation is listed with its position in um.
+
+| Figure | Meaning |
+|---|---|
+| nplus_areas, substrate_ties | merged N+ areas and ties in the cell |
+| lu_b_um | largest distance from a point of N+ area to the nearest tie |
+| metal1_shapes to topmetal2_shapes | merged shapes on each metal layer |
+| m1_e_um to tm2_br_um | least space beside a wide line over a run above the bound, searched up to twice the space bound, or none |
+
+The exit status is 0 when every rule is met and 1 on any violation. It is 2 when the check cannot run: a missing or unreadable file, a missing top cell, no N+ area, or no shapes on a layer that the cell must contain. Those layers are given with `--expect` (Metal1 by default), and any other empty layer is reported as not measured. `--list` prints the layer numbers and bounds, which the tests compare with the kit's layer properties and rule values.
 
 ## Open items
 
