@@ -140,6 +140,61 @@ def check_latchup(regions, dbu):
     return outside_bound.count()
 
 
+def segment_index(edges):
+    index = {}
+    others = []
+    for edge in edges.each():
+        if edge.p1.y == edge.p2.y:
+            index.setdefault(("y", edge.p1.y), []).append(sorted((edge.p1.x, edge.p2.x)))
+        elif edge.p1.x == edge.p2.x:
+            index.setdefault(("x", edge.p1.x), []).append(sorted((edge.p1.y, edge.p2.y)))
+        else:
+            others.append(edge)
+    return index, db.Edges(others)
+
+
+def wide_parts(edge, index, others):
+    if edge.p1.y == edge.p2.y:
+        low, high = sorted((edge.p1.x, edge.p2.x))
+        parts = []
+        for start, stop in index.get(("y", edge.p1.y), []):
+            if min(high, stop) > max(low, start):
+                parts.append(db.Edge(max(low, start), edge.p1.y, min(high, stop), edge.p1.y))
+        return parts
+    if edge.p1.x == edge.p2.x:
+        low, high = sorted((edge.p1.y, edge.p2.y))
+        parts = []
+        for start, stop in index.get(("x", edge.p1.x), []):
+            if min(high, stop) > max(low, start):
+                parts.append(db.Edge(edge.p1.x, max(low, start), edge.p1.x, min(high, stop)))
+        return parts
+    return list((db.Edges([edge]) & others).each())
+
+
+def projected_run(part, other):
+    length = part.length()
+    if length == 0:
+        return 0
+    direction = part.d()
+    ends = [((point.x - part.p1.x) * direction.x + (point.y - part.p1.y) * direction.y) / length
+            for point in (other.p1, other.p2)]
+    return max(0.0, min(length, max(ends)) - max(0.0, min(ends)))
+
+
+# Keep the space and notch pairs where one side runs along a wide part
+def beside_wide(metal, index, others, distance, least_run):
+    pairs = metal.space_check(distance, False, db.Region.Euclidian, None, least_run, None)
+    kept = []
+    for pair in pairs.each():
+        run = 0
+        for edge, other in ((pair.first, pair.second), (pair.second, pair.first)):
+            for part in wide_parts(edge, index, others):
+                run = max(run, projected_run(part, other))
+        if run >= least_run:
+            kept.append(pair)
+    return kept
+
+
 def check_spacing(rule, layer, space, width, run, regions, dbu):
     name = figure_name(rule)
     metal = regions[layer]
@@ -150,27 +205,27 @@ def check_spacing(rule, layer, space, width, run, regions, dbu):
         print(f"{name}_um = none")
         print(f"{rule} pass: no {layer} line wider than {width:g} um")
         return 0
+    index, others = segment_index(wide.edges())
     least_run = round(run / dbu) + 1
-    metric = db.Region.Euclidian
 
     # Search twice the bound for the least space
-    search = metal.separation_check(wide, round(2 * space / dbu), False, metric, None, least_run, None)
-    if search.is_empty():
+    search = beside_wide(metal, index, others, round(2 * space / dbu), least_run)
+    if not search:
         print(f"{name}_um = none")
         print(f"{rule} pass: no {layer} space below {2 * space:g} um beside lines wider than {width:g} um"
               f" over runs above {run:g} um")
         return 0
-    least = min(pair.distance() for pair in search.each()) * dbu
+    least = min(pair.distance() for pair in search) * dbu
     print(f"{name}_um = {least:.3f}")
 
-    # Flag spaces below the bound as the kit measures them
-    violations = metal.separation_check(wide, round(space / dbu), False, metric, None, least_run, None)
-    verdict = "fail" if violations.count() else "pass"
+    # Judge at the bound itself
+    violations = beside_wide(metal, index, others, round(space / dbu), least_run)
+    verdict = "fail" if violations else "pass"
     print(f"{rule} {verdict}: least space {least:.3f} um beside {layer} lines wider than {width:g} um"
           f" over runs above {run:g} um, bound {space:g} um")
-    for pair in list(violations.each())[:SHOWN]:
+    for pair in violations[:SHOWN]:
         print(f"  {rule} at {centre(pair.bbox(), dbu)} space {pair.distance() * dbu:.3f} um")
-    return violations.count()
+    return len(violations)
 
 
 def list_rules():

@@ -153,6 +153,14 @@ test m1-notch {a notch inside one Metal1 shape counts as space} -body {
     judge m1_notch {{box Metal1 0 0 6 0.5} {box Metal1 0 0.5 0.2 0.91} {box Metal1 0 0.71 3 0.91}} m1_e_um
 } -result {1 0.210}
 
+test m1-fingers {a notch between two wide fingers of one Metal1 shape counts as space} -body {
+    judge m1_fingers {{box Metal1 0 0 5 1} {box Metal1 0.5 1 1 4} {box Metal1 1.2 1 1.7 4}} m1_e_um
+} -result {1 0.200}
+
+test m1-neck {the notches beside a short neck between two wide parts are judged by their own run} -body {
+    judge m1_neck {{box Metal1 0 0 5 2} {box Metal1 5 0.9 5.15 1.1} {box Metal1 5.15 0 10 2}} m1_e_um
+} -result {0 none}
+
 test tm2-inductor {TopMetal2 inside IND is no wide line} -body {
     judge tm2_inductor [concat [case::pair TopMetal2 5.2 4.99 2 51] {{box IND -1 -1 154 14}}] tm2_br_um
 } -result {0 none}
