@@ -67,6 +67,16 @@ test lu-diagonal-over {a tie corner 14.2 um away on both axes is 20.082 um away}
         1 [expr {14.2 * sqrt(2)}]
 } -result {1 1}
 
+test lu-diamond-under {a diamond tie whose near corner leaves 19.996 um passes} -body {
+    near [judge lu_diamond_under [concat [case::nplus 0 0 1 1] [case::diamond 20.49 0.5 0.5]] lu_b_um] \
+        0 [expr {hypot(19.99, 0.5)}]
+} -result {1 1}
+
+test lu-diamond-over {a diamond tie whose near corner leaves 20.026 um fails} -body {
+    near [judge lu_diamond_over [concat [case::nplus 0 0 1 1] [case::diamond 20.52 0.5 0.5]] lu_b_um] \
+        1 [expr {hypot(20.02, 0.5)}]
+} -result {1 1}
+
 test lu-stripe {an N+ stripe fails on its far end although its near end touches the reach of a tie} -body {
     judge lu_stripe [concat [case::nplus 0 0 30 1] [case::tie 31 0 32 1]] lu_b_um
 } -result {1 31.000}

@@ -55,6 +55,21 @@ proc gds::box {layer x0 y0 x1 y1} {
         [record 0x11 0x00]
 }
 
+# Write one boundary from a list of points in um
+proc gds::polygon {layer points} {
+    variable layers
+    lassign [dict get $layers $layer] number datatype
+    set coordinates {}
+    foreach value [concat $points [lrange $points 0 1]] {
+        lappend coordinates [units $value]
+    }
+    string cat [record 0x08 0x00] \
+        [record 0x0d 0x02 [binary format S $number]] \
+        [record 0x0e 0x02 [binary format S $datatype]] \
+        [record 0x10 0x03 [binary format I* $coordinates]] \
+        [record 0x11 0x00]
+}
+
 # Write one placement of a cell at an offset in um
 proc gds::place {cell x y} {
     string cat [record 0x0a 0x00] \
@@ -94,6 +109,12 @@ proc case::nplus {x0 y0 x1 y1} {
 # Draw a substrate tie with pSD over its Activ
 proc case::tie {x0 y0 x1 y1} {
     list [list box Activ $x0 $y0 $x1 $y1] [list box pSD $x0 $y0 $x1 $y1]
+}
+
+# Draw a substrate tie as a diamond about its centre
+proc case::diamond {x y half} {
+    set points [list [expr {$x - $half}] $y $x [expr {$y + $half}] [expr {$x + $half}] $y $x [expr {$y - $half}]]
+    list [list polygon Activ $points] [list polygon pSD $points]
 }
 
 # Draw a wide line and a neighbour beside it over a given run
