@@ -4,6 +4,7 @@ import argparse
 import math
 import os
 import sys
+import traceback
 
 try:
     import klayout.db as db
@@ -28,13 +29,14 @@ LAYERS = {
 
 LU_B = 20.0
 
-# name, layer, space, width above which a line is wide, run above which the space applies
+# Rule, layer, least space, and the width and run above which it applies
 SPACING = [("M1.e", "Metal1", 0.22, 0.3, 1.0), ("M1.f", "Metal1", 0.6, 10.0, 10.0)]
 for number in range(2, 6):
     SPACING.append((f"M{number}.e", f"Metal{number}", 0.24, 0.39, 1.0))
     SPACING.append((f"M{number}.f", f"Metal{number}", 0.6, 10.0, 10.0))
 SPACING.append(("TM2.bR", "TopMetal2", 5.0, 5.0, 50.0))
 
+# Use a 256-point disk, which keeps a 20 um distance within 2 nm
 CIRCLE_POINTS = 256
 SHOWN = 10
 
@@ -170,6 +172,7 @@ def check_latchup(regions, dbu):
     return outside_bound.count()
 
 
+# Index the wide-part edges by the line they lie on
 def segment_index(edges):
     index = {}
     others = []
@@ -183,6 +186,7 @@ def segment_index(edges):
     return index, db.Edges(others)
 
 
+# Clip a metal edge to the wide-part edges along it
 def wide_parts(edge, index, others):
     if edge.p1.y == edge.p2.y:
         low, high = sorted((edge.p1.x, edge.p2.x))
@@ -201,6 +205,7 @@ def wide_parts(edge, index, others):
     return list((db.Edges([edge]) & others).each())
 
 
+# Measure how far one edge runs beside another
 def projected_run(part, other):
     length = part.length()
     if length == 0:
@@ -322,4 +327,9 @@ if __name__ == "__main__":
     except CannotRun as reason:
         sys.stdout.flush()
         print(f"rules cannot run: {reason}", file=sys.stderr)
+        sys.exit(2)
+    except Exception:
+        sys.stdout.flush()
+        traceback.print_exc()
+        print("rules cannot run: the script stopped on an error", file=sys.stderr)
         sys.exit(2)
