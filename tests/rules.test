@@ -93,6 +93,22 @@ test lu-subcell {a tie in a placed subcell counts at its placed position} -body 
     list $code [figure $output lu_b_um]
 } -result {0 19.990}
 
+test lu-turned {a tie in a subcell turned by 90 degrees counts where it lands} -body {
+    set path [gds::write [file join $folder lu_turned.gds] [dict create \
+        top [list {box Activ 0 0 2 2} {place tied 20.99 0 90} {box Metal1 0 5 0.2 8}] \
+        tied [case::tie 0 0 2 1]]]
+    lassign [run_rules $path top] code output
+    list $code [figure $output lu_b_um]
+} -result {0 19.990}
+
+test lu-array {the second tie of an arrayed subcell counts} -body {
+    set path [gds::write [file join $folder lu_array.gds] [dict create \
+        top [list {box Activ 0 0 2 2} {array tied -50 0 2 1 69.99 10} {box Metal1 0 5 0.2 8}] \
+        tied [case::tie 0 0 1 2]]]
+    lassign [run_rules $path top] code output
+    list $code [figure $output lu_b_um]
+} -result {0 19.990}
+
 test lu-nwell-tie {P+ Activ inside NWell is no substrate tie} -body {
     judge lu_nwell_tie [concat [case::nplus 0 0 2 2] [case::tie 5 0 6 2] {{box NWell 4 -1 7 3} {box Metal1 0 5 0.2 8}}] lu_b_um 0
 } -result {1 none}

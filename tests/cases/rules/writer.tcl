@@ -70,11 +70,29 @@ proc gds::polygon {layer points} {
         [record 0x11 0x00]
 }
 
-# Write one placement of a cell at an offset in um
-proc gds::place {cell x y} {
+# Write one placement of a cell at an offset in um, turned counterclockwise by an angle in degrees
+proc gds::place {cell x y {angle 0}} {
+    set turn ""
+    if {$angle != 0} {
+        set turn [record 0x1a 0x01 [binary format S 0]][record 0x1c 0x05 [real8 $angle]]
+    }
     string cat [record 0x0a 0x00] \
-        [record 0x12 0x06 [name $cell]] \
+        [record 0x12 0x06 [name $cell]] $turn \
         [record 0x10 0x03 [binary format I2 [list [units $x] [units $y]]]] \
+        [record 0x11 0x00]
+}
+
+# Write an array of placements with a column and row pitch in um
+proc gds::array {cell x y columns rows pitch_x pitch_y} {
+    set corners [list $x $y [expr {$x + $columns * $pitch_x}] $y $x [expr {$y + $rows * $pitch_y}]]
+    set points {}
+    foreach value $corners {
+        lappend points [units $value]
+    }
+    string cat [record 0x0b 0x00] \
+        [record 0x12 0x06 [name $cell]] \
+        [record 0x13 0x02 [binary format S2 [list $columns $rows]]] \
+        [record 0x10 0x03 [binary format I* $points]] \
         [record 0x11 0x00]
 }
 
