@@ -7,6 +7,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tests cases rules writer.tcl]
 
 set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "/opt/eda/bin/python3"}]
+set kit [file join [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}] ihp-sg13g2 libs.tech klayout tech]
 set script [file join $root scripts rules.py]
 set folder [file join $root build tests rules]
 file delete -force $folder
@@ -252,13 +253,13 @@ proc kit_value {values key} {
 }
 
 test kit-layers {every layer number matches the kit layer properties} -body {
-    set handle [open [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech klayout tech sg13g2.lyp]]
+    set handle [open [file join $kit sg13g2.lyp]]
     set properties [read $handle]
     close $handle
     set wrong {}
     foreach {- name source} [regexp -all -inline -line {^layer (\S+) (\S+)$} [exec $python $script --list]] {
-        set kit [expr {[string match *.* $name] ? $name : "$name.drawing"}]
-        if {![regexp "<name>[string map {. \\.} $kit]</name>\\s*<source>(\[^<@\]+)" $properties -> number]
+        set kit_name [expr {[string match *.* $name] ? $name : "$name.drawing"}]
+        if {![regexp "<name>[string map {. \\.} $kit_name]</name>\\s*<source>(\[^<@\]+)" $properties -> number]
                 || $number ne $source} {
             lappend wrong $name
         }
@@ -267,7 +268,7 @@ test kit-layers {every layer number matches the kit layer properties} -body {
 } -result {}
 
 test kit-bounds {every bound matches the kit rule values} -body {
-    set handle [open [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech klayout tech drc rule_decks sg13g2_tech_default.json]]
+    set handle [open [file join $kit drc rule_decks sg13g2_tech_default.json]]
     set values [read $handle]
     close $handle
     set listing [exec $python $script --list]
