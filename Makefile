@@ -1,7 +1,8 @@
 # lahar-demod build and checks
 
 PDK_ROOT ?= /opt/pdk
-export PDK_ROOT
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PDK_ROOT PYTHON_EXE
 
 CELLS := bias ota_fd multiplier ota_se
 NETLISTS := $(CELLS:%=build/spice/%.spice)
@@ -9,7 +10,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_HOME := build/xschem-home
 JOBS ?= 4
 
-.PHONY: all netlist sim test check crossings tables clean
+.PHONY: all netlist sim test check rules crossings tables clean
 
 all: netlist
 
@@ -34,6 +35,10 @@ crossings: netlist
 # Write the operating-condition tables for the datasheet
 tables: netlist
 	tclsh scripts/tables.tcl $(JOBS)
+
+# Measure LU.b and the wide-line spacing on the multiplier layout
+rules:
+	$(PYTHON_EXE) scripts/rules.py build/gds/multiplier.gds multiplier
 
 # Type out the schematics that scripts draw
 xschem/multiplier.sch: xschem/multiplier_sch.py
