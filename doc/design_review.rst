@@ -43,3 +43,49 @@ The architecture was reviewed before design work by reviewers who had no part in
      - serious
      - R3 is split between rhigh and rppd so that opposite film skews stay inside +-30 %, and a gain run with the films skewed both ways is kept as a row of the project.
      - gain_skew bench at -40, 27 and 105 C and 3.0 V, where OUT swings furthest (project rows gain_skew_rppd_high and gain_skew_rhigh_high)
+
+Review of the first schematic
+-----------------------------
+
+The first channel schematic met every row, and was then driven as a user will (IBIAS as a parameter, loads and sources on VREFO and OUT, the bridge resistance swept). The plan's changes for those findings were read once more, which raised the last four cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 35 27
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Every level is IBIAS times an rppd resistor. At fast_hot and 3.0 V the nonlinearity rose from 1.45 % at 10 uA to 2.36 % at 9 uA, where M3, M6, M13 and M16 left saturation by 43 mV.
+     - serious
+     - IBIAS is the sensor chip's V/R current of the same rppd film, modelled in the benches by 1.30 V over 130 kOhm of kit rppd with a ±5 % generator error. Vov0 was raised to 0.58 V and the cascode bias resistors are rppd.
+     - project rows nonlinearity_ibias and margin_* of the linearity bench at every corner with IBIAS 5 % low and high
+   * - VREFO was the unbuffered 50 kOhm divider tap. The lowpass reference leg pulled it to 1.620 V, C4 coupled 33 to 44 mV peak to peak of 2f ripple onto it, and 100 kOhm at slow_cold put OUT below its 0.3 V limit.
+     - serious
+     - The tap (VMID) is filtered in the bias cell and buffered by a second ota_se as a unity follower in the lahar level.
+     - loop_vrefo (pm_vrefo row) and the vrefo_load bench (project rows vrefo_shift and vrefo_ripple)
+   * - OUT rings with a pin or probe load. At 20 pF the lowpass margin was 34.8 deg at fast_hot and 42.8 deg at tt.
+     - moderate
+     - None in the circuit, since OUT is specified into 2 pF for an on-chip converter. The margins at 10 and 20 pF on OUT and VREFO are recorded for the datasheet.
+     - `make tables` (doc/conditions.md)
+   * - The gain is R2/(R1 + Rs), so it depends on the bridge's own resistance (preamp gain 22.95 at 175 Ohm per side, 16.65 at 1 kOhm).
+     - moderate
+     - None in the circuit, since a larger R1 would cost the noise row. The gain against Rs is recorded for the datasheet.
+     - `make tables` (doc/conditions.md)
+   * - Vov0 also sets x_min = 1.5(0.5 s - 0.2), so at s = 0.9 the output devices reach -25 mV of overdrive.
+     - serious
+     - The V/R IBIAS holds s within the generator's ±5 %, and Vov0 is 0.58 V.
+     - project row margin_x (least overdrive of M4-class devices over the grid, at least 50 mV)
+   * - With s = 1.2 at slow_cold and 3.0 V, the window between M3's saturation and the tail's headroom was only 0.158 V wide.
+     - serious
+     - The V/R IBIAS keeps s near 1, and the margins are judged at the crossings.
+     - margin rows at every corner, and the crossing runs of the linearity and loop_multiplier benches (doc/crossings.md)
+   * - The bottom margin was counted from VDA, while M3's drain is DA, which the regulators hold 30 to 70 mV higher. The hand margin of 90 mV was 24 mV in the run.
+     - serious
+     - Margins are counted from DA. The linearity bench copies M3's terminal voltages onto a bench device and takes its vdss.
+     - project row margin_drain
+   * - LVS will compare devices that only one side has, since the layout holds dummies and split fingers and the schematic held CW1-CW9.
+     - moderate
+     - The dummies and finger splits are in the schematic, and the multiplier's wire loads left it once it was drawn.
+     - the lvs check of signoff/multiplier.toml

@@ -4,6 +4,8 @@ Each note gives the failure as it was met, its cause and the fix. Figures come f
 
 ## Bias
 
+**Mirrors out of saturation hot, again.** With the levels judged at IBIAS 5 % low, the PMOS mirror devices MP1, MP3, MP5 and MP7 had -0.09 to +0.6 mV of saturation margin at fast_hot and the NMOS mirrors 19 to 25 mV (linearity bench, margin_bias_mv). The self-biasing resistors R1 and R2 were rhigh, whose I·R drop falls by a fifth at 105 C. They are now 40 kOhm of rppd, so with the V/R IBIAS their drop holds at 0.40 V, and the least bias margin is 74 mV at fast_hot.
+
 **Input mirror out of saturation at fast_hot.** The self-biased cascode first used 30 kOhm of rhigh, and with fast resistors at 105 C its drop fell to about 0.18 V, so MN1 sat at Vds = 0.16 V. 40 kOhm keeps the drop at 0.25 V or more at every corner.
 
 **Vov0 of M1/M2 short by 60 mV.** VCMI was first set as the replica plus 0.44 V, on the idea that the replica carries 0.06 V of overdrive. The multiplier was sized for the replica plus 0.50 V, and 0.44 V raised its nonlinearity to 1.3 to 1.5 %. R3 is now 50 kOhm, and the levels VDA, REFCM and VREFO were trimmed to 85 kOhm, 130 kOhm and 100 kOhm at the same time.
@@ -17,6 +19,8 @@ Each note gives the failure as it was met, its cause and the fix. Figures come f
 **Regulator loops oscillated.** With 0.6 pF on DA the loops crossed at 9 to 35 MHz with negative margin, and 5.4 pF alone gave 49 degrees because of the SA and tail-gate poles at the low-current grid corner. A 7.35 pF cap_cmim with 3.1 kOhm in series (zero near 7 MHz) gives at least 61.8 degrees over the twenty loops (loop_multiplier bench).
 
 **Output noise of 54 nV/rtHz.** Flicker noise of M1, M2, M11 and M12 at L = 2 um dominated at 10 kHz. L = 6 um brings the output noise to 36.8 nV/rtHz.
+
+**Output devices at threshold at the grid corners.** With IBIAS from the V/R generator, the least overdrive of M4-class devices over the grid (x_min less the 0.4 V reference peak) was 15 mV at tt, 1.6 mV at slow_cold and 18.5 mV at fast_hot at 3.0 V, and -32 mV at slow_cold with IBIAS 5 % low (linearity bench, margin_x_mv). Vov0 = 0.50 V gives x_min = 1.5 x 0.3 = 0.45 V only in the square law, and the runs gave 0.415 V. R3 of the bias cell is now 58 kOhm, so Vov0 is 0.58 V and the least overdrive is 67 mV at every corner with IBIAS within 5 %. The tails keep at least 190 mV of saturation margin at 3.0 V.
 
 ## ota_fd and preamp
 
@@ -45,6 +49,8 @@ Each note gives the failure as it was met, its cause and the fix. Figures come f
 **Systematic offset of 0.64 mV.** The degenerated load held one drain near 1.2 V while the other sat at the second-stage Vgs. A narrower second stage and less degeneration bring it to 0.36 mV, which still puts OUT 4.8 mV below VREFO at tt (0.15 mV referred to the bridge). It is not removed.
 
 **VREF leg shortened by the divider resistance.** A 1.95 MOhm R4 on the VREF side, meant to absorb the 50 kOhm Thevenin resistance of the VREFO divider, put OUT 31 mV above VREFO. The divider drop moves VREFO itself, and OUT follows the node it is given, so both legs are 2 MOhm.
+
+**Corner parameters lost in command benches.** The loop benches read the bench sources after the corner's header, so a deck default such as the 2 pF load overrode the value of a run's point, and a 20 pF run printed the 2 pF margin (83.5 degrees). loop.tcl and gain.tcl now repeat the header's parameters after the deck, and the 20 pF run gives 43.1 degrees at tt.
 
 **Loop margin read 5 degrees high.** Voltage injection alone at the amplifier gate overstated the margin, because the 480 um² gate is not a high impedance against the summing node near 5 MHz. Every loop bench combines voltage and current injection.
 
