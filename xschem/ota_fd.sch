@@ -137,7 +137,7 @@ iteration singular at -40 C} -920 55 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} -420 0 0 0 {name=C1 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -420 -30 0 1 {name=l71 lab=Z1}
 C {lab_pin.sym} -420 30 0 1 {name=l72 lab=OP}
-T {0.5 pF Miller cap, loop crossover
+T {0.49 pF Miller cap, loop crossover
 near 7 MHz} -500 55 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R2 w=4e-6 l=30.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 1 {name=l73 lab=X2}
@@ -147,7 +147,7 @@ shape as R1} -80 55 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 420 0 0 0 {name=C2 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l75 lab=Z2}
 C {lab_pin.sym} 420 30 0 1 {name=l76 lab=ON}
-T {0.5 pF Miller cap, same as C1} 340 55 0 0 0.15 0.15 {}
+T {0.49 pF Miller cap, same as C1} 340 55 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 2520 0 0 0 {name=R5 w=4e-6 l=1.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2520 -30 0 1 {name=l77 lab=OP}
 C {lab_pin.sym} 2520 30 0 1 {name=l78 lab=OUTP}
@@ -161,12 +161,12 @@ T {115 Ohm, same as R5} 2860 55 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 840 0 0 0 {name=R3 w=0.5e-6 l=110e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 840 -30 0 1 {name=l81 lab=OUTP}
 C {lab_pin.sym} 840 30 0 1 {name=l82 lab=CMS}
-T {360 kOhm sense, light load on the
+T {326 kOhm sense, light load on the
 outputs} 760 55 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 1260 0 0 0 {name=R4 w=0.5e-6 l=110e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1260 -30 0 1 {name=l83 lab=OUTN}
 C {lab_pin.sym} 1260 30 0 1 {name=l84 lab=CMS}
-T {360 kOhm sense, same as R3} 1180 55 0 0 0.15 0.15 {}
+T {326 kOhm sense, same as R3} 1180 55 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1680 0 0 0 {name=C3 model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1680 -30 0 1 {name=l85 lab=OUTP}
 C {lab_pin.sym} 1680 30 0 1 {name=l86 lab=CMS}
