@@ -4,7 +4,8 @@ multiplier dc grid
 
 * supply and bias
 vdd vdd 0 {vdd}
-xbias vdd 0 ibias ibpre ibmul iblpf vcmi vda refcm vrefo bias
+xbias vdd 0 ibias ibpre ibmul iblpf ibref vcmi vda refcm vmid bias
+xbuf vdd 0 vmid vrefo vrefo ibref ota_se
 rpre vdd ibpre 100k
 
 * ports about VCMI and REFCM, 100 Ohm sources

@@ -5,7 +5,8 @@ lowpass amplifier loop
 * supply and bias
 vdd vdd 0 {vdd}
 .include sources.sp
-xbias vdd 0 ibias ibpre ibmul iblpf vcmi vda refcm vrefo bias
+xbias vdd 0 ibias ibpre ibmul iblpf ibref vcmi vda refcm vmid bias
+xbuf vdd 0 vmid vrefo vrefo ibref ota_se
 rpre vdd ibpre 100k
 
 * multiplier at rest as the source, ports held by 100 Ohm sources

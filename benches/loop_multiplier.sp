@@ -5,7 +5,8 @@ multiplier regulator loops
 * supply and bias
 vdd vdd 0 {vdd}
 .include sources.sp
-xbias vdd 0 ibias ibpre ibmul iblpf vcmi vda refcm vrefo bias
+xbias vdd 0 ibias ibpre ibmul iblpf ibref vcmi vda refcm vmid bias
+xbuf vdd 0 vmid vrefo vrefo ibref ota_se
 rpre vdd ibpre 100k
 
 * ports held at one point of the dc grid, 100 Ohm sources

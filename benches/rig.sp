@@ -18,6 +18,7 @@ vrefn refns refcm sin(0 {-vref} {fref})
 rrefp refps refp 1k
 rrefn refns refn 1k
 
-* channel and its 2 pF load
+* channel with 2 pF on each converter input
 xdut vdd 0 inp inn refp refn refcm ibias out vrefo lahar
 cload out 0 2p
+cvrefo vrefo 0 2p

@@ -5,13 +5,32 @@ source [file join [file dirname [info script]] measure.tcl]
 set root [file normalize [file join [file dirname [info script]] ..]]
 set folder $env(SIGNOFF_DIR)
 
+# Find the ports of a subckt in any of the given netlist texts
+proc subckt_ports {texts model} {
+    foreach text $texts {
+        set joined [regsub -all {\n\+} $text " "]
+        foreach line [split $joined \n] {
+            set words [regexp -all -inline {\S+} $line]
+            if {[string tolower [lindex $words 0]] eq ".subckt"
+                    && [string equal -nocase [lindex $words 1] $model]} {
+                return [lsearch -all -inline -not -glob [lrange $words 2 end] *=*]
+            }
+        }
+    }
+    error "no subckt $model to look up a port in"
+}
+
 # Split a net at one instance and add the two injection sources
 #
 # The instance's pins on the net move to NET__probe. With side driver the
 # instance drives the net, so NET__probe is the driven side (a) and NET the
 # loaded side (b); with side load it is the other way round. Each source's
 # magnitude is the sum of the parameters of the loops that share it.
-proc insert_probe {text subckt instance net side tag voltages currents} {
+#
+# A port name moves only the pin on that port of the instance's subckt. A
+# unity follower has its inverting input and its output on one net, and its
+# subckt can be shared with other loops, so it is split at its own pin.
+proc insert_probe {text subckt instance net side tag voltages currents {port ""} {library {}}} {
     set lines [split $text \n]
     set inside 0
     set found 0
@@ -37,15 +56,34 @@ proc insert_probe {text subckt instance net side tag voltages currents} {
             while {$model_index > 1 && [string match *=* [lindex $words $model_index]]} {
                 incr model_index -1
             }
-            set replaced 0
-            for {set index 1} {$index < $model_index} {incr index} {
-                if {[string equal -nocase [lindex $words $index] $net]} {
-                    lset words $index "${net}__probe"
-                    incr replaced
+            set pins [lrange $words 1 [expr {$model_index - 1}]]
+            if {$port ne ""} {
+                set model [lindex $words $model_index]
+                set ports [subckt_ports [list $text {*}$library] $model]
+                set position [lsearch -exact -nocase $ports $port]
+                if {$position < 0} {
+                    error "subckt $model has no port $port"
+                }
+                if {[llength $ports] != [llength $pins]} {
+                    error "instance $instance has [llength $pins] pins and $model [llength $ports] ports"
+                }
+                if {![string equal -nocase [lindex $pins $position] $net]} {
+                    error "port $port of $instance is on [lindex $pins $position], not on $net"
+                }
+                set selected [list [expr {$position + 1}]]
+            } else {
+                set selected {}
+                for {set index 1} {$index < $model_index} {incr index} {
+                    if {[string equal -nocase [lindex $words $index] $net]} {
+                        lappend selected $index
+                    }
                 }
             }
-            if {$replaced == 0} {
+            if {[llength $selected] == 0} {
                 error "instance $instance in $subckt has no pin on $net"
+            }
+            foreach index $selected {
+                lset words $index "${net}__probe"
             }
             set line [join $words " "]
             incr found
@@ -71,8 +109,8 @@ foreach {name loop} $loops {
     set signs [dict get {single {1} dm {1 -1} cm {1 1}} [dict get $loop mode]]
     set index 0
     foreach probe [dict get $loop probes] sign $signs {
-        lassign $probe file subckt path instance net side
-        set site [list $file $subckt $instance $net $side]
+        lassign $probe file subckt path instance net side port
+        set site [list $file $subckt $instance $net $side $port]
         if {![dict exists $sites $site]} {
             dict set sites $site tag probe[dict size $sites]
             dict set sites $site voltages {}
@@ -95,11 +133,13 @@ set edits [dict create]
 dict for {site settings} $sites {
     dict lappend edits [lindex $site 0] [list {*}[lrange $site 1 end] [dict get $settings tag] [dict get $settings voltages] [dict get $settings currents]]
 }
+set library [list [measure::slurp $env(SIGNOFF_NETLIST)]]
 foreach {file changes} $edits {
     set source [expr {$file eq "cells" ? $env(SIGNOFF_NETLIST) : [file join $root $file]}]
     set text [measure::slurp $source]
     foreach change $changes {
-        set text [insert_probe $text {*}$change]
+        lassign $change subckt instance net side port tag voltages currents
+        set text [insert_probe $text $subckt $instance $net $side $tag $voltages $currents $port $library]
     }
     set copy [file join $folder probed_[file tail $source]]
     set handle [open $copy w]

@@ -3,7 +3,10 @@
 .subckt lahar VDD VSS INP INN REFP REFN REFCM IBIAS OUT VREFO
 
 * bias and levels
-xbias VDD VSS IBIAS IB_PRE IB_MUL IB_LPF VCMI VDA REFCM VREFO bias
+xbias VDD VSS IBIAS IB_PRE IB_MUL IB_LPF IB_REF VCMI VDA REFCM VMID bias
+
+* output reference, unity follower from the filtered divider tap
+xbuf VDD VSS VMID VREFO VREFO IB_REF ota_se
 
 * preamp, inverting
 xpre VDD VSS INP INN XP XN VCMI IB_PRE preamp

@@ -19,9 +19,7 @@ XR4N3 RN2 RN3 VSS rppd w=0.5e-6 l=984.4e-6 m=1 b=0
 XR4N4 RN3 NM VSS rppd w=0.5e-6 l=984.4e-6 m=1 b=0
 
 * reference R4, same 2M as the feedback side
-* Keep this leg at 2M and do not subtract the 50k Thevenin resistance of the
-* VREFO divider. The drop across that 50k then moves VREF and OUT together,
-* and OUT at zero input sits on the loaded VREF (1.95M would put it 31 mV above).
+* Keep this leg equal to the feedback side, so OUT at zero input sits on VREF.
 XR4P1 VREF RP1 VSS rppd w=0.5e-6 l=984.4e-6 m=1 b=0
 XR4P2 RP1 RP2 VSS rppd w=0.5e-6 l=984.4e-6 m=1 b=0
 XR4P3 RP2 RP3 VSS rppd w=0.5e-6 l=984.4e-6 m=1 b=0

@@ -97,4 +97,23 @@ test loop-missing-instance {a probe on an instance that is not there fails} -con
     run_loop [file join $folder bad.tcl]
 } -returnCodes error -match glob -result {*found 0 instances rmissing*}
 
+test loop-follower {a follower split at its own inverting pin gives the textbook margin and leaves its twin closed} -constraints ngspice -body {
+    set output [run_loop loop_follower.tcl]
+    set probed [::tcltest::viewFile probed_cells.spice [file join [temporaryDirectory] run_loop_follower]]
+    list [expr {abs([figure $output pm_deg] - $margin) < 0.5}] \
+        [regexp -line {^xb in1 out1__probe out1 opamp$} $probed] \
+        [regexp -line {^xc in2 out2 out2 opamp$} $probed] \
+        [regexp -line {^rf inn n 9k$} $probed]
+} -result {1 1 1 1}
+
+test loop-follower-port {a port that the subckt lacks fails} -constraints ngspice -body {
+    set folder [makeDirectory badport]
+    set handle [open [file join $folder badport.tcl] w]
+    puts $handle "set deck [file join $cases loop_follower.sp]"
+    puts $handle {set loops {main {mode single probes {{cells followers xw xb out1 load minus}}}}}
+    puts $handle {set points {rest {}}}
+    close $handle
+    run_loop [file join $folder badport.tcl]
+} -returnCodes error -match glob -result {*subckt opamp has no port minus*}
+
 cleanupTests

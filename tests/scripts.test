@@ -127,4 +127,36 @@ test linearity-short {a grid with missing points fails} -body {
     run_script linearity.tcl $short
 } -returnCodes error -match glob -result {*256 points, 289 wanted*}
 
+# Write a VREFO record of DC level and 2f ripple, peak to peak
+proc write_reference {folder name level ripple} {
+    set handle [open [file join $folder $name] w]
+    for {set n 0} {$n <= 8000} {incr n} {
+        set time [expr {$n * 1e-6}]
+        puts $handle "$time [expr {$level + 0.5 * $ripple * cos(4 * $::pi * 1e4 * $time)}]"
+    }
+    close $handle
+}
+
+test vrefo-figures {a 0.3 mV drop with 0.6 mV of ripple under the load} -body {
+    set loaded [makeDirectory vrefo]
+    write_reference $loaded vrefo_free.txt 1.6500 0.2e-3
+    write_reference $loaded vrefo_loaded.txt 1.6497 0.6e-3
+    set output [run_script vrefo_load.tcl $loaded]
+    list [figure $output vrefo_shift_mv] [figure $output vrefo_ripple_mv]
+} -result {0.3000 0.6000}
+
+test vrefo-swapped {swapped runs keep the shift magnitude and take the other ripple} -body {
+    set swapped [makeDirectory vrefo_swapped]
+    write_reference $swapped vrefo_free.txt 1.6497 0.6e-3
+    write_reference $swapped vrefo_loaded.txt 1.6500 0.2e-3
+    set output [run_script vrefo_load.tcl $swapped]
+    list [figure $output vrefo_shift_mv] [figure $output vrefo_ripple_mv]
+} -result {0.3000 0.2000}
+
+test vrefo-missing {a missing loaded run fails} -body {
+    set partial [makeDirectory vrefo_partial]
+    write_reference $partial vrefo_free.txt 1.6500 0.2e-3
+    run_script vrefo_load.tcl $partial
+} -returnCodes error -match glob -result {*no data file*vrefo_loaded.txt*}
+
 cleanupTests

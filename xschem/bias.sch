@@ -10,10 +10,11 @@ C {ipin.sym} -400 -720 0 0 {name=p3 lab=IBIAS}
 C {iopin.sym} -400 -680 0 0 {name=p4 lab=IB_PRE}
 C {iopin.sym} -400 -640 0 0 {name=p5 lab=IB_MUL}
 C {iopin.sym} -400 -600 0 0 {name=p6 lab=IB_LPF}
-C {opin.sym} -400 -560 0 0 {name=p7 lab=VCMI}
-C {opin.sym} -400 -520 0 0 {name=p8 lab=VDA}
-C {opin.sym} -400 -480 0 0 {name=p9 lab=REFCM}
-C {opin.sym} -400 -440 0 0 {name=p10 lab=VREFO}
+C {iopin.sym} -400 -560 0 0 {name=p7 lab=IB_REF}
+C {opin.sym} -400 -520 0 0 {name=p8 lab=VCMI}
+C {opin.sym} -400 -480 0 0 {name=p9 lab=VDA}
+C {opin.sym} -400 -440 0 0 {name=p10 lab=REFCM}
+C {opin.sym} -400 -400 0 0 {name=p11 lab=VMID}
 T {input mirror} 0 -320 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=R1 w=0.5e-6 l=77.55e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -230 0 1 {name=l1 lab=IBIAS}
@@ -72,6 +73,18 @@ C {lab_pin.sym} 780 150 0 0 {name=l34 lab=NX}
 C {lab_pin.sym} 820 180 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 820 150 0 1 {name=l36 lab=VSS}
 T {1:1 with MN1} 860 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 350 0 0 {name=MN14 l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 320 0 1 {name=l105 lab=IB_REF}
+C {lab_pin.sym} 780 350 0 0 {name=l106 lab=IBIAS}
+C {lab_pin.sym} 820 380 0 1 {name=l107 lab=NS6}
+C {lab_pin.sym} 820 350 0 1 {name=l108 lab=VSS}
+T {cascode} 860 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 500 0 0 {name=MN13 l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 470 0 1 {name=l109 lab=NS6}
+C {lab_pin.sym} 780 500 0 0 {name=l110 lab=NX}
+C {lab_pin.sym} 820 530 0 1 {name=l111 lab=VSS}
+C {lab_pin.sym} 820 500 0 1 {name=l112 lab=VSS}
+T {1:1 with MN1, VREFO follower} 860 490 0 0 0.2 0.2 {}
 T {PMOS reference branch} 1050 -720 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1050 0 0 0 {name=MN10 l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1070 -30 0 1 {name=l37 lab=PB}
@@ -174,13 +187,13 @@ C {lab_pin.sym} 1930 -100 0 0 {name=l96 lab=NX}
 C {lab_pin.sym} 1970 -70 0 1 {name=l97 lab=VSS}
 C {lab_pin.sym} 1970 -100 0 1 {name=l98 lab=VSS}
 T {plain mirror, REFCM can sit at 0.4 V} 2010 -110 0 0 0.2 0.2 {}
-T {VREFO divider} 2450 -720 0 0 0.3 0.3 {}
+T {VDD/2 divider} 2450 -720 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 2450 -450 0 0 {name=R6 w=0.5e-6 l=194.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2450 -480 0 1 {name=l99 lab=VDD}
-C {lab_pin.sym} 2450 -420 0 1 {name=l100 lab=VREFO}
-T {100k, lowpass follows the loaded node} 2480 -460 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2450 -420 0 1 {name=l100 lab=VMID}
+T {100k, buffered by the VREFO follower} 2480 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2450 -300 0 0 {name=R7 w=0.5e-6 l=194.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2450 -330 0 1 {name=l101 lab=VREFO}
+C {lab_pin.sym} 2450 -330 0 1 {name=l101 lab=VMID}
 C {lab_pin.sym} 2450 -270 0 1 {name=l102 lab=VSS}
 T {100k, equal to R6} 2480 -310 0 0 0.2 0.2 {}
 T {level bypass} 2750 -720 0 0 0.3 0.3 {}
@@ -188,3 +201,7 @@ C {sg13g2_pr/cap_cmim.sym} 2750 -450 0 0 {name=C3 model=cap_cmim w=51.6e-6 l=51.
 C {lab_pin.sym} 2750 -480 0 1 {name=l103 lab=VCMI}
 C {lab_pin.sym} 2750 -420 0 1 {name=l104 lab=VSS}
 T {4 pF, holds VCMI against the gate coupling of the CMFB pair} 2780 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2450 -150 0 0 {name=C4 model=cap_cmim w=72.6e-6 l=72.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2450 -180 0 1 {name=l113 lab=VMID}
+C {lab_pin.sym} 2450 -120 0 1 {name=l114 lab=VSS}
+T {8 pF puts the 50k tap's pole at 0.4 MHz, a decade below the follower crossover, so the follower's input gates cannot move VMID with its loop} 2480 -160 0 0 0.2 0.2 {}

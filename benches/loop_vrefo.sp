@@ -1,0 +1,25 @@
+VREFO follower loop in the channel
+.include ../spice/lahar.spice
+.include ../spice/preamp.spice
+.include ../spice/lowpass.spice
+.param cvrefo=2p
+
+* supply and bias current
+vdd vdd 0 {vdd}
+.include sources.sp
+
+* balanced bridge, 500 Ohm per side about vdd/2
+vexc exc 0 {vdd/2}
+rbp exc inp 500
+rbn exc inn 500
+
+* reference at rest, 1k each side
+rrefp refcm refp 1k
+rrefn refcm refn 1k
+
+* channel with the converter load on OUT and the user load on VREFO
+xdut vdd 0 inp inn refp refn refcm ibias out vrefo lahar
+cload out 0 2p
+cvrefo vrefo 0 {cvrefo}
+rvrefo vrefo 0 100k
+.end
