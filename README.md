@@ -6,7 +6,7 @@ lahar-demod is a lock-in readout channel for an AC-excited resistive bridge, bui
  bridge ──INP/INN──► preamp ──XP/XN──► multiplier ──OP/ON──► lowpass ──► OUT (2 pF)
  (1 kOhm arms)       26 dB, CMFB       two cores, V12·V34    1 kHz       VREFO
  reference ─REFP/REFN───────────────────►─YP/YN┘
- IBIAS ──► bias ──► IB_PRE, IB_MUL, IB_LPF, VCMI, VDA, REFCM, VREFO
+ IBIAS ──► bias ──► IB_PRE, IB_MUL, IB_LPF, IB_REF, VCMI, VDA, REFCM, VMID ──► follower ──► VREFO (2 pF)
 ```
 
 The nominal conversion gain is 40 V/V: OUT moves by 40 mV, relative to VREFO, for each millivolt of in-phase peak amplitude at the bridge.
@@ -60,7 +60,7 @@ The project needs these tools on the machine, outside the package manager: ngspi
 | REFCM | output | reference common mode, 1.30 V less one PMOS threshold, for the reference source to float on |
 | IBIAS | input | 10 uA bias current into the pin |
 | OUT | output | DC output, VREFO + 40 V/V times the in-phase bridge amplitude, drives 2 pF |
-| VREFO | output | output reference, VDD/2 from a 2 x 100 kOhm divider |
+| VREFO | output | output reference, VDD/2 from a 2 x 100 kOhm divider buffered by a unity follower, drives 2 pF and 100 kOhm |
 
 ## Cells
 
@@ -68,21 +68,21 @@ Leaf cells are xschem schematics in xschem/, netlisted by `make netlist` into bu
 
 | Cell | Source | Contents |
 |---|---|---|
-| bias | xschem/bias.sch | self-biased cascode NMOS mirrors from IBIAS, a PMOS cascode branch, VCMI (NMOS threshold replica plus 0.50 V), VDA (0.85 V), REFCM (1.30 V less a PMOS replica), VREFO divider |
+| bias | xschem/bias.sch | self-biased cascode NMOS mirrors from IBIAS, a PMOS cascode branch, VCMI (NMOS threshold replica plus 0.50 V), VDA (0.85 V), REFCM (1.30 V less a PMOS replica), VMID divider with an 8 pF cap_cmim, IB_REF for the follower |
 | ota_fd | xschem/ota_fd_sch.py | two-stage Miller, PMOS input, continuous-time CMFB with resistive sense and a PMOS error pair injecting into the first stage |
 | multiplier | xschem/multiplier_sch.py | two square-rooting cores with inverted ports, summed into 6.8 kOhm rppd loads, four drain regulators that mirror their current into the PMOS tails |
 | ota_se | xschem/ota_se.sch | two-stage Miller, PMOS input, degenerated NMOS mirror load |
 | preamp | spice/preamp.spice | ota_fd with R1 = 2 kOhm and R2 = 50 kOhm rppd per side |
 | lowpass | spice/lowpass.spice | ota_se with R3 = 54.6 kOhm rhigh plus 101.4 kOhm rppd, R4 = 2 MOhm rppd and C4 = 80 pF cap_cmim per side |
-| lahar | spice/lahar.spice | the channel, with 500 kOhm rhigh from REFP and REFN to REFCM |
+| lahar | spice/lahar.spice | the channel, with 500 kOhm rhigh from REFP and REFN to REFCM and an ota_se unity follower from VMID to VREFO, which also drives the lowpass reference leg |
 
 The multiplier departs from a single core. One core left a V12·V34² term from mobility reduction worth 5.9 % of full scale, so a second core with both ports inverted is summed at OP/ON, as the architecture allows. R3 is split between rhigh and rppd so that the gain stays within 30 % of typical when the two resistor films move apart (gain_skew bench). doc/design_review.rst lists the review findings and their fixes, and doc/failures.md every design failure met.
 
 ## Benches
 
-Every bench instantiates the bias cell, so VCMI, VDA, REFCM and VREFO move with the corner. The bridge is a bench model with 1 kOhm arms about VDD/2, the reference comes from two 0.2 V peak sines floating on REFCM through 1 kOhm each, and IBIAS is 10 uA with 10 MOhm in parallel. OUT is loaded with 2 pF. Transient benches run 80 carrier cycles (8 ms) and average over the last 40. Every run uses `rshunt=1e12` (1 TOhm from every node to ground), because without it the operating point at -40 C fails on the nodes between series poly resistors. Where gmin and source stepping still fail (the preamp at slow_cold), ngspice reaches the operating point by its pseudo-transient method. The scripts accept that only when ngspice reports it finished, and the loop benches then check the operating state before judging a loop.
+Every bench instantiates the bias cell, so VCMI, VDA, REFCM and VREFO move with the corner. The bridge is a bench model with 1 kOhm arms about VDD/2, the reference comes from two 0.2 V peak sines floating on REFCM through 1 kOhm each, and IBIAS is 10 uA with 10 MOhm in parallel. OUT and VREFO are each loaded with 2 pF, as the converter that reads them. Transient benches run 80 carrier cycles (8 ms) and average over the last 40. Every run uses `rshunt=1e12` (1 TOhm from every node to ground), because without it the operating point at -40 C fails on the nodes between series poly resistors. Where gmin and source stepping still fail (the preamp at slow_cold), ngspice reaches the operating point by its pseudo-transient method. The scripts accept that only when ngspice reports it finished, and the loop benches then check the operating state before judging a loop.
 
-The CPU time below is the wall time of the single-threaded runs in a full signoff run of commit ae20a06 on a loaded 8-core machine. The gain_skew bench gained its temperature points later, and its figure is a single `signoff sim` of that bench.
+The CPU time below is the wall time of the single-threaded runs in a full signoff run of commit ae20a06 on a loaded 8-core machine. The gain_skew bench gained its temperature points later, and its figure is a single `signoff sim` of that bench. The loop_vrefo and vrefo_load figures also come from single `signoff sim` runs.
 
 | Bench | Kind | Runs | CPU time |
 |---|---|---|---|
@@ -96,6 +96,8 @@ The CPU time below is the wall time of the single-threaded runs in a full signof
 | loop_preamp, loop_preamp_cm | Tcl command, Tian's double injection | 3 corners | 16 s and 15 s |
 | loop_lowpass | Tcl command | 3 corners | 4 s |
 | loop_multiplier | Tcl command, 4 loops at 5 grid points | 3 corners | 74 s |
+| loop_vrefo | Tcl command, follower loop with 100 kOhm and 2 pF on VREFO | 3 corners | 4 s |
+| vrefo_load | deck, 2 transients without and with 100 kOhm on VREFO | 3 corners | 32 to 40 s |
 
 The measurement scripts in scripts/ are Tcl: measure.tcl holds the cycle average, ripple, k·x·y fit, rejection, phase margin and crossover, the typical-corner header and the ngspice log check. The tests in tests/ feed them signals with known answers, swapped inputs and broken files, and run the loop script on a textbook loop through ngspice.
 
