@@ -201,7 +201,7 @@ C {sg13g2_pr/cap_cmim.sym} 2750 -450 0 0 {name=C3 model=cap_cmim w=51.6e-6 l=51.
 C {lab_pin.sym} 2750 -480 0 1 {name=l103 lab=VCMI}
 C {lab_pin.sym} 2750 -420 0 1 {name=l104 lab=VSS}
 T {4 pF, holds VCMI against the gate coupling of the CMFB pair} 2780 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2450 -150 0 0 {name=C4 model=cap_cmim w=72.6e-6 l=72.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2450 -150 0 0 {name=C4 model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2450 -180 0 1 {name=l113 lab=VMID}
 C {lab_pin.sym} 2450 -120 0 1 {name=l114 lab=VSS}
-T {8 pF puts the 50k tap's pole at 0.4 MHz, a decade below the follower crossover, so the follower's input gates cannot move VMID with its loop} 2480 -160 0 0 0.2 0.2 {}
+T {4 pF puts the 50k tap's pole at 0.8 MHz, below the follower crossover, so the follower's input gates cannot couple its loop into VMID. It buys 7 degrees of margin, and a larger cap buys none} 2480 -160 0 0 0.2 0.2 {}

@@ -68,7 +68,7 @@ Leaf cells are xschem schematics in xschem/, netlisted by `make netlist` into bu
 
 | Cell | Source | Contents |
 |---|---|---|
-| bias | xschem/bias.sch | self-biased cascode NMOS mirrors from IBIAS, a PMOS cascode branch, VCMI (NMOS threshold replica plus 0.50 V), VDA (0.85 V), REFCM (1.30 V less a PMOS replica), VMID divider with an 8 pF cap_cmim, IB_REF for the follower |
+| bias | xschem/bias.sch | self-biased cascode NMOS mirrors from IBIAS, a PMOS cascode branch, VCMI (NMOS threshold replica plus 0.50 V), VDA (0.85 V), REFCM (1.30 V less a PMOS replica), VMID divider with a 4 pF cap_cmim, IB_REF for the follower |
 | ota_fd | xschem/ota_fd_sch.py | two-stage Miller, PMOS input, continuous-time CMFB with resistive sense and a PMOS error pair injecting into the first stage |
 | multiplier | xschem/multiplier_sch.py | two square-rooting cores with inverted ports, summed into 6.8 kOhm rppd loads, four drain regulators that mirror their current into the PMOS tails |
 | ota_se | xschem/ota_se.sch | two-stage Miller, PMOS input, degenerated NMOS mirror load |
