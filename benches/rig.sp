@@ -18,6 +18,7 @@ vrefn refns refcm sin(0 {-vref} {fref})
 rrefp refps refp 1k
 rrefn refns refn 1k
 
-* channel and its 2 pF load
+* channel and its converter loads
 xdut vdd 0 inp inn refp refn refcm ibias out vrefo lahar
 cload out 0 {cload}
+cvrefo vrefo 0 {cload}
