@@ -80,7 +80,7 @@ set wr_singlescale
 op
 let ibias_ua = i(vibias) * 1e6
 print ibias_ua
-foreach device xmn1 xmn2 xmn3 xmn4 xmn5 xmn6 xmn7 xmn8 xmn9 xmn10 xmn11
+foreach device xmn1 xmn2 xmn3 xmn4 xmn5 xmn6 xmn7 xmn8 xmn9 xmn10 xmn11 xmn13 xmn14
   let margin = 1e3 * (@n.xbias.{$device}.nsg13_hv_nmos[vds] - @n.xbias.{$device}.nsg13_hv_nmos[vdss])
   echo "margin_bias_{$device}_mv = $&margin"
 end

@@ -119,7 +119,7 @@ proc write_grid {folder gain bow {points 17} {full 0.4}} {
 }
 
 # Write the margin lines of a linearity run log, 100 mV unless given
-proc write_margins {folder margins {bias_count 19}} {
+proc write_margins {folder margins {bias_count 21}} {
     set names {}
     foreach device {1 2 11 12 3 6 13 16 9 10 19 20} {
         lappend names margin_sat_xc${device}_mv
@@ -207,9 +207,9 @@ test linearity-missing-margin {a log without a device's margin fails} -body {
 test linearity-bias-count {a log with a bias margin short fails} -body {
     set few [makeDirectory few]
     write_grid $few 0.81 0
-    write_margins $few {} 18
+    write_margins $few {} 20
     run_script linearity.tcl $few
-} -returnCodes error -match glob -result {*18 bias cell margins, 19 wanted*}
+} -returnCodes error -match glob -result {*20 bias cell margins, 21 wanted*}
 
 # Write a VREFO record of DC level and 2f ripple, peak to peak
 proc write_reference {folder name level ripple} {
