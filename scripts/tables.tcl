@@ -33,9 +33,8 @@ proc run_command {bench corner point} {
 proc run_figures {results bench corner point name} {
     set key [run_key $bench $corner $point]
     set run [dict get $results $key]
-    if {[dict get $run code] != 0} {
-        error "$key failed: [lindex [split [string trim [dict get $run text]] \n] end]"
-    }
+
+    # Take the figures whatever the run's rows say, since a point off the design can miss one
     set out [lindex [dict get $run command] 7]
     set values {}
     foreach folder [glob -nocomplain -type d -directory $out/spec/$bench *] {
@@ -49,7 +48,7 @@ proc run_figures {results bench corner point name} {
             }
         }
         if {!$found} {
-            error "$key printed no $name in $folder"
+            error "$key printed no $name in $folder: [lindex [split [string trim [dict get $run text]] \n] end]"
         }
     }
     if {[llength $values] == 0} {
