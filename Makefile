@@ -8,11 +8,20 @@ NETLISTS := $(CELLS:%=build/spice/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_HOME := build/xschem-home
 
-.PHONY: all netlist sim test check clean
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= /opt/eda/bin/python3
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
 
-all: netlist
+.PHONY: all netlist layout layout-png sim test check clean
+
+all: netlist layout
 
 netlist: $(NETLISTS)
+
+layout: build/gds/multiplier.gds
+
+layout-png: doc/multiplier_layout.png
 
 # Run the channel at the typical corner and print its figures
 sim: netlist
@@ -23,7 +32,7 @@ test:
 	tclsh tests/all.tcl
 
 # Run the tests and every signoff configuration
-check: netlist
+check: netlist layout
 	bash scripts/check.sh
 
 # Type out the schematics that scripts draw
@@ -39,6 +48,19 @@ build/spice/%.spice: xschem/%.sch
 	HOME=$(abspath $(XSCHEM_HOME)) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(@D)) -N $(@F) $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+
+# Draw the multiplier in Magic, then add the resistor EXTBlock that Magic leaves out
+build/gds/multiplier.gds: layout/multiplier.tcl layout/extblock.py
+	@mkdir -p build/layout $(@D)
+	rm -f build/layout/*.mag build/layout/*.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/multiplier.tcl > magic.log 2>&1 \
+	  || { tail -n 20 magic.log; exit 1; }
+	@grep -q 'Error parsing' build/layout/magic.log && { grep 'Error parsing' build/layout/magic.log; exit 1; } || true
+	$(PYTHON_EXE) layout/extblock.py build/layout/multiplier.gds $@
+
+# Render the multiplier GDS for the documentation
+doc/multiplier_layout.png: build/gds/multiplier.gds layout/render.py
+	klayout -zz -r layout/render.py -rd gds=$< -rd png=$@
 
 clean:
 	rm -rf build

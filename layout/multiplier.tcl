@@ -1,0 +1,448 @@
+# Multiplier layout
+
+# Sizes in um. They must equal those of the P dict in xschem/multiplier_sch.py.
+set wn 5.25;  set ln 6;   set ngn 2
+set wp 9.3;   set lp 5.4; set ngp 2
+set wr 2;     set lr 52.5; set segments 2
+set wt 5;     set lt 0.5; set ngt 20; set wd 5; set ngd 1
+set wi 10;    set li 1;   set ngi 1; set skew 4
+set wm 1;     set lm 1;   set mir 4
+set wbias 2;  set lbias 2; set ngbias 4; set ngtp 1
+set cc_w 70;  set cc_l 70; set rz_l 12
+set tail_group 4
+
+# Routing pitch and clearances
+set track 0.8
+set bus_w 0.3
+set line_w 0.2
+set via_w 0.2
+set gap 1.2
+set well_margin 1.0
+
+cellname rename (UNNAMED) multiplier
+units microns
+snap internal
+
+# Paint and via helpers
+proc grid {v} { return [expr {round($v * 200.0) / 200.0}] }
+
+# Coordinates go to Magic in its internal units of 5 nm, because microns are
+# rounded on the way in and can leave a via too small for its cut.
+proc internal {v} { return [expr {round($v * 200.0)}]i }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [internal [expr {min($x1, $x2)}]] [internal [expr {min($y1, $y2)}]] \
+        [internal [expr {max($x1, $x2)}]] [internal [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc via {layers x y} {
+    global via_w
+    set h [expr {$via_w / 2.0}]
+    foreach layer $layers { rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}] }
+}
+
+proc hline {layer y x1 x2 w} {
+    set h [expr {$w / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $h}] [expr {$y - $h}] [expr {max($x1, $x2) + $h}] [expr {$y + $h}]
+}
+
+proc vline {layer x y1 y2 w} {
+    set h [expr {$w / 2.0}]
+    set end [expr {$h + 0.06}]
+    rect $layer [expr {$x - $h}] [expr {min($y1, $y2) - $end}] [expr {$x + $h}] [expr {max($y1, $y2) + $end}]
+}
+
+proc pad {layers x y {size 0.42}} {
+    set h [expr {$size / 2.0}]
+    foreach layer $layers { rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}] }
+}
+
+# Device placement
+# Each generator cell is drawn about its own centre, so an instance is moved by
+# its bounding box centre to put that centre at x, y.
+proc place {name device x y args} {
+    box values 0um 0um 0um 0um
+    magic::gencell sg13g2::$device $name {*}$args
+    select cell $name
+    set b [box values]
+    set dx [grid [expr {$x - ([lindex $b 0] + [lindex $b 2]) / 2.0}]]
+    set dy [grid [expr {$y - ([lindex $b 1] + [lindex $b 3]) / 2.0}]]
+    if {$dx >= 0} { move e [internal $dx] } else { move w [internal [expr {-$dx}]] }
+    if {$dy >= 0} { move n [internal $dy] } else { move s [internal [expr {-$dy}]] }
+    select clear
+}
+
+proc label_at {name label} {
+    findlabel $name/$label
+    set b [box values]
+    return [lrange $b 0 1]
+}
+
+proc extent {name} {
+    select cell $name
+    set b [box values]
+    select clear
+    return $b
+}
+
+# Diffusion columns and gates of a transistor, left to right
+proc columns {name nf} {
+    if {$nf == 1} { return [list [label_at $name D] [label_at $name S]] }
+    set first [label_at $name D0]
+    set second [label_at $name S1]
+    set pitch [expr {[lindex $second 0] - [lindex $first 0]}]
+    set result {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend result [list [expr {[lindex $first 0] + $i * $pitch}] [lindex $first 1]]
+    }
+    return $result
+}
+
+proc gates {name nf} {
+    if {$nf == 1} { return [list [label_at $name G]] }
+    set result {}
+    for {set i 0} {$i < $nf} {incr i} { lappend result [label_at $name G$i] }
+    return $result
+}
+
+# Lengthen the gate pads of a short device away from its channel, because the
+# generator's pads of a 0.5 um gate are under the metal2 minimum area.
+proc widen_gates {name nf l} {
+    if {$l >= 1} { return }
+    set centre [lindex [lindex [columns $name $nf] 0] 1]
+    set h [expr {$l / 2.0 - 0.11}]
+    foreach point [gates $name $nf] {
+        lassign $point x y
+        set below [expr {2 * $centre - $y}]
+        rect metal2 [expr {$x - $h}] [expr {$y - 0.145}] [expr {$x + $h}] [expr {$y + 0.4}]
+        rect metal2 [expr {$x - $h}] [expr {$below - 0.4}] [expr {$x + $h}] [expr {$below + 0.145}]
+    }
+}
+
+# Terminals and buses
+# A terminal is a via2 on device metal2, joined by a vertical metal3 line to a
+# metal2 bus of its net above (up) or below (down) the row.
+set terminals {}
+proc term {row net side x y} {
+    global terminals
+    lappend terminals [list $row $net $side $x $y]
+}
+
+proc fet {row name nf drains gate sources {drain_side down} {gate_side up} {source_side down}} {
+    set cols [columns $name $nf]
+    for {set i 0} {$i <= $nf} {incr i} {
+        set point [lindex $cols $i]
+        if {$i % 2 == 0} { set net $drains; set side $drain_side } else { set net $sources; set side $source_side }
+        term $row $net $side {*}$point
+    }
+    foreach point [gates $name $nf] { term $row $gate $gate_side {*}$point }
+}
+
+# Substrate and well tie strips, with metal1 under metal2 pads at both ends
+proc tie {row net side kind x1 x2 y} {
+    if {$kind eq "p"} { set diff hvpsd; set cont hvpsc } else { set diff hvnsd; set cont hvnsc }
+    rect $diff [expr {$x1 - 0.07}] [expr {$y - 0.22}] [expr {$x2 + 0.07}] [expr {$y + 0.22}]
+    rect $cont $x1 [expr {$y - 0.1}] $x2 [expr {$y + 0.1}]
+    rect metal1 [expr {$x1 - 0.05}] [expr {$y - 0.15}] [expr {$x2 + 0.05}] [expr {$y + 0.15}]
+    foreach x [list [expr {$x1 + 0.3}] [expr {$x2 - 0.3}]] {
+        via via1 $x $y
+        pad metal2 $x $y
+        term $row $net $side $x $y
+    }
+}
+
+# Floorplan, bottom to top
+# Capacitors, regulators, input row with loads, the PMOS cross-quad and the tails.
+set cap_pitch [expr {$cc_w + 6}]
+set cap_y [expr {$cc_l / 2.0 + 1}]
+set reg_y [expr {$cc_l + 22}]
+set input_y [expr {$reg_y + 36}]
+set quad_low_y [expr {$input_y + 28}]
+set quad_high_y [expr {$quad_low_y + 22}]
+set tail_y [expr {$quad_high_y + 22}]
+set width [expr {4 * $cap_pitch}]
+
+set p_pitch [expr {$lp + 1.6}]
+set n_pitch [expr {$ln + 1.6}]
+set cell_w [expr {($ngp * 3 + 2) * $p_pitch}]
+set quad_gap 8
+set quad_x0 [expr {($width - 2 * $cell_w - $quad_gap) / 2.0}]
+
+# Input row, one dummy at each end
+set input_order {dummy M1 M2 M11 M12 M12 M11 M2 M1 dummy}
+set input_nets {M1 {DA XP} M2 {DB XN} M11 {DC XN} M12 {DD XP} dummy {VSS VSS}}
+set input_x0 [expr {$quad_x0 + 2}]
+set index 0
+foreach device $input_order {
+    set name N$index
+    set x [expr {$input_x0 + $index * $n_pitch + $n_pitch / 2.0}]
+    place $name sg13_hv_nmos $x $input_y w [expr {$wn / $ngn}] l $ln nf 1 m 1
+    lassign [dict get $input_nets $device] drain gate
+    if {$device eq "dummy"} { set gate VSS }
+    fet input $name 1 $drain $gate VSS down up down
+    incr index
+}
+set input_x1 [expr {$input_x0 + $index * $n_pitch}]
+set half [expr {$wn / $ngn / 2.0}]
+tie input VSS down p [expr {$input_x0 - 1}] [expr {$input_x1 + 1}] [expr {$input_y - $half - $gap - 0.4}]
+tie input VSS up p [expr {$input_x0 - 1}] [expr {$input_x1 + 1}] [expr {$input_y + $half + $gap + 0.4}]
+
+# Loads, segments in A B B A order between dummies
+set load_order {dummy R1A R2A R2B R1B dummy}
+set load_nets {R1A {OP OP1} R1B {VSS OP1} R2A {ON ON1} R2B {VSS ON1} dummy {VSS VSS}}
+set load_pitch [expr {$wr + 3}]
+set load_x0 [expr {$input_x1 + 6}]
+set index 0
+foreach device $load_order {
+    set name L$index
+    set x [expr {$load_x0 + $index * $load_pitch}]
+    place $name rppd $x $input_y w $wr l [expr {$lr / $segments}] bar 0 m 1
+    lassign [dict get $load_nets $device] top bottom
+    term load $top up {*}[label_at $name R1]
+    term load $bottom down {*}[label_at $name R2]
+    incr index
+}
+
+# PMOS cross-quad, cores on the diagonals
+# Each cell holds its three devices in A B C C B A order between two dummies.
+set cells {
+    A {SA {M3 DA YP} {M4 OP YN} {M5 ON YP}}
+    B {SB {M6 DB YP} {M7 ON YN} {M8 OP YP}}
+    C {SC {M13 DC YN} {M14 OP YP} {M15 ON YN}}
+    D {SD {M16 DD YN} {M17 ON YP} {M18 OP YN}}
+}
+set quad {{high A 0} {high C 1} {low D 0} {low B 1}}
+foreach entry $quad {
+    lassign $entry level letter column
+    set y [set quad_${level}_y]
+    set devices [dict get $cells $letter]
+    set source [lindex $devices 0]
+    set order [list dummy 1 2 3 3 2 1 dummy]
+    set x0 [expr {$quad_x0 + $column * ($cell_w + $quad_gap)}]
+    set index 0
+    foreach slot $order {
+        set name P$letter$index
+        set x [expr {$x0 + $index * $p_pitch + $p_pitch / 2.0}]
+        place $name sg13_hv_pmos $x $y w [expr {$wp / $ngp}] l $lp nf 1 m 1
+        if {$slot eq "dummy"} {
+            fet $level $name 1 $source $source $source down down down
+        } else {
+            lassign [lindex $devices $slot] device drain gate
+            fet $level $name 1 $drain $gate $source down up down
+        }
+        incr index
+    }
+    set half [expr {$wp / $ngp / 2.0}]
+    set tie_y [expr {$y - $half - $gap - 0.4}]
+    tie $level $source down n [expr {$x0 - 1.2}] [expr {$x0 + $cell_w + 1.2}] $tie_y
+    rect nwell [expr {$x0 - 1.2 - $well_margin}] [expr {$tie_y - $well_margin}] \
+        [expr {$x0 + $cell_w + 1.2 + $well_margin}] [expr {$y + $half + $well_margin + 0.5}]
+}
+
+# Tails in one well, groups of fingers interleaved A B C D D C B A
+set tail_nf $tail_group
+set groups [expr {$ngt / $tail_nf}]
+set pattern {A B C D D C B A}
+set tail_pitch [expr {$tail_nf * ($lt + 0.38) + 1.2}]
+set tail_count [expr {4 * $groups}]
+set tail_x0 [expr {($width - $tail_count * $tail_pitch) / 2.0}]
+for {set index 0} {$index < $tail_count} {incr index} {
+    set letter [lindex $pattern [expr {$index % 8}]]
+    set name T$index
+    set x [expr {$tail_x0 + $index * $tail_pitch + $tail_pitch / 2.0}]
+    place $name sg13_hv_pmos $x $tail_y w $wt l $lt nf $tail_nf m 1
+    widen_gates $name $tail_nf $lt
+    fet tail $name $tail_nf VDD T$letter S$letter up up down
+}
+set tail_x1 [expr {$tail_x0 + $tail_count * $tail_pitch}]
+set tie_y [expr {$tail_y + $wt / 2.0 + $gap + 0.8}]
+tie tail VDD up n [expr {$tail_x0 - 1.2}] [expr {$tail_x1 + 1.2}] $tie_y
+rect nwell [expr {$tail_x0 - 1.2 - $well_margin}] [expr {$tail_y - $wt / 2.0 - $well_margin - 0.5}] \
+    [expr {$tail_x1 + 1.2 + $well_margin}] [expr {$tie_y + $well_margin}]
+
+# Regulators above their capacitors, in the order of the quad's columns
+set regulators {A 0 D 1 B 2 C 3}
+foreach {letter slot} $regulators {
+    set x0 [expr {$slot * $cap_pitch + 3}]
+    set y $reg_y
+    set drain D$letter
+    set gate T$letter
+
+    # VDD well: bias source MR1 and tail diode MR6
+    place R${letter}1 sg13_hv_pmos [expr {$x0 + 4}] $y w $wbias l $lbias nf $ngtp m 1
+    fet reg R${letter}1 $ngtp CS$letter IB VDD up up up
+    place R${letter}6 sg13_hv_pmos [expr {$x0 + 9}] $y w [expr {$wd * $ngd}] l $lt nf $ngd m 1
+    fet reg R${letter}6 $ngd $gate $gate VDD up up up
+    widen_gates R${letter}6 $ngd $lt
+    set tie_y [expr {$y - $wi / 2.0 - 1.2}]
+    tie reg VDD down n [expr {$x0 + 1.5}] [expr {$x0 + 11.5}] $tie_y
+    rect nwell [expr {$x0 + 0.5}] [expr {$tie_y - $well_margin}] [expr {$x0 + 12.5}] [expr {$y + $wi / 2.0 + 1.0}]
+
+    # common-source well: sensing pair MR2 and MR3
+    set pair_x [expr {$x0 + 17}]
+    place R${letter}2 sg13_hv_pmos [expr {$pair_x + 1.5}] $y w $wi l $li nf $ngi m 1
+    fet reg R${letter}2 $ngi G$letter $drain CS$letter up up up
+    set skew_x [expr {$pair_x + 5 + $skew * ($li + 0.38) / 2.0}]
+    place R${letter}3 sg13_hv_pmos $skew_x $y w $wi l $li nf $skew m 1
+    fet reg R${letter}3 $skew VSS VDA CS$letter down up up
+    set pair_x1 [expr {$skew_x + $skew * ($li + 0.38) / 2.0 + 1.5}]
+    tie reg CS$letter down n [expr {$pair_x - 0.2}] [expr {$pair_x1 - 0.5}] $tie_y
+    rect nwell [expr {$pair_x - 1.2}] [expr {$tie_y - $well_margin}] [expr {$pair_x1 + 0.5}] [expr {$y + $wi / 2.0 + 1.0}]
+
+    # mirror MR4 and MR5 to the tail gate
+    set mirror_x [expr {$pair_x1 + 5}]
+    place R${letter}4 sg13_hv_nmos [expr {$mirror_x + 1.5}] $y w $wm l $lm nf 1 m 1
+    fet reg R${letter}4 1 G$letter G$letter VSS up up down
+    set out_x [expr {$mirror_x + 5 + $mir * ($lm + 0.38) / 2.0}]
+    place R${letter}5 sg13_hv_nmos $out_x $y w $wm l $lm nf $mir m 1
+    fet reg R${letter}5 $mir $gate G$letter VSS up up down
+    set mirror_x1 [expr {$out_x + $mir * ($lm + 0.38) / 2.0 + 1.5}]
+    tie reg VSS down p [expr {$mirror_x - 0.5}] [expr {$mirror_x1}] [expr {$y - $wm / 2.0 - $gap - 0.4}]
+
+    # zero resistor
+    set zero_x [expr {$mirror_x1 + 4}]
+    place R${letter}Z rppd $zero_x $y w 1 l $rz_l bar 0 m 1
+    term reg $drain up {*}[label_at R${letter}Z R1]
+    term reg Z$letter down {*}[label_at R${letter}Z R2]
+
+    # compensation capacitor, plates taken out on metal5 and metal6 tabs
+    set cap_x [expr {$slot * $cap_pitch + $cap_pitch / 2.0}]
+    place C$letter cap_cmim $cap_x $cap_y w $cc_w l $cc_l lmax $cc_l wmax $cc_w m 1
+    set top_y [expr {$cap_y + $cc_l / 2.0 + 3}]
+    rect metal6 [expr {$cap_x - 1.5}] [expr {$cap_y}] [expr {$cap_x + 1.5}] [expr {$top_y + 1.5}]
+    rect via5 [expr {$cap_x - 1}] [expr {$top_y - 0.5}] [expr {$cap_x + 1}] [expr {$top_y + 0.5}]
+    rect metal5 [expr {$cap_x - 1.5}] [expr {$top_y - 1}] [expr {$cap_x + 1.5}] [expr {$top_y + 1}]
+    via {via4 via3 via2} $cap_x $top_y
+    pad {metal4 metal3 metal2} $cap_x $top_y
+    term reg Z$letter down $cap_x $top_y
+    set plate_x [expr {$cap_x - $cc_w / 2.0 + 3}]
+    rect metal5 [expr {$plate_x - 1}] [expr {$cap_y + $cc_l / 2.0}] [expr {$plate_x + 1}] [expr {$top_y + 1}]
+    via {via4 via3 via2} $plate_x $top_y
+    pad {metal4 metal3 metal2} $plate_x $top_y
+    term reg VSS down $plate_x $top_y
+}
+
+# Bias diode MB beside regulator C
+set mb_x [expr {$zero_x + 12}]
+place MB sg13_hv_pmos $mb_x $reg_y w [expr {$wbias * $ngbias / $ngbias}] l $lbias nf $ngbias m 1
+fet reg MB $ngbias IB IB VDD up up up
+set mb_half [expr {$ngbias * ($lbias + 0.38) / 2.0 + 1.5}]
+set tie_y [expr {$reg_y - $wi / 2.0 - 1.2}]
+tie reg VDD down n [expr {$mb_x - $mb_half + 0.5}] [expr {$mb_x + $mb_half - 0.5}] $tie_y
+rect nwell [expr {$mb_x - $mb_half - 0.5}] [expr {$tie_y - $well_margin}] \
+    [expr {$mb_x + $mb_half + 0.5}] [expr {$reg_y + $wi / 2.0 + 1.0}]
+
+# Bus tracks, nearest the devices first; nets on one track must not overlap
+set half_load [expr {$lr / $segments / 2.0 + 1.5}]
+set rows [dict create \
+    tail [list $tail_y 5.5 -4.1 {TA TB TC TD VDD} {SA SB SC SD}] \
+    high [list $quad_high_y 3.7 -5.1 {YP YN} {{DA DC} OP ON {SA SC}}] \
+    low [list $quad_low_y 3.7 -5.1 {YP YN} {{DD DB} OP ON {SD SB}}] \
+    input [list $input_y 4.0 -4.0 {XP XN VSS} {DA DB DC DD VSS}] \
+    load [list $input_y $half_load [expr {-$half_load}] {OP ON VSS} {OP1 ON1 VSS}] \
+    reg [list $reg_y 6.6 -7.3 {{CSA CSD CSB CSC} {GA GD GB GC} IB VDA VDD {DA DB} {DD DC} {TA TB} {TD TC}} \
+        {VSS VDD {CSA CSD CSB CSC} {ZA ZD ZB ZC}}]]
+
+proc bus_y {row side net} {
+    global rows track
+    lassign [dict get $rows $row] y up down up_tracks down_tracks
+    if {$side eq "up"} { set tracks $up_tracks; set base [expr {$y + $up}]; set step $track } \
+    else { set tracks $down_tracks; set base [expr {$y + $down}]; set step [expr {-$track}] }
+    set index 0
+    foreach slot $tracks {
+        if {[lsearch -exact $slot $net] >= 0} { return [expr {$base + $index * $step}] }
+        incr index
+    }
+    error "no $side track for $net in row $row"
+}
+
+# Terminal lines
+set verticals {}
+set buses [dict create]
+foreach entry $terminals {
+    lassign $entry row net side x y
+    set by [bus_y $row $side $net]
+    via via2 $x $y
+    via via2 $x $by
+    vline metal3 $x $y $by $line_w
+    lappend verticals [list $x [expr {min($y, $by)}] [expr {max($y, $by)}]]
+    dict lappend buses "$row $side $net" $x
+}
+
+# Channels of metal4 on both sides of the core
+set left_nets {YP YN VSS DA DD SA SD TA TD}
+set right_nets {OP ON VDD IB VDA DB DC SB SC TB TC}
+set core_x0 [expr {$quad_x0 - 2}]
+set core_x1 [expr {$quad_x0 + 2 * $cell_w + $quad_gap + 2}]
+
+proc stack_points {net} {
+    global buses
+    set points {}
+    dict for {key xs} $buses {
+        lassign $key row side name
+        if {$name eq $net} { lappend points [bus_y $row $side $net] }
+    }
+    return $points
+}
+
+proc clear_at {x points taken} {
+    global verticals
+    foreach used $taken { if {abs($used - $x) < 0.8} { return 0 } }
+    foreach y $points {
+        foreach line $verticals {
+            lassign $line vx y1 y2
+            if {abs($vx - $x) < 0.75 && $y > $y1 - 0.5 && $y < $y2 + 0.5} { return 0 }
+        }
+    }
+    return 1
+}
+
+set channel [dict create]
+set taken {}
+foreach {nets start step} [list $left_nets $core_x0 -1 $right_nets $core_x1 1] {
+    set x $start
+    foreach net $nets {
+        set points [stack_points $net]
+        if {[llength $points] < 2} { continue }
+        while {![clear_at $x $points $taken]} { set x [expr {$x + $step * 0.2}] }
+        dict set channel $net $x
+        lappend taken $x
+        vline metal4 $x [tcl::mathfunc::min {*}$points] [tcl::mathfunc::max {*}$points] $bus_w
+        foreach y $points {
+            via {via2 via3} $x $y
+            rect metal3 [expr {$x - 0.21}] [expr {$y - 0.21}] [expr {$x + 0.21}] [expr {$y + 0.21}]
+        }
+        set x [expr {$x + $step * $track}]
+    }
+}
+
+# Buses
+dict for {key xs} $buses {
+    lassign $key row side net
+    if {[dict exists $channel $net]} { lappend xs [dict get $channel $net] }
+    hline metal2 [bus_y $row $side $net] [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $bus_w
+}
+
+# Port labels on the first bus of each port
+set ports {VDD VSS XP XN YP YN OP ON VDA IB}
+set index 0
+foreach net $ports {
+    incr index
+    dict for {key xs} $buses {
+        lassign $key row side name
+        if {$name ne $net} { continue }
+        set y [bus_y $row $side $net]
+        set x [lindex $xs 0]
+        box values [internal [expr {$x - 0.1}]] [internal [expr {$y - 0.1}]] [internal [expr {$x + 0.1}]] [internal [expr {$y + 0.1}]]
+        label $net c metal2
+        port make $index
+        break
+    }
+}
+
+# Write the GDS
+select top cell
+save multiplier
+gds write multiplier
+quit -noprompt
