@@ -287,7 +287,7 @@ foreach {letter slot} $regulators {
     place R${letter}3 sg13_hv_pmos $skew_x $y w $wi l $li nf $skew m 1
     fet reg R${letter}3 $skew VSS VDA CS$letter down up up
     set pair_x1 [expr {$skew_x + $skew * ($li + 0.38) / 2.0 + 1.5}]
-    tie reg CS$letter down n [expr {$pair_x - 0.2}] [expr {$pair_x1 - 0.5}] $tie_y
+    tie reg CS$letter up n [expr {$pair_x - 0.2}] [expr {$pair_x1 - 0.5}] $tie_y
     rect nwell [expr {$pair_x - 1.2}] [expr {$tie_y - $well_margin}] [expr {$pair_x1 + 0.5}] [expr {$y + $wi / 2.0 + 1.0}]
 
     # mirror MR4 and MR5 to the tail gate
@@ -342,7 +342,7 @@ set rows [dict create \
     input [list $input_y 4.0 -4.0 {XP XN VSS} {DA DB DC DD VSS}] \
     load [list $input_y $half_load [expr {-$half_load}] {OP ON VSS} {OP1 ON1 VSS}] \
     reg [list $reg_y 6.6 -7.3 {{CSA CSD CSB CSC} {GA GD GB GC} IB VDA VDD {DA DB} {DD DC} {TA TB} {TD TC}} \
-        {VSS VDD {CSA CSD CSB CSC} {ZA ZD ZB ZC}}]]
+        {VSS VDD {ZA ZD ZB ZC}}]]
 
 proc bus_y {row side net} {
     global rows track
