@@ -9,7 +9,7 @@ set wi 10;    set li 1;   set ngi 1; set skew 4
 set wm 1;     set lm 1;   set mir 4
 set wbias 2;  set lbias 2; set ngbias 4; set ngtp 1
 set cc_w 70;  set cc_l 70; set rz_l 12
-set tail_group 4
+set tail_group 4              ;# tail fingers in one interleaved group
 
 # Routing pitch and clearances
 set track 0.8
@@ -38,6 +38,8 @@ proc rect {layer x1 y1 x2 y2} {
 
 proc via {layers x y} {
     global via_w
+    set x [grid $x]
+    set y [grid $y]
     set h [expr {$via_w / 2.0}]
     foreach layer $layers { rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}] }
 }
@@ -77,13 +79,6 @@ proc label_at {name label} {
     findlabel $name/$label
     set b [box values]
     return [lrange $b 0 1]
-}
-
-proc extent {name} {
-    select cell $name
-    set b [box values]
-    select clear
-    return $b
 }
 
 # Diffusion columns and gates of a transistor, left to right
@@ -152,16 +147,34 @@ proc tie {row net side kind x1 x2 y} {
     }
 }
 
-# Floorplan, bottom to top
-# Capacitors, regulators, input row with loads, the PMOS cross-quad and the tails.
+# Row heights and bus bases, from the device sizes
+proc half_span {l nf} { return [expr {$nf * ($l + 0.38) / 2.0 + 0.15}] }
 set cap_pitch [expr {$cc_w + 6}]
-set cap_y [expr {$cc_l / 2.0 + 1}]
-set reg_y [expr {$cc_l + 22}]
-set input_y [expr {$reg_y + 36}]
-set quad_low_y [expr {$input_y + 28}]
-set quad_high_y [expr {$quad_low_y + 22}]
-set tail_y [expr {$quad_high_y + 22}]
 set width [expr {4 * $cap_pitch}]
+set half_load [expr {$lr / $segments / 2.0 + 1.5}]
+set half_n [expr {$wn / $ngn / 2.0}]
+set half_p [expr {$wp / $ngp / 2.0}]
+set reg_half [tcl::mathfunc::max [expr {$wi / 2.0}] [expr {$wbias / 2.0}] [expr {$wd / 2.0}] \
+    [expr {$wm / 2.0}] [expr {$rz_l / 2.0 + 0.5}]]
+set input_up [expr {$half_n + $gap + 1.5}]
+set quad_up [expr {$half_p + 1.4}]
+set quad_down [expr {$half_p + $gap + 1.5}]
+set tail_up [expr {$wt / 2.0 + $gap + 2.0}]
+set tail_down [expr {$wt / 2.0 + 1.6}]
+set reg_up [expr {$reg_half + 1.6}]
+set reg_down [expr {$reg_half + 2.3}]
+set row_gap 2
+
+# Place the rows bottom to top
+set cap_y [expr {$cc_l / 2.0 + 1}]
+set top_y [expr {$cap_y + $cc_l / 2.0 + 3}]
+set reg_y [expr {$top_y + 1 + 2 * $track + $reg_down + $row_gap}]
+set below_input [tcl::mathfunc::max [expr {$input_up + 4 * $track}] [expr {$half_load + 2 * $track}]]
+set above_input [tcl::mathfunc::max [expr {$input_up + 2 * $track}] [expr {$half_load + 2 * $track}]]
+set input_y [expr {$reg_y + $reg_up + 8 * $track + $row_gap + $below_input}]
+set quad_low_y [expr {$input_y + $above_input + $row_gap + $quad_down + 3 * $track}]
+set quad_high_y [expr {$quad_low_y + $quad_up + $track + $row_gap + $quad_down + 3 * $track}]
+set tail_y [expr {$quad_high_y + $quad_up + $track + $row_gap + $tail_down + 3 * $track}]
 
 set p_pitch [expr {$lp + 1.6}]
 set n_pitch [expr {$ln + 1.6}]
@@ -169,7 +182,7 @@ set cell_w [expr {($ngp * 3 + 2) * $p_pitch}]
 set quad_gap 8
 set quad_x0 [expr {($width - 2 * $cell_w - $quad_gap) / 2.0}]
 
-# Input row, one dummy at each end
+# Place the input row, one dummy at each end
 set input_order {dummy M1 M2 M11 M12 M12 M11 M2 M1 dummy}
 set input_nets {M1 {DA XP} M2 {DB XN} M11 {DC XN} M12 {DD XP} dummy {VSS VSS}}
 set input_x0 [expr {$quad_x0 + 2}]
@@ -184,11 +197,11 @@ foreach device $input_order {
     incr index
 }
 set input_x1 [expr {$input_x0 + $index * $n_pitch}]
-set half [expr {$wn / $ngn / 2.0}]
-tie input VSS down p [expr {$input_x0 - 1}] [expr {$input_x1 + 1}] [expr {$input_y - $half - $gap - 0.4}]
-tie input VSS up p [expr {$input_x0 - 1}] [expr {$input_x1 + 1}] [expr {$input_y + $half + $gap + 0.4}]
+set tie_offset [expr {$half_n + $gap + 0.4}]
+tie input VSS down p [expr {$input_x0 - 1}] [expr {$input_x1 + 1}] [expr {$input_y - $tie_offset}]
+tie input VSS up p [expr {$input_x0 - 1}] [expr {$input_x1 + 1}] [expr {$input_y + $tie_offset}]
 
-# Loads, segments in A B B A order between dummies
+# Place the loads, segments in A B B A order between dummies
 set load_order {dummy R1A R2A R2B R1B dummy}
 set load_nets {R1A {OP OP1} R1B {VSS OP1} R2A {ON ON1} R2B {VSS ON1} dummy {VSS VSS}}
 set load_pitch [expr {$wr + 3}]
@@ -204,7 +217,7 @@ foreach device $load_order {
     incr index
 }
 
-# PMOS cross-quad, cores on the diagonals
+# Place the PMOS cross-quad, cores on the diagonals
 # Each cell holds its three devices in A B C C B A order between two dummies.
 set cells {
     A {SA {M3 DA YP} {M4 OP YN} {M5 ON YP}}
@@ -233,27 +246,25 @@ foreach entry $quad {
         }
         incr index
     }
-    set half [expr {$wp / $ngp / 2.0}]
-    set tie_y [expr {$y - $half - $gap - 0.4}]
+    set tie_y [expr {$y - $half_p - $gap - 0.4}]
     tie $level $source down n [expr {$x0 - 1.2}] [expr {$x0 + $cell_w + 1.2}] $tie_y
     rect nwell [expr {$x0 - 1.2 - $well_margin}] [expr {$tie_y - $well_margin}] \
-        [expr {$x0 + $cell_w + 1.2 + $well_margin}] [expr {$y + $half + $well_margin + 0.5}]
+        [expr {$x0 + $cell_w + 1.2 + $well_margin}] [expr {$y + $half_p + $well_margin + 0.5}]
 }
 
-# Tails in one well, groups of fingers interleaved A B C D D C B A
-set tail_nf $tail_group
-set groups [expr {$ngt / $tail_nf}]
+# Place the tails in one well, finger groups interleaved A B C D D C B A
+set groups [expr {$ngt / $tail_group}]
 set pattern {A B C D D C B A}
-set tail_pitch [expr {$tail_nf * ($lt + 0.38) + 1.2}]
+set tail_pitch [expr {2 * [half_span $lt $tail_group] + 1.2}]
 set tail_count [expr {4 * $groups}]
 set tail_x0 [expr {($width - $tail_count * $tail_pitch) / 2.0}]
 for {set index 0} {$index < $tail_count} {incr index} {
     set letter [lindex $pattern [expr {$index % 8}]]
     set name T$index
     set x [expr {$tail_x0 + $index * $tail_pitch + $tail_pitch / 2.0}]
-    place $name sg13_hv_pmos $x $tail_y w $wt l $lt nf $tail_nf m 1
-    widen_gates $name $tail_nf $lt
-    fet tail $name $tail_nf VDD T$letter S$letter up up down
+    place $name sg13_hv_pmos $x $tail_y w $wt l $lt nf $tail_group m 1
+    widen_gates $name $tail_group $lt
+    fet tail $name $tail_group VDD T$letter S$letter up up down
 }
 set tail_x1 [expr {$tail_x0 + $tail_count * $tail_pitch}]
 set tie_y [expr {$tail_y + $wt / 2.0 + $gap + 0.8}]
@@ -261,55 +272,70 @@ tie tail VDD up n [expr {$tail_x0 - 1.2}] [expr {$tail_x1 + 1.2}] $tie_y
 rect nwell [expr {$tail_x0 - 1.2 - $well_margin}] [expr {$tail_y - $wt / 2.0 - $well_margin - 0.5}] \
     [expr {$tail_x1 + 1.2 + $well_margin}] [expr {$tie_y + $well_margin}]
 
-# Regulators above their capacitors, in the order of the quad's columns
+# Place one transistor of a regulator row at the cursor and move the cursor on
+proc next_fet {name device l nf w} {
+    global cursor reg_y
+    set half [half_span $l $nf]
+    set x [expr {$cursor + $half}]
+    place $name $device $x $reg_y w $w l $l nf $nf m 1
+    set cursor [expr {$x + $half + 2.0}]
+    return $x
+}
+
+# Close a well or substrate tie under the devices placed since start
+proc close_group {net side kind start} {
+    global cursor reg_y reg_half well_margin
+    set end [expr {$cursor - 2.0}]
+    set tie_y [expr {$reg_y - $reg_half - 1.2}]
+    tie reg $net $side $kind [expr {$start - 1.0}] [expr {$end + 1.0}] $tie_y
+    if {$kind eq "n"} {
+        rect nwell [expr {$start - 1.1 - $well_margin}] [expr {$tie_y - $well_margin}] \
+            [expr {$end + 1.1 + $well_margin}] [expr {$reg_y + $reg_half + $well_margin}]
+    }
+    set cursor [expr {$end + 6.0}]
+}
+
+# Place the regulators above their capacitors, in the order of the quad's columns
 set regulators {A 0 D 1 B 2 C 3}
 foreach {letter slot} $regulators {
-    set x0 [expr {$slot * $cap_pitch + 3}]
-    set y $reg_y
+    set cursor [expr {$slot * $cap_pitch + 4}]
     set drain D$letter
     set gate T$letter
 
-    # VDD well: bias source MR1 and tail diode MR6
-    place R${letter}1 sg13_hv_pmos [expr {$x0 + 4}] $y w $wbias l $lbias nf $ngtp m 1
+    # Place the bias source MR1 and tail diode MR6 in a VDD well
+    set start $cursor
+    next_fet R${letter}1 sg13_hv_pmos $lbias $ngtp $wbias
     fet reg R${letter}1 $ngtp CS$letter IB VDD up up up
-    place R${letter}6 sg13_hv_pmos [expr {$x0 + 9}] $y w [expr {$wd * $ngd}] l $lt nf $ngd m 1
+    next_fet R${letter}6 sg13_hv_pmos $lt $ngd $wd
     fet reg R${letter}6 $ngd $gate $gate VDD up up up
     widen_gates R${letter}6 $ngd $lt
-    set tie_y [expr {$y - $wi / 2.0 - 1.2}]
-    tie reg VDD down n [expr {$x0 + 1.5}] [expr {$x0 + 11.5}] $tie_y
-    rect nwell [expr {$x0 + 0.5}] [expr {$tie_y - $well_margin}] [expr {$x0 + 12.5}] [expr {$y + $wi / 2.0 + 1.0}]
+    close_group VDD down n $start
 
-    # common-source well: sensing pair MR2 and MR3
-    set pair_x [expr {$x0 + 17}]
-    place R${letter}2 sg13_hv_pmos [expr {$pair_x + 1.5}] $y w $wi l $li nf $ngi m 1
+    # Place the sensing pair MR2 and MR3 in their common-source well
+    set start $cursor
+    next_fet R${letter}2 sg13_hv_pmos $li $ngi $wi
     fet reg R${letter}2 $ngi G$letter $drain CS$letter up up up
-    set skew_x [expr {$pair_x + 5 + $skew * ($li + 0.38) / 2.0}]
-    place R${letter}3 sg13_hv_pmos $skew_x $y w $wi l $li nf $skew m 1
+    next_fet R${letter}3 sg13_hv_pmos $li $skew $wi
     fet reg R${letter}3 $skew VSS VDA CS$letter down up up
-    set pair_x1 [expr {$skew_x + $skew * ($li + 0.38) / 2.0 + 1.5}]
-    tie reg CS$letter up n [expr {$pair_x - 0.2}] [expr {$pair_x1 - 0.5}] $tie_y
-    rect nwell [expr {$pair_x - 1.2}] [expr {$tie_y - $well_margin}] [expr {$pair_x1 + 0.5}] [expr {$y + $wi / 2.0 + 1.0}]
+    close_group CS$letter up n $start
 
-    # mirror MR4 and MR5 to the tail gate
-    set mirror_x [expr {$pair_x1 + 5}]
-    place R${letter}4 sg13_hv_nmos [expr {$mirror_x + 1.5}] $y w $wm l $lm nf 1 m 1
+    # Place the mirror MR4 and MR5 to the tail gate
+    set start $cursor
+    next_fet R${letter}4 sg13_hv_nmos $lm 1 $wm
     fet reg R${letter}4 1 G$letter G$letter VSS up up down
-    set out_x [expr {$mirror_x + 5 + $mir * ($lm + 0.38) / 2.0}]
-    place R${letter}5 sg13_hv_nmos $out_x $y w $wm l $lm nf $mir m 1
+    next_fet R${letter}5 sg13_hv_nmos $lm $mir $wm
     fet reg R${letter}5 $mir $gate G$letter VSS up up down
-    set mirror_x1 [expr {$out_x + $mir * ($lm + 0.38) / 2.0 + 1.5}]
-    tie reg VSS down p [expr {$mirror_x - 0.5}] [expr {$mirror_x1}] [expr {$y - $wm / 2.0 - $gap - 0.4}]
+    close_group VSS down p $start
 
-    # zero resistor
-    set zero_x [expr {$mirror_x1 + 4}]
-    place R${letter}Z rppd $zero_x $y w 1 l $rz_l bar 0 m 1
+    # Place the zero resistor
+    set zero_x [expr {$cursor + 1}]
+    place R${letter}Z rppd $zero_x $reg_y w 1 l $rz_l bar 0 m 1
     term reg $drain up {*}[label_at R${letter}Z R1]
     term reg Z$letter down {*}[label_at R${letter}Z R2]
 
-    # compensation capacitor, plates taken out on metal5 and metal6 tabs
+    # Place the capacitor and take its plates out on metal5 and metal6 tabs
     set cap_x [expr {$slot * $cap_pitch + $cap_pitch / 2.0}]
     place C$letter cap_cmim $cap_x $cap_y w $cc_w l $cc_l lmax $cc_l wmax $cc_w m 1
-    set top_y [expr {$cap_y + $cc_l / 2.0 + 3}]
     rect metal6 [expr {$cap_x - 1.5}] [expr {$cap_y}] [expr {$cap_x + 1.5}] [expr {$top_y + 1.5}]
     rect via5 [expr {$cap_x - 1}] [expr {$top_y - 0.5}] [expr {$cap_x + 1}] [expr {$top_y + 0.5}]
     rect metal5 [expr {$cap_x - 1.5}] [expr {$top_y - 1}] [expr {$cap_x + 1.5}] [expr {$top_y + 1}]
@@ -323,25 +349,21 @@ foreach {letter slot} $regulators {
     term reg VSS down $plate_x $top_y
 }
 
-# Bias diode MB beside regulator C
-set mb_x [expr {$zero_x + 12}]
-place MB sg13_hv_pmos $mb_x $reg_y w [expr {$wbias * $ngbias / $ngbias}] l $lbias nf $ngbias m 1
+# Place the bias diode MB beside regulator C
+set cursor [expr {$zero_x + 6}]
+set start $cursor
+next_fet MB sg13_hv_pmos $lbias $ngbias $wbias
 fet reg MB $ngbias IB IB VDD up up up
-set mb_half [expr {$ngbias * ($lbias + 0.38) / 2.0 + 1.5}]
-set tie_y [expr {$reg_y - $wi / 2.0 - 1.2}]
-tie reg VDD down n [expr {$mb_x - $mb_half + 0.5}] [expr {$mb_x + $mb_half - 0.5}] $tie_y
-rect nwell [expr {$mb_x - $mb_half - 0.5}] [expr {$tie_y - $well_margin}] \
-    [expr {$mb_x + $mb_half + 0.5}] [expr {$reg_y + $wi / 2.0 + 1.0}]
+close_group VDD down n $start
 
 # Bus tracks, nearest the devices first; nets on one track must not overlap
-set half_load [expr {$lr / $segments / 2.0 + 1.5}]
 set rows [dict create \
-    tail [list $tail_y 5.5 -4.1 {TA TB TC TD VDD} {SA SB SC SD}] \
-    high [list $quad_high_y 3.7 -5.1 {YP YN} {{DA DC} OP ON {SA SC}}] \
-    low [list $quad_low_y 3.7 -5.1 {YP YN} {{DD DB} OP ON {SD SB}}] \
-    input [list $input_y 4.0 -4.0 {XP XN VSS} {DA DB DC DD VSS}] \
-    load [list $input_y $half_load [expr {-$half_load}] {OP ON VSS} {OP1 ON1 VSS}] \
-    reg [list $reg_y 6.6 -7.3 {{CSA CSD CSB CSC} {GA GD GB GC} IB VDA VDD {DA DB} {DD DC} {TA TB} {TD TC}} \
+    tail [list $tail_y $tail_up -$tail_down {TA TB TC TD VDD} {SA SB SC SD}] \
+    high [list $quad_high_y $quad_up -$quad_down {YP YN} {{DA DC} OP ON {SA SC}}] \
+    low [list $quad_low_y $quad_up -$quad_down {YP YN} {{DD DB} OP ON {SD SB}}] \
+    input [list $input_y $input_up -$input_up {XP XN VSS} {DA DB DC DD VSS}] \
+    load [list $input_y $half_load -$half_load {OP ON VSS} {OP1 ON1 VSS}] \
+    reg [list $reg_y $reg_up -$reg_down {{CSA CSD CSB CSC} {GA GD GB GC} IB VDA VDD {DA DB} {DD DC} {TA TB} {TD TC}} \
         {VSS VDD {ZA ZD ZB ZC}}]]
 
 proc bus_y {row side net} {
@@ -351,7 +373,7 @@ proc bus_y {row side net} {
     else { set tracks $down_tracks; set base [expr {$y + $down}]; set step [expr {-$track}] }
     set index 0
     foreach slot $tracks {
-        if {[lsearch -exact $slot $net] >= 0} { return [expr {$base + $index * $step}] }
+        if {[lsearch -exact $slot $net] >= 0} { return [grid [expr {$base + $index * $step}]] }
         incr index
     }
     error "no $side track for $net in row $row"
@@ -405,7 +427,7 @@ foreach {nets start step} [list $left_nets $core_x0 -1 $right_nets $core_x1 1] {
     foreach net $nets {
         set points [stack_points $net]
         if {[llength $points] < 2} { continue }
-        while {![clear_at $x $points $taken]} { set x [expr {$x + $step * 0.2}] }
+        while {![clear_at $x $points $taken]} { set x [grid [expr {$x + $step * 0.2}]] }
         dict set channel $net $x
         lappend taken $x
         vline metal4 $x [tcl::mathfunc::min {*}$points] [tcl::mathfunc::max {*}$points] $bus_w
@@ -413,7 +435,7 @@ foreach {nets start step} [list $left_nets $core_x0 -1 $right_nets $core_x1 1] {
             via {via2 via3} $x $y
             rect metal3 [expr {$x - 0.21}] [expr {$y - 0.21}] [expr {$x + 0.21}] [expr {$y + 0.21}]
         }
-        set x [expr {$x + $step * $track}]
+        set x [grid [expr {$x + $step * $track}]]
     }
 }
 
