@@ -11,7 +11,7 @@ set wbias 2;  set lbias 2; set ngbias 4; set ngtp 1
 set cc_w 70;  set cc_l 70; set rz_l 12
 set tail_group 4              ;# tail fingers in one interleaved group
 
-# Routing pitch and clearances
+# Set the routing pitch and clearances
 set track 0.8
 set bus_w 0.3
 set line_w 0.2
@@ -23,7 +23,7 @@ cellname rename (UNNAMED) multiplier
 units microns
 snap internal
 
-# Paint and via helpers
+# Paint rectangles and vias
 proc grid {v} { return [expr {round($v * 200.0) / 200.0}] }
 
 # Coordinates go to Magic in its internal units of 5 nm, because microns are
@@ -60,9 +60,9 @@ proc pad {layers x y {size 0.42}} {
     foreach layer $layers { rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}] }
 }
 
-# Device placement
-# Each generator cell is drawn about its own centre, so an instance is moved by
-# its bounding box centre to put that centre at x, y.
+# Place a generator cell
+# Generator cells are drawn about their own centre. An instance is moved by its
+# bounding box centre to put that centre at x, y.
 proc place {name device x y args} {
     box values 0um 0um 0um 0um
     magic::gencell sg13g2::$device $name {*}$args
@@ -81,7 +81,7 @@ proc label_at {name label} {
     return [lrange $b 0 1]
 }
 
-# Diffusion columns and gates of a transistor, left to right
+# Find the diffusion columns and gates of a transistor, left to right
 proc columns {name nf} {
     if {$nf == 1} { return [list [label_at $name D] [label_at $name S]] }
     set first [label_at $name D0]
@@ -115,7 +115,7 @@ proc widen_gates {name nf l} {
     }
 }
 
-# Terminals and buses
+# Record a terminal
 # A terminal is a via2 on device metal2, joined by a vertical metal3 line to a
 # metal2 bus of its net above (up) or below (down) the row.
 set terminals {}
@@ -134,7 +134,7 @@ proc fet {row name nf drains gate sources {drain_side down} {gate_side up} {sour
     foreach point [gates $name $nf] { term $row $gate $gate_side {*}$point }
 }
 
-# Substrate and well tie strips, with metal1 under metal2 pads at both ends
+# Draw a substrate or well tie strip with metal2 pads at both ends
 proc tie {row net side kind x1 x2 y} {
     if {$kind eq "p"} { set diff hvpsd; set cont hvpsc } else { set diff hvnsd; set cont hvnsc }
     rect $diff [expr {$x1 - 0.07}] [expr {$y - 0.22}] [expr {$x2 + 0.07}] [expr {$y + 0.22}]
@@ -147,7 +147,7 @@ proc tie {row net side kind x1 x2 y} {
     }
 }
 
-# Row heights and bus bases, from the device sizes
+# Derive row heights and bus bases from the device sizes
 proc half_span {l nf} { return [expr {$nf * ($l + 0.38) / 2.0 + 0.15}] }
 set cap_pitch [expr {$cc_w + 6}]
 set width [expr {4 * $cap_pitch}]
@@ -166,6 +166,7 @@ set reg_down [expr {$reg_half + 2.3}]
 set row_gap 2
 
 # Place the rows bottom to top
+puts "placing the multiplier"
 set cap_y [expr {$cc_l / 2.0 + 1}]
 set top_y [expr {$cap_y + $cc_l / 2.0 + 3}]
 set reg_y [expr {$top_y + 1 + 2 * $track + $reg_down + $row_gap}]
@@ -356,7 +357,8 @@ next_fet MB sg13_hv_pmos $lbias $ngbias $wbias
 fet reg MB $ngbias IB IB VDD up up up
 close_group VDD down n $start
 
-# Bus tracks, nearest the devices first; nets on one track must not overlap
+# Assign bus tracks, nearest the devices first
+# Nets that share a track must not overlap along it.
 set rows [dict create \
     tail [list $tail_y $tail_up -$tail_down {TA TB TC TD VDD} {SA SB SC SD}] \
     high [list $quad_high_y $quad_up -$quad_down {YP YN} {{DA DC} OP ON {SA SC}}] \
@@ -379,7 +381,8 @@ proc bus_y {row side net} {
     error "no $side track for $net in row $row"
 }
 
-# Terminal lines
+# Join each terminal to its bus
+puts "routing [llength $terminals] terminals"
 set verticals {}
 set buses [dict create]
 foreach entry $terminals {
@@ -392,7 +395,7 @@ foreach entry $terminals {
     dict lappend buses "$row $side $net" $x
 }
 
-# Channels of metal4 on both sides of the core
+# Run metal4 channels on both sides of the core
 set left_nets {YP YN VSS DA DD SA SD TA TD}
 set right_nets {OP ON VDD IB VDA DB DC SB SC TB TC}
 set core_x0 [expr {$quad_x0 - 2}]
@@ -439,14 +442,14 @@ foreach {nets start step} [list $left_nets $core_x0 -1 $right_nets $core_x1 1] {
     }
 }
 
-# Buses
+# Draw the buses
 dict for {key xs} $buses {
     lassign $key row side net
     if {[dict exists $channel $net]} { lappend xs [dict get $channel $net] }
     hline metal2 [bus_y $row $side $net] [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $bus_w
 }
 
-# Port labels on the first bus of each port
+# Label each port on its first bus
 set ports {VDD VSS XP XN YP YN OP ON VDA IB}
 set index 0
 foreach net $ports {
@@ -464,6 +467,7 @@ foreach net $ports {
 }
 
 # Write the GDS
+puts "writing multiplier.gds"
 select top cell
 save multiplier
 gds write multiplier
