@@ -2,6 +2,7 @@
 # Multiplier schematic writer
 import sys
 
+# Device sizes, repeated at the top of layout/multiplier.tcl
 P = dict(
     wn=5.25, ln=6, ngn=2, wp=9.3, lp=5.4, ngp=2,  # input and cell devices, split in two fingers
     wr=2, lr=52.5, segments=2,                    # load, in series segments
@@ -12,7 +13,7 @@ P = dict(
     cc_w=70, cc_l=70, rz_l=12,                             # compensation cap (um)
 )
 
-# kit and operating-point figures behind the notes
+# kit figures and the beta per square that the notes assume
 RPPD_SHEET = 260          # Ohm per square
 CMIM_AREA = 1.5           # fF/um2
 CMIM_PERIMETER = 0.19     # fF/um
@@ -103,7 +104,7 @@ text(0, -850, "The second core takes both ports inverted and cancels the V12*V34
 # dummies at the row ends of the input row and of each cell
 text(3000, 250, "dummies", 0.3)
 dummies = [("n", "VSS", nmos_in)] * 2 + [("p", source, pmos_cell) for source in ("SA", "SB", "SC", "SD")
-                                         for end in range(2)]
+                                         for _ in range(2)]
 for index, (kind, net, size) in enumerate(dummies):
     mos(kind, f"MD{index + 1}", 3000 + (index % 5) * 300, 400 + (index // 5) * 200, net, net, net, net,
         size["w"] / size["ng"], size["l"], 1, "row end, off")
