@@ -442,6 +442,12 @@ foreach {nets start step} [list $left_nets $core_x0 -1 $right_nets $core_x1 1] {
     }
 }
 
+# Stop on a net whose buses no channel joins
+dict for {key xs} $buses {
+    set net [lindex $key 2]
+    if {![dict exists $channel $net] && [llength [stack_points $net]] > 1} { error "no channel joins the buses of $net" }
+}
+
 # Draw the buses
 dict for {key xs} $buses {
     lassign $key row side net
