@@ -8,16 +8,23 @@ CELLS := bias ota_fd multiplier ota_se
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_HOME := build/xschem-home
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 JOBS ?= 4
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
 
-.PHONY: all netlist sim test check rules crossings tables clean
+.PHONY: all netlist layout layout-png sim test check rules crossings tables clean
 
-all: netlist
+all: netlist layout
 
 netlist: $(NETLISTS)
 
+layout: build/gds/multiplier.gds
+
+layout-png: doc/multiplier_layout.png
+
 # Run the channel at the typical corner and print its figures
-sim: netlist
+sim: netlist layout
 	signoff sim signoff/lahar.toml channel --corner tt
 
 # Run the measurement script tests
@@ -25,19 +32,19 @@ test:
 	tclsh tests/all.tcl
 
 # Run the tests and every signoff configuration
-check: netlist
+check: netlist layout
 	bash scripts/check.sh
 
 # Run the shortest benches at the crossings, outside CI
-crossings: netlist
+crossings: netlist layout
 	tclsh scripts/crossings.tcl $(JOBS)
 
 # Write the operating-condition tables for the datasheet
-tables: netlist
+tables: netlist layout
 	tclsh scripts/tables.tcl $(JOBS)
 
 # Measure LU.b and the wide-line spacing on the multiplier layout
-rules:
+rules: layout
 	$(PYTHON_EXE) scripts/rules.py build/gds/multiplier.gds multiplier
 
 # Type out the schematics that scripts draw
@@ -53,6 +60,19 @@ build/spice/%.spice: xschem/%.sch
 	HOME=$(abspath $(XSCHEM_HOME)) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(@D)) -N $(@F) $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+
+# Draw the multiplier in Magic, then add the resistor EXTBlock that Magic leaves out
+build/gds/multiplier.gds: layout/multiplier.tcl layout/extblock.py
+	@mkdir -p build/layout $(@D)
+	rm -f build/layout/*.mag build/layout/*.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/multiplier.tcl > magic.log 2>&1 \
+	  || { tail -n 20 magic.log; exit 1; }
+	@grep -q 'Error parsing' build/layout/magic.log && { grep 'Error parsing' build/layout/magic.log; exit 1; } || true
+	$(PYTHON_EXE) layout/extblock.py build/layout/multiplier.gds $@
+
+# Render the multiplier GDS for the documentation
+doc/multiplier_layout.png: build/gds/multiplier.gds layout/render.py
+	klayout -zz -r layout/render.py -rd gds=$< -rd png=$@
 
 clean:
 	rm -rf build
