@@ -18,6 +18,15 @@ else
     failed=$((failed + 1))
 fi
 
+# Measure the layout rules of the multiplier
+echo "running the layout rules"
+if make rules; then
+    passed=$((passed + 1))
+else
+    echo "the layout rules failed"
+    failed=$((failed + 1))
+fi
+
 # Run each signoff configuration whole
 for config in signoff/*.toml; do
     case $config in *.limits.toml) continue ;; esac

@@ -203,19 +203,19 @@ T {loads} 3000 -750 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 3000 -500 0 0 {name=R1A w=2e-6 l=26.25e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3000 -530 0 1 {name=l121 lab=OP}
 C {lab_pin.sym} 3000 -470 0 1 {name=l122 lab=OP1}
-T {6.8k in all, betap*RL 0.27 V at 27 C over both cores keeps OP low at -40 C} 3040 -510 0 0 0.2 0.2 {}
+T {6.9k in all, betap*RL 0.27 V at 27 C over both cores keeps OP low at -40 C} 3040 -510 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3000 -350 0 0 {name=R1B w=2e-6 l=26.25e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3000 -380 0 1 {name=l123 lab=OP1}
 C {lab_pin.sym} 3000 -320 0 1 {name=l124 lab=VSS}
-T {6.8k in all, betap*RL 0.27 V at 27 C over both cores keeps OP low at -40 C} 3040 -360 0 0 0.2 0.2 {}
+T {6.9k in all, betap*RL 0.27 V at 27 C over both cores keeps OP low at -40 C} 3040 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3300 -500 0 0 {name=R2A w=2e-6 l=26.25e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3300 -530 0 1 {name=l125 lab=ON}
 C {lab_pin.sym} 3300 -470 0 1 {name=l126 lab=ON1}
-T {6.8k in all, betap*RL 0.27 V at 27 C over both cores keeps OP low at -40 C} 3340 -510 0 0 0.2 0.2 {}
+T {6.9k in all, betap*RL 0.27 V at 27 C over both cores keeps OP low at -40 C} 3340 -510 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3300 -350 0 0 {name=R2B w=2e-6 l=26.25e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3300 -380 0 1 {name=l127 lab=ON1}
 C {lab_pin.sym} 3300 -320 0 1 {name=l128 lab=VSS}
-T {6.8k in all, betap*RL 0.27 V at 27 C over both cores keeps OP low at -40 C} 3340 -360 0 0 0.2 0.2 {}
+T {6.9k in all, betap*RL 0.27 V at 27 C over both cores keeps OP low at -40 C} 3340 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3600 -500 0 0 {name=RD1 w=2e-6 l=26.25e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3600 -530 0 1 {name=l129 lab=VSS}
 C {lab_pin.sym} 3600 -470 0 1 {name=l130 lab=VSS}
@@ -254,7 +254,7 @@ C {lab_pin.sym} 570 1220 0 1 {name=l149 lab=TA}
 C {lab_pin.sym} 530 1250 0 0 {name=l150 lab=GA}
 C {lab_pin.sym} 570 1280 0 1 {name=l151 lab=VSS}
 C {lab_pin.sym} 570 1250 0 1 {name=l152 lab=VSS}
-T {1:4, covers the peak tail current} 620 1240 0 0 0.2 0.2 {}
+T {4 fingers of MRA4, above 1:4 in current because its drain sits on the tail gate} 620 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 550 800 0 0 {name=MRA6 l=0.5u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 570 830 0 1 {name=l153 lab=TA}
 C {lab_pin.sym} 530 800 0 0 {name=l154 lab=TA}
@@ -264,7 +264,7 @@ T {1:20 with the tail, low current} 620 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 550 1450 0 0 {name=RZA w=1e-6 l=12e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 550 1420 0 1 {name=l157 lab=DA}
 C {lab_pin.sym} 550 1480 0 1 {name=l158 lab=ZA}
-T {3.1k, zero near 7 MHz for phase margin} 590 1440 0 0 0.2 0.2 {}
+T {3.2k, zero near 7 MHz for phase margin} 590 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1450 0 0 {name=CA model=cap_cmim w=70e-6 l=70e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1420 0 1 {name=l159 lab=ZA}
 C {lab_pin.sym} 0 1480 0 1 {name=l160 lab=VSS}
@@ -298,7 +298,7 @@ C {lab_pin.sym} 1770 1220 0 1 {name=l177 lab=TB}
 C {lab_pin.sym} 1730 1250 0 0 {name=l178 lab=GB}
 C {lab_pin.sym} 1770 1280 0 1 {name=l179 lab=VSS}
 C {lab_pin.sym} 1770 1250 0 1 {name=l180 lab=VSS}
-T {1:4, covers the peak tail current} 1820 1240 0 0 0.2 0.2 {}
+T {4 fingers of MRB4, above 1:4 in current because its drain sits on the tail gate} 1820 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1750 800 0 0 {name=MRB6 l=0.5u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1770 830 0 1 {name=l181 lab=TB}
 C {lab_pin.sym} 1730 800 0 0 {name=l182 lab=TB}
@@ -308,7 +308,7 @@ T {1:20 with the tail, low current} 1820 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1750 1450 0 0 {name=RZB w=1e-6 l=12e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1750 1420 0 1 {name=l185 lab=DB}
 C {lab_pin.sym} 1750 1480 0 1 {name=l186 lab=ZB}
-T {3.1k, zero near 7 MHz for phase margin} 1790 1440 0 0 0.2 0.2 {}
+T {3.2k, zero near 7 MHz for phase margin} 1790 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 1450 0 0 {name=CB model=cap_cmim w=70e-6 l=70e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 1420 0 1 {name=l187 lab=ZB}
 C {lab_pin.sym} 1200 1480 0 1 {name=l188 lab=VSS}
@@ -342,7 +342,7 @@ C {lab_pin.sym} 2970 1220 0 1 {name=l205 lab=TC}
 C {lab_pin.sym} 2930 1250 0 0 {name=l206 lab=GC}
 C {lab_pin.sym} 2970 1280 0 1 {name=l207 lab=VSS}
 C {lab_pin.sym} 2970 1250 0 1 {name=l208 lab=VSS}
-T {1:4, covers the peak tail current} 3020 1240 0 0 0.2 0.2 {}
+T {4 fingers of MRC4, above 1:4 in current because its drain sits on the tail gate} 3020 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2950 800 0 0 {name=MRC6 l=0.5u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2970 830 0 1 {name=l209 lab=TC}
 C {lab_pin.sym} 2930 800 0 0 {name=l210 lab=TC}
@@ -352,7 +352,7 @@ T {1:20 with the tail, low current} 3020 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2950 1450 0 0 {name=RZC w=1e-6 l=12e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2950 1420 0 1 {name=l213 lab=DC}
 C {lab_pin.sym} 2950 1480 0 1 {name=l214 lab=ZC}
-T {3.1k, zero near 7 MHz for phase margin} 2990 1440 0 0 0.2 0.2 {}
+T {3.2k, zero near 7 MHz for phase margin} 2990 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2400 1450 0 0 {name=CC model=cap_cmim w=70e-6 l=70e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2400 1420 0 1 {name=l215 lab=ZC}
 C {lab_pin.sym} 2400 1480 0 1 {name=l216 lab=VSS}
@@ -386,7 +386,7 @@ C {lab_pin.sym} 4170 1220 0 1 {name=l233 lab=TD}
 C {lab_pin.sym} 4130 1250 0 0 {name=l234 lab=GD}
 C {lab_pin.sym} 4170 1280 0 1 {name=l235 lab=VSS}
 C {lab_pin.sym} 4170 1250 0 1 {name=l236 lab=VSS}
-T {1:4, covers the peak tail current} 4220 1240 0 0 0.2 0.2 {}
+T {4 fingers of MRD4, above 1:4 in current because its drain sits on the tail gate} 4220 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4150 800 0 0 {name=MRD6 l=0.5u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 4170 830 0 1 {name=l237 lab=TD}
 C {lab_pin.sym} 4130 800 0 0 {name=l238 lab=TD}
@@ -396,7 +396,7 @@ T {1:20 with the tail, low current} 4220 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 4150 1450 0 0 {name=RZD w=1e-6 l=12e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 4150 1420 0 1 {name=l241 lab=DD}
 C {lab_pin.sym} 4150 1480 0 1 {name=l242 lab=ZD}
-T {3.1k, zero near 7 MHz for phase margin} 4190 1440 0 0 0.2 0.2 {}
+T {3.2k, zero near 7 MHz for phase margin} 4190 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3600 1450 0 0 {name=CD model=cap_cmim w=70e-6 l=70e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3600 1420 0 1 {name=l243 lab=ZD}
 C {lab_pin.sym} 3600 1480 0 1 {name=l244 lab=VSS}
