@@ -6,17 +6,21 @@
 proc sensing {drain} {
     set inside 0
     set found {}
-    foreach line [split [slurp $::env(SIGNOFF_NETLIST)] \n] {
+    foreach line [split [measure::slurp $::env(SIGNOFF_NETLIST)] \n] {
         set words [regexp -all -inline {\S+} $line]
         set first [string tolower [lindex $words 0]]
-        if {$first eq ".subckt"} { set inside [string equal -nocase [lindex $words 1] multiplier] }
-        if {$first eq ".ends"} { set inside 0 }
-        if {$inside && [string match x* $first] && [string equal -nocase [lindex $words 2] $drain]
-            && [lsearch -nocase $words sg13_hv_pmos] == 5} {
+        if {$first eq ".subckt"} {
+            set inside [string equal -nocase [lindex $words 1] multiplier]
+        } elseif {$first eq ".ends"} {
+            set inside 0
+        } elseif {$inside && [string match x* $first] && [string equal -nocase [lindex $words 2] $drain]
+                && [lsearch -nocase $words sg13_hv_pmos] == 5} {
             lappend found [lindex $words 0]
         }
     }
-    if {[llength $found] != 1} { error "found [llength $found] PMOS with the gate on $drain, one wanted" }
+    if {[llength $found] != 1} {
+        error "found [llength $found] PMOS with the gate on $drain, one wanted"
+    }
     return [lindex $found 0]
 }
 
