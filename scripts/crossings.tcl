@@ -74,7 +74,7 @@ set handle [open $report w]
 puts $handle "# Crossing runs"
 puts $handle ""
 puts $handle "This file is written by `make crossings` (scripts/crossings.tcl) and is not edited by hand."
-puts $handle "Each bench ran once at each crossing that the corners of the specification leave out, from commit $commit$dirty, with the corners of crossings/lahar.toml. Each row line gives the worst figure over the bench's points, and a stretch row gates nothing."
+puts $handle "Each bench ran once at each crossing that the corners of the specification leave out, from commit $commit$dirty, with the corners of crossings/lahar.toml. The multiplier is its extracted layout and the other cells are schematics. Each row line gives the worst figure over the bench's points, and a stretch row gates nothing."
 puts $handle ""
 puts $handle "| Bench | Crossing | Rows | Verdict | Run |"
 puts $handle "|---|---|---|---|---|"

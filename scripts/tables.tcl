@@ -93,7 +93,7 @@ set commit [exec git rev-parse --short HEAD]
 set dirty [expr {[exec git status --porcelain --untracked-files=no] eq "" ? "" : " with uncommitted changes"}]
 set lines {}
 lappend lines "# Operating conditions" ""
-lappend lines "This file is written by `make tables` (scripts/tables.tcl) from `signoff sim $config` runs of the schematic at commit $commit$dirty, and is not edited by hand." ""
+lappend lines "This file is written by `make tables` (scripts/tables.tcl) from `signoff sim $config` runs at commit $commit$dirty, and is not edited by hand. The multiplier is its extracted layout and the other cells are schematics, as in the channel's configuration." ""
 
 lappend lines "## Conversion gain against the bridge source resistance" ""
 lappend lines "The bridge source resistance is given per side. The design point is 500 Ohm, two 1 kOhm arms." ""
