@@ -9,68 +9,58 @@ lahar-demod is a lock-in readout channel for an AC-excited resistive bridge, bui
  IBIAS ──► bias ──► IB_PRE, IB_MUL, IB_LPF, IB_REF, VCMI, VDA, REFCM, VMID ──► follower ──► VREFO (2 pF)
 ```
 
-The nominal conversion gain is 40 V/V: OUT moves by 40 mV, relative to VREFO, for each millivolt of in-phase peak amplitude at the bridge.
+The nominal conversion gain is 40 V/V: OUT moves by 40 mV, relative to VREFO, for each millivolt of in-phase peak amplitude at the bridge. IBIAS is the sensor chip's V/R current, a reference voltage over rppd of the same film, so that every level of the channel is a ratio of rppd resistors.
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists from xschem, with estimated wire loads). No figure comes from an extracted layout or from the model yet, because neither exists. The run behind each figure is the full `signoff run signoff/lahar.toml` that `make check` made in a clean clone of commit 77bfa0e, whose verdict was SIGNOFF OPEN with only the model row open. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, slow passives) and fast_hot (ff, 3.6 V, 105 C, fast passives).
-
-| Row | Limit | Worst figure | Worst corner | From | Bench |
-|---|---|---|---|---|---|
-| Conversion gain at typical | 36 to 44 V/V | 39.09 V/V | tt | schematic | channel |
-| DC from a 90 degree input against the in-phase DC | at most 10 % | 0.53 % | fast_hot | schematic | channel |
-| Supply current at 3.3 V, 27 C | at most 1.0 mA | 0.704 mA | tt | schematic | channel |
-| 2f output ripple at full scale (reported) | none | 73.8 to 78.2 mV peak to peak | all three | schematic | channel |
-| Conversion gain against typical at the same temperature | 0.7 to 1.3 | 0.970 to 1.021 | fast_hot, 105 C, 3.0 V | schematic | gain |
-| Typical conversion gain over temperature (reported) | none | 31.6 to 46.9 V/V | 105 C to -40 C | schematic | gain |
-| Rejection of a 20 mV peak 30 kHz input | at least 30 dB (stretch 40 dB) | 44.7 dB | fast_hot | schematic | rejection |
-| Four-quadrant nonlinearity of the multiplier | at most 2 % | 1.45 % | fast_hot, 3.0 V | schematic | linearity |
-| Input-referred noise at 10 kHz (.noise estimate) | at most 40 nV/rtHz (stretch 25) | 27.3 nV/rtHz | fast_hot | schematic | noise |
-| Output offset referred to the bridge, 3 sigma of 20 samples | at most 3 mV | 1.32 mV | tt | schematic | offset |
-| Phase margin, preamp differential loop | at least 55 deg | 75.4 deg | slow_cold | schematic | loop_preamp |
-| Phase margin, preamp common-mode loop | at least 55 deg | 61.2 deg | fast_hot | schematic | loop_preamp_cm |
-| Phase margin, lowpass loop | at least 55 deg | 72.1 deg | fast_hot | schematic | loop_lowpass |
-| Phase margin, multiplier regulator loops (least of 20 loops at 5 grid points) | at least 55 deg | 61.8 deg | fast_hot | schematic | loop_multiplier |
-| Model conversion gain against the transistor channel | at most 5 % | not measured | | | model (not built) |
-| Gain with rppd high and rhigh low, against typical (project row) | 0.7 to 1.3 | 1.265 | tt, -40 C, 3.0 V | schematic | gain_skew |
-| Gain with rhigh high and rppd low, against typical (project row) | 0.7 to 1.3 | 0.768 | tt, -40 C, 3.0 V | schematic | gain_skew |
-
-The noise stretch row (25 nV/rtHz) is missed at fast_hot, where the preamp and multiplier gain that divides the later noise has fallen. It is met at tt (22.0 nV/rtHz) and slow_cold (18.3 nV/rtHz).
+RESULTS_HERE
 
 ## Running it
 
-Two commands do everything on a fresh machine, including the installation of the Debian packages that the project uses (tcl, make, patch). Run them from the repository root as root:
+Two commands do everything on a fresh machine, including the installation of the Debian packages that the project uses (tcl, make, patch, python3). Run them from the repository root as root:
 
 | What | Command |
 |---|---|
 | Run the channel at tt and print its figures | `bash scripts/setup.sh && make sim` |
 | Run the tests and every signoff configuration | `bash scripts/setup.sh && make check` |
 
-`make check` netlists the leaf cells, runs the Tcl tests and then `signoff run` on each configuration in signoff/, and ends with a line of the form `N passed, N failed`. A configuration counts as passed when signoff exits with 0, which it does for SIGNOFF PASS and SIGNOFF OPEN. The whole check takes about 8 minutes on 8 cores.
+`make check` netlists the leaf cells, draws the multiplier, runs the Tcl tests and the layout rules, and then `signoff run` on each configuration in signoff/. It ends with a line of the form `N passed, N failed`. A configuration counts as passed when signoff exits with 0, which it does for SIGNOFF PASS and SIGNOFF OPEN. CHECK_TIME_HERE
 
-The project needs these tools on the machine, outside the package manager: ngspice 45 with the kit's OSDI models, xschem, the klayout module of the Python at `$PYTHON_EXE` (default /opt/eda/bin/python3), and `signoff`, the sign-off command of this workplace. The kit is read from `$PDK_ROOT/ihp-sg13g2`. `signoff` judges every row of the specification from the project's benches, and only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+The project needs these tools on the machine, outside the package manager: ngspice 45 with the kit's OSDI models, xschem, Magic, netgen, KLayout, the klayout module of the Python at `$PYTHON_EXE` (default /opt/eda/bin/python3), and `signoff`, the sign-off command of this workplace. The kit is read from `$PDK_ROOT/ihp-sg13g2`. `signoff` judges every row of the specification from the project's benches, DRC and LVS of the drawn multiplier, and the planted faults. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+
+These targets are not part of `make check`:
+
+| Target | What it does |
+|---|---|
+| `make layout` | draws build/gds/multiplier.gds with Magic (never committed) |
+| `make layout-png` | renders doc/multiplier_layout.png from that GDS |
+| `make rules` | measures LU.b and the wide-line spacing on the GDS (also run by `make check`) |
+| `make crossings` | runs the shortest benches at the crossings and writes doc/crossings.md |
+| `make tables` | writes the operating-condition tables of doc/conditions.md |
 
 ## Ports
 
 | Port | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 3.0 to 3.6 V |
-| INP, INN | input | bridge signal, common mode VDD/2, up to 20 mV peak differential |
+| INP, INN | input | bridge signal, common mode VDD/2, up to 20 mV peak differential, 500 Ohm per side at the design point |
 | REFP, REFN | input | reference sine, 400 mV peak differential about REFCM |
-| REFCM | output | reference common mode, 1.30 V less one PMOS threshold, for the reference source to float on |
-| IBIAS | input | 10 uA bias current into the pin |
+| REFCM | output | reference common mode, 1.30 V less one PMOS threshold (about 0.55 V), a weak output that sinks 10 uA, for the reference source to float on |
+| IBIAS | input | 10 uA into the pin at typical sheet resistance, a V/R current of the rppd film (1.30 V over 130 kOhm) within 5 % |
 | OUT | output | DC output, VREFO + 40 V/V times the in-phase bridge amplitude, drives 2 pF |
-| VREFO | output | output reference, VDD/2 from a 2 x 100 kOhm divider buffered by a unity follower, drives 2 pF and 100 kOhm |
+| VREFO | output | output reference, VDD/2 from a filtered 2 x 100 kOhm divider buffered by a unity follower, drives 2 pF and 100 kOhm |
+
+IBIAS must track the rppd film. With a fixed 10 uA the levels move with the sheet resistance, and doc/conditions.md gives the gain and nonlinearity for a fixed 9, 10 and 11 uA. The conversion gain also depends on the bridge's own source resistance, since the preamp gain is R2/(R1 + Rs), and OUT and VREFO ring with loads above their specified 2 pF. doc/conditions.md gives both.
 
 ## Cells
 
-Leaf cells are xschem schematics in xschem/, netlisted by `make netlist` into build/spice/. The levels above them are hand-written SPICE in spice/. multiplier.sch and ota_fd.sch are regular enough to be typed out by the scripts beside them (multiplier_sch.py, ota_fd_sch.py), which `make` reruns when they change. bias.sch and ota_se.sch are hand-written.
+Leaf cells are xschem schematics in xschem/, netlisted by `make netlist` into build/spice/. The levels above them are hand-written SPICE in spice/. multiplier.sch and ota_fd.sch are regular enough to be typed out by the scripts beside them (multiplier_sch.py, ota_fd_sch.py), which `make` reruns when they change, and which compute their device notes from the values (kit_values.py holds the kit's passive figures). bias.sch and ota_se.sch are hand-written.
 
 | Cell | Source | Contents |
 |---|---|---|
-| bias | xschem/bias.sch | self-biased cascode NMOS mirrors from IBIAS, a PMOS cascode branch, VCMI (NMOS threshold replica plus 0.50 V), VDA (0.85 V), REFCM (1.30 V less a PMOS replica), VMID divider with a 4 pF cap_cmim, IB_REF for the follower |
+| bias | xschem/bias.sch | self-biased cascode NMOS mirrors from IBIAS with rppd bias resistors, a PMOS cascode branch, VCMI (NMOS threshold replica plus 0.58 V), VDA (0.85 V), REFCM (1.30 V less a PMOS replica), the VMID divider with a 4 pF cap_cmim, IB_REF for the follower |
 | ota_fd | xschem/ota_fd_sch.py | two-stage Miller, PMOS input, continuous-time CMFB with resistive sense and a PMOS error pair injecting into the first stage |
-| multiplier | xschem/multiplier_sch.py | two square-rooting cores with inverted ports, summed into 6.8 kOhm rppd loads, four drain regulators that mirror their current into the PMOS tails |
+| multiplier | xschem/multiplier_sch.py, layout/multiplier.tcl | two square-rooting cores with inverted ports, summed into 6.8 kOhm rppd loads, four drain regulators that mirror their current into the PMOS tails, with the dummies and finger splits of the layout |
 | ota_se | xschem/ota_se.sch | two-stage Miller, PMOS input, degenerated NMOS mirror load |
 | preamp | spice/preamp.spice | ota_fd with R1 = 2 kOhm and R2 = 50 kOhm rppd per side |
 | lowpass | spice/lowpass.spice | ota_se with R3 = 54.6 kOhm rhigh plus 101.4 kOhm rppd, R4 = 2 MOhm rppd and C4 = 80 pF cap_cmim per side |
@@ -78,28 +68,41 @@ Leaf cells are xschem schematics in xschem/, netlisted by `make netlist` into bu
 
 The multiplier departs from a single core. One core left a V12·V34² term from mobility reduction worth 5.9 % of full scale, so a second core with both ports inverted is summed at OP/ON, as the architecture allows. R3 is split between rhigh and rppd so that the gain stays within 30 % of typical when the two resistor films move apart (gain_skew bench). doc/design_review.rst lists the review findings and their fixes, and doc/failures.md every design failure met.
 
+## Layout
+
+The multiplier is drawn by layout/multiplier.tcl, which places the kit's own Magic generators (sg13_hv_nmos, sg13_hv_pmos, rppd, cap_cmim) at positions computed from the device sizes at its top and wires them with straight metal. Those sizes must equal the ones in xschem/multiplier_sch.py, and LVS fails where they do not. `make layout` runs it in Magic and then adds the EXTBlock layer that Magic leaves out of rppd (layout/extblock.py). The cell is AREA_HERE.
+
+![multiplier layout](doc/multiplier_layout.png)
+
+| Group | Arrangement |
+|---|---|
+| M1, M2, M11, M12 | one row, two fingers each in the order A B C D D C B A, one dummy at each end |
+| M3-M8, M13-M18 | one n-well per cell on its source node, each cell A B C C B A with end dummies, the four wells as a cross-quad with the two cores on the diagonals |
+| M9, M10, M19, M20 | one n-well on VDD, fingers in groups of four in the order A B C D D C B A |
+| R_L | two segments per load, A B B A between dummy resistors |
+| regulators | one row above their compensation capacitors, the capacitors in one row at the bottom |
+
+Every N+ row has substrate ties beside it, every well has its own tie, and every port is labelled on metal in the top cell. signoff/multiplier.toml (kind analog) checks the cell alone: DRC in the kit's KLayout deck, LVS against the schematic with its dummies, and the nonlinearity row on the netlist extracted with capacitance only. signoff/lahar.toml gives the multiplier its layout, so every bench of the channel simulates the extracted multiplier with the other cells as schematics.
+
+The planted faults are patches that the fault check applies to a copy. tests/faults/strapped_copy_drain.patch moves the drain of M4 in the layout script from OP to ON, and tests/faults/crossed_copy_drains.patch crosses the drains of M4 and M5 in the schematic. LVS catches both.
+
 ## Benches
 
-Every bench instantiates the bias cell, so VCMI, VDA, REFCM and VREFO move with the corner. The bridge is a bench model with 1 kOhm arms about VDD/2, the reference comes from two 0.2 V peak sines floating on REFCM through 1 kOhm each, and IBIAS is 10 uA with 10 MOhm in parallel. OUT and VREFO are each loaded with 2 pF, as the converter that reads them. Transient benches run 80 carrier cycles (8 ms) and average over the last 40. Every run uses `rshunt=1e12` (1 TOhm from every node to ground), because without it the operating point at -40 C fails on the nodes between series poly resistors. Where gmin and source stepping still fail (the preamp at slow_cold), ngspice reaches the operating point by its pseudo-transient method. The scripts accept that only when ngspice reports it finished, and the loop benches then check the operating state before judging a loop.
+Every bench instantiates the bias cell, so VCMI, VDA, REFCM and VREFO move with the corner. benches/sources.sp holds the stimulus constants and the bias source, and every deck includes it. IBIAS comes from a bench-side V/R generator, 1.30 V over 130 kOhm of kit rppd mirrored into the pin with 10 MOhm in parallel, so it is 9.3 uA at slow_cold and 11.1 uA at fast_hot. The deck parameter ibias_scale scales it, and ibias_fixed=1 replaces it with a fixed 10 uA. The bridge is a bench model with 1 kOhm arms about VDD/2 (rbridge = 500 Ohm per side), the reference comes from two 0.2 V peak sines floating on REFCM through 1 kOhm each, and OUT and VREFO are each loaded with 2 pF, as the converter that reads them. Transient benches run 80 carrier cycles (8 ms) and average over the last 40. Every run uses `rshunt=1e12` (1 TOhm from every node to ground), because without it the operating point at -40 C fails on the nodes between series poly resistors. Where gmin and source stepping still fail (the preamp at slow_cold), ngspice reaches the operating point by its pseudo-transient method. The scripts accept that only when ngspice reports it finished, and the loop benches then check the operating state before judging a loop.
 
-The CPU time below is the wall time of the single-threaded runs in a full signoff run of commit ae20a06 on a loaded 8-core machine. The gain_skew bench gained its temperature points later, and its figure is a single `signoff sim` of that bench. The loop_vrefo and vrefo_load figures also come from single `signoff sim` runs.
+The linearity bench also prints the margins of the multiplier over its grid. Bench copies of the core devices sit on the same node voltages as the cell's devices and give their threshold and saturation voltage, which works on the extracted cell too. margin_x is the least overdrive of the output devices (x_min less the 0.4 V reference peak), margin_input, margin_drain and margin_tail the least saturation margins of M1, of M3 counted from its drain DA, and of the tails, and margin_bias the least saturation margin of the bias cell's mirrors and cascodes.
 
-| Bench | Kind | Runs | CPU time |
+WALL_TIME_INTRO
+
+| Bench | Kind | Runs | Wall time of the single-threaded runs |
 |---|---|---|---|
-| channel | deck with supply ramp, 3 transients | 3 corners | 137 s (16 s a transient) |
-| gain | Tcl command, 4 transients | 18 points | 1109 s (15 s a transient) |
-| gain_skew | Tcl command, 6 transients | tt at -40, 27 and 105 C, 3.0 V | about 90 s a point |
-| rejection | deck, 4 transients | 3 corners | 194 s |
-| offset | deck, 2 transients | 20 mismatch samples at tt | 632 s |
-| linearity | deck, 17 x 17 dc grid | 6 points | 20 s |
-| noise | deck, .noise at 10 kHz | 3 corners | 4 s |
-| loop_preamp, loop_preamp_cm | Tcl command, Tian's double injection | 3 corners | 16 s and 15 s |
-| loop_lowpass | Tcl command | 3 corners | 4 s |
-| loop_multiplier | Tcl command, 4 loops at 5 grid points | 3 corners | 74 s |
-| loop_vrefo | Tcl command, follower loop with 100 kOhm and 2 pF on VREFO | 3 corners | 4 s |
-| vrefo_load | deck, 2 transients without and with 100 kOhm on VREFO | 3 corners | 32 to 40 s |
+WALL_TABLE
 
-The measurement scripts in scripts/ are Tcl: measure.tcl holds the cycle average, ripple, k·x·y fit, rejection, phase margin and crossover, the typical-corner header and the ngspice log check. The tests in tests/ feed them signals with known answers, swapped inputs and broken files, and run the loop script on a textbook loop through ngspice. tests/rules.test writes small GDS cases with known answers from tests/cases/rules/writer.tcl into build/tests/rules, one on each side of every bound of the layout rules below.
+The measurement scripts in scripts/ are Tcl: measure.tcl holds the bench constants, the cycle average, ripple, k·x·y fit, rejection, phase margin and crossover, the typical-corner header and the ngspice log check, and runs.tcl the parallel runs of `make crossings` and `make tables`. The tests in tests/ feed them signals with known answers, swapped inputs and broken files, and run the loop script on a textbook loop through ngspice. tests/rules.test writes small GDS cases with known answers from tests/cases/rules/writer.tcl into build/tests/rules, one on each side of every bound of the layout rules below.
+
+## Crossings
+
+The locked corners leave out the crossings of the specification's ranges. crossings/lahar.toml includes the channel configuration and adds six corners: ss and ff at 3.0 V with typical passives at -40 C and 105 C respectively, ff with slow passives at -40 C, ss with fast passives at 105 C, and tt at -40 C and 105 C at 3.0 V. `make crossings` runs the linearity (with its margins), loop_multiplier, loop_preamp_cm, loop_lowpass, loop_vrefo and noise benches once at each of them, outside CI, and writes doc/crossings.md. CROSSINGS_HERE
 
 ## Layout rules
 
@@ -130,4 +133,4 @@ The exit status is 0 when every rule is met and 1 on any violation. It is 2 when
 
 ## Open items
 
-signoff/pending lists what is not built or not met, with the reason: the real-number model and its row, the multiplier layout with its layout fault and rule checks, the model fault, and the crossing runs. The datasheet and its plots are not written yet either.
+signoff/pending lists what is not built or not met, with the reason: the real-number model and its agreement row, the model fault, and the datasheet with its plots.

@@ -57,3 +57,21 @@ Each note gives the failure as it was met, its cause and the fix. Figures come f
 ## Channel
 
 **Gain 1.61 times typical with the films skewed.** With R3 all rhigh the gain goes as rppd²/rhigh, so rppd at its high and rhigh at its low sheet value (the kit's res_wcs and res_bcs figures) gave 1.606 times typical, and the opposite skew 0.640 (gain_skew bench at tt, 27 C, 3.0 V, on the first lowpass). R3 is now 54.6 kOhm rhigh in series with 101.4 kOhm rppd, which gives 1.23 to 1.27 and 0.77 to 0.79 times typical from -40 C to 105 C at 3.0 V (gain_skew bench) and keeps part of the temperature compensation.
+
+## VREFO follower
+
+**Follower current above its budget.** The plan gives the follower 60 to 100 uA, and it draws 104 uA at tt, 95 uA at slow_cold and 114.5 uA at fast_hot (channel bench, supply current with and without the follower). ota_se takes 10, 30 and 60 uA from its IB, and the mirror errors and the 10 MOhm IBIAS path add about 4 %. It is not changed, because the channel's supply current stays at 0.87 mA against the 1.0 mA limit and a 9 uA IB_REF sink would break the bias cell's equal 10 uA sinks.
+
+## Multiplier layout
+
+**VDD shorted to the substrate.** The IB diode MB was placed at a fixed offset, and its n-well took in the p+ guard ring of the zero resistor RZC. MB is now placed after the zero resistor.
+
+**Most vias without a cut.** Vias were centred on Magic's label boxes, which lie 2.5 nm off grid, and the rounding in microns left them 0.195 um wide, too small for a cut, so LVS found most nets open. The script now gives Magic its coordinates in internal units of 5 nm and snaps every via to the grid.
+
+**Extraction hung.** ext2spice looped on an infinite coupling capacitance between VDD and TA. It went away with the Metal3 end-cap and spacing fixes below, and the exact pair of shapes was not found. The cell is now made DRC clean before it is extracted.
+
+**Metal2 area (M2.d).** The generator's gate pads on 0.5 um gates are 0.08 um2. The script adds 0.4 um of Metal2 beyond each of them.
+
+**End caps (M3.c1, V*.c1).** Lines ended flush with their vias. Each line now runs 0.06 um beyond its via, with 0.42 um pads at via stacks.
+
+**CSA to CSD split in LVS.** A well tie went to a bus below its row and the sources to a bus above, and nothing joined the two. The tie now goes up to the sources' bus, and the script stops on any net whose buses no channel joins.
