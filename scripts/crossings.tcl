@@ -69,7 +69,8 @@ foreach crossing $crossings {
 
 # Write the record
 set commit [exec git rev-parse --short HEAD]
-set dirty [expr {[exec git status --porcelain --untracked-files=no] eq "" ? "" : " with uncommitted changes"}]
+set dirty [exec git status --porcelain --untracked-files=no -- . :!doc/crossings.md :!doc/conditions.md]
+set dirty [expr {$dirty eq "" ? "" : " with uncommitted changes"}]
 set handle [open $report w]
 puts $handle "# Crossing runs"
 puts $handle ""

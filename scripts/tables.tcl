@@ -90,7 +90,8 @@ set results [runs::simulate $commands $jobs]
 
 # Write the tables
 set commit [exec git rev-parse --short HEAD]
-set dirty [expr {[exec git status --porcelain --untracked-files=no] eq "" ? "" : " with uncommitted changes"}]
+set dirty [exec git status --porcelain --untracked-files=no -- . :!doc/crossings.md :!doc/conditions.md]
+set dirty [expr {$dirty eq "" ? "" : " with uncommitted changes"}]
 set lines {}
 lappend lines "# Operating conditions" ""
 lappend lines "This file is written by `make tables` (scripts/tables.tcl) from `signoff sim $config` runs at commit $commit$dirty, and is not edited by hand. The multiplier is its extracted layout and the other cells are schematics, as in the channel's configuration." ""
