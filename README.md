@@ -13,7 +13,42 @@ The nominal conversion gain is 40 V/V: OUT moves by 40 mV, relative to VREFO, fo
 
 ## Results
 
-RESULTS_HERE
+Every figure below comes from the run that `make check` made in a clean clone of commit 5a84bc7, with an empty HOME: `signoff run signoff/lahar.toml` ended in SIGNOFF OPEN with only the model's row open, `signoff run signoff/multiplier.toml` ended in SIGNOFF PASS, and the check ended with 154 passed, 0 failed. In the channel's configuration the multiplier is its layout, extracted with capacitance only, and the bias cell, ota_fd and ota_se are schematics with estimated wire loads. Those rows say "extracted multiplier". The multiplier configuration simulates the extracted multiplier with schematic bias and lowpass cells around it. No figure comes from the model, which is not built yet. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, slow passives) and fast_hot (ff, 3.6 V, 105 C, fast passives). IBIAS is the V/R current of the benches.
+
+| Row | Limit | Worst figure | Worst corner or point | From | Bench |
+|---|---|---|---|---|---|
+| Conversion gain at typical | 36 to 44 V/V | 38.77 V/V | tt | extracted multiplier | channel |
+| DC from a 90 degree input against the in-phase DC | at most 10 % | 0.40 % | fast_hot | extracted multiplier | channel |
+| Supply current at 3.3 V, 27 C | at most 1.0 mA | 0.864 mA | tt | extracted multiplier | channel |
+| 2f output ripple at full scale (reported) | none | 73.95 to 77.87 mV peak to peak | all three | extracted multiplier | channel |
+| Conversion gain against typical at the same temperature | 0.7 to 1.3 | 0.976 to 1.020 | fast_hot, 105 C, 3.6 V | extracted multiplier | gain |
+| Typical conversion gain over temperature (reported) | none | 31.45 to 46.52 V/V | 105 C to -40 C | extracted multiplier | gain |
+| Rejection of a 20 mV peak 30 kHz input | at least 30 dB (stretch 40 dB) | 53.0 dB | fast_hot | extracted multiplier | rejection |
+| Four-quadrant nonlinearity of the multiplier | at most 2 % | 0.61 % | fast_hot, 3.0 V | extracted multiplier | linearity |
+| Four-quadrant nonlinearity, multiplier configuration | at most 2 % | 0.61 % | fast_hot, 3.0 V | extracted layout | linearity |
+| Input-referred noise at 10 kHz (.noise estimate) | at most 40 nV/rtHz (stretch 25) | 27.53 nV/rtHz | fast_hot | extracted multiplier | noise |
+| Output offset referred to the bridge, 3 sigma of 20 samples | at most 3 mV | 1.48 mV | tt | extracted multiplier | offset |
+| Phase margin, preamp differential loop | at least 55 deg | 75.0 deg | fast_hot | extracted multiplier | loop_preamp |
+| Phase margin, preamp common-mode loop | at least 55 deg | 59.9 deg | fast_hot | extracted multiplier | loop_preamp_cm |
+| Phase margin, lowpass loop | at least 55 deg | 80.2 deg | fast_hot | extracted multiplier | loop_lowpass |
+| Phase margin, multiplier regulator loops (least of 20 loops at 5 grid points) | at least 55 deg | 60.0 deg | fast_hot | extracted multiplier | loop_multiplier |
+| Phase margin, VREFO follower loop | at least 55 deg | 71.2 deg | fast_hot | extracted multiplier | loop_vrefo |
+| Model conversion gain against the transistor channel | at most 5 % | not measured | | | model (not built) |
+| Gain with rppd high and rhigh low, against typical (project row) | 0.7 to 1.3 | 1.270 | tt, -40 C, 3.0 V | extracted multiplier | gain_skew |
+| Gain with rhigh high and rppd low, against typical (project row) | 0.7 to 1.3 | 0.770 | tt, -40 C, 3.0 V | extracted multiplier | gain_skew |
+| Nonlinearity with IBIAS 5 % low and high (project row) | at most 2 % | 0.74 % | fast_hot, IBIAS 5 % low, 3.0 V | extracted multiplier | linearity |
+| Least overdrive of the output devices, x_min less 0.4 V (project row) | at least 50 mV | 56.8 mV | slow_cold, IBIAS 5 % low, 3.0 V | extracted multiplier | linearity |
+| Least saturation margin of M1, M2, M11, M12 (project row) | at least 50 mV | 182.5 mV | slow_cold, IBIAS 5 % low, 3.0 V | extracted multiplier | linearity |
+| Least saturation margin of M3, M6, M13, M16 from DA to DD (project row) | at least 50 mV | 147.4 mV | fast_hot, IBIAS 5 % low, 3.6 V | extracted multiplier | linearity |
+| Least saturation margin of the tails (project row) | at least 50 mV | 215.2 mV | tt, IBIAS 5 % high, 3.0 V | extracted multiplier | linearity |
+| Least saturation margin of the bias mirrors and cascodes (project row) | at least 50 mV | 73.7 mV | fast_hot, IBIAS 5 % low, 3.0 V | extracted multiplier | linearity |
+| DC shift of VREFO under 100 kOhm (project row) | at most 1 mV | 0.066 mV | fast_hot | extracted multiplier | vrefo_load |
+| 2f ripple on VREFO under 100 kOhm and 2 pF (project row) | at most 1 mV | 0.010 mV | slow_cold | extracted multiplier | vrefo_load |
+| DRC of the multiplier in the kit's KLayout deck | zero errors | zero errors | | extracted layout | drc |
+| LVS of the multiplier | match | 69 devices and 10 ports match | | extracted layout | lvs |
+| Planted faults (crossed copy drains in the schematic, strapped copy drain in the layout) | caught | both caught by LVS | | extracted layout | faults |
+
+The multiplier cell is 54,384 um² with 1123 fF of extracted wiring (same run). The noise stretch row (25 nV/rtHz) is missed at fast_hot, where the preamp and multiplier gain that divides the later noise has fallen, and is met at tt (22.3 nV/rtHz) and slow_cold (18.4 nV/rtHz). `make rules` passed in the same run, with every N+ point within 7.98 um of a substrate tie and no wide-line space below its bound.
 
 ## Running it
 
@@ -24,7 +59,7 @@ Two commands do everything on a fresh machine, including the installation of the
 | Run the channel at tt and print its figures | `bash scripts/setup.sh && make sim` |
 | Run the tests and every signoff configuration | `bash scripts/setup.sh && make check` |
 
-`make check` netlists the leaf cells, draws the multiplier, runs the Tcl tests and the layout rules, and then `signoff run` on each configuration in signoff/. It ends with a line of the form `N passed, N failed`. A configuration counts as passed when signoff exits with 0, which it does for SIGNOFF PASS and SIGNOFF OPEN. CHECK_TIME_HERE
+`make check` netlists the leaf cells, draws the multiplier, runs the Tcl tests and the layout rules, and then `signoff run` on each configuration in signoff/. It ends with a line of the form `N passed, N failed`. A configuration counts as passed when signoff exits with 0, which it does for SIGNOFF PASS and SIGNOFF OPEN. The whole check took 30 minutes on 8 cores in the run named under Results.
 
 The project needs these tools on the machine, outside the package manager: ngspice 45 with the kit's OSDI models, xschem, Magic, netgen, KLayout, the klayout module of the Python at `$PYTHON_EXE` (default /opt/eda/bin/python3), and `signoff`, the sign-off command of this workplace. The kit is read from `$PDK_ROOT/ihp-sg13g2`. `signoff` judges every row of the specification from the project's benches, DRC and LVS of the drawn multiplier, and the planted faults. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
@@ -70,7 +105,7 @@ The multiplier departs from a single core. One core left a V12·V34² term from 
 
 ## Layout
 
-The multiplier is drawn by layout/multiplier.tcl, which places the kit's own Magic generators (sg13_hv_nmos, sg13_hv_pmos, rppd, cap_cmim) at positions computed from the device sizes at its top and wires them with straight metal. Those sizes must equal the ones in xschem/multiplier_sch.py, and LVS fails where they do not. `make layout` runs it in Magic and then adds the EXTBlock layer that Magic leaves out of rppd (layout/extblock.py). The cell is AREA_HERE.
+The multiplier is drawn by layout/multiplier.tcl, which places the kit's own Magic generators (sg13_hv_nmos, sg13_hv_pmos, rppd, cap_cmim) at positions computed from the device sizes at its top and wires them with straight metal. Those sizes must equal the ones in xschem/multiplier_sch.py, and LVS fails where they do not. `make layout` runs it in Magic and then adds the EXTBlock layer that Magic leaves out of rppd (layout/extblock.py). The cell is 54,384 um² (signoff's multiplier.area_um2).
 
 ![multiplier layout](doc/multiplier_layout.png)
 
@@ -92,17 +127,28 @@ Every bench instantiates the bias cell, so VCMI, VDA, REFCM and VREFO move with 
 
 The linearity bench also prints the margins of the multiplier over its grid. Bench copies of the core devices sit on the same node voltages as the cell's devices and give their threshold and saturation voltage, which works on the extracted cell too. margin_x is the least overdrive of the output devices (x_min less the 0.4 V reference peak), margin_input, margin_drain and margin_tail the least saturation margins of M1, of M3 counted from its drain DA, and of the tails, and margin_bias the least saturation margin of the bias cell's mirrors and cascodes.
 
-WALL_TIME_INTRO
+The wall times below are those of the single-threaded ngspice runs in the full signoff run named under Results, on a loaded 8-core machine, taken from the times of each run's files.
 
 | Bench | Kind | Runs | Wall time of the single-threaded runs |
 |---|---|---|---|
-WALL_TABLE
+| channel | deck with supply ramp, 3 transients | 3 corners | 85 to 88 s a corner |
+| gain | Tcl command, 4 transients | 18 points | 111 to 125 s a point |
+| gain_skew | Tcl command, 6 transients | tt at -40, 27 and 105 C, 3.0 V | 175 to 182 s a point |
+| rejection | deck, 4 transients | 3 corners | 113 to 116 s a corner |
+| offset | deck, 2 transients | 20 mismatch samples at tt | 57 to 69 s a sample |
+| linearity | deck, 17 x 17 dc grid with the margins | 8 points at each corner | 4 to 28 s a point |
+| noise | deck, .noise at 10 kHz | 3 corners | 2 s |
+| loop_preamp, loop_preamp_cm | Tcl command, Tian's double injection | 3 corners | 4 to 5 s each |
+| loop_lowpass | Tcl command | 3 corners | 4 s |
+| loop_multiplier | Tcl command, 4 loops at 5 grid points | 3 corners | 86 to 90 s |
+| loop_vrefo | Tcl command, follower loop with 100 kOhm and 2 pF on VREFO | 3 corners | 5 to 6 s |
+| vrefo_load | deck, 2 transients without and with 100 kOhm on VREFO | 3 corners | 58 to 61 s |
 
 The measurement scripts in scripts/ are Tcl: measure.tcl holds the bench constants, the cycle average, ripple, k·x·y fit, rejection, phase margin and crossover, the typical-corner header and the ngspice log check, and runs.tcl the parallel runs of `make crossings` and `make tables`. The tests in tests/ feed them signals with known answers, swapped inputs and broken files, and run the loop script on a textbook loop through ngspice. tests/rules.test writes small GDS cases with known answers from tests/cases/rules/writer.tcl into build/tests/rules, one on each side of every bound of the layout rules below.
 
 ## Crossings
 
-The locked corners leave out the crossings of the specification's ranges. crossings/lahar.toml includes the channel configuration and adds six corners: ss and ff at 3.0 V with typical passives at -40 C and 105 C respectively, ff with slow passives at -40 C, ss with fast passives at 105 C, and tt at -40 C and 105 C at 3.0 V. `make crossings` runs the linearity (with its margins), loop_multiplier, loop_preamp_cm, loop_lowpass, loop_vrefo and noise benches once at each of them, outside CI, and writes doc/crossings.md. CROSSINGS_HERE
+The locked corners leave out the crossings of the specification's ranges. crossings/lahar.toml includes the channel configuration and adds six corners: ss and ff at 3.0 V with typical passives at -40 C and 105 C respectively, ff with slow passives at -40 C, ss with fast passives at 105 C, and tt at -40 C and 105 C at 3.0 V. `make crossings` runs the linearity (with its margins), loop_multiplier, loop_preamp_cm, loop_lowpass, loop_vrefo and noise benches once at each of them, outside CI, and writes doc/crossings.md. In its run at commit 302858a every row was met at every crossing. Only the stretch row noise_stretch, which gates nothing, was missed at the three hot crossings (27.2 to 29.5 nV/rtHz). `make tables` writes doc/conditions.md from runs of the same commit: the gain against the bridge source resistance, the gain and nonlinearity with a fixed IBIAS, and the lowpass and follower margins with 10 and 20 pF.
 
 ## Layout rules
 
@@ -133,4 +179,4 @@ The exit status is 0 when every rule is met and 1 on any violation. It is 2 when
 
 ## Open items
 
-signoff/pending lists what is not built or not met, with the reason: the real-number model and its agreement row, the model fault, and the datasheet with its plots.
+signoff/pending lists what is not built or not met, with the reason: the real-number model and its agreement row, the model fault, the datasheet with its plots, the stretch noise row missed at fast_hot and the hot crossings, and the VREFO follower's current above its planned 60 to 100 uA.
