@@ -56,7 +56,7 @@ foreach crossing $crossings {
         }
         if {[dict get $run code] != 0 || [llength $rows] == 0} {
             set verdict "did not run"
-            set error [lindex [split [string trim [dict get $run text]] \n] end]
+            set error [runs::last_line $run]
             lappend figures "error: [string map {| /} $error]"
             incr failures
         } elseif {$verdict ne "met"} {
@@ -68,14 +68,12 @@ foreach crossing $crossings {
 }
 
 # Write the record
-set commit [exec git rev-parse --short HEAD]
-set dirty [exec git status --porcelain --untracked-files=no -- . :!doc/crossings.md :!doc/conditions.md]
-set dirty [expr {$dirty eq "" ? "" : " with uncommitted changes"}]
+set revision [runs::revision]
 set handle [open $report w]
 puts $handle "# Crossing runs"
 puts $handle ""
 puts $handle "This file is written by `make crossings` (scripts/crossings.tcl) and is not edited by hand."
-puts $handle "Each bench ran once at each crossing that the corners of the specification leave out, from commit $commit$dirty, with the corners of crossings/lahar.toml. The multiplier is its extracted layout and the other cells are schematics. Each row line gives the worst figure over the bench's points, and a stretch row gates nothing."
+puts $handle "Each bench ran once at each crossing that the corners of the specification leave out, from commit $revision, with the corners of crossings/lahar.toml. The multiplier is its extracted layout and the other cells are schematics. Each row line gives the worst figure over the bench's points, and a stretch row gates nothing."
 puts $handle ""
 puts $handle "| Bench | Crossing | Rows | Verdict | Run |"
 puts $handle "|---|---|---|---|---|"

@@ -1,7 +1,7 @@
 # Parallel signoff runs
 
 namespace eval runs {
-    namespace export simulate
+    namespace export simulate revision last_line
 }
 
 # Run each command of a dict of key and command, a few at a time
@@ -54,4 +54,16 @@ proc runs::collect {pipe key} {
     dict set results $key code [catch {close $pipe}]
     incr pending -1
     launch
+}
+
+# Name the commit that the runs were made from, for a generated record
+proc runs::revision {} {
+    set commit [exec git rev-parse --short HEAD]
+    set changed [exec git status --porcelain --untracked-files=no -- . :!doc/crossings.md :!doc/conditions.md]
+    return [expr {$changed eq "" ? $commit : "$commit with uncommitted changes"}]
+}
+
+# Take the last line that a run printed, for a failure message
+proc runs::last_line {run} {
+    return [lindex [split [string trim [dict get $run text]] \n] end]
 }

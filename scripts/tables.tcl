@@ -48,7 +48,7 @@ proc run_figures {results bench corner point name} {
             }
         }
         if {!$found} {
-            error "$key printed no $name in $folder: [lindex [split [string trim [dict get $run text]] \n] end]"
+            error "$key printed no $name in $folder: [runs::last_line $run]"
         }
     }
     if {[llength $values] == 0} {
@@ -89,12 +89,10 @@ foreach corner $corners {
 set results [runs::simulate $commands $jobs]
 
 # Write the tables
-set commit [exec git rev-parse --short HEAD]
-set dirty [exec git status --porcelain --untracked-files=no -- . :!doc/crossings.md :!doc/conditions.md]
-set dirty [expr {$dirty eq "" ? "" : " with uncommitted changes"}]
+set revision [runs::revision]
 set lines {}
 lappend lines "# Operating conditions" ""
-lappend lines "This file is written by `make tables` (scripts/tables.tcl) from `signoff sim $config` runs at commit $commit$dirty, and is not edited by hand. The multiplier is its extracted layout and the other cells are schematics, as in the channel's configuration." ""
+lappend lines "This file is written by `make tables` (scripts/tables.tcl) from `signoff sim $config` runs at commit $revision, and is not edited by hand. The multiplier is its extracted layout and the other cells are schematics, as in the channel's configuration." ""
 
 lappend lines "## Conversion gain against the bridge source resistance" ""
 lappend lines "The bridge source resistance is given per side. The design point is 500 Ohm, two 1 kOhm arms." ""
