@@ -5,7 +5,7 @@ source [file join [file dirname [info script]] measure.tcl]
 set root [file normalize [file join [file dirname [info script]] ..]]
 set folder $env(SIGNOFF_DIR)
 set typical_vdd 3.3
-set period [expr {1.0 / [measure::stimulus fref]}]
+set period [measure::period]
 set amplitude [measure::stimulus amp]
 
 # Write and run one deck with both signs of drive, and return its gain

@@ -1,7 +1,7 @@
 # Channel measurements
 
 namespace eval measure {
-    namespace export slurp printed stimulus header_params check_log read_table cycle_mean ripple_pp fit_kxy rejection_db phase_margin crossover least typical_header
+    namespace export slurp printed stimulus period header_params check_log read_table cycle_mean ripple_pp fit_kxy rejection_db phase_margin crossover least typical_header
     variable sources [file normalize [file join [file dirname [info script]] .. benches sources.sp]]
 
     # DC figures average the last half of the 80 carrier cycles
@@ -50,6 +50,11 @@ proc measure::stimulus {name} {
         }
     }
     error "no stimulus $name in $sources"
+}
+
+# Carrier period from the reference frequency of the bench sources
+proc measure::period {} {
+    return [expr {1.0 / [stimulus fref]}]
 }
 
 # Fail on an ngspice log that shows an error or an unfinished operating point

@@ -3,7 +3,7 @@
 source [file join [file dirname [info script]] measure.tcl]
 
 set folder $env(SIGNOFF_DIR)
-set period [expr {1.0 / [measure::stimulus fref]}]
+set period [measure::period]
 set amplitude [measure::stimulus amp]
 
 foreach run {zero plus} {

@@ -247,6 +247,10 @@ test stimulus-known {the bench sources give the amplitude and the carrier} -body
     list [measure::stimulus amp] [measure::stimulus fref] [measure::stimulus vref]
 } -result {0.02 10000.0 0.2}
 
+test period-known {the carrier period is one over the reference frequency} -body {
+    measure::period
+} -result 0.0001
+
 test stimulus-missing {a name that the sources lack fails} -body {
     measure::stimulus nokey
 } -returnCodes error -match glob -result {no stimulus nokey in *}
