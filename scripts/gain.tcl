@@ -1,53 +1,15 @@
 # Conversion gain against typical at the same temperature
 
-source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] decks.tcl]
 
-set root [file normalize [file join [file dirname [info script]] ..]]
+set netlist [file normalize $env(SIGNOFF_NETLIST)]
 set folder $env(SIGNOFF_DIR)
 set typical_vdd 3.3
-set period [measure::period]
-set amplitude [measure::stimulus amp]
 
-# Write and run one deck with both signs of drive, and return its gain
+# Run one pair of decks in the bench's folder
 proc run_gain {name header} {
-    global root folder env period amplitude
-    set deck [file join $folder $name.sp]
-    set handle [open $deck w]
-    puts $handle "gain run $name"
-    puts $handle $header
-    puts $handle ".include $env(SIGNOFF_NETLIST)"
-    foreach level {spice/lahar.spice spice/preamp.spice spice/lowpass.spice benches/rig.sp} {
-        puts $handle ".include [file join $root $level]"
-    }
-    puts $handle [measure::header_params $header]
-    puts $handle [string map [list NAME $name] {
-vdd vdd 0 {vdd}
-.control
-set num_threads=1
-set wr_singlescale
-option interp=0
-tran 1u 8m 0 1u
-wrdata NAME_plus.txt v(out)-v(vrefo)
-alterparam drive=-1
-reset
-tran 1u 8m 0 1u
-wrdata NAME_minus.txt v(out)-v(vrefo)
-.endc
-.end}]
-    close $handle
-
-    puts "running $name"
-    file delete -force [file join $folder ${name}_plus.txt] [file join $folder ${name}_minus.txt]
-    cd $folder
-    if {[catch {exec ngspice -b $deck -o [file join $folder $name.log] 2>@1} message]} {
-        error "ngspice failed on $name: $message"
-    }
-    measure::check_log [measure::slurp [file join $folder $name.log]]
-
-    foreach run {plus minus} {
-        set dc($run) [measure::cycle_mean [measure::read_table [file join $folder ${name}_$run.txt] 2] $period $measure::cycles]
-    }
-    return [expr {($dc(plus) - $dc(minus)) / (2 * $amplitude)}]
+    global folder netlist
+    return [deck::channel_gain $folder $name $header $netlist]
 }
 
 set header [measure::slurp $env(SIGNOFF_HEADER)]

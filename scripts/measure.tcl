@@ -1,7 +1,7 @@
 # Channel measurements
 
 namespace eval measure {
-    namespace export slurp printed stimulus period header_params check_log read_table cycle_mean ripple_pp fit_kxy rejection_db phase_margin crossover least typical_header
+    namespace export slurp printed stimulus period header_params check_log read_table cycle_mean ripple_pp fit_kxy rejection_db phase_margin crossover least typical_header solve fit_multiplier lowpass_response
     variable sources [file normalize [file join [file dirname [info script]] .. benches sources.sp]]
 
     # DC figures average the last half of the 80 carrier cycles
@@ -221,6 +221,103 @@ proc measure::fit_kxy {rows xfs yfs} {
         set worst [expr {max($worst, abs($v - $k * $x * $y - $c))}]
     }
     return [list $k $c [expr {100.0 * $worst / abs($k * $xfs * $yfs)}]]
+}
+
+# Solve a square linear system by elimination with partial pivoting
+proc measure::solve {matrix vector} {
+    set size [llength $vector]
+    for {set row 0} {$row < $size} {incr row} {
+        lset matrix $row [concat [lindex $matrix $row] [lindex $vector $row]]
+    }
+    for {set column 0} {$column < $size} {incr column} {
+        set pivot $column
+        for {set row $column} {$row < $size} {incr row} {
+            if {abs([lindex $matrix $row $column]) > abs([lindex $matrix $pivot $column])} {
+                set pivot $row
+            }
+        }
+        if {abs([lindex $matrix $pivot $column]) < 1e-300} {
+            error "the system is singular"
+        }
+        set swap [lindex $matrix $pivot]
+        lset matrix $pivot [lindex $matrix $column]
+        lset matrix $column $swap
+        for {set row 0} {$row < $size} {incr row} {
+            if {$row == $column} {
+                continue
+            }
+            set factor [expr {[lindex $matrix $row $column] / [lindex $matrix $column $column]}]
+            set updated {}
+            foreach a [lindex $matrix $row] b [lindex $matrix $column] {
+                lappend updated [expr {$a - $factor * $b}]
+            }
+            lset matrix $row $updated
+        }
+    }
+    set result {}
+    for {set row 0} {$row < $size} {incr row} {
+        lappend result [expr {[lindex $matrix $row end] / [lindex $matrix $row $row]}]
+    }
+    return $result
+}
+
+# Fit v = k*(x + xo)*(y + yo)*(1 + cx*x^2 + cy*y^2) + vo over a DC grid
+#
+# The least-squares fit is linear in the terms 1, x, y, x*y, x^3*y and x*y^3,
+# and the offsets and cubic factors are read from those to first order.
+proc measure::fit_multiplier {rows} {
+    set normal [lrepeat 6 [lrepeat 6 0.0]]
+    set right [lrepeat 6 0.0]
+    foreach row $rows {
+        lassign $row x y v
+        set terms [list 1.0 $x $y [expr {$x * $y}] [expr {$x ** 3 * $y}] [expr {$x * $y ** 3}]]
+        for {set i 0} {$i < 6} {incr i} {
+            lset right $i [expr {[lindex $right $i] + [lindex $terms $i] * $v}]
+            for {set j 0} {$j < 6} {incr j} {
+                lset normal $i $j [expr {[lindex $normal $i $j] + [lindex $terms $i] * [lindex $terms $j]}]
+            }
+        }
+    }
+    if {[llength $rows] < 6} {
+        error "the grid holds [llength $rows] points, at least 6 wanted"
+    }
+    lassign [solve $normal $right] constant along_x along_y k cubic_x cubic_y
+    if {$k == 0} {
+        error "the fitted gain is zero"
+    }
+    set x_offset [expr {$along_y / $k}]
+    set y_offset [expr {$along_x / $k}]
+    return [dict create k $k x_offset $x_offset y_offset $y_offset \
+        out_offset [expr {$constant - $k * $x_offset * $y_offset}] \
+        cubic_x [expr {$cubic_x / $k}] cubic_y [expr {$cubic_y / $k}]]
+}
+
+# Low-frequency gain and corner of rows of frequency, real and imaginary part
+proc measure::lowpass_response {rows} {
+    lassign [lindex $rows 0] frequency real imaginary
+    set level [expr {hypot($real, $imaginary)}]
+    if {$level == 0} {
+        error "the transfer is zero at the lowest frequency"
+    }
+    if {abs($imaginary) > 0.1 * abs($real)} {
+        error "the transfer is not real at the lowest frequency, so the corner lies too low"
+    }
+    set gain [expr {$real < 0 ? -$level : $level}]
+    set half [expr {$level / sqrt(2)}]
+    set previous ""
+    foreach row $rows {
+        lassign $row frequency real imaginary
+        set magnitude [expr {hypot($real, $imaginary)}]
+        if {$previous ne ""} {
+            lassign $previous frequency0 magnitude0
+            if {$magnitude0 > $half && $magnitude <= $half} {
+                set fraction [expr {log($magnitude0 / $half) / log($magnitude0 / $magnitude)}]
+                return [list $gain [expr {exp(log($frequency0) + $fraction * log($frequency / $frequency0))}]]
+            }
+        }
+        set previous [list $frequency $magnitude]
+    }
+    error "the transfer never falls by 3 dB"
 }
 
 # Rejection of the 30 kHz input against the in-phase 10 kHz DC

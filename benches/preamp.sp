@@ -1,0 +1,44 @@
+preamp gain and noise in the channel
+.include ../spice/lahar.spice
+.include ../spice/preamp.spice
+.include ../spice/lowpass.spice
+
+* supply and bias current
+vdd vdd 0 {vdd}
+.include sources.sp
+.csparam fin={fin}
+
+* noiseless bridge halves of rbridge about vdd/2, driven by one source
+vin sig 0 dc 0 ac 1
+ebp bps 0 vol='vdd/2 + 0.5*v(sig)'
+ebn bns 0 vol='vdd/2 - 0.5*v(sig)'
+rbp bps inp {rbridge} noisy=0
+rbn bns inn {rbridge} noisy=0
+
+* reference held at +400 mV differential
+vrefp refps refcm dc {vref}
+vrefn refns refcm dc {-vref}
+rrefp refps refp 1k
+rrefn refns refn 1k
+
+* channel, the multiplier loading the preamp as in use
+xdut vdd 0 inp inn refp refn refcm ibias out vrefo lahar
+cload out 0 {cload}
+cvrefo vrefo 0 {cload}
+
+.control
+set num_threads=1
+
+* gain at the carrier, XP less XN per volt of bridge
+ac lin 1 $&fin $&fin
+let preamp_re = real(v(xdut.xp) - v(xdut.xn))
+let preamp_im = imag(v(xdut.xp) - v(xdut.xn))
+print preamp_re preamp_im
+
+* input noise density at the carrier, bridge excluded
+noise v(xdut.xp, xdut.xn) vin lin 1 $&fin $&fin
+setplot noise1
+let preamp_nv = inoise_spectrum * 1e9
+print preamp_nv
+.endc
+.end
