@@ -43,6 +43,12 @@ crossings: netlist layout
 tables: netlist layout
 	tclsh scripts/tables.tcl $(JOBS)
 
+# Run the long model records from a parameter file and the .noise input density
+.PHONY: records
+records:
+	@test -n "$(PARAMS)" -a -n "$(NOISE_NV)" || { echo "usage: make records PARAMS=FILE NOISE_NV=DENSITY"; exit 2; }
+	tclsh scripts/records.tcl $(PARAMS) $(NOISE_NV)
+
 # Measure LU.b and the wide-line spacing on the multiplier layout
 rules: layout
 	$(PYTHON_EXE) scripts/rules.py build/gds/multiplier.gds multiplier

@@ -349,3 +349,120 @@ proc measure::typical_header {text vdd} {
     }
     return [join $out \n]
 }
+
+# Amplitude of one harmonic of the carrier over the last whole carrier cycles
+proc measure::amplitude {rows frequency period cycles {stop ""}} {
+    if {$frequency <= 0} {
+        error "harmonic frequency must be positive, use cycle_mean for the DC"
+    }
+    set turns [expr {$frequency * $period}]
+    if {abs($turns - round($turns)) > 1e-9 * $turns} {
+        error "$frequency Hz is not a harmonic of the carrier"
+    }
+    if {$stop eq ""} {
+        set stop [lindex $rows end 0]
+    }
+    set start [expr {$stop - $cycles * $period}]
+
+    # Correlate with cosine and sine by the trapezoid rule
+    set omega [expr {2 * acos(-1) * $frequency}]
+    set in_phase 0.0
+    set quadrature 0.0
+    set previous ""
+    foreach row [window $rows $start $stop] {
+        lassign $row time value
+        set cosine [expr {$value * cos($omega * ($time - $start))}]
+        set sine [expr {$value * sin($omega * ($time - $start))}]
+        if {$previous ne ""} {
+            lassign $previous time0 cosine0 sine0
+            set in_phase [expr {$in_phase + 0.5 * ($cosine + $cosine0) * ($time - $time0)}]
+            set quadrature [expr {$quadrature + 0.5 * ($sine + $sine0) * ($time - $time0)}]
+        }
+        set previous [list $time $cosine $sine]
+    }
+    return [expr {2 * hypot($in_phase, $quadrature) / ($stop - $start)}]
+}
+
+# One-sided power density of an evenly sampled record, as rows of frequency and V^2/Hz
+#
+# Welch's method with Hann windows of a power-of-two length that overlap by
+# half. Each segment loses its mean first, so the DC level does not leak into
+# the lowest bins.
+proc measure::spectrum {rows length} {
+    package require math::fourier
+    if {$length < 8 || ($length & ($length - 1)) != 0} {
+        error "segment length $length is not a power of two of at least 8"
+    }
+    set count [llength $rows]
+    if {$count < $length} {
+        error "record of $count samples is shorter than one segment of $length"
+    }
+
+    # Check the sampling
+    set step [expr {[lindex $rows 1 0] - [lindex $rows 0 0]}]
+    if {$step <= 0} {
+        error "record times do not rise"
+    }
+    set values {}
+    set previous ""
+    foreach row $rows {
+        lassign $row time value
+        if {$previous ne "" && abs($time - $previous - $step) > 1e-6 * $step} {
+            error "record is not evenly sampled at $time s"
+        }
+        set previous $time
+        lappend values $value
+    }
+
+    # Weigh each segment and add up its power
+    set pi [expr {acos(-1)}]
+    set window {}
+    set norm 0.0
+    for {set n 0} {$n < $length} {incr n} {
+        set weight [expr {0.5 - 0.5 * cos(2 * $pi * $n / $length)}]
+        lappend window $weight
+        set norm [expr {$norm + $weight * $weight}]
+    }
+    set half [expr {$length / 2}]
+    set power [lrepeat [expr {$half + 1}] 0.0]
+    set segments 0
+    for {set first 0} {$first + $length <= $count} {incr first $half} {
+        set segment [lrange $values $first [expr {$first + $length - 1}]]
+        set mean [expr {[tcl::mathop::+ {*}$segment] / $length}]
+        set weighted [lmap value $segment weight $window {expr {($value - $mean) * $weight}}]
+        set transform [math::fourier::dft $weighted]
+        for {set k 0} {$k <= $half} {incr k} {
+            lassign [lindex $transform $k] real imaginary
+            lset power $k [expr {[lindex $power $k] + $real * $real + $imaginary * $imaginary}]
+        }
+        incr segments
+    }
+
+    # Scale to a one-sided density
+    set resolution [expr {1.0 / ($length * $step)}]
+    set density {}
+    for {set k 0} {$k <= $half} {incr k} {
+        set sides [expr {$k == 0 || $k == $half ? 1.0 : 2.0}]
+        lappend density [list [expr {$k * $resolution}] \
+            [expr {$sides * $step * [lindex $power $k] / ($norm * $segments)}]]
+    }
+    return $density
+}
+
+# Power of the bins from low to high of a density from measure::spectrum
+proc measure::band_power {density low high} {
+    set resolution [expr {[lindex $density 1 0] - [lindex $density 0 0]}]
+    set power 0.0
+    set bins 0
+    foreach row $density {
+        lassign $row frequency value
+        if {$frequency >= $low && $frequency <= $high} {
+            set power [expr {$power + $value * $resolution}]
+            incr bins
+        }
+    }
+    if {$bins == 0} {
+        error "no bin lies between $low Hz and $high Hz"
+    }
+    return $power
+}

@@ -59,7 +59,7 @@ proc runs::collect {pipe key} {
 # Name the commit that the runs were made from, for a generated record
 proc runs::revision {} {
     set commit [exec git rev-parse --short HEAD]
-    set changed [exec git status --porcelain --untracked-files=no -- . :!doc/crossings.md :!doc/conditions.md]
+    set changed [exec git status --porcelain --untracked-files=no -- . :!doc/crossings.md :!doc/conditions.md :!doc/records.md]
     return [expr {$changed eq "" ? $commit : "$commit with uncommitted changes"}]
 }
 

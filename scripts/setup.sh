@@ -5,10 +5,10 @@ set -euo pipefail
 echo "installing packages"
 export DEBIAN_FRONTEND=noninteractive
 apt-get update -qq
-apt-get install -y -qq tcl make patch python3 >/dev/null
+apt-get install -y -qq tcl tcllib make patch python3 >/dev/null
 
 # Check the tools that do not come from packages
-for tool in ngspice xschem signoff; do
+for tool in ngspice xschem signoff iverilog vvp; do
     command -v "$tool" >/dev/null || { echo "missing tool: $tool"; exit 1; }
 done
 PYTHON_EXE=${PYTHON_EXE:-/opt/eda/bin/python3}

@@ -1,0 +1,61 @@
+// lahar-demod model testbench
+
+`timescale 1s/1fs
+
+module bench;
+    import lahar_settings::*;
+
+    real inp, inn, refp, refn, out, vrefo;
+
+    lahar dut (.INP(inp), .INN(inn), .REFP(refp), .REFN(refn), .OUT(out), .VREFO(vrefo));
+
+    real step, start, stop;
+    integer every, steps, file;
+    string record;
+    real vexc, fin, phase, fref, vref;
+    real imbalance, excitation, t;
+
+    initial begin
+        step = setting("step");
+        start = setting("start");
+        stop = setting("stop");
+        every = $rtoi(setting("every"));
+        if (!$value$plusargs("record=%s", record))
+            $fatal(1, "no setting record");
+        if (every < 1 || start < 0.0 || stop <= start)
+            $fatal(1, "record from %g s to %g s every %0d steps is empty", start, stop, every);
+
+        // Open the output record
+        file = $fopen(record, "w");
+        if (file == 0)
+            $fatal(1, "cannot write %s", record);
+        $fdisplay(file, "# time out_minus_vrefo");
+
+        // Read the stimulus
+        vexc = setting("vexc");
+        fin = setting("fin");
+        phase = setting("phase") * pi / 180.0;
+        fref = setting("fref");
+        vref = setting("vref");
+
+        // Unbalance the bridge arms to give drive*amp across INP and INN
+        imbalance = setting("drive") * setting("amp") / (2.0 * vexc);
+
+        // Step the bridge and the reference, and sample the output
+        steps = $rtoi(stop / step + 0.5);
+        for (int n = 0; n <= steps; n++) begin
+            t = n * step;
+            if (n % every == 0 && t >= start - step / 2.0)
+                $fdisplay(file, "%.12e %.12e", t, out - vrefo);
+            excitation = vexc * $sin(2.0 * pi * fin * t + phase);
+            inp = imbalance * excitation;
+            inn = -imbalance * excitation;
+            refp = vref * $sin(2.0 * pi * fref * t);
+            refn = -refp;
+            #(step);
+        end
+
+        $fclose(file);
+        $finish;
+    end
+endmodule
