@@ -10,10 +10,11 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_HOME := build/xschem-home
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 JOBS ?= 4
+RECORD_CORNER ?= tt
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all netlist layout layout-png sim test check rules crossings tables clean
+.PHONY: all netlist layout layout-png sim test check rules crossings tables records clean
 
 all: netlist layout
 
@@ -43,11 +44,14 @@ crossings: netlist layout
 tables: netlist layout
 	tclsh scripts/tables.tcl $(JOBS)
 
-# Run the long model records from a parameter file and the .noise input density
-.PHONY: records
-records:
-	@test -n "$(PARAMS)" -a -n "$(NOISE_NV)" || { echo "usage: make records PARAMS=FILE NOISE_NV=DENSITY"; exit 2; }
-	tclsh scripts/records.tcl $(PARAMS) $(NOISE_NV)
+# Write the long model records from the model and noise benches at one corner
+records: netlist layout
+	@mkdir -p build/records
+	signoff sim signoff/lahar.toml model --corner $(RECORD_CORNER) --out build/records/model
+	signoff sim signoff/lahar.toml noise --corner $(RECORD_CORNER) --out build/records/noise > build/records/noise.log \
+	  || { cat build/records/noise.log; exit 1; }
+	tclsh scripts/records.tcl build/records/model/spec/model/$(RECORD_CORNER)/model.params \
+	  $$(sed -n 's/^noise $(RECORD_CORNER): input_nv=\([0-9.]*\),.*/\1/p' build/records/noise.log)
 
 # Measure LU.b and the wide-line spacing on the multiplier layout
 rules: layout

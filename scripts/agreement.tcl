@@ -19,7 +19,7 @@ proc block_run {name} {
 set log [block_run preamp]
 set real [measure::printed $log preamp_re]
 set imaginary [measure::printed $log preamp_im]
-set lag [expr {atan2(-$imaginary, -$real)}]
+set lag [expr {atan2($imaginary, -$real)}]
 if {$real >= 0 || $lag <= 0} {
     error "the preamp is not inverting with a lagging phase at the carrier ($real, $imaginary)"
 }
@@ -56,7 +56,7 @@ dict for {name value} $parameters {
 close $handle
 
 # Run the model and the transistors on the channel stimulus
-set model_gain [model::channel_gain $path $folder]
+set model_gain [model::channel_gain [model::build $folder] [model::read_params $path] $folder]
 set gain [deck::channel_gain $folder channel $header $netlist]
 if {$gain <= 0} {
     error "the transistor channel gave no positive gain"

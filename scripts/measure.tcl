@@ -246,7 +246,7 @@ proc measure::solve {matrix vector} {
             if {$row == $column} {
                 continue
             }
-            set factor [expr {[lindex $matrix $row $column] / [lindex $matrix $column $column]}]
+            set factor [expr {double([lindex $matrix $row $column]) / [lindex $matrix $column $column]}]
             set updated {}
             foreach a [lindex $matrix $row] b [lindex $matrix $column] {
                 lappend updated [expr {$a - $factor * $b}]
@@ -256,7 +256,7 @@ proc measure::solve {matrix vector} {
     }
     set result {}
     for {set row 0} {$row < $size} {incr row} {
-        lappend result [expr {[lindex $matrix $row end] / [lindex $matrix $row $row]}]
+        lappend result [expr {double([lindex $matrix $row end]) / [lindex $matrix $row $row]}]
     }
     return $result
 }

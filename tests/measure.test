@@ -283,4 +283,81 @@ test header-params-none {a header without parameters gives nothing} -body {
     measure::header_params ".lib models.lib mos_tt\n.temp 27"
 } -result {}
 
+# Grid of the fitted terms with chosen coefficients
+proc multiplier_grid {constant along_x along_y k cubic_x cubic_y} {
+    set rows {}
+    for {set i -4} {$i <= 4} {incr i} {
+        for {set j -4} {$j <= 4} {incr j} {
+            set x [expr {0.1 * $i}]
+            set y [expr {0.1 * $j}]
+            lappend rows [list $x $y [expr {$constant + $along_x * $x + $along_y * $y + $k * $x * $y
+                + $cubic_x * $x ** 3 * $y + $cubic_y * $x * $y ** 3}]]
+        }
+    }
+    return $rows
+}
+
+# Round every value of a dict for comparison
+proc rounded {values} {
+    dict map {name value} $values {format %.6f $value}
+}
+
+test solve-known {a 3 by 3 system that needs a row swap} -body {
+    lmap value [measure::solve {{0 2 1} {1 1 1} {2 1 0}} {5 4 4}] {format %.6f $value}
+} -result {1.000000 2.000000 1.000000}
+
+test solve-singular {a singular system fails} -body {
+    measure::solve {{1 2} {2 4}} {1 2}
+} -returnCodes error -result {the system is singular}
+
+test fit-multiplier-known {gain, offsets and cubic factors from an exact grid} -body {
+    rounded [measure::fit_multiplier [multiplier_grid 0.002 -0.004 0.008 0.8 0.08 -0.16]]
+} -result {k 0.800000 x_offset 0.010000 y_offset -0.005000 out_offset 0.002040 cubic_x 0.100000 cubic_y -0.200000}
+
+test fit-multiplier-swapped {a negative gain turns every factor's sign as it should} -body {
+    rounded [measure::fit_multiplier [multiplier_grid -0.002 0.004 -0.008 -0.8 -0.08 0.16]]
+} -result {k -0.800000 x_offset 0.010000 y_offset -0.005000 out_offset -0.002040 cubic_x 0.100000 cubic_y -0.200000}
+
+test fit-multiplier-short {a grid of fewer than six points fails} -body {
+    measure::fit_multiplier {{0 0 0} {0.1 0.1 0.01} {0.2 0.2 0.04}}
+} -returnCodes error -result {the grid holds 3 points, at least 6 wanted}
+
+test fit-multiplier-flat {a grid along one port alone does not span the terms} -body {
+    measure::fit_multiplier [lmap i {1 2 3 4 5 6 7} {list [expr {0.1 * $i}] 0.0 0.0}]
+} -returnCodes error -result {the system is singular}
+
+# Rows of a first-order response of gain and corner, 40 points a decade
+proc first_order {gain corner} {
+    set rows {}
+    for {set n 0} {$n <= 160} {incr n} {
+        set frequency [expr {10.0 * 10 ** ($n / 40.0)}]
+        set ratio [expr {$frequency / $corner}]
+        set denominator [expr {1 + $ratio * $ratio}]
+        lappend rows [list $frequency [expr {$gain / $denominator}] [expr {-$gain * $ratio / $denominator}]]
+    }
+    return $rows
+}
+
+test lowpass-known {an inverting 1 kHz pole of gain 12.8} -body {
+    lassign [measure::lowpass_response [first_order -12.8 1000]] gain corner
+    list [format %.3f $gain] [format %.0f $corner]
+} -result {-12.799 1000}
+
+test lowpass-swapped {a non-inverting response gives a positive gain} -body {
+    lassign [measure::lowpass_response [first_order 12.8 1000]] gain corner
+    list [format %.3f $gain] [format %.0f $corner]
+} -result {12.799 1000}
+
+test lowpass-factor-two {a corner twice as high is found twice as high} -body {
+    format %.0f [lindex [measure::lowpass_response [first_order -12.8 2000]] 1]
+} -result 2000
+
+test lowpass-flat {a response that never falls by 3 dB fails} -body {
+    measure::lowpass_response [first_order -12.8 1e7]
+} -returnCodes error -result {the transfer never falls by 3 dB}
+
+test lowpass-low-corner {a corner below the lowest frequency fails} -body {
+    measure::lowpass_response [first_order -12.8 5]
+} -returnCodes error -result {the transfer is not real at the lowest frequency, so the corner lies too low}
+
 cleanupTests
