@@ -48,8 +48,8 @@ rules: layout
 	$(PYTHON_EXE) scripts/rules.py build/gds/multiplier.gds multiplier
 
 # Type out the schematics that scripts draw
-xschem/multiplier.sch: xschem/multiplier_sch.py
-	python3 $< $@
+xschem/multiplier.sch: xschem/multiplier_sch.tcl
+	tclsh $< $@
 
 xschem/ota_fd.sch: xschem/ota_fd_sch.py
 	python3 $< $@

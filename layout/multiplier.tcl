@@ -1,6 +1,6 @@
 # Multiplier layout
 
-# Sizes in um. They must equal those of the P dict in xschem/multiplier_sch.py.
+# Sizes in um. They must equal those of the sizes table in xschem/multiplier_sch.tcl.
 set wn 5.25;  set ln 6;   set ngn 2
 set wp 9.3;   set lp 5.4; set ngp 2
 set wr 2;     set lr 52.5; set segments 2
