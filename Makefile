@@ -14,7 +14,7 @@ RECORD_CORNER ?= tt
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all netlist layout layout-png sim test check rules crossings tables records clean
+.PHONY: all netlist layout layout-png sim test check rules crossings tables records plots clean
 
 all: netlist layout
 
@@ -43,6 +43,10 @@ crossings: netlist layout
 # Write the operating-condition tables for the datasheet
 tables: netlist layout
 	tclsh scripts/tables.tcl $(JOBS)
+
+# Draw the datasheet curves and find the input range
+plots: netlist layout
+	tclsh scripts/plots.tcl $(JOBS)
 
 # Write the long model records from the model and noise benches at one corner
 records: netlist layout

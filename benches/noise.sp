@@ -30,5 +30,12 @@ setplot noise1
 let input_nv = inoise_spectrum * 1e9
 let output_nv = onoise_spectrum * 1e9
 print input_nv output_nv
+
+* density from 1 kHz to 100 kHz, for the datasheet
+noise v(out,vrefo) vin dec 20 1k 100k
+setplot noise2
+let density_nv = inoise_spectrum * 1e9
+set wr_singlescale
+wrdata noise_density.txt density_nv
 .endc
 .end

@@ -8,10 +8,10 @@ vdd vdd 0 {vdd}
 .include sources.sp
 .csparam fin={fin}
 
-* noiseless bridge halves of rbridge about vdd/2, driven by one source
+* noiseless bridge halves of rbridge about vdd/2 plus cm_shift, driven by one source
 vin sig 0 dc 0 ac 1
-ebp bps 0 vol='vdd/2 + 0.5*v(sig)'
-ebn bns 0 vol='vdd/2 - 0.5*v(sig)'
+ebp bps 0 vol='vdd/2 + cm_shift + 0.5*v(sig)'
+ebn bns 0 vol='vdd/2 + cm_shift - 0.5*v(sig)'
 rbp bps inp {rbridge} noisy=0
 rbn bns inn {rbridge} noisy=0
 

@@ -2,9 +2,9 @@
 
 .include sources.sp
 
-* bridge, arms of 2 rbridge imbalanced by drive*amp/(2 vexc) about vdd/2
-vexp exp 0 dc {vdd/2} sin({vdd/2} {vexc} {fin} 0 0 {phase})
-vexn exn 0 dc {vdd/2} sin({vdd/2} {-vexc} {fin} 0 0 {phase})
+* bridge, arms of 2 rbridge imbalanced by drive*amp/(2 vexc) about vdd/2 plus cm_shift
+vexp exp 0 dc {vdd/2+cm_shift} sin({vdd/2+cm_shift} {vexc} {fin} 0 0 {phase})
+vexn exn 0 dc {vdd/2+cm_shift} sin({vdd/2+cm_shift} {-vexc} {fin} 0 0 {phase})
 rexp exp exps 10
 rexn exn exns 10
 rbpa exps inp {2*rbridge*(1-drive*amp/(2*vexc))}

@@ -6,6 +6,9 @@
 * bridge source resistance per side, 500 Ohm for 1k arms
 .param rbridge=500
 
+* shift of the bridge common mode from vdd/2, for the input range sweep
+.param cm_shift=0
+
 * converter load on OUT and VREFO
 .param cload=2p
 

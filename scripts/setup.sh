@@ -5,7 +5,7 @@ set -euo pipefail
 echo "installing packages"
 export DEBIAN_FRONTEND=noninteractive
 apt-get update -qq
-apt-get install -y -qq tcl tcllib make patch python3 >/dev/null
+apt-get install -y -qq tcl tcllib make patch python3 gnuplot-nox >/dev/null
 
 # Check the tools that do not come from packages
 for tool in ngspice xschem signoff iverilog vvp; do
