@@ -38,6 +38,8 @@ Each note gives the failure as it was met, its cause and the fix. Figures come f
 
 **Singular first Newton step.** A short 2 kOhm nulling resistor (rppd 1u by 7.4u) made the first iteration singular at -40 C. Gmin stepping recovered, but a 4u by 30.5u resistor removes the warning.
 
+**Stretch noise missed at fast_hot, one recorded attempt.** The channel gave 27.5 nV/rtHz at fast_hot against the 25 nV/rtHz stretch row (noise bench). At 10 kHz the input pair M1/M2 contributed 14.5 nV/rtHz, two thirds of it flicker noise, and the loads M3/M4 another 9.3 nV/rtHz, also mostly flicker. An 80 uA larger tail only brought the channel to 26.7 nV/rtHz, because flicker noise does not fall with current. Three times the gate area at the same current did better: M1/M2 at 720u by 2u, M3/M4 at 198u by 12u, and M17 at 72u by 12u to keep the mirror ratio. With an extra 40 uA of tail as well, the preamp margin fell to 45 degrees, so that variant was dropped. Without the extra tail, 22u by 22u Miller capacitors (0.73 pF) brought the margins back to at least 61.6 degrees (differential) and 64.3 degrees (common mode) at tt, slow_cold and fast_hot. That variant gave 19.2, 15.7 and 24.4 nV/rtHz at the three corners, run on a copy of the netlist (noise, loop_preamp and loop_preamp_cm benches). At the ss_hot_bcs crossing it still gave 26.2 nV/rtHz, because there the lowpass input resistors R3 dominate (19.1 nV/rtHz of the total). The sizes are not yet in ota_fd.sch, so the stretch row stays missed at fast_hot.
+
 ## ota_se and lowpass
 
 **Phase margin of 27 degrees.** A 20 kOhm nulling resistor put the Miller zero near 2 MHz, so the loop gain flattened and crossed at 18 MHz. 6.5 kOhm, a little above 1/gm of the second stage, gives 71 to 92 degrees.
@@ -75,3 +77,18 @@ Each note gives the failure as it was met, its cause and the fix. Figures come f
 **End caps (M3.c1, V*.c1).** Lines ended flush with their vias. Each line now runs 0.06 um beyond its via, with 0.42 um pads at via stacks.
 
 **CSA to CSD split in LVS.** A well tie went to a bus below its row and the sources to a bus above, and nothing joined the two. The tie now goes up to the sources' bus, and the script stops on any net whose buses no channel joins.
+
+## Model and model bench
+
+**Preamp lag read with the wrong sign.** The first model bench run stopped with "the preamp is not inverting with a lagging phase". For an inverting stage the lag is atan2(Im, -Re), and the script had negated both parts. With that fixed the preamp lags 0.08 degrees at 10 kHz at tt, and the model agrees with the transistors within 2.2 to 2.3 % at the three corners (model bench).
+
+**Least-squares solver divided integers.** measure::solve gave wrong answers on a system of whole numbers, because Tcl divides integers as integers. Its own test found this. Every division now works in floating point.
+
+**Model failure text lost.** When vvp stopped on a bad setting, the driver reported only "child process exited abnormally", because it checked the exit code before looking for the FATAL line. It now reports the FATAL line first.
+
+## Multiplier schematic
+
+**Committed notes not reproducible.** The Python writer no longer gave the notes in the committed multiplier.sch (6.9 kOhm and 3.2 kOhm against 6.8 and 3.1). A patch backup of the writer had been committed in its place and later deleted. The Tcl writer computes each note from the sizes with the kit's width offset, head resistance and capacitor edge terms, and it reproduces the committed values.
+
+**xschem joins a pin anywhere along a wire.** In a trial sheet, one wire drawn across a MOS shorted its drain, bulk and source, and a lab= on a wire did not name the net. The writer now names internal nets with lab_wire tags. It checks every pin, label and wire end against the wires of other nets, and stops without writing if any of them touches one.
+
