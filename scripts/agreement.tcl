@@ -36,9 +36,9 @@ foreach row [measure::read_table [file join $folder linearity_grid.txt] 4] {
 set multiplier [measure::fit_multiplier $grid]
 
 # Lowpass gain and corner, from its own inputs
-block_run lowpass
+set log [block_run lowpass]
 lassign [measure::lowpass_response [measure::read_table [file join $folder lowpass_ac.txt] 3]] lowpass_gain lowpass_pole
-set vrefo [measure::printed [measure::slurp [file join $folder lowpass.log]] vrefo_v]
+set vrefo [measure::printed $log vrefo_v]
 
 # Write the model's parameters
 set parameters [dict create \
