@@ -13,7 +13,7 @@ The nominal conversion gain is 40 V/V: OUT moves by 40 mV, relative to VREFO, fo
 
 ## Results
 
-Every figure below comes from the run that `make check` made in a clean clone of commit 5a84bc7, with an empty HOME: `signoff run signoff/lahar.toml` ended in SIGNOFF OPEN with only the model's row open, `signoff run signoff/multiplier.toml` ended in SIGNOFF PASS, and the check ended with 154 passed, 0 failed. In the channel's configuration the multiplier is its layout, extracted with capacitance only, and the bias cell, ota_fd and ota_se are schematics with estimated wire loads. Those rows say "extracted multiplier". The multiplier configuration simulates the extracted multiplier with schematic bias and lowpass cells around it. No figure comes from the model, which is not built yet. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, slow passives) and fast_hot (ff, 3.6 V, 105 C, fast passives). IBIAS is the V/R current of the benches.
+Every figure below comes from the run that `make check` made in a clean clone of commit 032ed9c, with an empty HOME: `signoff run signoff/lahar.toml` and `signoff run signoff/multiplier.toml` both ended in SIGNOFF PASS, and the check ended with 198 passed, 0 failed. In the channel's configuration the multiplier is its layout, extracted with capacitance only, and the bias cell, ota_fd and ota_se are schematics with estimated wire loads. Those rows say "extracted multiplier". The multiplier configuration simulates the extracted multiplier with schematic bias and lowpass cells around it. The model's agreement row compares the real-number model, with parameters from block runs at the same corner, against the transistor channel with the extracted multiplier. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, slow passives) and fast_hot (ff, 3.6 V, 105 C, fast passives). IBIAS is the V/R current of the benches.
 
 | Row | Limit | Worst figure | Worst corner or point | From | Bench |
 |---|---|---|---|---|---|
@@ -33,7 +33,8 @@ Every figure below comes from the run that `make check` made in a clean clone of
 | Phase margin, lowpass loop | at least 55 deg | 80.2 deg | fast_hot | extracted multiplier | loop_lowpass |
 | Phase margin, multiplier regulator loops (least of 20 loops at 5 grid points) | at least 55 deg | 60.0 deg | fast_hot | extracted multiplier | loop_multiplier |
 | Phase margin, VREFO follower loop | at least 55 deg | 71.2 deg | fast_hot | extracted multiplier | loop_vrefo |
-| Model conversion gain against the transistor channel | at most 5 % | not measured | | | model (not built) |
+| Model conversion gain against the transistor channel | at most 5 % | 2.32 % (2.18 % at tt, 2.28 % at fast_hot) | slow_cold | model against extracted multiplier | model |
+| Output pole of the lowpass (project row) | 700 to 1300 Hz | 838.4 to 1218.6 Hz | fast_hot | extracted multiplier | lowpass |
 | Gain with rppd high and rhigh low, against typical (project row) | 0.7 to 1.3 | 1.270 | tt, -40 C, 3.0 V | extracted multiplier | gain_skew |
 | Gain with rhigh high and rppd low, against typical (project row) | 0.7 to 1.3 | 0.770 | tt, -40 C, 3.0 V | extracted multiplier | gain_skew |
 | Nonlinearity with IBIAS 5 % low and high (project row) | at most 2 % | 0.74 % | fast_hot, IBIAS 5 % low, 3.0 V | extracted multiplier | linearity |
@@ -47,6 +48,7 @@ Every figure below comes from the run that `make check` made in a clean clone of
 | DRC of the multiplier in the kit's KLayout deck | zero errors | zero errors | | extracted layout | drc |
 | LVS of the multiplier | match | 69 devices and 10 ports match | | extracted layout | lvs |
 | Planted faults (crossed copy drains in the schematic, strapped copy drain in the layout) | caught | both caught by LVS | | extracted layout | faults |
+| Planted fault (a lowpass R4 segment cut out by a wrong node) | caught | caught by the lowpass pole row | | extracted multiplier | faults |
 
 The multiplier cell is 54,384 um² with 1123 fF of extracted wiring (same run). The noise stretch row (25 nV/rtHz) is missed at fast_hot, where the preamp and multiplier gain that divides the later noise has fallen, and is met at tt (22.3 nV/rtHz) and slow_cold (18.4 nV/rtHz). `make rules` passed in the same run, with every N+ point within 7.98 um of a substrate tie and no wide-line space below its bound.
 
@@ -59,7 +61,7 @@ Two commands do everything on a fresh machine, including the installation of the
 | Run the channel at tt and print its figures | `bash scripts/setup.sh && make sim` |
 | Run the tests and every signoff configuration | `bash scripts/setup.sh && make check` |
 
-`make check` netlists the leaf cells, draws the multiplier, runs the Tcl tests and the layout rules, and then `signoff run` on each configuration in signoff/. It ends with a line of the form `N passed, N failed`. A configuration counts as passed when signoff exits with 0, which it does for SIGNOFF PASS and SIGNOFF OPEN. The whole check took 30 minutes on 8 cores in the run named under Results.
+`make check` netlists the leaf cells, draws the multiplier, runs the Tcl tests and the layout rules, and then `signoff run` on each configuration in signoff/. It ends with a line of the form `N passed, N failed`. A configuration counts as passed when signoff exits with 0, which it does for SIGNOFF PASS and SIGNOFF OPEN. The whole check took 18 minutes on 8 cores in the run named under Results.
 
 The project needs these tools on the machine, outside the package manager: ngspice 45 with the kit's OSDI models, xschem, Magic, netgen, KLayout, the klayout module of the Python at `$PYTHON_EXE` (default /opt/eda/bin/python3), and `signoff`, the sign-off command of this workplace. The kit is read from `$PDK_ROOT/ihp-sg13g2`. `signoff` judges every row of the specification from the project's benches, DRC and LVS of the drawn multiplier, and the planted faults. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
@@ -72,6 +74,8 @@ These targets are not part of `make check`:
 | `make rules` | measures LU.b and the wide-line spacing on the GDS (also run by `make check`) |
 | `make crossings` | runs the shortest benches at the crossings and writes doc/crossings.md |
 | `make tables` | writes the operating-condition tables of doc/conditions.md |
+| `make records` | runs the model and noise benches at RECORD_CORNER (tt) and writes the model's long records to doc/records.md |
+| `make plots` | runs the datasheet curves and the input range sweep (plots/lahar.toml), draws doc/plots/*.png with gnuplot and writes doc/input_range.md |
 
 ## Ports
 
@@ -89,13 +93,13 @@ IBIAS must track the rppd film. With a fixed 10 uA the levels move with the shee
 
 ## Cells
 
-Leaf cells are xschem schematics in xschem/, netlisted by `make netlist` into build/spice/. The levels above them are hand-written SPICE in spice/. multiplier.sch and ota_fd.sch are regular enough to be typed out by the scripts beside them (multiplier_sch.py, ota_fd_sch.py), which `make` reruns when they change, and which compute their device notes from the values (kit_values.py holds the kit's passive figures). bias.sch and ota_se.sch are hand-written.
+Leaf cells are xschem schematics in xschem/, netlisted by `make netlist` into build/spice/. The levels above them are hand-written SPICE in spice/. multiplier.sch is typed out by xschem/multiplier_sch.tcl, which draws the cores, regulators and loads with wires. It keeps every device size in one table, which layout/multiplier.tcl repeats, and computes the device notes from those sizes and the kit's passive figures. It stops without writing if a pin or wire end would touch another net, and `make` reruns it when it changes. ota_fd.sch is still typed out by ota_fd_sch.py (kit_values.py holds the kit's passive figures). bias.sch and ota_se.sch are hand-written.
 
 | Cell | Source | Contents |
 |---|---|---|
 | bias | xschem/bias.sch | self-biased cascode NMOS mirrors from IBIAS with rppd bias resistors, a PMOS cascode branch, VCMI (NMOS threshold replica plus 0.58 V), VDA (0.85 V), REFCM (1.30 V less a PMOS replica), the VMID divider with a 4 pF cap_cmim, IB_REF for the follower |
 | ota_fd | xschem/ota_fd_sch.py | two-stage Miller, PMOS input, continuous-time CMFB with resistive sense and a PMOS error pair injecting into the first stage |
-| multiplier | xschem/multiplier_sch.py, layout/multiplier.tcl | two square-rooting cores with inverted ports, summed into 6.8 kOhm rppd loads, four drain regulators that mirror their current into the PMOS tails, with the dummies and finger splits of the layout |
+| multiplier | xschem/multiplier_sch.tcl, layout/multiplier.tcl | two square-rooting cores with inverted ports, summed into 6.8 kOhm rppd loads, four drain regulators that mirror their current into the PMOS tails, with the dummies and finger splits of the layout |
 | ota_se | xschem/ota_se.sch | two-stage Miller, PMOS input, degenerated NMOS mirror load |
 | preamp | spice/preamp.spice | ota_fd with R1 = 2 kOhm and R2 = 50 kOhm rppd per side |
 | lowpass | spice/lowpass.spice | ota_se with R3 = 54.6 kOhm rhigh plus 101.4 kOhm rppd, R4 = 2 MOhm rppd and C4 = 80 pF cap_cmim per side |
@@ -105,7 +109,7 @@ The multiplier departs from a single core. One core left a V12·V34² term from 
 
 ## Layout
 
-The multiplier is drawn by layout/multiplier.tcl, which places the kit's own Magic generators (sg13_hv_nmos, sg13_hv_pmos, rppd, cap_cmim) at positions computed from the device sizes at its top and wires them with straight metal. Those sizes must equal the ones in xschem/multiplier_sch.py, and LVS fails where they do not. `make layout` runs it in Magic and then adds the EXTBlock layer that Magic leaves out of rppd (layout/extblock.py). The cell is 54,384 um² (signoff's multiplier.area_um2).
+The multiplier is drawn by layout/multiplier.tcl, which places the kit's own Magic generators (sg13_hv_nmos, sg13_hv_pmos, rppd, cap_cmim) at positions computed from the device sizes at its top and wires them with straight metal. Those sizes must equal the ones in xschem/multiplier_sch.tcl, and LVS fails where they do not. `make layout` runs it in Magic and then adds the EXTBlock layer that Magic leaves out of rppd (layout/extblock.py). The cell is 54,384 um² (signoff's multiplier.area_um2).
 
 ![multiplier layout](doc/multiplier_layout.png)
 
@@ -119,7 +123,7 @@ The multiplier is drawn by layout/multiplier.tcl, which places the kit's own Mag
 
 Every N+ row has substrate ties beside it, every well has its own tie, and every port is labelled on metal in the top cell. signoff/multiplier.toml (kind analog) checks the cell alone: DRC in the kit's KLayout deck, LVS against the schematic with its dummies, and the nonlinearity row on the netlist extracted with capacitance only. signoff/lahar.toml gives the multiplier its layout, so every bench of the channel simulates the extracted multiplier with the other cells as schematics.
 
-The planted faults are patches that the fault check applies to a copy. tests/faults/strapped_copy_drain.patch moves the drain of M4 in the layout script from OP to ON, and tests/faults/crossed_copy_drains.patch crosses the drains of M4 and M5 in the schematic. LVS catches both.
+The planted faults are patches that the fault check applies to a copy. tests/faults/strapped_copy_drain.patch moves the drain of M4 in the layout script from OP to ON, and tests/faults/crossed_copy_drains.patch crosses the drains of M4 and M5 in the schematic. LVS catches both. tests/faults/lowpass_r4_segment.patch starts the third R4 segment of the lowpass on the wrong node, so R4 falls to 1.5 MOhm. The lowpass pole row catches it, and the model bench prints the same pole.
 
 ## Benches
 
@@ -143,8 +147,16 @@ The wall times below are those of the single-threaded ngspice runs in the full s
 | loop_multiplier | Tcl command, 4 loops at 5 grid points | 3 corners | 86 to 90 s |
 | loop_vrefo | Tcl command, follower loop with 100 kOhm and 2 pF on VREFO | 3 corners | 5 to 6 s |
 | vrefo_load | deck, 2 transients without and with 100 kOhm on VREFO | 3 corners | 58 to 61 s |
+| lowpass | deck, ac from the lowpass inputs to OUT less VREFO | 3 corners | a few seconds |
+| model | Tcl command, preamp, multiplier grid and lowpass block runs, the model and 2 channel transients | 3 corners | about 100 s a corner |
 
 The measurement scripts in scripts/ are Tcl: measure.tcl holds the bench constants, the cycle average, ripple, k·x·y fit, rejection, phase margin and crossover, the typical-corner header and the ngspice log check, and runs.tcl the parallel runs of `make crossings` and `make tables`. The tests in tests/ feed them signals with known answers, swapped inputs and broken files, and run the loop script on a textbook loop through ngspice. tests/rules.test writes small GDS cases with known answers from tests/cases/rules/writer.tcl into build/tests/rules, one on each side of every bound of the layout rules below.
+
+## Model
+
+The real-number model in model/lahar.sv has one SystemVerilog module for each block, and runs in Icarus Verilog 13. Icarus takes real ports, plusargs read at run time and $dist_normal with an integer seed, and it needs no C++ build step. The preamp is a gain with one pole and white input noise from a fixed seed. The multiplier applies its gain, an offset at each port and at the output, and a third-order term at each port. The lowpass is a gain with one pole about VREFO. You give the model its parameters in a plain file of `name = value` lines in SI units, which scripts/model.tcl checks before it builds and runs the testbench (model/bench.sv). The testbench drives the same bridge and reference as the transistor benches, with the constants of benches/sources.sp.
+
+The model bench (scripts/agreement.tcl) takes the parameters at each corner from block runs: the preamp's gain, lag and noise density at 10 kHz in place in the channel (benches/preamp.sp), a fit of the multiplier's DC grid with the lowpass as load (benches/linearity.sp), and the lowpass gain and pole from its own inputs (benches/lowpass.sp). It then runs the model and the transistor channel on ±20 mV in phase and prints gain_error_pct.
 
 ## Crossings
 
@@ -179,4 +191,4 @@ The exit status is 0 when every rule is met and 1 on any violation. It is 2 when
 
 ## Open items
 
-signoff/pending lists what is not built or not met, with the reason: the real-number model and its agreement row, the model fault, the datasheet with its plots, the stretch noise row missed at fast_hot and the hot crossings, and the VREFO follower's current above its planned 60 to 100 uA.
+signoff/pending lists what is not built or not met, with the reason: the datasheet, the plots and the model records from real parameters, the leaf schematics still drawn with labels alone, the stretch noise row missed at fast_hot, and the VREFO follower's current above its planned 60 to 100 uA.
