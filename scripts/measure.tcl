@@ -303,19 +303,9 @@ proc measure::lowpass_response {rows} {
         error "the transfer is not real at the lowest frequency, so the corner lies too low"
     }
     set gain [expr {$real < 0 ? -$level : $level}]
-    set half [expr {$level / sqrt(2)}]
-    set previous ""
-    foreach row $rows {
-        lassign $row frequency real imaginary
-        set magnitude [expr {hypot($real, $imaginary)}]
-        if {$previous ne ""} {
-            lassign $previous frequency0 magnitude0
-            if {$magnitude0 > $half && $magnitude <= $half} {
-                set fraction [expr {log($magnitude0 / $half) / log($magnitude0 / $magnitude)}]
-                return [list $gain [expr {exp(log($frequency0) + $fraction * log($frequency / $frequency0))}]]
-            }
-        }
-        set previous [list $frequency $magnitude]
+    set corner [falls_through $rows [expr {$level / sqrt(2)}]]
+    if {$corner ne ""} {
+        return [list $gain $corner]
     }
     error "the transfer never falls by 3 dB"
 }
@@ -367,20 +357,29 @@ proc measure::phase_margin {rows} {
     error "the loop gain never falls to one"
 }
 
-# Frequency where the loop gain falls through one
-proc measure::crossover {rows} {
+# Frequency where a transfer's magnitude first falls through a level, or nothing
+proc measure::falls_through {rows level} {
     set previous ""
     foreach row $rows {
         lassign $row frequency real imaginary
         set magnitude [expr {hypot($real, $imaginary)}]
         if {$previous ne ""} {
             lassign $previous frequency0 magnitude0
-            if {$magnitude0 > 1 && $magnitude <= 1} {
-                set fraction [expr {log($magnitude0) / (log($magnitude0) - log($magnitude))}]
-                return [expr {exp(log($frequency0) + $fraction * (log($frequency) - log($frequency0)))}]
+            if {$magnitude0 > $level && $magnitude <= $level} {
+                set fraction [expr {log($magnitude0 / $level) / log($magnitude0 / $magnitude)}]
+                return [expr {exp(log($frequency0) + $fraction * log($frequency / $frequency0))}]
             }
         }
         set previous [list $frequency $magnitude]
+    }
+    return ""
+}
+
+# Frequency where the loop gain falls through one
+proc measure::crossover {rows} {
+    set unity [falls_through $rows 1.0]
+    if {$unity ne ""} {
+        return $unity
     }
     error "the loop gain never falls to one"
 }
