@@ -47,11 +47,8 @@ tables: netlist layout
 rules: layout
 	$(PYTHON_EXE) scripts/rules.py build/gds/multiplier.gds multiplier
 
-# Type out the schematics that scripts draw
+# Type out the schematic that a script draws
 xschem/multiplier.sch: xschem/multiplier_sch.py
-	python3 $< $@
-
-xschem/ota_fd.sch: xschem/ota_fd_sch.py
 	python3 $< $@
 
 # Netlist one leaf cell as a subcircuit
