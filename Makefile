@@ -6,6 +6,7 @@ export PDK_ROOT PYTHON_EXE
 
 CELLS := bias ota_fd multiplier ota_se
 NETLISTS := $(CELLS:%=build/spice/%.spice)
+SCHEMATICS := $(CELLS:%=doc/schematic_%.png)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_HOME := build/xschem-home
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -13,11 +14,13 @@ JOBS ?= 4
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all netlist layout layout-png sim test check rules crossings tables clean
+.PHONY: all netlist schematics layout layout-png sim test check rules crossings tables clean
 
 all: netlist layout
 
 netlist: $(NETLISTS)
+
+schematics: $(SCHEMATICS)
 
 layout: build/gds/multiplier.gds
 
@@ -57,6 +60,18 @@ build/spice/%.spice: xschem/%.sch
 	HOME=$(abspath $(XSCHEM_HOME)) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(@D)) -N $(@F) $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+
+# Print a leaf schematic as SVG with xschem, then render it to a small PNG
+doc/schematic_%.png: xschem/%.sch scripts/schematic.tcl
+	@mkdir -p build/schematics $(XSCHEM_HOME)/.xschem
+	rm -f build/schematics/$*.svg build/schematics/$*.png
+	HOME=$(abspath $(XSCHEM_HOME)) xschem -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set dark_colorscheme 0; set image_width 1000; set image_file $(abspath build/schematics/$*.svg)' \
+	  --script $(abspath scripts/schematic.tcl) $(abspath $<)
+	@grep -qs '<svg' build/schematics/$*.svg || { echo "xschem wrote no image of $*"; exit 1; }
+	rsvg-convert -b white build/schematics/$*.svg -o build/schematics/$*.png
+	pngquant --force --output $@ 32 build/schematics/$*.png
+	@echo "wrote $@ ($$(wc -c < $@) bytes)"
 
 # Draw the multiplier in Magic, then add the resistor EXTBlock that Magic leaves out
 build/gds/multiplier.gds: layout/multiplier.tcl layout/extblock.py

@@ -5,7 +5,7 @@ set -euo pipefail
 echo "installing packages"
 export DEBIAN_FRONTEND=noninteractive
 apt-get update -qq
-apt-get install -y -qq tcl make patch python3 >/dev/null
+apt-get install -y -qq tcl make patch python3 librsvg2-bin pngquant fonts-dejavu-core >/dev/null
 
 # Check the tools that do not come from packages
 for tool in ngspice xschem signoff; do
