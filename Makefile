@@ -6,6 +6,7 @@ export PDK_ROOT PYTHON_EXE
 
 CELLS := bias ota_fd multiplier ota_se
 NETLISTS := $(CELLS:%=build/spice/%.spice)
+SCHEMATICS := $(CELLS:%=doc/schematic_%.png)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_HOME := build/xschem-home
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -14,11 +15,13 @@ RECORD_CORNER ?= tt
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all netlist layout layout-png sim test check rules crossings tables records plots clean
+.PHONY: all netlist schematics layout layout-png sim test check rules crossings tables records plots clean
 
 all: netlist layout
 
 netlist: $(NETLISTS)
+
+schematics: $(SCHEMATICS)
 
 layout: build/gds/multiplier.gds
 
@@ -61,12 +64,9 @@ records: netlist layout
 rules: layout
 	$(PYTHON_EXE) scripts/rules.py build/gds/multiplier.gds multiplier
 
-# Type out the schematics that scripts draw
+# Type out the schematic that a script draws
 xschem/multiplier.sch: xschem/multiplier_sch.tcl
 	tclsh $< $@
-
-xschem/ota_fd.sch: xschem/ota_fd_sch.py
-	python3 $< $@
 
 # Netlist one leaf cell as a subcircuit
 build/spice/%.spice: xschem/%.sch
@@ -74,6 +74,20 @@ build/spice/%.spice: xschem/%.sch
 	HOME=$(abspath $(XSCHEM_HOME)) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(@D)) -N $(@F) $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+
+# Print a leaf schematic as SVG with xschem, then render it to a small PNG
+SCHEMATIC_WIDTH ?= 1000
+doc/schematic_multiplier.png: SCHEMATIC_WIDTH = 2400
+doc/schematic_%.png: xschem/%.sch scripts/schematic.tcl
+	@mkdir -p build/schematics $(XSCHEM_HOME)/.xschem
+	rm -f build/schematics/$*.svg build/schematics/$*.png
+	HOME=$(abspath $(XSCHEM_HOME)) xschem -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set dark_colorscheme 0; set image_width $(SCHEMATIC_WIDTH); set image_file $(abspath build/schematics/$*.svg)' \
+	  --script $(abspath scripts/schematic.tcl) $(abspath $<)
+	@grep -qs '<svg' build/schematics/$*.svg || { echo "xschem wrote no image of $*"; exit 1; }
+	rsvg-convert -b white build/schematics/$*.svg -o build/schematics/$*.png
+	pngquant --force --output $@ 32 build/schematics/$*.png
+	@echo "wrote $@ ($$(wc -c < $@) bytes)"
 
 # Draw the multiplier in Magic, then add the resistor EXTBlock that Magic leaves out
 build/gds/multiplier.gds: layout/multiplier.tcl layout/extblock.py

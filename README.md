@@ -93,12 +93,12 @@ IBIAS must track the rppd film. With a fixed 10 uA the levels move with the shee
 
 ## Cells
 
-Leaf cells are xschem schematics in xschem/, netlisted by `make netlist` into build/spice/. The levels above them are hand-written SPICE in spice/. multiplier.sch is typed out by xschem/multiplier_sch.tcl, which draws the cores, regulators and loads with wires. It keeps every device size in one table, which layout/multiplier.tcl repeats, and computes the device notes from those sizes and the kit's passive figures. It stops without writing if a pin or wire end would touch another net, and `make` reruns it when it changes. ota_fd.sch is still typed out by ota_fd_sch.py (kit_values.py holds the kit's passive figures). bias.sch and ota_se.sch are hand-written.
+Leaf cells are xschem schematics in xschem/, netlisted by `make netlist` into build/spice/. The levels above them are hand-written SPICE in spice/. multiplier.sch is typed out by xschem/multiplier_sch.tcl, which draws the cores, regulators and loads with wires. It keeps every device size in one table, which layout/multiplier.tcl repeats, and computes the device notes from those sizes and the kit's passive figures. It stops without writing if a pin or wire end would touch another net, and `make` reruns it when it changes. bias.sch, ota_fd.sch and ota_se.sch are drawn by hand in xschem, with wires, supplies at top and bottom and the signal left to right. `make schematics` prints each leaf schematic through xschem's SVG export (scripts/schematic.tcl) and renders it to doc/schematic_<cell>.png.
 
 | Cell | Source | Contents |
 |---|---|---|
 | bias | xschem/bias.sch | self-biased cascode NMOS mirrors from IBIAS with rppd bias resistors, a PMOS cascode branch, VCMI (NMOS threshold replica plus 0.58 V), VDA (0.85 V), REFCM (1.30 V less a PMOS replica), the VMID divider with a 4 pF cap_cmim, IB_REF for the follower |
-| ota_fd | xschem/ota_fd_sch.py | two-stage Miller, PMOS input, continuous-time CMFB with resistive sense and a PMOS error pair injecting into the first stage |
+| ota_fd | xschem/ota_fd.sch | two-stage Miller, PMOS input, continuous-time CMFB with resistive sense and a PMOS error pair injecting into the first stage |
 | multiplier | xschem/multiplier_sch.tcl, layout/multiplier.tcl | two square-rooting cores with inverted ports, summed into 6.8 kOhm rppd loads, four drain regulators that mirror their current into the PMOS tails, with the dummies and finger splits of the layout |
 | ota_se | xschem/ota_se.sch | two-stage Miller, PMOS input, degenerated NMOS mirror load |
 | preamp | spice/preamp.spice | ota_fd with R1 = 2 kOhm and R2 = 50 kOhm rppd per side |

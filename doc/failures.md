@@ -92,3 +92,13 @@ Each note gives the failure as it was met, its cause and the fix. Figures come f
 
 **xschem joins a pin anywhere along a wire.** In a trial sheet, one wire drawn across a MOS shorted its drain, bulk and source, and a lab= on a wire did not name the net. The writer now names internal nets with lab_wire tags. It checks every pin, label and wire end against the wires of other nets, and stops without writing if any of them touches one.
 
+
+## Leaf schematics and their export
+
+**PNG export through a virtual display hung.** xschem's PNG print needs an X display, and under Xvfb it did not return. `make schematics` now uses xschem's SVG print, which runs without a display, and renders the SVG with rsvg-convert.
+
+**Free texts cut off.** Without X, xschem leaves free texts out of the bounding box of a selection, so the first prints cut off the size notes. scripts/schematic.tcl bounds each free text from its size and line count.
+
+**Stray simulation folder.** Printing with the netlist flags -n -s made xschem write a simulations/ folder beside the sheet. The print rule no longer passes them.
+
+**Netlist order.** Redrawing ota_fd with wires first changed the order of its netlist lines, which made the old and new netlists hard to compare. The devices keep their old order in the sheet, so the three leaf netlists come out line for line as before.
