@@ -100,5 +100,3 @@ Each note gives the failure as it was met, its cause and the fix. Figures come f
 **Free texts cut off.** Without X, xschem leaves free texts out of the bounding box of a selection, so the first prints cut off the size notes. scripts/schematic.tcl bounds each free text from its size and line count.
 
 **Stray simulation folder.** Printing with the netlist flags -n -s made xschem write a simulations/ folder beside the sheet. The print rule no longer passes them.
-
-**Netlist order.** Redrawing ota_fd with wires first changed the order of its netlist lines, which made the old and new netlists hard to compare. The devices keep their old order in the sheet, so the three leaf netlists come out line for line as before.
