@@ -12,13 +12,15 @@ headroom at slow_cold} 100 -690 0 0 0.2 0.2 {}
 T {output current
 source, 9 units} 440 -690 0 0 0.2 0.2 {}
 T {M1, M2 input pair,
-480 um2 each for
-1/f noise} -300 -370 0 0 0.2 0.2 {}
+1440 um2 each, so its
+1/f and channel noise
+meet 25 nV/rtHz hot} -300 -370 0 0 0.2 0.2 {}
 T {M14, M15 CMFB injectors,
 40 um2 because their
 noise lands on X1, X2} 140 -370 0 0 0.2 0.2 {}
 T {M3, M4 first stage load,
-L of 12 um for low 1/f noise} -290 -240 0 0 0.2 0.2 {}
+L of 12 um and 2376 um2
+for low 1/f noise} -290 -240 0 0 0.2 0.2 {}
 T {M6, M7 second
 stage, gm sets
 the output pole} -850 -170 0 0 0.2 0.2 {}
@@ -26,9 +28,9 @@ T {R1 2 kOhm nulling resistor,
 above 1/gm of M6. Kept long,
 because a short one left the
 first OP iteration singular
-at -40 C. C1 0.49 pF Miller
-cap, loop crossover near
-7 MHz} -490 -255 0 0 0.2 0.2 {}
+at -40 C. C1 0.73 pF Miller
+cap for the wider pair, loop
+crossover near 6.6 MHz} -490 -255 0 0 0.2 0.2 {}
 T {R2, C2 same as R1, C1} 340 -255 0 0 0.2 0.2 {}
 T {R5 115 Ohm, the one pin
 between the output stage
@@ -47,7 +49,7 @@ T {CMFB sense, W of
 M14 and M15 together} -250 420 0 0 0.2 0.2 {}
 T {CMFB tail, 2 units} 0 150 0 0 0.2 0.2 {}
 T {NB diode, same finger
-as M3 and M4} -740 570 0 0 0.2 0.2 {}
+as M3 and M4, 1/2.75 of their W} -740 570 0 0 0.2 0.2 {}
 T {R3, R4 326 kOhm sense,
 light load on the outputs} 220 585 0 0 0.2 0.2 {}
 T {C3, C4 0.3 pF bypass, keeps
@@ -200,9 +202,9 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 620 -650 0 0 {name=M9 l=2u w=180u ng=18 m=1 model
 C {sg13g2_pr/sg13_hv_pmos.sym} -400 170 0 0 {name=M11 l=2u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} -120 170 0 0 {name=M13 l=2u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_wire.sym} -220 -390 0 0 {name=l8 lab=X1}
-C {sg13g2_pr/sg13_hv_pmos.sym} -340 -450 0 0 {name=M1 l=2u w=240u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -340 -450 0 0 {name=M1 l=2u w=720u ng=72 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_wire.sym} 220 -390 0 0 {name=l9 lab=X2}
-C {sg13g2_pr/sg13_hv_pmos.sym} 340 -450 0 1 {name=M2 l=2u w=240u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 340 -450 0 1 {name=M2 l=2u w=720u ng=72 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -360 -130 0 0 {name=l10 lab=NB}
 C {sg13g2_pr/sg13_hv_pmos.sym} -400 370 0 0 {name=M12 l=2u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 360 -130 0 1 {name=l11 lab=NB}
@@ -210,19 +212,19 @@ C {sg13g2_pr/sg13_hv_pmos.sym} -100 -450 0 1 {name=M14 l=2u w=20u ng=2 m=1 model
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 -450 0 0 {name=M15 l=2u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} -80 370 0 1 {name=M16 l=2u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_wire.sym} -500 -345 0 0 {name=l12 lab=Z1}
-C {sg13g2_pr/sg13_hv_nmos.sym} -340 -130 0 0 {name=M3 l=12u w=66u ng=11 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 340 -130 0 1 {name=M4 l=12u w=66u ng=11 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -340 -130 0 0 {name=M3 l=12u w=198u ng=33 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 340 -130 0 1 {name=M4 l=12u w=198u ng=33 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_wire.sym} 500 -345 0 0 {name=l13 lab=Z2}
-C {sg13g2_pr/sg13_hv_nmos.sym} -400 590 0 0 {name=M17 l=12u w=24u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -400 590 0 0 {name=M17 l=12u w=72u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} -620 -130 0 1 {name=M6 l=1u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 620 -130 0 0 {name=M7 l=1u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} -500 -300 2 1 {name=R1 w=4e-6 l=30.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=2.00k}
-C {sg13g2_pr/cap_cmim.sym} -500 -390 2 1 {name=C1 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -500 -390 2 1 {name=C1 model=cap_cmim w=22e-6 l=22e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 500 -300 2 0 {name=R2 w=4e-6 l=30.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=2.00k}
 C {lab_pin.sym} -200 -600 0 0 {name=l14 lab=VSS}
 C {lab_pin.sym} -760 100 0 0 {name=l15 lab=VDD}
 C {lab_pin.sym} -760 700 0 0 {name=l16 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 500 -390 2 0 {name=C2 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 -390 2 0 {name=C2 model=cap_cmim w=22e-6 l=22e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} -700 -270 0 1 {name=R5 w=4e-6 l=1.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=115}
 C {lab_wire.sym} -380 300 0 0 {name=l17 lab=NBP}
 C {sg13g2_pr/rppd.sym} 700 -270 0 0 {name=R6 w=4e-6 l=1.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=115}
