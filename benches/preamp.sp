@@ -10,8 +10,9 @@ vdd vdd 0 {vdd}
 
 * noiseless bridge halves of rbridge about vdd/2 plus cm_shift, driven by one source
 vin sig 0 dc 0 ac 1
-ebp bps 0 vol='vdd/2 + cm_shift + 0.5*v(sig)'
-ebn bns 0 vol='vdd/2 + cm_shift - 0.5*v(sig)'
+vcm cm 0 {vdd/2 + cm_shift}
+ebp bps 0 vol='v(cm) + 0.5*v(sig)'
+ebn bns 0 vol='v(cm) - 0.5*v(sig)'
 rbp bps inp {rbridge} noisy=0
 rbn bns inn {rbridge} noisy=0
 

@@ -1,7 +1,7 @@
 # Channel measurements
 
 namespace eval measure {
-    namespace export slurp printed stimulus period header_params check_log read_table cycle_mean ripple_pp fit_kxy rejection_db phase_margin crossover least typical_header solve fit_multiplier lowpass_response
+    namespace export slurp printed stimulus period header_params check_log read_table cycle_mean ripple_pp fit_kxy rejection_db phase_margin crossover least typical_header solve fit_multiplier lowpass_response falls_through flat_span
     variable sources [file normalize [file join [file dirname [info script]] .. benches sources.sp]]
 
     # DC figures average the last half of the 80 carrier cycles
@@ -382,6 +382,29 @@ proc measure::crossover {rows} {
         return $unity
     }
     error "the loop gain never falls to one"
+}
+
+# Span of points about a middle one whose values stay within a tolerance of it
+#
+# Returns the first and last index of the unbroken run of points, each within
+# the relative tolerance of the middle point's value.
+proc measure::flat_span {values middle tolerance} {
+    if {$middle < 0 || $middle >= [llength $values]} {
+        error "middle point $middle lies outside the [llength $values] values"
+    }
+    set centre [lindex $values $middle]
+    if {$centre == 0} {
+        error "the middle value is zero"
+    }
+    set first $middle
+    while {$first > 0 && abs([lindex $values $first-1] / $centre - 1) <= $tolerance} {
+        incr first -1
+    }
+    set last $middle
+    while {$last < [llength $values] - 1 && abs([lindex $values $last+1] / $centre - 1) <= $tolerance} {
+        incr last
+    }
+    return [list $first $last]
 }
 
 # Least of a list of figures

@@ -8,6 +8,7 @@ cd $root
 set config plots/lahar.toml
 set jobs [expr {[llength $argv] ? [lindex $argv 0] : 4}]
 set corners {tt slow_cold fast_hot}
+set out build/plots
 set data build/plots/data
 set pictures doc/plots
 file mkdir $data $pictures
@@ -15,31 +16,29 @@ file mkdir $data $pictures
 set temperatures {-40 -5 27 65 105}
 set bridges {175 350 500 1000 2500}
 set loads {2p 5p 10p 20p 50p}
-set shifts {}
-for {set step -14} {$step <= 8} {incr step} {
-    lappend shifts [format %.2f [expr {0.1 * $step}]]
-}
-set range_corners {slow_cold {vdd=3.0} fast_hot {}}
+set range_corners {slow_cold 3.0 fast_hot 3.6}
+set range_step 0.1
 
-# Name each run after its bench, corner and point
-proc run_key {bench corner point} {
-    return [string map {= _ , _ " " _} [join [list $bench $corner {*}$point] _]]
+# Step the bridge common mode from one step above VSS to one below VDD, as shifts from VDD/2
+proc range_shifts {vdd} {
+    set shifts {}
+    for {set step 1} {$step < round($vdd / $::range_step)} {incr step} {
+        lappend shifts [format %.2f [expr {$step * $::range_step - $vdd / 2}]]
+    }
+    return $shifts
 }
 
+# Queue one run
 proc add_run {bench corner point} {
     global commands
-    set command [list signoff sim $::config $bench --corner $corner --out build/plots/[run_key $bench $corner $point]]
-    foreach setting $point {
-        lappend command --at $setting
-    }
-    dict set commands [run_key $bench $corner $point] $command
+    dict set commands [runs::key $bench $corner $point] [runs::command $::config $::out $bench $corner $point]
 }
 
 # Find the one run folder of a run
 proc run_folder {bench corner point} {
-    set folders [glob -nocomplain -type d -directory build/plots/[run_key $bench $corner $point]/spec/$bench *]
+    set folders [runs::folders $::out $bench $corner $point]
     if {[llength $folders] != 1} {
-        error "[run_key $bench $corner $point] left [llength $folders] run folders, one wanted"
+        error "[runs::key $bench $corner $point] left [llength $folders] run folders, one wanted"
     }
     return [lindex $folders 0]
 }
@@ -62,18 +61,6 @@ proc transfer_gain {corner point} {
     return [expr {($plus - $minus) / (2 * [measure::stimulus amp])}]
 }
 
-# Read one printed figure of a run
-proc run_figure {bench corner point name} {
-    set folder [run_folder $bench $corner $point]
-    foreach log {command.log run.log} {
-        set path [file join $folder $log]
-        if {[file exists $path] && [regexp -line "^$name = " [measure::slurp $path]]} {
-            return [measure::printed [measure::slurp $path] $name]
-        }
-    }
-    error "[run_key $bench $corner $point] printed no $name"
-}
-
 # Write rows of numbers for gnuplot
 proc write_data {name rows} {
     set path [file join $::data $name.dat]
@@ -88,7 +75,7 @@ proc write_data {name rows} {
 # Draw one plot with gnuplot
 proc draw {name script} {
     set path [file join $::pictures $name.png]
-    set text "set terminal pngcairo size 640,400 font 'sans,10'\nset output '$path'\nset grid\nset key top left\n$script\n"
+    set text "set terminal pngcairo noenhanced size 640,400 font 'sans,10'\nset output '$path'\nset grid\nset key top left\n$script\n"
     exec gnuplot << $text
     if {![file exists $path] || [file size $path] == 0} {
         error "gnuplot wrote no $path"
@@ -116,17 +103,13 @@ foreach corner {tt fast_hot} {
         }
     }
 }
-foreach {corner supply} $range_corners {
-    foreach shift $shifts {
-        add_run preamp $corner [concat $supply cm_shift=$shift]
+foreach {corner vdd} $range_corners {
+    foreach shift [range_shifts $vdd] {
+        add_run preamp $corner [list vdd=$vdd cm_shift=$shift]
     }
 }
 set results [runs::simulate $commands $jobs]
-dict for {key run} $results {
-    if {![regexp -line {^(row|Not a sign-off)} [dict get $run text]]} {
-        error "$key did not finish: [runs::last_line $run]"
-    }
-}
+runs::finished $results
 
 # Draw the transfer at the three corners
 set amplitude [measure::stimulus amp]
@@ -144,7 +127,7 @@ for {set index 0} {$index < 5} {incr index} {
 }
 set path [write_data transfer $rows]
 draw transfer "set xlabel 'in-phase amplitude (mV peak)'\nset ylabel 'OUT - VREFO (V)'
-plot '$path' using 1:2 with linespoints title 'tt', '' using 1:3 with linespoints title 'slow\\_cold', '' using 1:4 with linespoints title 'fast\\_hot'"
+plot '$path' using 1:2 with linespoints title 'tt', '' using 1:3 with linespoints title 'slow_cold', '' using 1:4 with linespoints title 'fast_hot'"
 
 # Draw the gain against temperature
 set path [write_data gain_temperature [lmap temperature $temperatures {
@@ -160,15 +143,19 @@ set path [write_data gain_bridge [lmap bridge $bridges {
 draw gain_bridge "set xlabel 'bridge source resistance per side (Ohm)'\nset ylabel 'conversion gain (V/V)'\nset logscale x\nset key top right
 plot '$path' using 1:2 with linespoints title 'tt, 3.3 V'"
 
-# Draw the multiplier output against X for five values of Y
-set grid [measure::read_table [file join [run_folder linearity tt {vdd=3.3}] linearity_grid.txt] 4]
+# Draw the multiplier output against X for five values of Y, at nominal IBIAS
+set folders [lsearch -all -inline -not -glob [runs::folders $out linearity tt {vdd=3.3}] *ibias_scale*]
+if {[llength $folders] != 1} {
+    error "the linearity run left [llength $folders] folders at nominal IBIAS, one wanted"
+}
+set grid [measure::read_table [file join [lindex $folders 0] linearity_grid.txt] 4]
 set plots {}
 foreach y {-0.4 -0.2 0.0 0.2 0.4} {
     set rows {}
     foreach row $grid {
-        lassign $row scale sx sy out
+        lassign $row scale sx sy output
         if {abs($sy - $y) < 1e-6} {
-            lappend rows [list $sx $out]
+            lappend rows [list $sx $output]
         }
     }
     if {[llength $rows] == 0} {
@@ -184,7 +171,7 @@ set plots {}
 foreach corner {tt fast_hot} {
     set rows [measure::read_table [file join [run_folder noise $corner {}] noise_density.txt] 2]
     set path [write_data noise_$corner $rows]
-    lappend plots "'$path' using 1:2 with lines title '[string map {_ \\\\_} $corner]'"
+    lappend plots "'$path' using 1:2 with lines title '$corner'"
 }
 draw noise "set xlabel 'frequency (Hz)'\nset ylabel 'input noise (nV/rtHz)'\nset logscale x\nset key top right\nplot [join $plots {, }]"
 
@@ -194,10 +181,10 @@ foreach corner {tt fast_hot} {
     foreach {bench node} {loop_lowpass OUT loop_vrefo VREFO} {
         set rows {}
         foreach load $loads {
-            lappend rows [list [string trimright $load p] [run_figure $bench $corner [list cload=$load] pm_deg]]
+            lappend rows [list [string trimright $load p] [runs::figure $out $bench $corner [list cload=$load] pm_deg]]
         }
         set path [write_data ${bench}_$corner $rows]
-        lappend plots "'$path' using 1:2 with linespoints title '$node, [string map {_ \\\\_} $corner]'"
+        lappend plots "'$path' using 1:2 with linespoints title '$node, $corner'"
     }
 }
 draw margins "set xlabel 'load capacitance (pF)'\nset ylabel 'phase margin (deg)'\nset logscale x\nset key bottom left\nplot [join $plots {, }], 55 with lines dashtype 2 title 'limit'"
@@ -205,36 +192,31 @@ draw margins "set xlabel 'load capacitance (pF)'\nset ylabel 'phase margin (deg)
 # Find the input common-mode range, where the preamp gain holds within 1 %
 set lines {}
 set plots {}
-foreach {corner supply} $range_corners {
-    set rows {}
-    foreach shift $shifts {
-        set point [concat $supply cm_shift=$shift]
-        set real [run_figure preamp $corner $point preamp_re]
-        set imaginary [run_figure preamp $corner $point preamp_im]
-        lappend rows [list $shift [expr {hypot($real, $imaginary)}]]
+foreach {corner vdd} $range_corners {
+    set shifts [range_shifts $vdd]
+    set levels [lmap shift $shifts {expr {$vdd / 2 + $shift}}]
+    set gains [lmap shift $shifts {
+        set point [list vdd=$vdd cm_shift=$shift]
+        expr {hypot([runs::figure $out preamp $corner $point preamp_re], [runs::figure $out preamp $corner $point preamp_im])}
+    }]
+    lassign [measure::flat_span $gains [lsearch -exact $shifts 0.00] 0.01] first last
+    set low [format "%.2f V" [lindex $levels $first]]
+    set high [format "%.2f V" [lindex $levels $last]]
+    if {$first == 0} {
+        append low ", the lowest level run"
     }
-    set middle [lsearch -exact $shifts 0.00]
-    set centre [lindex $rows $middle 1]
-    set first $middle
-    while {$first > 0 && abs([lindex $rows [expr {$first - 1}] 1] / $centre - 1) <= 0.01} {
-        incr first -1
+    if {$last == [llength $levels] - 1} {
+        append high ", the highest level run"
     }
-    set last $middle
-    while {$last < [llength $rows] - 1 && abs([lindex $rows [expr {$last + 1}] 1] / $centre - 1) <= 0.01} {
-        incr last
-    }
-    set vdd [expr {$supply eq "" ? "3.6" : [lindex [split $supply =] 1]}]
-    set low [expr {$vdd / 2 + [lindex $shifts $first]}]
-    set high [expr {$vdd / 2 + [lindex $shifts $last]}]
-    lappend lines [format "| %s | %.1f V | %.2f V | %.2f V | %.2f V |" $corner $vdd [expr {$vdd / 2}] $low $high]
-    set path [write_data range_$corner [lmap row $rows {list [expr {$vdd / 2 + [lindex $row 0]}] [lindex $row 1]}]]
-    lappend plots "'$path' using 1:2 with linespoints title '[string map {_ \\\\_} $corner], $vdd V'"
+    lappend lines [format "| %s | %.1f V | %.2f V | %s | %s |" $corner $vdd [expr {$vdd / 2}] $low $high]
+    set path [write_data range_$corner [lmap level $levels gain $gains {list $level $gain}]]
+    lappend plots "'$path' using 1:2 with linespoints title '$corner, $vdd V'"
 }
 draw input_range "set xlabel 'bridge common mode (V)'\nset ylabel 'preamp gain at 10 kHz (V/V)'\nset key bottom left\nplot [join $plots {, }]"
 
 set handle [open doc/input_range.md w]
 puts $handle "# Input common-mode range\n"
-puts $handle "This file is written by `make plots` (scripts/plots.tcl) from `signoff sim $config preamp` runs at commit [runs::revision], and is not edited by hand. The bridge common mode was stepped by 0.1 V about VDD/2, and the range is the span of steps where the preamp gain at 10 kHz stays within 1 % of its value at VDD/2. The multiplier is its extracted layout and the other cells are schematics.\n"
+puts $handle "This file is written by `make plots` (scripts/plots.tcl) from `signoff sim $config preamp` runs at commit [runs::revision], and is not edited by hand. The bridge common mode was stepped by $range_step V from $range_step V above VSS to $range_step V below VDD, and the range is the span of steps where the preamp gain at 10 kHz stays within 1 % of its value at VDD/2. The multiplier is its extracted layout and the other cells are schematics.\n"
 puts $handle "| Corner | Supply | VDD/2 | Lowest | Highest |\n|---|---|---|---|---|"
 puts $handle [join $lines \n]
 close $handle

@@ -1,7 +1,7 @@
 # Parallel signoff runs
 
 namespace eval runs {
-    namespace export simulate revision last_line
+    namespace export simulate finished revision last_line key command folders figures figure
 }
 
 # Run each command of a dict of key and command, a few at a time
@@ -56,14 +56,78 @@ proc runs::collect {pipe key} {
     launch
 }
 
+# Stop on any run that ended before printing its rows
+proc runs::finished {results} {
+    dict for {key run} $results {
+        if {![regexp -line {^(row|Not a sign-off)} [dict get $run text]]} {
+            error "$key did not finish: [last_line $run]"
+        }
+    }
+}
+
 # Name the commit that the runs were made from, for a generated record
 proc runs::revision {} {
     set commit [exec git rev-parse --short HEAD]
-    set changed [exec git status --porcelain --untracked-files=no -- . :!doc/crossings.md :!doc/conditions.md :!doc/records.md]
+    set changed [exec git status --porcelain --untracked-files=no -- . :!doc/crossings.md :!doc/conditions.md :!doc/records.md :!doc/input_range.md :!doc/plots]
     return [expr {$changed eq "" ? $commit : "$commit with uncommitted changes"}]
 }
 
 # Take the last line that a run printed, for a failure message
 proc runs::last_line {run} {
     return [lindex [split [string trim [dict get $run text]] \n] end]
+}
+
+# Name a run after its bench, corner and point, as a folder name
+proc runs::key {bench corner point} {
+    return [string map {= _ , _ " " _} [join [list $bench $corner {*}$point] _]]
+}
+
+# Build the command of one run, kept in a folder under root named by its key
+proc runs::command {config root bench corner point} {
+    set command [list signoff sim $config $bench --corner $corner --out [file join $root [key $bench $corner $point]]]
+    foreach setting $point {
+        lappend command --at $setting
+    }
+    return $command
+}
+
+# List the run folders that one run left, one for each point of its bench
+proc runs::folders {root bench corner point} {
+    set folders [lsort [glob -nocomplain -type d -directory [file join $root [key $bench $corner $point] spec $bench] *]]
+    if {[llength $folders] == 0} {
+        error "[key $bench $corner $point] left no run folder"
+    }
+    return $folders
+}
+
+# Read a printed figure from the logs of every run folder of a run
+#
+# The figures are taken whatever the run's rows say, since a point off the
+# design can miss one.
+proc runs::figures {root bench corner point name} {
+    set values {}
+    foreach folder [folders $root $bench $corner $point] {
+        set found 0
+        foreach log {command.log post.log run.log} {
+            set path [file join $folder $log]
+            if {[file exists $path] && [regexp -line "^$name = " [measure::slurp $path]]} {
+                lappend values [measure::printed [measure::slurp $path] $name]
+                set found 1
+                break
+            }
+        }
+        if {!$found} {
+            error "[key $bench $corner $point] printed no $name in $folder"
+        }
+    }
+    return $values
+}
+
+# Read the figure of a run of one point
+proc runs::figure {root bench corner point name} {
+    set values [figures $root $bench $corner $point $name]
+    if {[llength $values] != 1} {
+        error "[key $bench $corner $point] gave [llength $values] values of $name, one wanted"
+    }
+    return [lindex $values 0]
 }

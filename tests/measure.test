@@ -360,4 +360,24 @@ test lowpass-low-corner {a corner below the lowest frequency fails} -body {
     measure::lowpass_response [first_order -12.8 5]
 } -returnCodes error -result {the transfer is not real at the lowest frequency, so the corner lies too low}
 
+test flat-span-known {the span stops at the first point off by more than the tolerance on each side} -body {
+    measure::flat_span {0 19.7 19.9 20.0 20.1 20.3 0} 3 0.01
+} -result {2 4}
+
+test flat-span-ends {a span that reaches both ends of the values returns them} -body {
+    measure::flat_span {20.0 20.0 20.0} 1 0.01
+} -result {0 2}
+
+test flat-span-skew {a drop on one side only stops that side} -body {
+    list [measure::flat_span {20 20 20 5} 1 0.01] [measure::flat_span {5 20 20 20} 2 0.01]
+} -result {{0 2} {1 3}}
+
+test flat-span-outside {a middle point outside the values fails} -body {
+    measure::flat_span {1 2 3} 3 0.01
+} -returnCodes error -result {middle point 3 lies outside the 3 values}
+
+test flat-span-zero {a zero middle value fails} -body {
+    measure::flat_span {1 0 1} 1 0.01
+} -returnCodes error -result {the middle value is zero}
+
 cleanupTests

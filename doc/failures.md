@@ -100,3 +100,11 @@ Each note gives the failure as it was met, its cause and the fix. Figures come f
 **Free texts cut off.** Without X, xschem leaves free texts out of the bounding box of a selection, so the first prints cut off the size notes. scripts/schematic.tcl bounds each free text from its size and line count.
 
 **Stray simulation folder.** Printing with the netlist flags -n -s made xschem write a simulations/ folder beside the sheet. The print rule no longer passes them.
+
+## Datasheet plots
+
+**Common-mode setting refused.** The first `make plots` run stopped on every input-range point, because signoff found no use of cm_shift in the preamp deck, which used it only inside the quoted expressions of its bridge sources. A DC source now carries VDD/2 plus cm_shift, and the bridge sources add half the signal to it.
+
+**Four linearity folders.** The linearity bench also runs its points with IBIAS 5 % low and high, so the multiplier plot found four run folders where it wanted one. It now takes the folder at nominal IBIAS.
+
+**Grid output overwrote the run root.** The multiplier plot read each grid row into a variable named out, which also held the root of the runs, so the noise plot found no run folder. The grid column is now named output.
