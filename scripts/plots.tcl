@@ -140,7 +140,7 @@ plot '$path' using 1:2 with linespoints title 'tt, 3.3 V'"
 set path [write_data gain_bridge [lmap bridge $bridges {
     list $bridge [transfer_gain tt [list rbridge=$bridge]]
 }]]
-draw gain_bridge "set xlabel 'bridge source resistance per side (Ohm)'\nset ylabel 'conversion gain (V/V)'\nset logscale x\nset key top right
+draw gain_bridge "set xlabel 'bridge source resistance per side (Ohm)'\nset ylabel 'conversion gain (V/V)'\nset xrange \[0:2600\]\nset key top right
 plot '$path' using 1:2 with linespoints title 'tt, 3.3 V'"
 
 # Draw the multiplier output against X for five values of Y, at nominal IBIAS
@@ -173,7 +173,7 @@ foreach corner {tt fast_hot} {
     set path [write_data noise_$corner $rows]
     lappend plots "'$path' using 1:2 with lines title '$corner'"
 }
-draw noise "set xlabel 'frequency (Hz)'\nset ylabel 'input noise (nV/rtHz)'\nset logscale x\nset key top right\nplot [join $plots {, }]"
+draw noise "set xlabel 'frequency (Hz)'\nset ylabel 'input noise (nV/rtHz)'\nset logscale x\nset xrange \[1000:100000\]\nset key top right\nplot [join $plots {, }]"
 
 # Draw the loop margins against load
 set plots {}

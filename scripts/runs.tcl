@@ -66,9 +66,11 @@ proc runs::finished {results} {
 }
 
 # Name the commit that the runs were made from, for a generated record
+#
+# The documents are left out, because no run reads them.
 proc runs::revision {} {
     set commit [exec git rev-parse --short HEAD]
-    set changed [exec git status --porcelain --untracked-files=no -- . :!doc/crossings.md :!doc/conditions.md :!doc/records.md :!doc/input_range.md :!doc/plots]
+    set changed [exec git status --porcelain --untracked-files=no -- . :!doc :!README.md]
     return [expr {$changed eq "" ? $commit : "$commit with uncommitted changes"}]
 }
 

@@ -11,6 +11,8 @@ lahar-demod is a lock-in readout channel for an AC-excited resistive bridge, bui
 
 The nominal conversion gain is 40 V/V: OUT moves by 40 mV, relative to VREFO, for each millivolt of in-phase peak amplitude at the bridge. IBIAS is the sensor chip's V/R current, a reference voltage over rppd of the same film, so that every level of the channel is a ratio of rppd resistors.
 
+The datasheet, doc/datasheet.md, is the guide for using the channel. It gives the pins, the operating conditions, the input common-mode range, the results with the run behind each figure, the main curves, the schematics and the layout.
+
 ## Results
 
 Every figure below comes from the run that `make check` made in a clean clone of commit 032ed9c, with an empty HOME: `signoff run signoff/lahar.toml` and `signoff run signoff/multiplier.toml` both ended in SIGNOFF PASS, and the check ended with 198 passed, 0 failed. In the channel's configuration the multiplier is its layout, extracted with capacitance only, and the bias cell, ota_fd and ota_se are schematics with estimated wire loads. Those rows say "extracted multiplier". The multiplier configuration simulates the extracted multiplier with schematic bias and lowpass cells around it. The model's agreement row compares the real-number model, with parameters from block runs at the same corner, against the transistor channel with the extracted multiplier. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, slow passives) and fast_hot (ff, 3.6 V, 105 C, fast passives). IBIAS is the V/R current of the benches.
@@ -54,7 +56,7 @@ The multiplier cell is 54,384 um² with 1123 fF of extracted wiring (same run). 
 
 ## Running it
 
-Two commands do everything on a fresh machine, including the installation of the Debian packages that the project uses (tcl, make, patch, python3). Run them from the repository root as root:
+Two commands do everything on a fresh machine, including the installation of the Debian packages that the project uses (tcl, tcllib, make, patch, python3, gnuplot-nox for the plots, and librsvg2-bin, pngquant and fonts-dejavu-core for the schematic prints). Run them from the repository root as root:
 
 | What | Command |
 |---|---|
@@ -71,6 +73,7 @@ These targets are not part of `make check`:
 |---|---|
 | `make layout` | draws build/gds/multiplier.gds with Magic (never committed) |
 | `make layout-png` | renders doc/multiplier_layout.png from that GDS |
+| `make schematics` | prints each leaf schematic with xschem to doc/schematic_<cell>.png |
 | `make rules` | measures LU.b and the wide-line spacing on the GDS (also run by `make check`) |
 | `make crossings` | runs the shortest benches at the crossings and writes doc/crossings.md |
 | `make tables` | writes the operating-condition tables of doc/conditions.md |
