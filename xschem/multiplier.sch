@@ -390,34 +390,42 @@ N 6460 -400 6460 0 {lab=VSS}
 N 6400 -300 6400 0 {lab=VSS}
 N -2500 -1000 5440 -1000 {lab=VDD}
 N -2500 0 6460 0 {lab=VSS}
-T {M1, M2, M11, M12} -2500 150 0 0 0.25 0.25 {}
-T {betan 45 uA/V2 per core, long L for flicker noise} -2050 150 0 0 0.25 0.25 {}
-T {M3 to M8, M13 to M18} -2500 190 0 0 0.25 0.25 {}
-T {betap 20 uA/V2 per core, k 1.50, W*L 50 um2 for offset} -2050 190 0 0 0.25 0.25 {}
-T {M9, M10, M19, M20} -2500 230 0 0 0.25 0.25 {}
-T {Vov under 0.2 V at the cold peak current} -2050 230 0 0 0.25 0.25 {}
-T {R1A to R2B} -2500 270 0 0 0.25 0.25 {}
-T {6.9 kOhm per load, betap*RL 0.27 V at 27 C over both cores keeps OP low at -40 C} -2050 270 0 0 0.25 0.25 {}
-T {MRA1 to MRD1} -2500 310 0 0 0.25 0.25 {}
-T {2.5 uA, 1:4 with the IB diode} -2050 310 0 0 0.25 0.25 {}
-T {MRA2 to MRD2} -2500 350 0 0 0.25 0.25 {}
-T {wide for weak inversion, own well} -2050 350 0 0 0.25 0.25 {}
-T {MRA3 to MRD3} -2500 390 0 0 0.25 0.25 {}
-T {4 fingers so the drain node sits near VDA at rest} -2050 390 0 0 0.25 0.25 {}
-T {MRA4 to MRD4} -2500 430 0 0 0.25 0.25 {}
-T {short L, small gate load} -2050 430 0 0 0.25 0.25 {}
-T {MRA5 to MRD5} -2500 470 0 0 0.25 0.25 {}
-T {4 diode fingers, above 1:4 in current because the drain sits on the tail gate} -2050 470 0 0 0.25 0.25 {}
-T {MRA6 to MRD6} -2500 510 0 0 0.25 0.25 {}
-T {1:20 with the tail, low current} -2050 510 0 0 0.25 0.25 {}
-T {RZA to RZD} -2500 550 0 0 0.25 0.25 {}
-T {3.2 kOhm, zero near 7 MHz for phase margin} -2050 550 0 0 0.25 0.25 {}
-T {CA to CD} -2500 590 0 0 0.25 0.25 {}
-T {7.4 pF, dominant pole of the drain node loop} -2050 590 0 0 0.25 0.25 {}
-T {MB} -2500 630 0 0 0.25 0.25 {}
-T {10 uA drawn out of IB, one finger per pair tail} -2050 630 0 0 0.25 0.25 {}
-T {MD1 to MD10, RD1, RD2} -2500 670 0 0 0.25 0.25 {}
-T {row end dummies, off} -2050 670 0 0 0.25 0.25 {}
+T {M1, M2, M11, M12: betan 45
+uA/V2 per core, long L for
+flicker noise} -680 -185 0 0 0.3 0.3 {}
+T {M3 to M8, M13 to M18: betap 20
+uA/V2 per core, k 1.50, W*L 50
+um2 for offset} -785 -475 0 0 0.3 0.3 {}
+T {M9, M10, M19, M20: Vov under
+0.2 V at the cold peak current} -470 -895 0 0 0.3 0.3 {}
+T {R1A to R2B: 6.9 kOhm per load,
+betap*RL 0.27 V at 27 C over both
+cores keeps OP low at -40 C} 5830 -650 0 0 0.3 0.3 {}
+T {MRA1 to MRD1: 2.5 uA, 1:4 with
+the IB diode} -1625 -975 0 0 0.3 0.3 {}
+T {MRA2 to MRD2: wide
+for weak inversion,
+own well} -1445 -655 0 0 0.3 0.3 {}
+T {MRA3 to MRD3: 4 fingers so the
+drain node sits near VDA at rest} -2115 -705 0 0 0.3 0.3 {}
+T {MRA4 to MRD4: short L,
+small gate load} -1742 -230 0 0 0.3 0.3 {}
+T {MRA5 to MRD5: 4 diode
+fingers, above 1:4 in
+current because the drain
+sits on the tail gate} -1497 -230 0 0 0.3 0.3 {}
+T {MRA6 to MRD6: 1:20 with the
+tail, low current} -1170 -895 0 0 0.3 0.3 {}
+T {RZA to RZD: 3.2 kOhm,
+zero near 7 MHz for
+phase margin} -990 -385 0 0 0.3 0.3 {}
+T {CA to CD: 7.4 pF,
+dominant pole of the
+drain node loop} -1000 -262 0 0 0.3 0.3 {}
+T {MB: 10 uA drawn out of IB,
+one finger per pair tail} -2090 -895 0 0 0.3 0.3 {}
+T {MD1 to MD10, RD1, RD2:
+row end dummies, off} -1100 -635 0 0 0.3 0.3 {}
 T {Typed out by xschem/multiplier_sch.tcl. Edit the script, not this file.} -2500 -1300 0 0 0.4 0.4 {}
 T {The second core takes both ports inverted and cancels the V12*V34^2 term of mobility reduction.} -2500 -1220 0 0 0.3 0.3 {}
 T {first core} -200 -1100 0 0 0.4 0.4 {}

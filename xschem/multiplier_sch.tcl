@@ -120,6 +120,7 @@ proc text {x y string {scale 0.25}} {
 proc place {symbol name x y flip props pins} {
     incr ::placed
     emit "C {$symbol} [fx $x] $y 0 [flipped $flip] {name=$name $props}"
+    set ::at($name) [list [fx $x] $y]
     set side [expr {$flip ? -1 : 1}]
     foreach {dx dy net} $pins {
         point $net [fx [expr {$x + $side * $dx}]] [expr {$y + $dy}]
@@ -329,33 +330,55 @@ set load_ohm [expr {[size segments] * [rppd_ohms [size wr] $segment_l]}]
 set zero_ohm [rppd_ohms [size rz_w] [size rz_l]]
 set cap_ff [cmim_ff [size cc_w] [size cc_l]]
 set zero_mhz [expr {1e9 / (2 * acos(-1) * $zero_ohm * $cap_ff)}]
-set notes [list \
-    "M1, M2, M11, M12" [format "betan %.0f uA/V2 per core, long L for flicker noise" $beta_n] \
-    "M3 to M8, M13 to M18" [format "betap %.0f uA/V2 per core, k %.2f, W*L %.0f um2 for offset" \
-        $beta_p [expr {sqrt($beta_n / $beta_p)}] [expr {[size wp] * [size lp]}]] \
-    "M9, M10, M19, M20" "Vov under 0.2 V at the cold peak current" \
-    "R1A to R2B" [format "%.1f kOhm per load, betap*RL %.2f V at 27 C over both cores keeps OP low at -40 C" \
-        [expr {$load_ohm / 1000}] [expr {2 * $beta_p * 1e-6 * $load_ohm}]] \
-    "MRA1 to MRD1" [format "%.1f uA, 1:%d with the IB diode" \
-        [expr {double($ib_ua) * [size ngtp] / [size ngbias]}] [expr {[size ngbias] / [size ngtp]}]] \
-    "MRA2 to MRD2" "wide for weak inversion, own well" \
-    "MRA3 to MRD3" [format "%d fingers so the drain node sits near VDA at rest" [size skew]] \
-    "MRA4 to MRD4" "short L, small gate load" \
-    "MRA5 to MRD5" [format "%d diode fingers, above 1:%d in current because the drain sits on the tail gate" \
-        [size mir] [size mir]] \
-    "MRA6 to MRD6" [format "1:%d with the tail, low current" [expr {[size ngt] / [size ngd]}]] \
-    "RZA to RZD" [format "%.1f kOhm, zero near %.0f MHz for phase margin" [expr {$zero_ohm / 1000}] $zero_mhz] \
-    "CA to CD" [format "%.1f pF, dominant pole of the drain node loop" [expr {$cap_ff / 1000}]] \
-    "MB" [format "%d uA drawn out of IB, one finger per pair tail" $ib_ua] \
-    "MD1 to MD10, RD1, RD2" "row end dummies, off" \
-]
 
-# Write the notes below the sheet
-set y 150
-foreach {group note} $notes {
-    text $port_x $y $group
-    text [expr {$port_x + 450}] $y $note
-    incr y 40
+# Break a note into lines at word ends
+proc wrap {string columns} {
+    set lines {}
+    set line {}
+    foreach word [split $string] {
+        if {$line ne {} && [string length "$line $word"] > $columns} {
+            lappend lines $line
+            set line $word
+        } else {
+            set line [string trim "$line $word"]
+        }
+    }
+    lappend lines $line
+    join $lines \n
+}
+
+# Place each note beside a device of its group, in cell A where the group spans the cells
+# Columns are the group, its device, the offset from that device, the line length in characters and the note.
+set notes [list \
+    "M1, M2, M11, M12" M1 140 -35 28 \
+        [format "betan %.0f uA/V2 per core, long L for flicker noise" $beta_n] \
+    "M3 to M8, M13 to M18" M3 35 205 32 \
+        [format "betap %.0f uA/V2 per core, k %.2f, W*L %.0f um2 for offset" \
+            $beta_p [expr {sqrt($beta_n / $beta_p)}] [expr {[size wp] * [size lp]}]] \
+    "M9, M10, M19, M20" M9 150 -35 30 "Vov under 0.2 V at the cold peak current" \
+    "R1A to R2B" R1A -170 -190 34 \
+        [format "%.1f kOhm per load, betap*RL %.2f V at 27 C over both cores keeps OP low at -40 C" \
+            [expr {$load_ohm / 1000}] [expr {2 * $beta_p * 1e-6 * $load_ohm}]] \
+    "MRA1 to MRD1" MRA1 35 -115 30 \
+        [format "%.1f uA, 1:%d with the IB diode" \
+            [expr {double($ib_ua) * [size ngtp] / [size ngbias]}] [expr {[size ngbias] / [size ngtp]}]] \
+    "MRA2 to MRD2" MRA2 55 25 19 "wide for weak inversion, own well" \
+    "MRA3 to MRD3" MRA3 -335 -25 32 \
+        [format "%d fingers so the drain node sits near VDA at rest" [size skew]] \
+    "MRA4 to MRD4" MRA4 -242 70 23 "short L, small gate load" \
+    "MRA5 to MRD5" MRA5 -197 70 25 \
+        [format "%d diode fingers, above 1:%d in current because the drain sits on the tail gate" \
+            [size mir] [size mir]] \
+    "MRA6 to MRD6" MRA6 130 -35 30 [format "1:%d with the tail, low current" [expr {[size ngt] / [size ngd]}]] \
+    "RZA to RZD" RZA 130 -55 24 \
+        [format "%.1f kOhm, zero near %.0f MHz for phase margin" [expr {$zero_ohm / 1000}] $zero_mhz] \
+    "CA to CD" CA 120 -62 20 [format "%.1f pF, dominant pole of the drain node loop" [expr {$cap_ff / 1000}]] \
+    "MB" MB 110 -35 26 [format "%d uA drawn out of IB, one finger per pair tail" $ib_ua] \
+    "MD1 to MD10, RD1, RD2" MD3 -80 45 22 "row end dummies, off" \
+]
+foreach {group device dx dy columns note} $notes {
+    lassign $at($device) x y
+    text [expr {$x + $dx}] [expr {$y + $dy}] [wrap "$group: $note" $columns] 0.3
 }
 
 # Place the titles
