@@ -42,6 +42,7 @@ module preamp (
         seed = $rtoi(setting("seed"));
 
         // Spread the one-sided density over the step's Nyquist band
+        // The density is the whole channel's input noise, because the later blocks are noiseless.
         sigma = setting("preamp_noise") * $sqrt(1.0 / (2.0 * setting("step")));
         x = 0.0;
     end

@@ -15,7 +15,7 @@ proc block_run {name} {
     return [deck::write_and_simulate [file join $folder $name.sp] $text]
 }
 
-# Preamp gain, pole and noise in place
+# Preamp gain and pole in place
 set log [block_run preamp]
 set real [measure::printed $log preamp_re]
 set imaginary [measure::printed $log preamp_im]
@@ -25,7 +25,13 @@ if {$real >= 0 || $lag <= 0} {
 }
 set preamp_pole [expr {[measure::stimulus fin] / tan($lag)}]
 set preamp_gain [expr {-hypot($real, $imaginary) / cos($lag)}]
-set preamp_noise [expr {[measure::printed $log preamp_nv] * 1e-9}]
+set preamp_block_noise [measure::printed $log preamp_nv]
+
+# Channel input noise, lumped at the preamp input
+# The model's multiplier and lowpass are noiseless, so the preamp carries the whole .noise
+# input figure of the channel, not only its own share.
+set log [block_run noise]
+set preamp_noise [expr {[measure::printed $log input_nv] * 1e-9}]
 
 # Multiplier grid, loaded by the lowpass
 block_run linearity
@@ -64,6 +70,7 @@ if {$gain <= 0} {
 
 puts [format "preamp_gain_vv = %.4f" $preamp_gain]
 puts [format "preamp_pole_khz = %.2f" [expr {$preamp_pole / 1e3}]]
+puts [format "preamp_block_noise_nv = %.3f" $preamp_block_noise]
 puts [format "preamp_noise_nv = %.3f" [expr {$preamp_noise * 1e9}]]
 puts [format "mult_k_per_v = %.5f" [dict get $multiplier k]]
 puts [format "mult_x_offset_mv = %.4f" [expr {[dict get $multiplier x_offset] * 1e3}]]

@@ -157,13 +157,13 @@ The measurement scripts in scripts/ are Tcl: measure.tcl holds the bench constan
 
 ## Model
 
-The real-number model in model/lahar.sv has one SystemVerilog module for each block, and runs in Icarus Verilog 13. Icarus takes real ports, plusargs read at run time and $dist_normal with an integer seed, and it needs no C++ build step. The preamp is a gain with one pole and white input noise from a fixed seed. The multiplier applies its gain, an offset at each port and at the output, and a third-order term at each port. The lowpass is a gain with one pole about VREFO. You give the model its parameters in a plain file of `name = value` lines in SI units, which scripts/model.tcl checks before it builds and runs the testbench (model/bench.sv). The testbench drives the same bridge and reference as the transistor benches, with the constants of benches/sources.sp.
+The real-number model in model/lahar.sv has one SystemVerilog module for each block, and runs in Icarus Verilog 13. Icarus takes real ports, plusargs read at run time and $dist_normal with an integer seed, and it needs no C++ build step. The preamp is a gain with one pole and white input noise from a fixed seed. That noise is the whole channel's input noise density, because the multiplier and lowpass of the model are noiseless. The multiplier applies its gain, an offset at each port and at the output, and a third-order term at each port. The lowpass is a gain with one pole about VREFO. You give the model its parameters in a plain file of `name = value` lines in SI units, which scripts/model.tcl checks before it builds and runs the testbench (model/bench.sv). The testbench drives the same bridge and reference as the transistor benches, with the constants of benches/sources.sp.
 
-The model bench (scripts/agreement.tcl) takes the parameters at each corner from block runs: the preamp's gain, lag and noise density at 10 kHz in place in the channel (benches/preamp.sp), a fit of the multiplier's DC grid with the lowpass as load (benches/linearity.sp), and the lowpass gain and pole from its own inputs (benches/lowpass.sp). It then runs the model and the transistor channel on ±20 mV in phase and prints gain_error_pct.
+The model bench (scripts/agreement.tcl) takes the parameters at each corner from block runs: the preamp's gain and lag at 10 kHz in place in the channel (benches/preamp.sp), the channel's input noise density at 10 kHz (benches/noise.sp), a fit of the multiplier's DC grid with the lowpass as load (benches/linearity.sp), and the lowpass gain and pole from its own inputs (benches/lowpass.sp). It then runs the model and the transistor channel on ±20 mV in phase and prints gain_error_pct.
 
 ## Crossings
 
-The locked corners leave out the crossings of the specification's ranges. crossings/lahar.toml includes the channel configuration and adds six corners: ss and ff at 3.0 V with typical passives at -40 C and 105 C respectively, ff with slow passives at -40 C, ss with fast passives at 105 C, and tt at -40 C and 105 C at 3.0 V. `make crossings` runs the linearity (with its margins), loop_multiplier, loop_preamp_cm, loop_lowpass, loop_vrefo and noise benches once at each of them, outside CI, and writes doc/crossings.md. In its run at commit 302858a every row was met at every crossing. Only the stretch row noise_stretch, which gates nothing, was missed at the three hot crossings (27.2 to 29.5 nV/rtHz). `make tables` writes doc/conditions.md from runs of the same commit: the gain against the bridge source resistance, the gain and nonlinearity with a fixed IBIAS, and the lowpass and follower margins with 10 and 20 pF.
+The locked corners leave out the crossings of the specification's ranges. crossings/lahar.toml includes the channel configuration and adds six corners: ss and ff at 3.0 V with typical passives at -40 C and 105 C respectively, ff with slow passives at -40 C, ss with fast passives at 105 C, and tt at -40 C and 105 C at 3.0 V. `make crossings` runs the linearity (with its margins), loop_multiplier, loop_preamp_cm, loop_lowpass, loop_vrefo and noise benches once at each of them, outside CI, and writes doc/crossings.md. In its run at commit 1b82475 every row was met at every crossing. Only the stretch row noise_stretch, which gates nothing, was missed at ss_hot_bcs (26.2 nV/rtHz), where the lowpass input resistors R3 give most of the noise. `make tables` writes doc/conditions.md: the gain against the bridge source resistance, the gain and nonlinearity with a fixed IBIAS, and the lowpass and follower margins with 10 and 20 pF.
 
 ## Layout rules
 

@@ -108,3 +108,7 @@ Each note gives the failure as it was met, its cause and the fix. Figures come f
 **Four linearity folders.** The linearity bench also runs its points with IBIAS 5 % low and high, so the multiplier plot found four run folders where it wanted one. It now takes the folder at nominal IBIAS.
 
 **Grid output overwrote the run root.** The multiplier plot read each grid row into a variable named out, which also held the root of the runs, so the noise plot found no run folder. The grid column is now named output.
+
+## Model records
+
+**Model output noise below the .noise figure.** The first `make records` run from the model bench's parameters at tt gave 0.807 uV/rtHz near DC and 21.3 uV RMS to 1 kHz. That matched the preamp block's own 13.42 nV/rtHz within 7.2 and 1.9 %, but fell 25 and 29 % below what the channel's .noise input figure of 19.24 nV/rtHz gives, because the model's multiplier and lowpass are noiseless and the multiplier, lowpass and VREFO divider add the rest. The model bench now takes the preamp's noise density from the channel's noise deck, so the model carries the whole input noise at its preamp input, and prints the preamp block's own share beside it.
