@@ -267,6 +267,12 @@ proc records::write {path noise_nv {name ""} {report ""}} {
         }
     }
 
+    # List the parameters
+    lappend lines "" "## Parameters" "" "The model ran with these parameters, in SI units." "" "| Parameter | Value |" "|---|---|"
+    dict for {parameter value} $params {
+        lappend lines [format "| %s | %.6g |" $parameter $value]
+    }
+
     # Write the report
     set revision [runs::revision]
     set lines [linsert $lines 0 "# Model records" "" "This file is written by `make records` (scripts/records.tcl) and is not edited by hand. It comes from commit $revision and the parameter file $name, run in the real-number model under Icarus Verilog with a step of [format %g [expr {$model::step * 1e9}]] ns. The .noise input figure given to it was $noise_nv nV/rtHz. You can write it again with `make records`, which takes both from the model and noise benches at one corner (RECORD_CORNER)." ""]

@@ -1,6 +1,6 @@
 # Operating conditions
 
-This file is written by `make tables` (scripts/tables.tcl) from `signoff sim signoff/lahar.toml` runs at commit 302858a, and is not edited by hand. The multiplier is its extracted layout and the other cells are schematics, as in the channel's configuration.
+This file is written by `make tables` (scripts/tables.tcl) from `signoff sim signoff/lahar.toml` runs at commit 31e446d, and is not edited by hand. The multiplier is its extracted layout and the other cells are schematics, as in the channel's configuration.
 
 ## Conversion gain against the bridge source resistance
 
@@ -8,10 +8,10 @@ The bridge source resistance is given per side. The design point is 500 Ohm, two
 
 | Source resistance | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| 175 Ohm | 42.92 V/V | 51.40 V/V | 34.36 V/V |
-| 500 Ohm | 38.77 V/V | 46.89 V/V | 30.70 V/V |
-| 1000 Ohm | 32.70 V/V | 40.00 V/V | 25.57 V/V |
-| 2500 Ohm | 21.99 V/V | 27.43 V/V | 16.86 V/V |
+| 175 Ohm | 42.90 V/V | 51.37 V/V | 34.36 V/V |
+| 500 Ohm | 38.75 V/V | 46.87 V/V | 30.69 V/V |
+| 1000 Ohm | 32.68 V/V | 39.98 V/V | 25.57 V/V |
+| 2500 Ohm | 21.98 V/V | 27.41 V/V | 16.85 V/V |
 
 ## Gain and nonlinearity with a fixed IBIAS
 
@@ -19,9 +19,9 @@ IBIAS is a fixed current of 10 uA times the scale, not a V/R current of the rppd
 
 | IBIAS | gain at tt | gain at slow_cold | gain at fast_hot | nonlinearity at tt | nonlinearity at slow_cold | nonlinearity at fast_hot |
 |---|---|---|---|---|---|---|
-| 9.0 uA | 38.99 V/V | 47.04 V/V | 30.62 V/V | 0.90 % | 0.50 % | 1.39 % |
-| 10.0 uA | 38.81 V/V | 46.42 V/V | 30.75 V/V | 0.57 % | 0.28 % | 0.91 % |
-| 11.0 uA | 38.42 V/V | 45.53 V/V | 30.70 V/V | 0.36 % | 0.33 % | 0.62 % |
+| 9.0 uA | 38.99 V/V | 47.02 V/V | 30.65 V/V | 0.90 % | 0.50 % | 1.39 % |
+| 10.0 uA | 38.79 V/V | 46.39 V/V | 30.76 V/V | 0.57 % | 0.28 % | 0.91 % |
+| 11.0 uA | 38.39 V/V | 45.48 V/V | 30.70 V/V | 0.36 % | 0.33 % | 0.62 % |
 
 ## Phase margin against load capacitance
 
