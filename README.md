@@ -151,9 +151,9 @@ The wall times below are those of the single-threaded ngspice runs in the full s
 | loop_vrefo | Tcl command, follower loop with 100 kOhm and 2 pF on VREFO | 3 corners | 5 to 6 s |
 | vrefo_load | deck, 2 transients without and with 100 kOhm on VREFO | 3 corners | 58 to 61 s |
 | lowpass | deck, ac from the lowpass inputs to OUT less VREFO | 3 corners | a few seconds |
-| model | Tcl command, preamp, multiplier grid and lowpass block runs, the model and 2 channel transients | 3 corners | about 100 s a corner |
+| model | Tcl command, preamp, noise, multiplier grid and lowpass block runs, the model and 2 channel transients | 3 corners | about 100 s a corner |
 
-The measurement scripts in scripts/ are Tcl: measure.tcl holds the bench constants, the cycle average, ripple, k·x·y fit, rejection, phase margin and crossover, the typical-corner header and the ngspice log check, and runs.tcl the parallel runs of `make crossings` and `make tables`. The tests in tests/ feed them signals with known answers, swapped inputs and broken files, and run the loop script on a textbook loop through ngspice. tests/rules.test writes small GDS cases with known answers from tests/cases/rules/writer.tcl into build/tests/rules, one on each side of every bound of the layout rules below.
+The measurement scripts in scripts/ are Tcl: measure.tcl holds the bench constants, the cycle average, ripple, k·x·y fit, rejection, phase margin and crossover, the typical-corner header and the ngspice log check, and runs.tcl the parallel runs of `make crossings`, `make tables` and `make plots`, with their names and figure reading. measure.tcl also holds the multiplier fit of the model bench, the lowpass response, the level crossing and the flat span of the input range sweep. The tests in tests/ feed them signals with known answers, swapped inputs and broken files, and run the loop script on a textbook loop through ngspice. tests/rules.test writes small GDS cases with known answers from tests/cases/rules/writer.tcl into build/tests/rules, one on each side of every bound of the layout rules below.
 
 ## Model
 
@@ -194,4 +194,4 @@ The exit status is 0 when every rule is met and 1 on any violation. It is 2 when
 
 ## Open items
 
-signoff/pending lists what is not built or not met, with the reason: the datasheet, the plots and the model records from real parameters, the leaf schematics still drawn with labels alone, the stretch noise row missed at fast_hot, and the VREFO follower's current above its planned 60 to 100 uA.
+signoff/pending lists what is not met, with the reason. One item is left: the VREFO follower draws more than its planned 60 to 100 uA, while the channel's supply current stays within its row.
