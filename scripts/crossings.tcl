@@ -27,6 +27,9 @@ foreach file {signoff/lahar.limits.toml signoff/lahar.toml} {
     }
 }
 
+# Name the commit before the runs start
+set revision [runs::revision]
+
 # Run every bench at every crossing
 set commands [dict create]
 foreach crossing $crossings {
@@ -68,7 +71,6 @@ foreach crossing $crossings {
 }
 
 # Write the record
-set revision [runs::revision]
 set handle [open $report w]
 puts $handle "# Crossing runs"
 puts $handle ""

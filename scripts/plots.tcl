@@ -108,6 +108,7 @@ foreach {corner vdd} $range_corners {
         add_run preamp $corner [list vdd=$vdd cm_shift=$shift]
     }
 }
+set revision [runs::revision]
 set results [runs::simulate $commands $jobs]
 runs::finished $results
 
@@ -216,7 +217,7 @@ draw input_range "set xlabel 'bridge common mode (V)'\nset ylabel 'preamp gain a
 
 set handle [open doc/input_range.md w]
 puts $handle "# Input common-mode range\n"
-puts $handle "This file is written by `make plots` (scripts/plots.tcl) from `signoff sim $config preamp` runs at commit [runs::revision], and is not edited by hand. The bridge common mode was stepped by $range_step V from $range_step V above VSS to $range_step V below VDD, and the range is the span of steps where the preamp gain at 10 kHz stays within 1 % of its value at VDD/2. The multiplier is its extracted layout and the other cells are schematics.\n"
+puts $handle "This file is written by `make plots` (scripts/plots.tcl) from `signoff sim $config preamp` runs at commit $revision, and is not edited by hand. The bridge common mode was stepped by $range_step V from $range_step V above VSS to $range_step V below VDD, and the range is the span of steps where the preamp gain at 10 kHz stays within 1 % of its value at VDD/2. The multiplier is its extracted layout and the other cells are schematics.\n"
 puts $handle "| Corner | Supply | VDD/2 | Lowest | Highest |\n|---|---|---|---|---|"
 puts $handle [join $lines \n]
 close $handle

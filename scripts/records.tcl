@@ -151,6 +151,7 @@ proc records::write {path noise_nv {name ""} {report ""}} {
     set input_noise [expr {$noise_nv * 1e-9}]
 
     # Build the model and read the parameters
+    set revision [runs::revision]
     set folder [file join $root build model-runs records]
     set image [model::build $folder]
     set params [model::read_params $path]
@@ -274,7 +275,6 @@ proc records::write {path noise_nv {name ""} {report ""}} {
     }
 
     # Write the report
-    set revision [runs::revision]
     set lines [linsert $lines 0 "# Model records" "" "This file is written by `make records` (scripts/records.tcl) and is not edited by hand. It comes from commit $revision and the parameter file $name, run in the real-number model under Icarus Verilog with a step of [format %g [expr {$model::step * 1e9}]] ns. The .noise input figure given to it was $noise_nv nV/rtHz. You can write it again with `make records`, which takes both from the model and noise benches at one corner (RECORD_CORNER)." ""]
     set handle [open $report w]
     puts $handle [join $lines \n]

@@ -36,11 +36,11 @@ foreach corner $corners {
         }
     }
 }
+set revision [runs::revision]
 set results [runs::simulate $commands $jobs]
 runs::finished $results
 
 # Write the tables
-set revision [runs::revision]
 set lines {}
 lappend lines "# Operating conditions" ""
 lappend lines "This file is written by `make tables` (scripts/tables.tcl) from `signoff sim $config` runs at commit $revision, and is not edited by hand. The multiplier is its extracted layout and the other cells are schematics, as in the channel's configuration." ""
