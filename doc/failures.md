@@ -112,3 +112,5 @@ Each note gives the failure as it was met, its cause and the fix. Figures come f
 ## Model records
 
 **Model output noise below the .noise figure.** The first `make records` run from the model bench's parameters at tt gave 0.807 uV/rtHz near DC and 21.3 uV RMS to 1 kHz. That matched the preamp block's own 13.42 nV/rtHz within 7.2 and 1.9 %, but fell 25 and 29 % below what the channel's .noise input figure of 19.24 nV/rtHz gives, because the model's multiplier and lowpass are noiseless and the multiplier, lowpass and VREFO divider add the rest. The model bench now takes the preamp's noise density from the channel's noise deck, so the model carries the whole input noise at its preamp input, and prints the preamp block's own share beside it.
+
+**Records marked as made from a changed tree.** The records, tables, plots and crossings scripts named their commit when their runs ended, so edits made meanwhile (to the README and to signoff/pending, which no run reads) marked three records as made "with uncommitted changes", and they were run again. Each script now names the commit before its runs start, and the documents are left out of that check.

@@ -1,6 +1,6 @@
 # Model records
 
-This file is written by `make records` (scripts/records.tcl) and is not edited by hand. It comes from commit b99c243 with uncommitted changes and the parameter file build/records/model/spec/model/tt/model.params, run in the real-number model under Icarus Verilog with a step of 100 ns. The .noise input figure given to it was 19.239 nV/rtHz. You can write it again with `make records`, which takes both from the model and noise benches at one corner (RECORD_CORNER).
+This file is written by `make records` (scripts/records.tcl) and is not edited by hand. It comes from commit 16bebfc and the parameter file build/records/model/spec/model/tt/model.params, run in the real-number model under Icarus Verilog with a step of 100 ns. The .noise input figure given to it was 19.239 nV/rtHz. You can write it again with `make records`, which takes both from the model and noise benches at one corner (RECORD_CORNER).
 
 The model's conversion gain G is 39.623 V/V, from in-phase runs of 20 mV of both signs without noise, averaged over the last 40 of 80 carrier cycles.
 
