@@ -15,27 +15,27 @@ The datasheet, doc/datasheet.md, is the guide for using the channel. It gives th
 
 ## Results
 
-Every figure below comes from the run that `make check` made in a clean clone of commit 032ed9c, with an empty HOME: `signoff run signoff/lahar.toml` and `signoff run signoff/multiplier.toml` both ended in SIGNOFF PASS, and the check ended with 198 passed, 0 failed. In the channel's configuration the multiplier is its layout, extracted with capacitance only, and the bias cell, ota_fd and ota_se are schematics with estimated wire loads. Those rows say "extracted multiplier". The multiplier configuration simulates the extracted multiplier with schematic bias and lowpass cells around it. The model's agreement row compares the real-number model, with parameters from block runs at the same corner, against the transistor channel with the extracted multiplier. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, slow passives) and fast_hot (ff, 3.6 V, 105 C, fast passives). IBIAS is the V/R current of the benches.
+Every figure below comes from the run that `make check` made in a clean clone of commit a176cc5, with an empty HOME: `signoff run signoff/lahar.toml` and `signoff run signoff/multiplier.toml` both ended in SIGNOFF PASS, and the check ended with 211 passed, 0 failed. In the channel's configuration the multiplier is its layout, extracted with capacitance only, and the bias cell, ota_fd and ota_se are schematics with estimated wire loads. Those rows say "extracted multiplier". The multiplier configuration simulates the extracted multiplier with schematic bias and lowpass cells around it. The model's agreement row compares the real-number model, with parameters from block runs at the same corner, against the transistor channel with the extracted multiplier. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, slow passives) and fast_hot (ff, 3.6 V, 105 C, fast passives). IBIAS is the V/R current of the benches.
 
 | Row | Limit | Worst figure | Worst corner or point | From | Bench |
 |---|---|---|---|---|---|
-| Conversion gain at typical | 36 to 44 V/V | 38.77 V/V | tt | extracted multiplier | channel |
+| Conversion gain at typical | 36 to 44 V/V | 38.75 V/V | tt | extracted multiplier | channel |
 | DC from a 90 degree input against the in-phase DC | at most 10 % | 0.40 % | fast_hot | extracted multiplier | channel |
-| Supply current at 3.3 V, 27 C | at most 1.0 mA | 0.864 mA | tt | extracted multiplier | channel |
-| 2f output ripple at full scale (reported) | none | 73.95 to 77.87 mV peak to peak | all three | extracted multiplier | channel |
+| Supply current at 3.3 V, 27 C | at most 1.0 mA | 0.866 mA | tt | extracted multiplier | channel |
+| 2f output ripple at full scale (reported) | none | 74.02 to 77.79 mV peak to peak | all three | extracted multiplier | channel |
 | Conversion gain against typical at the same temperature | 0.7 to 1.3 | 0.976 to 1.020 | fast_hot, 105 C, 3.6 V | extracted multiplier | gain |
-| Typical conversion gain over temperature (reported) | none | 31.45 to 46.52 V/V | 105 C to -40 C | extracted multiplier | gain |
-| Rejection of a 20 mV peak 30 kHz input | at least 30 dB (stretch 40 dB) | 53.0 dB | fast_hot | extracted multiplier | rejection |
+| Typical conversion gain over temperature (reported) | none | 31.44 to 46.50 V/V | 105 C to -40 C | extracted multiplier | gain |
+| Rejection of a 20 mV peak 30 kHz input | at least 30 dB (stretch 40 dB) | 53.4 dB | fast_hot | extracted multiplier | rejection |
 | Four-quadrant nonlinearity of the multiplier | at most 2 % | 0.61 % | fast_hot, 3.0 V | extracted multiplier | linearity |
 | Four-quadrant nonlinearity, multiplier configuration | at most 2 % | 0.61 % | fast_hot, 3.0 V | extracted layout | linearity |
-| Input-referred noise at 10 kHz (.noise estimate) | at most 40 nV/rtHz (stretch 25) | 27.53 nV/rtHz | fast_hot | extracted multiplier | noise |
-| Output offset referred to the bridge, 3 sigma of 20 samples | at most 3 mV | 1.48 mV | tt | extracted multiplier | offset |
-| Phase margin, preamp differential loop | at least 55 deg | 75.0 deg | fast_hot | extracted multiplier | loop_preamp |
-| Phase margin, preamp common-mode loop | at least 55 deg | 59.9 deg | fast_hot | extracted multiplier | loop_preamp_cm |
+| Input-referred noise at 10 kHz (.noise estimate) | at most 40 nV/rtHz (stretch 25) | 24.37 nV/rtHz | fast_hot | extracted multiplier | noise |
+| Output offset referred to the bridge, 3 sigma of 20 samples | at most 3 mV | 1.49 mV | tt | extracted multiplier | offset |
+| Phase margin, preamp differential loop | at least 55 deg | 61.6 deg | slow_cold | extracted multiplier | loop_preamp |
+| Phase margin, preamp common-mode loop | at least 55 deg | 64.3 deg | fast_hot | extracted multiplier | loop_preamp_cm |
 | Phase margin, lowpass loop | at least 55 deg | 80.2 deg | fast_hot | extracted multiplier | loop_lowpass |
 | Phase margin, multiplier regulator loops (least of 20 loops at 5 grid points) | at least 55 deg | 60.0 deg | fast_hot | extracted multiplier | loop_multiplier |
 | Phase margin, VREFO follower loop | at least 55 deg | 71.2 deg | fast_hot | extracted multiplier | loop_vrefo |
-| Model conversion gain against the transistor channel | at most 5 % | 2.32 % (2.18 % at tt, 2.28 % at fast_hot) | slow_cold | model against extracted multiplier | model |
+| Model conversion gain against the transistor channel | at most 5 % | 2.38 % (2.25 % at tt, 2.34 % at fast_hot) | slow_cold | model against extracted multiplier | model |
 | Output pole of the lowpass (project row) | 700 to 1300 Hz | 838.4 to 1218.6 Hz | fast_hot | extracted multiplier | lowpass |
 | Gain with rppd high and rhigh low, against typical (project row) | 0.7 to 1.3 | 1.270 | tt, -40 C, 3.0 V | extracted multiplier | gain_skew |
 | Gain with rhigh high and rppd low, against typical (project row) | 0.7 to 1.3 | 0.770 | tt, -40 C, 3.0 V | extracted multiplier | gain_skew |
@@ -52,7 +52,7 @@ Every figure below comes from the run that `make check` made in a clean clone of
 | Planted faults (crossed copy drains in the schematic, strapped copy drain in the layout) | caught | both caught by LVS | | extracted layout | faults |
 | Planted fault (a lowpass R4 segment cut out by a wrong node) | caught | caught by the lowpass pole row | | extracted multiplier | faults |
 
-The multiplier cell is 54,384 um² with 1123 fF of extracted wiring (same run). The noise stretch row (25 nV/rtHz) is missed at fast_hot, where the preamp and multiplier gain that divides the later noise has fallen, and is met at tt (22.3 nV/rtHz) and slow_cold (18.4 nV/rtHz). `make rules` passed in the same run, with every N+ point within 7.98 um of a substrate tie and no wide-line space below its bound.
+The multiplier cell is 54,384 um² with 1123 fF of extracted wiring (same run). The noise stretch row (25 nV/rtHz) is met at every corner, with 19.24 nV/rtHz at tt and 15.67 nV/rtHz at slow_cold, since the preamp's input pair and first-stage loads have three times their former gate area. `make rules` passed in the same run, with every N+ point within 7.98 um of a substrate tie and no wide-line space below its bound.
 
 ## Running it
 
@@ -63,7 +63,7 @@ Two commands do everything on a fresh machine, including the installation of the
 | Run the channel at tt and print its figures | `bash scripts/setup.sh && make sim` |
 | Run the tests and every signoff configuration | `bash scripts/setup.sh && make check` |
 
-`make check` netlists the leaf cells, draws the multiplier, runs the Tcl tests and the layout rules, and then `signoff run` on each configuration in signoff/. It ends with a line of the form `N passed, N failed`. A configuration counts as passed when signoff exits with 0, which it does for SIGNOFF PASS and SIGNOFF OPEN. The whole check took 18 minutes on 8 cores in the run named under Results.
+`make check` netlists the leaf cells, draws the multiplier, runs the Tcl tests and the layout rules, and then `signoff run` on each configuration in signoff/. It ends with a line of the form `N passed, N failed`. A configuration counts as passed when signoff exits with 0, which it does for SIGNOFF PASS and SIGNOFF OPEN. The whole check took 16 minutes on 8 cores in the run named under Results.
 
 The project needs these tools on the machine, outside the package manager: ngspice 45 with the kit's OSDI models, xschem, Magic, netgen, KLayout, the klayout module of the Python at `$PYTHON_EXE` (default /opt/eda/bin/python3), and `signoff`, the sign-off command of this workplace. The kit is read from `$PDK_ROOT/ihp-sg13g2`. `signoff` judges every row of the specification from the project's benches, DRC and LVS of the drawn multiplier, and the planted faults. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 

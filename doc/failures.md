@@ -38,7 +38,7 @@ Each note gives the failure as it was met, its cause and the fix. Figures come f
 
 **Singular first Newton step.** A short 2 kOhm nulling resistor (rppd 1u by 7.4u) made the first iteration singular at -40 C. Gmin stepping recovered, but a 4u by 30.5u resistor removes the warning.
 
-**Stretch noise missed at fast_hot, one recorded attempt.** The channel gave 27.5 nV/rtHz at fast_hot against the 25 nV/rtHz stretch row (noise bench). At 10 kHz the input pair M1/M2 contributed 14.5 nV/rtHz, two thirds of it flicker noise, and the loads M3/M4 another 9.3 nV/rtHz, also mostly flicker. An 80 uA larger tail only brought the channel to 26.7 nV/rtHz, because flicker noise does not fall with current. Three times the gate area at the same current did better: M1/M2 at 720u by 2u, M3/M4 at 198u by 12u, and M17 at 72u by 12u to keep the mirror ratio. With an extra 40 uA of tail as well, the preamp margin fell to 45 degrees, so that variant was dropped. Without the extra tail, 22u by 22u Miller capacitors (0.73 pF) brought the margins back to at least 61.6 degrees (differential) and 64.3 degrees (common mode) at tt, slow_cold and fast_hot. That variant gave 19.2, 15.7 and 24.4 nV/rtHz at the three corners, run on a copy of the netlist (noise, loop_preamp and loop_preamp_cm benches). At the ss_hot_bcs crossing it still gave 26.2 nV/rtHz, because there the lowpass input resistors R3 dominate (19.1 nV/rtHz of the total). These sizes are now in ota_fd.sch. On the schematic the noise bench gives 24.37 nV/rtHz at fast_hot, and the loop_preamp and loop_preamp_cm benches give 61.6 and 78.2 degrees at slow_cold (runs of the applied sheet, before the clean-clone check).
+**Stretch noise missed at fast_hot, met at the first recorded attempt.** The channel gave 27.5 nV/rtHz at fast_hot against the 25 nV/rtHz stretch row (noise bench). At 10 kHz the input pair M1/M2 contributed 14.5 nV/rtHz, two thirds of it flicker noise, and the loads M3/M4 another 9.3 nV/rtHz, also mostly flicker. An 80 uA larger tail only brought the channel to 26.7 nV/rtHz, because flicker noise does not fall with current. Three times the gate area at the same current did better: M1/M2 at 720u by 2u, M3/M4 at 198u by 12u, and M17 at 72u by 12u to keep the mirror ratio. With an extra 40 uA of tail as well, the preamp margin fell to 45 degrees, so that variant was dropped. Without the extra tail, 22u by 22u Miller capacitors (0.73 pF) brought the margins back to at least 61.6 degrees (differential) and 64.3 degrees (common mode) at tt, slow_cold and fast_hot. That variant gave 19.2, 15.7 and 24.4 nV/rtHz at the three corners, run on a copy of the netlist (noise, loop_preamp and loop_preamp_cm benches). At the ss_hot_bcs crossing it still gave 26.2 nV/rtHz, because there the lowpass input resistors R3 dominate (19.1 nV/rtHz of the total). These sizes are now in ota_fd.sch. In the clean-clone check of a176cc5 the noise bench gives 19.24, 15.67 and 24.37 nV/rtHz at tt, slow_cold and fast_hot, and the preamp margins are at least 61.6 degrees (differential, slow_cold) and 64.3 degrees (common mode, fast_hot).
 
 ## ota_se and lowpass
 

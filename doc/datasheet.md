@@ -1,0 +1,150 @@
+# lahar-demod datasheet
+
+lahar-demod reads an AC-excited resistive bridge. You excite the bridge at 10 kHz and give the channel the same carrier as a 400 mV peak differential reference. The channel amplifies the bridge signal by 26 dB, multiplies it by the reference in a square-rooting four-quadrant multiplier, and keeps the DC part in a 1 kHz active-RC low-pass. OUT then sits above or below VREFO by about 40 mV for each millivolt of in-phase bridge amplitude, up to 20 mV peak. The quadrature part and the odd carrier harmonics give almost no DC, because the demodulator multiplies by a sine instead of switching.
+
+Every device is an sg13_hv MOS transistor, an rppd or rhigh resistor or a cap_cmim capacitor of IHP SG13G2. The channel has no logic and no trim.
+
+```
+             1 kOhm arms
+ bridge ─┬─ INP ─►┌────────┐ XP ┌────────────┐ OP ┌─────────┐
+         └─ INN ─►│ preamp ├───►│ multiplier ├───►│ lowpass ├──► OUT
+                  │ 20 V/V │ XN │ K·X·Y      │ ON │ 1 kHz   │
+                  └────────┘───►└────────────┘───►└────┬────┘
+ reference ─ REFP, REFN (about REFCM) ──► YP, YN        │ VREF
+ IBIAS ──► bias ──► IB_PRE IB_MUL IB_LPF IB_REF         │
+                    VCMI VDA REFCM VMID ──► follower ───┴────► VREFO
+```
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDD | supply | 3.0 to 3.6 V | positive supply |
+| VSS | supply | 0 V | ground and substrate |
+| INP, INN | input | VDD/2 common mode, up to 20 mV peak differential | bridge outputs |
+| REFP, REFN | input | 400 mV peak differential about REFCM | reference sine at the carrier frequency |
+| REFCM | output | about 0.55 V, sinks 10 uA | common mode on which you float the reference source |
+| IBIAS | input | 10 uA into the pin at typical sheet resistance | bias current from a V/R generator of the rppd film |
+| OUT | output | VREFO ± 0.78 V at tt, ± 0.94 V at slow_cold, for ±20 mV in phase | DC output |
+| VREFO | output | VDD/2 | output reference, buffered |
+
+Each of REFP and REFN sees 500 kOhm of rhigh to REFCM inside the channel, so the reference source must float on REFCM rather than drive its own common mode. OUT and VREFO are meant to be read together by a differential converter.
+
+## Operating conditions
+
+| Condition | Min | Typical | Max | Note |
+|---|---|---|---|---|
+| Supply VDD | 3.0 V | 3.3 V | 3.6 V | |
+| Temperature | -40 C | 27 C | 105 C | |
+| IBIAS | | 10 uA | | a reference voltage over rppd of the same film, within ±5 % of its V/R value |
+| Carrier frequency | | 10 kHz | | the 1 kHz lowpass pole sets the 2f ripple at OUT |
+| Reference amplitude | | 400 mV peak differential | | each side through about 1 kOhm, floating on REFCM |
+| In-phase bridge amplitude | -20 mV | | 20 mV | peak, differential |
+| Bridge source resistance | | 500 Ohm per side | | two 1 kOhm arms, other values in the curves |
+| Load on OUT | | 2 pF | | |
+| Load on VREFO | | 2 pF and 100 kOhm | | |
+
+IBIAS must follow the rppd sheet resistance, because every level of the channel is IBIAS times an rppd resistor. The characterisation runs make IBIAS from 1.30 V over 130 kOhm of kit rppd, mirrored into the pin with 10 MOhm in parallel, so IBIAS is about 9.3 uA at slow_cold and 11.1 uA at fast_hot. If you drive IBIAS with a fixed current instead, the gain and nonlinearity for 9, 10 and 11 uA are listed in the operating-condition tables of doc/conditions.md.
+
+The corners are tt (typical MOS and passives, 3.3 V, 27 C), slow_cold (slow MOS and passives, 3.0 V, -40 C) and fast_hot (fast MOS and passives, 3.6 V, 105 C).
+
+## Input common-mode range
+
+The bridge common mode may move away from VDD/2. The input range below is the span over which the preamp gain at 10 kHz stays within 1 % of its value at VDD/2, found by stepping the common mode in 0.1 V steps in the `make plots` run of commit 1b82475 (preamp bench, schematic preamp loaded by the extracted multiplier).
+
+| Corner | Supply | Lowest common mode | Highest common mode |
+|---|---|---|---|
+| slow_cold | 3.0 V | 0.20 V | 2.00 V |
+| fast_hot | 3.6 V | 0.40 V | 2.80 V |
+
+The edges are the last steps that held, so the true edges lie up to 0.1 V further out. Above the highest level the gain collapses within one step, and below the lowest level it falls off over a few steps. doc/input_range.md is the generated record of this sweep.
+
+## Performance
+
+Every figure comes from the `make check` run on a clean clone of commit a176cc5, with an empty HOME, in which both signoff configurations ended in SIGNOFF PASS. The view says whether the figure was simulated on the schematic, with the multiplier as its extracted layout, or in the real-number model. The bias cell, ota_fd and ota_se are schematics with estimated wire loads in every view.
+
+| Figure | Limit | At tt | Worst | Worst corner or point | View | Bench |
+|---|---|---|---|---|---|---|
+| Conversion gain, OUT less VREFO per in-phase bridge volt | 36 to 44 V/V | 38.75 V/V | 38.75 V/V | tt | schematic, extracted multiplier | channel |
+| Conversion gain against typical at the same temperature | 0.7 to 1.3 | 1.000 | 0.976 | fast_hot, 105 C, 3.6 V | schematic, extracted multiplier | gain |
+| Typical conversion gain from -40 C to 105 C | reported | 38.75 V/V at 27 C | 46.50 to 31.44 V/V | tt, -40 C to 105 C | schematic, extracted multiplier | gain |
+| DC from a 90 degree input against the in-phase DC | at most 10 % | 0.35 % | 0.40 % | fast_hot | schematic, extracted multiplier | channel |
+| Rejection of a 20 mV peak 30 kHz input | at least 30 dB (stretch 40 dB) | 55.7 dB | 53.4 dB | fast_hot | schematic, extracted multiplier | rejection |
+| 2f ripple at OUT at full scale, peak to peak | reported | 77.05 mV | 77.79 mV | slow_cold | schematic, extracted multiplier | channel |
+| Four-quadrant nonlinearity of the multiplier | at most 2 % of full scale | 0.54 % | 0.61 % | fast_hot, 3.0 V | schematic, extracted multiplier | linearity |
+| Four-quadrant nonlinearity, multiplier alone | at most 2 % of full scale | 0.54 % | 0.61 % | fast_hot, 3.0 V | extracted layout | linearity (multiplier configuration) |
+| Nonlinearity with IBIAS 5 % low or high | at most 2 % of full scale | 0.68 % | 0.74 % | fast_hot, IBIAS 5 % low, 3.0 V | schematic, extracted multiplier | linearity |
+| Input-referred noise at 10 kHz, bridge excluded (.noise estimate) | at most 40 nV/rtHz (stretch 25) | 19.24 nV/rtHz | 24.37 nV/rtHz | fast_hot | schematic, extracted multiplier | noise |
+| Output offset referred to the bridge, 3 sigma of 20 mismatch samples | at most 3 mV | 1.49 mV | 1.49 mV | tt | schematic, extracted multiplier | offset |
+| Supply current at 3.3 V, 27 C | at most 1.0 mA | 0.866 mA | 0.866 mA | tt | schematic, extracted multiplier | channel |
+| Phase margin, preamp differential loop | at least 55 deg | 62.1 deg | 61.6 deg | slow_cold | schematic, extracted multiplier | loop_preamp |
+| Phase margin, preamp common-mode loop | at least 55 deg | 72.6 deg | 64.3 deg | fast_hot | schematic, extracted multiplier | loop_preamp_cm |
+| Phase margin, lowpass loop with 2 pF on OUT | at least 55 deg | 89.1 deg | 80.2 deg | fast_hot | schematic, extracted multiplier | loop_lowpass |
+| Phase margin, multiplier regulator loops | at least 55 deg | 64.0 deg | 60.0 deg | fast_hot | schematic, extracted multiplier | loop_multiplier |
+| Phase margin, VREFO follower with 2 pF and 100 kOhm | at least 55 deg | 80.5 deg | 71.2 deg | fast_hot | schematic, extracted multiplier | loop_vrefo |
+| Lowpass output pole | 700 to 1300 Hz | 1004 Hz | 1219 Hz | fast_hot | schematic, extracted multiplier | lowpass |
+| DC shift of VREFO when 100 kOhm is connected | at most 1 mV | 0.043 mV | 0.066 mV | fast_hot | schematic, extracted multiplier | vrefo_load |
+| 2f ripple on VREFO, peak to peak | at most 1 mV | 0.009 mV | 0.010 mV | slow_cold | schematic, extracted multiplier | vrefo_load |
+| Gain with the rppd and rhigh films skewed apart, against typical | 0.7 to 1.3 | 1.253 and 0.780 at 27 C | 1.270 and 0.770 | tt, -40 C, 3.0 V | schematic, extracted multiplier | gain_skew |
+| Model conversion gain against the transistors | at most 5 % | 2.25 % | 2.38 % | slow_cold | model against the schematic with extracted multiplier | model |
+
+The margins of the multiplier's devices over its grid, its DRC and LVS, and the planted faults are listed with the same run in the README. The multiplier cell measures 54,384 um² with 1123 fF of extracted wiring.
+
+## Curves
+
+The curves are drawn by `make plots` (scripts/plots.tcl) with gnuplot from the bench outputs of its run at commit 1b82475. Each run has the multiplier as its extracted layout.
+
+![DC transfer](plots/transfer.png)
+
+OUT less VREFO against the in-phase bridge amplitude at the three corners (transfer bench, five levels from -20 to +20 mV). The slope is the conversion gain, and it moves with mobility over the corners.
+
+![Gain against temperature](plots/gain_temperature.png)
+
+The conversion gain at tt and 3.3 V from -40 C to 105 C (transfer bench, ±20 mV). It falls from 46.5 V/V at -40 C to 31.4 V/V at 105 C, because the multiplier's currents follow mobility and the R4/R3 ratio cancels only part of that.
+
+![Gain against bridge source resistance](plots/gain_bridge.png)
+
+The conversion gain at tt and 3.3 V against the bridge source resistance per side (transfer bench). The preamp gain is R2/(R1 + Rs) with R1 = 2 kOhm and R2 = 50 kOhm, so the gain is 38.8 V/V at the 500 Ohm design point and 32.7 V/V at 1 kOhm.
+
+![Multiplier output](plots/multiplier.png)
+
+The multiplier's DC output OP less ON against X for five values of Y, at tt and 3.3 V, with the lowpass input as load (linearity bench).
+
+![Input noise density](plots/noise.png)
+
+The input-referred noise density of the channel from 1 kHz to 100 kHz, bridge excluded, with the reference held at +400 mV (noise bench, .noise estimate).
+
+![Loop margins against load](plots/margins.png)
+
+The phase margins of the lowpass loop against the load on OUT and of the follower loop against the load on VREFO, at tt and fast_hot (loop_lowpass and loop_vrefo benches). The follower loop is the weaker one. It keeps 55 degrees up to 5 pF at fast_hot (59.6 degrees) and up to 10 pF at tt (56.4 degrees), so keep each load at or below 5 pF, probes included.
+
+![Input range](plots/input_range.png)
+
+The preamp gain at 10 kHz against the bridge common mode, at 3.0 V slow_cold and at fast_hot.
+
+## Circuits
+
+The leaf cells are xschem schematics, printed by `make schematics`.
+
+| Cell | Contents |
+|---|---|
+| bias | cascoded NMOS mirrors from IBIAS, the levels VCMI, VDA and REFCM as rppd drops and replicas, the VDD/2 divider filtered by a cap_cmim |
+| ota_fd | two-stage Miller amplifier with PMOS input and continuous-time common-mode feedback, used as the preamp |
+| multiplier | two square-rooting cores with inverted ports, summed into rppd loads, with four drain regulators |
+| ota_se | two-stage Miller amplifier with PMOS input, used in the lowpass and as the VREFO follower |
+
+![bias](schematic_bias.png)
+
+![ota_fd](schematic_ota_fd.png)
+
+![multiplier](schematic_multiplier.png)
+
+![ota_se](schematic_ota_se.png)
+
+The multiplier is drawn in Magic by layout/multiplier.tcl, with the input pairs interdigitated and the square-rooting cells in common centroid.
+
+![multiplier layout](multiplier_layout.png)
+
+## Model
+
+model/lahar.sv is a real-number SystemVerilog model of the channel for your system simulations. It runs in Icarus Verilog 13 (`iverilog -g2012`). It carries the preamp gain and pole, the channel's input noise density at the preamp input, the multiplier's gain, offsets and third-order terms at each port, and the lowpass gain and pole. You give it a parameter file of `name = value` lines. The model bench writes one for each corner from block runs, and at the three corners the model's conversion gain agrees with the transistor channel within the figure given under Performance. doc/records.md holds its long records: one second of output noise, the full linearity surface and a full-scale output spectrum.
