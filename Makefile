@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PDK_ROOT PYTHON_EXE
 
-CELLS := bias ota_fd multiplier ota_se
+CELLS := bias ota_fd multiplier ota_se follower
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 SCHEMATICS := $(CELLS:%=doc/schematic_%.png)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc

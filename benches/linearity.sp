@@ -4,9 +4,11 @@ multiplier dc grid
 
 * supply and bias
 vdd vdd 0 {vdd}
-xbias vdd 0 ibias ibpre ibmul iblpf ibref vcmi vda refcm vmid bias
-xbuf vdd 0 vmid vrefo vrefo ibref ota_se
+xbias vdd 0 ibias ibpre ibmul iblpf ibref ibmulq iblpfq vcmi vda refcm vmid bias
+xbuf vdd 0 vmid vrefo vrefo ibref follower
 rpre vdd ibpre 100k
+rmulq vdd ibmulq 100k
+rlpfq vdd iblpfq 100k
 
 * ports about VCMI and REFCM, 100 Ohm sources
 vx sx 0 dc 0
@@ -80,7 +82,7 @@ set wr_singlescale
 op
 let ibias_ua = i(vibias) * 1e6
 print ibias_ua
-foreach device xmn1 xmn2 xmn3 xmn4 xmn5 xmn6 xmn7 xmn8 xmn9 xmn10 xmn11 xmn13 xmn14
+foreach device xmn1 xmn2 xmn3 xmn4 xmn5 xmn6 xmn7 xmn8 xmn9 xmn10 xmn11 xmn13 xmn14 xmn15 xmn16 xmn17 xmn18
   let margin = 1e3 * (@n.xbias.{$device}.nsg13_hv_nmos[vds] - @n.xbias.{$device}.nsg13_hv_nmos[vdss])
   echo "margin_bias_{$device}_mv = $&margin"
 end

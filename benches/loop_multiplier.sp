@@ -5,9 +5,11 @@ multiplier regulator loops
 * supply and bias
 vdd vdd 0 {vdd}
 .include sources.sp
-xbias vdd 0 ibias ibpre ibmul iblpf ibref vcmi vda refcm vmid bias
-xbuf vdd 0 vmid vrefo vrefo ibref ota_se
+xbias vdd 0 ibias ibpre ibmul iblpf ibref ibmulq iblpfq vcmi vda refcm vmid bias
+xbuf vdd 0 vmid vrefo vrefo ibref follower
 rpre vdd ibpre 100k
+rmulq vdd ibmulq 100k
+rlpfq vdd iblpfq 100k
 
 * ports held at one point of the dc grid, 100 Ohm sources
 exp xps vcmi vol='sx/2'

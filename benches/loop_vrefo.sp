@@ -12,13 +12,16 @@ vexc exc 0 {vdd/2}
 rbp exc inp {rbridge}
 rbn exc inn {rbridge}
 
-* reference at rest, 1k each side
-rrefp refcm refp 1k
-rrefn refcm refn 1k
+* both carriers at rest, 1k each side
+rrefp refcm refp {rcarrier}
+rrefn refcm refn {rcarrier}
+rrefqp refcm refqp {rcarrier}
+rrefqn refcm refqn {rcarrier}
 
 * channel with the converter load on OUT and the user load on VREFO
-xdut vdd 0 inp inn refp refn refcm ibias out vrefo lahar
+xdut vdd 0 inp inn refp refn refqp refqn refcm ibias out outq vrefo lahar
 cload out 0 {cload}
+cloadq outq 0 {cload}
 cvrefo vrefo 0 {cload}
 rvrefo vrefo 0 100k
 .end

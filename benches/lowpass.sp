@@ -4,9 +4,11 @@ lowpass gain and pole
 
 * supply and bias
 vdd vdd 0 {vdd}
-xbias vdd 0 ibias ibpre ibmul iblpf ibref vcmi vda refcm vmid bias
-xbuf vdd 0 vmid vrefo vrefo ibref ota_se
+xbias vdd 0 ibias ibpre ibmul iblpf ibref ibmulq iblpfq vcmi vda refcm vmid bias
+xbuf vdd 0 vmid vrefo vrefo ibref follower
 rpre vdd ibpre 100k
+rmulq vdd ibmulq 100k
+rlpfq vdd iblpfq 100k
 
 * multiplier as the source, X driven about VCMI, Y held at its peak
 vx sx 0 dc 0 ac 1

@@ -14,14 +14,20 @@ ebn bns 0 vol='vdd/2 - 0.5*v(sig)'
 rbp bps inp {rbridge} noisy=0
 rbn bns inn {rbridge} noisy=0
 
-* reference held at +400 mV differential
-vrefp refps refcm dc {vref}
-vrefn refns refcm dc {-vref}
-rrefp refps refp 1k
-rrefn refns refn 1k
+* carriers held at +400 mV differential, the in-phase one unless swapped
+.param carrier_i=1 carrier_q=0
+vrefp refps refcm dc {carrier_i*vref}
+vrefn refns refcm dc {-carrier_i*vref}
+rrefp refps refp {rcarrier}
+rrefn refns refn {rcarrier}
+vrefqp refqps refcm dc {carrier_q*vref}
+vrefqn refqns refcm dc {-carrier_q*vref}
+rrefqp refqps refqp {rcarrier}
+rrefqn refqns refqn {rcarrier}
 
-xdut vdd 0 inp inn refp refn refcm ibias out vrefo lahar
+xdut vdd 0 inp inn refp refn refqp refqn refcm ibias out outq vrefo lahar
 cload out 0 {cload}
+cloadq outq 0 {cload}
 
 .control
 set num_threads=1
@@ -31,9 +37,21 @@ let input_nv = inoise_spectrum * 1e9
 let output_nv = onoise_spectrum * 1e9
 print input_nv output_nv
 
-* density from 1 kHz to 100 kHz, for the datasheet
-noise v(out,vrefo) vin dec 20 1k 100k
+* quadrature path, its carrier at the peak and the other at rest
+alterparam carrier_i=0
+alterparam carrier_q=1
+reset
+noise v(outq,vrefo) vin lin 1 10k 10k
 setplot noise2
+let input_q_nv = inoise_spectrum * 1e9
+print input_q_nv
+
+* density from 1 kHz to 100 kHz, for the datasheet
+alterparam carrier_i=1
+alterparam carrier_q=0
+reset
+noise v(out,vrefo) vin dec 20 1k 100k
+setplot noise3
 let density_nv = inoise_spectrum * 1e9
 set wr_singlescale
 wrdata noise_density.txt density_nv

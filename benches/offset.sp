@@ -15,13 +15,16 @@ option interp=0
 * run with no input
 alterparam drive=0
 reset
-tran 1u 8m 0 1u
-wrdata offset_zero.txt v(out)-v(vrefo)
+tran $&tstep $&tstop 0 $&tstep
+rusage trantime
+wrdata offset_zero.txt v(out)-v(vrefo) v(outq)-v(vrefo)
 
-* run in phase for this sample's gain
+* run at 45 degrees for both gains of this sample
 alterparam drive=1
+alterparam phase=45
 reset
-tran 1u 8m 0 1u
-wrdata offset_plus.txt v(out)-v(vrefo)
+tran $&tstep $&tstop 0 $&tstep
+rusage trantime
+wrdata offset_diagonal.txt v(out)-v(vrefo) v(outq)-v(vrefo)
 .endc
 .end

@@ -16,15 +16,18 @@ ebn bns 0 vol='v(cm) - 0.5*v(sig)'
 rbp bps inp {rbridge} noisy=0
 rbn bns inn {rbridge} noisy=0
 
-* reference held at +400 mV differential
+* in-phase carrier held at +400 mV differential, quadrature carrier at rest
 vrefp refps refcm dc {vref}
 vrefn refns refcm dc {-vref}
-rrefp refps refp 1k
-rrefn refns refn 1k
+rrefp refps refp {rcarrier}
+rrefn refns refn {rcarrier}
+rrefqp refcm refqp {rcarrier}
+rrefqn refcm refqn {rcarrier}
 
-* channel, the multiplier loading the preamp as in use
-xdut vdd 0 inp inn refp refn refcm ibias out vrefo lahar
+* channel, both multipliers loading the preamp as in use
+xdut vdd 0 inp inn refp refn refqp refqn refcm ibias out outq vrefo lahar
 cload out 0 {cload}
+cloadq outq 0 {cload}
 cvrefo vrefo 0 {cload}
 
 .control

@@ -15,25 +15,37 @@ option interp=0
 * run with no input
 alterparam drive=0
 reset
-tran 1u 8m 0 1u
-wrdata rejection_zero.txt v(out)-v(vrefo)
+tran $&tstep $&tstop 0 $&tstep
+rusage trantime
+wrdata rejection_zero.txt v(out)-v(vrefo) v(outq)-v(vrefo)
 
 * run 10 kHz in phase
 alterparam drive=1
 reset
-tran 1u 8m 0 1u
-wrdata rejection_inphase.txt v(out)-v(vrefo)
+tran $&tstep $&tstop 0 $&tstep
+rusage trantime
+wrdata rejection_inphase.txt v(out)-v(vrefo) v(outq)-v(vrefo)
+
+* run 10 kHz in quadrature
+alterparam phase=90
+reset
+tran $&tstep $&tstop 0 $&tstep
+rusage trantime
+wrdata rejection_quadrature.txt v(out)-v(vrefo) v(outq)-v(vrefo)
 
 * run 30 kHz at 0 degrees
 alterparam fin=30k
+alterparam phase=0
 reset
-tran 1u 8m 0 1u
-wrdata rejection_at0.txt v(out)-v(vrefo)
+tran $&tstep $&tstop 0 $&tstep
+rusage trantime
+wrdata rejection_at0.txt v(out)-v(vrefo) v(outq)-v(vrefo)
 
 * run 30 kHz at 90 degrees
 alterparam phase=90
 reset
-tran 1u 8m 0 1u
-wrdata rejection_at90.txt v(out)-v(vrefo)
+tran $&tstep $&tstop 0 $&tstep
+rusage trantime
+wrdata rejection_at90.txt v(out)-v(vrefo) v(outq)-v(vrefo)
 .endc
 .end

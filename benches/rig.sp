@@ -2,9 +2,12 @@
 
 .include sources.sp
 
-* bridge, arms of 2 rbridge imbalanced by drive*amp/(2 vexc) about vdd/2 plus cm_shift
-vexp exp 0 dc {vdd/2+cm_shift} sin({vdd/2+cm_shift} {vexc} {fin} 0 0 {phase})
-vexn exn 0 dc {vdd/2+cm_shift} sin({vdd/2+cm_shift} {-vexc} {fin} 0 0 {phase})
+* bridge excitation, held to the supply while it ramps unless excitation_first=1
+.param excitation_first=0
+bexp exp 0 v=({vdd/2+cm_shift} + {vexc}*sin(2*pi*{fin}*time + {phase}*pi/180))*min(1, {excitation_first} + max(v(vdd), 0)/{vdd})
+bexn exn 0 v=({vdd/2+cm_shift} - {vexc}*sin(2*pi*{fin}*time + {phase}*pi/180))*min(1, {excitation_first} + max(v(vdd), 0)/{vdd})
+
+* bridge, arms of 2 rbridge imbalanced by drive*amp/(2 vexc)
 rexp exp exps 10
 rexn exn exns 10
 rbpa exps inp {2*rbridge*(1-drive*amp/(2*vexc))}
@@ -12,13 +15,20 @@ rbpb inp exns {2*rbridge*(1+drive*amp/(2*vexc))}
 rbna exps inn {2*rbridge*(1+drive*amp/(2*vexc))}
 rbnb inn exns {2*rbridge*(1-drive*amp/(2*vexc))}
 
-* reference, vref peak each side floating on REFCM, 1k each
+* in-phase carrier, vref peak each side floating on REFCM
 vrefp refps refcm sin(0 {vref} {fref})
 vrefn refns refcm sin(0 {-vref} {fref})
-rrefp refps refp 1k
-rrefn refns refn 1k
+rrefp refps refp {rcarrier}
+rrefn refns refn {rcarrier}
+
+* quadrature carrier, leading by lead degrees
+vrefqp refqps refcm sin(0 {vref} {fref} 0 0 {lead})
+vrefqn refqns refcm sin(0 {-vref} {fref} 0 0 {lead})
+rrefqp refqps refqp {rcarrierq}
+rrefqn refqns refqn {rcarrierq}
 
 * channel and its converter loads
-xdut vdd 0 inp inn refp refn refcm ibias out vrefo lahar
+xdut vdd 0 inp inn refp refn refqp refqn refcm ibias out outq vrefo lahar
 cload out 0 {cload}
+cloadq outq 0 {cload}
 cvrefo vrefo 0 {cload}

@@ -1,7 +1,14 @@
 * bench sources
 
 * stimulus constants
-.param vexc=0.5 amp=0.02 drive=1 phase=0 fin=10k fref=10k vref=0.2
+.param vexc=0.5 amp=0.02 drive=1 phase=0 fin=10k fref=10k vref=0.2 lead=90
+
+* transient step and length, 50 points a carrier cycle over 80 cycles
+.param tstep=2u tstop=8m
+.csparam tstep={tstep} tstop={tstop}
+
+* source resistance of each carrier pin, 1e12 leaves the quadrature pins open
+.param rcarrier=1k rcarrierq=1k
 
 * bridge source resistance per side, 500 Ohm for 1k arms
 .param rbridge=500

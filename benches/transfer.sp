@@ -20,7 +20,8 @@ while index < levels
   let level = 2 * index / (levels - 1) - 1
   alterparam drive = $&level
   reset
-  tran 1u 8m 0 1u
+  tran $&tstep $&tstop 0 $&tstep
+  rusage trantime
   let output = v(out) - v(vrefo)
   set name = transfer_{$&index}.txt
   wrdata $name output

@@ -17,13 +17,15 @@ set wr_singlescale
 option interp=0
 
 * run in phase without the load
-tran 1u 8m 0 1u
+tran $&tstep $&tstop 0 $&tstep
+rusage trantime
 wrdata vrefo_free.txt v(vrefo)
 
 * run in phase with 100 kOhm
 alterparam rvrefo=100k
 reset
-tran 1u 8m 0 1u
+tran $&tstep $&tstop 0 $&tstep
+rusage trantime
 wrdata vrefo_loaded.txt v(vrefo)
 .endc
 .end

@@ -89,3 +89,69 @@ The first channel schematic met every row, and was then driven as a user will (I
      - moderate
      - The dummies and finger splits are in the schematic, and the multiplier's wire loads left it once it was drawn.
      - the lvs check of signoff/multiplier.toml
+
+Review of the signed-off channel and of the quadrature plan
+-----------------------------------------------------------
+
+The signed-off channel was read by three reviewers (netlists and waveforms with short runs, the drawn multiplier and its extraction, the model and the measurement code with known answers and changed copies), and the plan for the quadrature path and the drawn cells was then checked by hand. The items are numbered as in that review. Those marked open belong to a later step of the plan, which is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - Item
+     - Failing case
+     - Fix
+     - Covered by
+   * - R16
+     - The preamp's differential loop lost its margin with a larger bridge source (40.1 deg at slow_cold with 2.5 kOhm per side), and the crossing runs left that loop out.
+     - A 0.3 pF cap_cmim across each R2 puts a zero near 11 MHz against the pole of the input pair's gate capacitance and the source. The datasheet states 2.5 kOhm per side as the largest source.
+     - project row pm_preamp_source (loop_preamp at 1 and 2.5 kOhm per side, every corner), and loop_preamp in ``make crossings`` (doc/crossings.md)
+   * - R17
+     - The start-up run held the bridge excitation up while VDD ramped from zero, so the channel started from a state set through its input pins.
+     - The excitation follows the supply ramp in the rig, and a run with the excitation up first checks that nothing latches.
+     - project rows startup and latch of the channel bench, every corner
+   * - R18
+     - The model put the whole channel noise at the preamp input, so its output noise was 5 times low at 100 Hz.
+     - open, for the model repairs
+     - open
+   * - R19
+     - The model tests did not pin the pole, the third-order terms or the offsets.
+     - open, for the model repairs
+     - open
+   * - R20
+     - The circuit fault meant to move a model figure is judged on a transistor figure.
+     - open, for the model repairs
+     - open
+   * - R21
+     - The model's fitted offsets carry nothing.
+     - open, for the model repairs
+     - open
+   * - R22
+     - Multiplier layout: tail groups without end dummies, OP and ON routed unequally, all four tails on one narrow supply line.
+     - open, for the step in which every leaf cell is drawn
+     - open
+   * - R23
+     - The cross-quad doubles the gradient between its rows.
+     - open, for the step in which every leaf cell is drawn
+     - open
+   * - R24
+     - The both-paths supply budget did not close (1019 uA with the multipliers at their measured 237 uA each).
+     - The follower and each lowpass amplifier go to about 45 uA and the preamp input tail gives up 40 uA, with the multipliers unchanged.
+     - locked supply_current row with both paths running (channel bench at tt), the per-block currents that the channel bench prints, and the noise bench at fast_hot
+   * - R25
+     - A 30 uA follower could not source its 100 kOhm load with IBIAS 5 % low.
+     - follower.sch, a split of its own with 30 uA of output source at fast_hot with IBIAS 5 % low and RZ at 1.7 times 1/gm of the loaded output device.
+     - locked pm_vrefo row and project rows pm_vrefo_ibias, vrefo_shift and vrefo_shift_ibias
+   * - R26
+     - Unused REFQ pins tied to a rail pull REFCM far enough to break the in-phase path.
+     - The datasheet says to leave them open or tie them to REFCM.
+     - project row refq_open (channel bench with REFQ open, every corner)
+   * - R27
+     - atan(Q/I) is 180 deg off whenever I is negative.
+     - The datasheet gives the phase as atan2(Q, I) with a sign table. The project writes no phase procedure.
+     - the sign table of the datasheet
+   * - R28
+     - The lowpass pole cannot fail on ota_se, because it is set by the passives alone.
+     - open, for the step in which every leaf cell is drawn (the drawn ota_se's own rows are its loop margins)
+     - open

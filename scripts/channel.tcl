@@ -1,4 +1,4 @@
-# Channel figures from the three carrier runs
+# Channel figures from the carrier runs
 
 source [file join [file dirname [info script]] measure.tcl]
 
@@ -7,27 +7,64 @@ set period [measure::period]
 set cycles $measure::cycles
 set amplitude [measure::stimulus amp]
 
-# Read the three runs
-foreach run {plus minus quadrature} {
+# Read the runs, OUT and OUTQ less VREFO
+set blocks {bias follower preamp multiplier multiplier_q lowpass lowpass_q ibias}
+set runs [list plus [list i q supply {*}$blocks] minus {i q} quadrature {i q} quadrature_minus {i q} first {i q} open_plus i open_minus i]
+foreach {run columns} $runs {
     puts "reading $run run"
-    set output($run) [measure::read_table [file join $folder channel_$run.txt] 3]
-    set dc($run) [measure::cycle_mean $output($run) $period $cycles]
+    set rows [measure::read_table [file join $folder channel_$run.txt] [expr {[llength $columns] + 1}]]
+    foreach name $columns column [lsearch -all $columns *] {
+        set output($run,$name) [measure::trace $rows [expr {$column + 1}]]
+        set dc($run,$name) [measure::cycle_mean $output($run,$name) $period $cycles]
+    }
+}
+set idd $dc(plus,supply)
+
+# Refer each path to its opposite-sign run
+set wanted_i [expr {($dc(plus,i) - $dc(minus,i)) / 2}]
+set wanted_q [expr {($dc(quadrature,q) - $dc(quadrature_minus,q)) / 2}]
+if {$wanted_i <= 0 || $wanted_q <= 0} {
+    error "a path gave no positive gain (in phase $wanted_i V, quadrature $wanted_q V)"
+}
+set gain [expr {$wanted_i / $amplitude}]
+set gain_q [expr {$wanted_q / $amplitude}]
+
+# Crosstalk each way, against the wanted path and against OUT
+set leak_i [expr {abs($dc(quadrature,i) - $dc(quadrature_minus,i)) / 2}]
+set leak_q [expr {abs($dc(plus,q) - $dc(minus,q)) / 2}]
+set quadrature [expr {100.0 * $leak_i / $wanted_i}]
+set crosstalk_qi [expr {100.0 * $leak_i / $wanted_q}]
+set crosstalk_iq [expr {100.0 * $leak_q / $wanted_i}]
+
+# In-phase gain with the quadrature pins open
+set gain_open [expr {($dc(open_plus,i) - $dc(open_minus,i)) / (2 * $amplitude)}]
+set open_pct [expr {100.0 * abs($gain_open / $gain - 1)}]
+
+# Start-up, the half window before the final one against the final DC
+set startup 0.0
+foreach {run path} {plus i quadrature q} {
+    set early_stop [expr {[lindex $output($run,$path) end 0] - $cycles * $period}]
+    set early [measure::cycle_mean $output($run,$path) $period [expr {$cycles / 2}] $early_stop]
+    set startup [expr {max($startup, 100.0 * abs($early / $dc($run,$path) - 1))}]
 }
 
-# Take supply current from the first run
-set supply {}
-foreach row $output(plus) {
-    lappend supply [list [lindex $row 0] [lindex $row 2]]
-}
-set idd [measure::cycle_mean $supply $period $cycles]
+# Excitation up first, against the ramped run
+set latch [expr {max(abs($dc(first,i) - $dc(plus,i)) / $wanted_i, abs($dc(first,q) - $dc(plus,q)) / $wanted_q)}]
 
-# Refer gain and quadrature to the opposite-sign run
-set gain [expr {($dc(plus) - $dc(minus)) / (2 * $amplitude)}]
-set offset [expr {($dc(plus) + $dc(minus)) / 2}]
-set quadrature [expr {100.0 * abs($dc(quadrature) - $offset) / abs($dc(plus) - $offset)}]
-set ripple [measure::ripple_pp $output(plus) $period $cycles]
+# Print the CPU time of each run
+set times [measure::print_cpu [measure::slurp [file join $folder run.log]] [dict keys $runs]]
 
 puts [format "gain_vv = %.4f" $gain]
+puts [format "gain_q_vv = %.4f" $gain_q]
 puts [format "quadrature_pct = %.4f" $quadrature]
+puts [format "crosstalk_qi_pct = %.4f" $crosstalk_qi]
+puts [format "crosstalk_iq_pct = %.4f" $crosstalk_iq]
+puts [format "open_pct = %.4f" $open_pct]
+puts [format "startup_pct = %.4f" $startup]
+puts [format "latch_pct = %.4f" [expr {100.0 * $latch}]]
 puts [format "idd_ma = %.5f" [expr {$idd * 1e3}]]
-puts [format "ripple_mv = %.3f" [expr {$ripple * 1e3}]]
+foreach block $blocks {
+    puts [format "current_%s_ua = %.1f" $block [expr {$dc(plus,$block) * 1e6}]]
+}
+puts [format "ripple_mv = %.3f" [expr {[measure::ripple_pp $output(plus,i) $period $cycles] * 1e3}]]
+puts [format "cpu_max_s = %.1f" [tcl::mathfunc::max {*}$times]]

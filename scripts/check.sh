@@ -39,5 +39,17 @@ for config in signoff/*.toml; do
     fi
 done
 
+# Print what is still open
+echo
+echo "== signoff/pending: items still open, with their reasons =="
+if [ -r signoff/pending ]; then
+    cat signoff/pending
+    [ -s signoff/pending ] || echo "nothing is open"
+else
+    echo "signoff/pending is missing"
+    failed=$((failed + 1))
+fi
+echo
+
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]

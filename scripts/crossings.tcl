@@ -6,7 +6,7 @@ source [file join [file dirname [info script]] runs.tcl]
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 set config crossings/lahar.toml
-set benches {linearity loop_multiplier loop_preamp_cm loop_lowpass loop_vrefo noise}
+set benches {linearity loop_multiplier loop_preamp loop_preamp_cm loop_lowpass loop_vrefo noise}
 set jobs [expr {[llength $argv] ? [lindex $argv 0] : 4}]
 set report doc/crossings.md
 

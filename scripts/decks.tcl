@@ -67,18 +67,21 @@ vdd vdd 0 {vdd}
 set num_threads=1
 set wr_singlescale
 option interp=0
-tran 1u 8m 0 1u
+tran $&tstep $&tstop 0 $&tstep
+rusage trantime
 wrdata NAME_plus.txt v(out)-v(vrefo)
 alterparam drive=-1
 reset
-tran 1u 8m 0 1u
+tran $&tstep $&tstop 0 $&tstep
+rusage trantime
 wrdata NAME_minus.txt v(out)-v(vrefo)
 .endc
 .end}]
     foreach run {plus minus} {
         file delete -force [file join $folder ${name}_$run.txt]
     }
-    write_and_simulate [file join $folder $name.sp] [join $text \n]
+    set log [write_and_simulate [file join $folder $name.sp] [join $text \n]]
+    measure::print_cpu $log [list ${name}_plus ${name}_minus]
 
     set period [measure::period]
     foreach run {plus minus} {

@@ -49,7 +49,7 @@ set values {}
 foreach {line name} [regexp -all -inline -line {^(margin_bias_\w+_mv) = } $log] {
     lappend values [measure::printed $log $name]
 }
-if {[llength $values] != 21} {
-    error "the deck printed [llength $values] bias cell margins, 21 wanted"
+if {[llength $values] != 25} {
+    error "the deck printed [llength $values] bias cell margins, 25 wanted"
 }
 puts [format "margin_bias_mv = %.2f" [measure::least $values]]

@@ -1,7 +1,7 @@
 # Channel measurements
 
 namespace eval measure {
-    namespace export slurp printed stimulus period header_params check_log read_table cycle_mean ripple_pp fit_kxy rejection_db phase_margin crossover least typical_header solve fit_multiplier lowpass_response falls_through flat_span
+    namespace export slurp printed stimulus period header_params check_log cpu_times print_cpu read_table trace cycle_mean ripple_pp fit_kxy rejection_db phase_margin crossover least typical_header solve fit_multiplier lowpass_response falls_through flat_span
     variable sources [file normalize [file join [file dirname [info script]] .. benches sources.sp]]
 
     # DC figures average the last half of the 80 carrier cycles
@@ -82,6 +82,35 @@ proc measure::check_log {text} {
     if {![regexp {Doing analysis at TEMP} $text]} {
         error "ngspice ran no analysis"
     }
+}
+
+# CPU seconds of each transient run, from the rusage lines of a log
+proc measure::cpu_times {text count} {
+    set times {}
+    foreach {line seconds} [regexp -all -inline -line {^Transient analysis time = (\S+)\s*$} $text] {
+        if {![regexp {^[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?$} $seconds]} {
+            error "transient time '$seconds' is not a number of seconds"
+        }
+        lappend times $seconds
+    }
+    if {[llength $times] != $count} {
+        error "the log gives [llength $times] transient times, $count wanted"
+    }
+    return $times
+}
+
+# Pair the time column of a table with one of its value columns
+proc measure::trace {rows column} {
+    lmap row $rows {list [lindex $row 0] [lindex $row $column]}
+}
+
+# Print the CPU time of each named run from a log's text, and return the times
+proc measure::print_cpu {text runs} {
+    set times [cpu_times $text [llength $runs]]
+    foreach run $runs seconds $times {
+        puts [format "cpu_%s_s = %.1f" $run $seconds]
+    }
+    return $times
 }
 
 # Read a whitespace table of numbers, every row with at least the given columns

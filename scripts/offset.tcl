@@ -1,20 +1,33 @@
-# Offset referred to the bridge
+# Offset referred to the bridge, and the match of the two paths
 
 source [file join [file dirname [info script]] measure.tcl]
 
 set folder $env(SIGNOFF_DIR)
 set period [measure::period]
 set amplitude [measure::stimulus amp]
+set phase [expr {45 * acos(-1) / 180}]
 
-foreach run {zero plus} {
+# Read OUT and OUTQ of each run
+foreach run {zero diagonal} {
     puts "reading $run run"
-    set dc($run) [measure::cycle_mean [measure::read_table [file join $folder offset_$run.txt] 2] $period $measure::cycles]
+    set rows [measure::read_table [file join $folder offset_$run.txt] 3]
+    foreach path {i q} column {1 2} {
+        set dc($run,$path) [measure::cycle_mean [measure::trace $rows $column] $period $measure::cycles]
+    }
 }
 
-# Divide by the gain of the same sample
-set gain [expr {($dc(plus) - $dc(zero)) / $amplitude}]
-if {$gain <= 0} {
-    error "the in-phase run gave no positive gain"
+# Take both gains of this sample from the 45 degree run
+set gain_i [expr {($dc(diagonal,i) - $dc(zero,i)) / ($amplitude * cos($phase))}]
+set gain_q [expr {($dc(diagonal,q) - $dc(zero,q)) / ($amplitude * sin($phase))}]
+if {$gain_i <= 0 || $gain_q <= 0} {
+    error "a path gave no positive gain (in phase $gain_i, quadrature $gain_q)"
 }
-puts [format "offset_gain_vv = %.4f" $gain]
-puts [format "offset_mv = %.4f" [expr {1e3 * $dc(zero) / $gain}]]
+
+# Print the CPU time of each run
+measure::print_cpu [measure::slurp [file join $folder run.log]] {zero diagonal}
+
+puts [format "offset_gain_vv = %.4f" $gain_i]
+puts [format "offset_gain_q_vv = %.4f" $gain_q]
+puts [format "offset_mv = %.4f" [expr {1e3 * $dc(zero,i) / $gain_i}]]
+puts [format "offset_q_mv = %.4f" [expr {1e3 * $dc(zero,q) / $gain_q}]]
+puts [format "match_pct = %.4f" [expr {100.0 * ($gain_q / $gain_i - 1)}]]

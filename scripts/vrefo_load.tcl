@@ -17,6 +17,9 @@ foreach run {free loaded} {
 set shift [expr {abs($dc(loaded) - $dc(free))}]
 set ripple [measure::ripple_pp $record(loaded) $period $cycles]
 
+# Print the CPU time of each run
+measure::print_cpu [measure::slurp [file join $folder run.log]] {free loaded}
+
 puts [format "vrefo_free_v = %.5f" $dc(free)]
 puts [format "vrefo_loaded_v = %.5f" $dc(loaded)]
 puts [format "vrefo_shift_mv = %.4f" [expr {$shift * 1e3}]]

@@ -18,16 +18,23 @@ output resistance} 200 -750 0 0 0.2 0.2 {}
 T {estimated wire load,
 gate line to every
 mirror} -230 -780 0 0 0.2 0.2 {}
-T {block bias sinks, 10 uA each} 380 -1200 0 0 0.3 0.3 {}
+T {block bias sinks} 380 -1200 0 0 0.3 0.3 {}
 T {cascode} 540 -845 0 0 0.2 0.2 {}
 T {1:1 with MN1} 532 -745 0 0 0.2 0.2 {}
 T {cascode} 770 -845 0 0 0.2 0.2 {}
 T {1:1 with MN1} 762 -745 0 0 0.2 0.2 {}
 T {cascode} 1000 -845 0 0 0.2 0.2 {}
-T {1:1 with MN1} 992 -745 0 0 0.2 0.2 {}
+T {half of MN1,
+5 uA, lowpass} 992 -745 0 0 0.2 0.2 {}
 T {cascode} 1230 -845 0 0 0.2 0.2 {}
+T {cascode} 1460 -845 0 0 0.2 0.2 {}
 T {1:1 with MN1,
-for VREFO} 1222 -745 0 0 0.2 0.2 {}
+Q multiplier} 1452 -745 0 0 0.2 0.2 {}
+T {cascode} 1690 -845 0 0 0.2 0.2 {}
+T {half of MN1,
+5 uA, Q lowpass} 1682 -745 0 0 0.2 0.2 {}
+T {half of MN1,
+5 uA, VREFO} 1222 -745 0 0 0.2 0.2 {}
 T {PMOS reference branch} -100 -540 0 0 0.3 0.3 {}
 T {cascode} 215 -65 0 0 0.2 0.2 {}
 T {1:1 with MN1} 200 40 0 0 0.2 0.2 {}
@@ -76,7 +83,12 @@ crossover, so the follower's gates
 cannot couple its loop into VMID.
 It buys 7 degrees of margin, and
 a larger cap buys none} 880 540 0 0 0.2 0.2 {}
-N 1130 -620 1150 -620 {}
+N 1130 -620 1360 -620 {}
+N 1360 -620 1590 -620 {}
+N 1070 -1060 1300 -1060 {}
+N 1300 -1060 1530 -1060 {}
+N 1070 -790 1300 -790 {}
+N 1300 -790 1530 -790 {}
 N 840 -1060 1070 -1060 {}
 N 840 -790 1070 -790 {}
 N 100 -1060 100 -1020 {}
@@ -227,6 +239,22 @@ N 100 900 700 900 {}
 N 700 430 700 470 {}
 N 440 140 860 140 {}
 N 700 900 860 900 {}
+N 1360 -1120 1360 -890 {}
+N 1300 -860 1320 -860 {}
+N 1300 -1060 1300 -860 {}
+N 1360 -860 1460 -860 {}
+N 1360 -830 1360 -750 {}
+N 1300 -720 1320 -720 {}
+N 1300 -790 1300 -720 {}
+N 1360 -720 1360 -620 {}
+N 1590 -1120 1590 -890 {}
+N 1530 -860 1550 -860 {}
+N 1530 -1060 1530 -860 {}
+N 1590 -860 1690 -860 {}
+N 1590 -830 1590 -750 {}
+N 1530 -720 1550 -720 {}
+N 1530 -790 1530 -720 {}
+N 1590 -720 1590 -620 {}
 C {iopin.sym} -100 -460 0 1 {name=p1 lab=VDD}
 C {iopin.sym} -100 140 0 1 {name=p2 lab=VSS}
 C {ipin.sym} -100 -1060 0 0 {name=p3 lab=IBIAS}
@@ -234,6 +262,8 @@ C {iopin.sym} 440 -1120 0 0 {name=p4 lab=IB_PRE}
 C {iopin.sym} 670 -1120 0 0 {name=p5 lab=IB_MUL}
 C {iopin.sym} 900 -1120 0 0 {name=p6 lab=IB_LPF}
 C {iopin.sym} 1130 -1120 0 0 {name=p7 lab=IB_REF}
+C {iopin.sym} 1360 -1120 0 0 {name=p12 lab=IB_MULQ}
+C {iopin.sym} 1590 -1120 0 0 {name=p13 lab=IB_LPFQ}
 C {opin.sym} 920 -245 0 0 {name=p8 lab=VCMI}
 C {opin.sym} 1280 -245 0 0 {name=p9 lab=VDA}
 C {opin.sym} 360 660 0 0 {name=p10 lab=REFCM}
@@ -245,7 +275,7 @@ C {lab_wire.sym} 90 -925 0 0 {name=l2 lab=NX}
 C {lab_pin.sym} 200 -860 0 1 {name=l3 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 80 -720 0 0 {name=MN1 l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_wire.sym} 100 -810 0 0 {name=l4 lab=NS1}
-C {capa.sym} -40 -760 0 0 {name=C1 value=20f m=1}
+C {capa.sym} -40 -760 0 0 {name=C1 value=26f m=1}
 C {sg13g2_pr/sg13_hv_nmos.sym} 420 -860 0 0 {name=MN4 l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 -860 0 1 {name=l20 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 420 -720 0 0 {name=MN3 l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -254,13 +284,13 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 650 -860 0 0 {name=MN6 l=2u w=20u ng=2 m=1 model=
 C {lab_pin.sym} 770 -860 0 1 {name=l22 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 650 -720 0 0 {name=MN5 l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_wire.sym} 670 -810 0 0 {name=l23 lab=NS3}
-C {sg13g2_pr/sg13_hv_nmos.sym} 880 -860 0 0 {name=MN8 l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 880 -860 0 0 {name=MN8 l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1000 -860 0 1 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 880 -720 0 0 {name=MN7 l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 880 -720 0 0 {name=MN7 l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_wire.sym} 900 -810 0 0 {name=l25 lab=NS4}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1110 -860 0 0 {name=MN14 l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1110 -860 0 0 {name=MN14 l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1230 -860 0 1 {name=l26 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1110 -720 0 0 {name=MN13 l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1110 -720 0 0 {name=MN13 l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_wire.sym} 1130 -810 0 0 {name=l27 lab=NS6}
 C {sg13g2_pr/sg13_hv_nmos.sym} 80 -80 0 0 {name=MN10 l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 60 -80 0 0 {name=l40 lab=IBIAS}
@@ -307,3 +337,11 @@ C {sg13g2_pr/rppd.sym} 700 400 0 1 {name=R6 w=0.5e-6 l=194.3e-6 model=rppd body=
 C {sg13g2_pr/rppd.sym} 700 540 0 1 {name=R7 w=0.5e-6 l=194.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=100k}
 C {sg13g2_pr/cap_cmim.sym} 860 -215 0 0 {name=C3 model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 860 500 0 1 {name=C4 model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1340 -860 0 0 {name=MN16 l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 -860 0 1 {name=l69 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1340 -720 0 0 {name=MN15 l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_wire.sym} 1360 -810 0 0 {name=l70 lab=NS7}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1570 -860 0 0 {name=MN18 l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1690 -860 0 1 {name=l71 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1570 -720 0 0 {name=MN17 l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_wire.sym} 1590 -810 0 0 {name=l72 lab=NS8}

@@ -7,8 +7,9 @@ E {}
 T {main amplifier} -760 -800 0 0 0.3 0.3 {}
 T {output current
 source, 9 units} -560 -690 0 0 0.2 0.2 {}
-T {tail, 10 units, leaves 0.4 V of
-headroom at slow_cold} 100 -690 0 0 0.2 0.2 {}
+T {tail, 6 units, leaves 0.5 V of
+saturation margin at slow_cold
+with 1.48 V at the inputs} 100 -690 0 0 0.2 0.2 {}
 T {output current
 source, 9 units} 440 -690 0 0 0.2 0.2 {}
 T {M1, M2 input pair,
@@ -16,11 +17,13 @@ T {M1, M2 input pair,
 1/f and channel noise
 meet 25 nV/rtHz hot} -300 -370 0 0 0.2 0.2 {}
 T {M14, M15 CMFB injectors,
-40 um2 because their
-noise lands on X1, X2} 140 -370 0 0 0.2 0.2 {}
+40 um2 and 2.5 uA each,
+because their noise
+lands on X1, X2} 140 -370 0 0 0.2 0.2 {}
 T {M3, M4 first stage load,
-L of 12 um and 2376 um2
-for low 1/f noise} -290 -240 0 0 0.2 0.2 {}
+L of 24 um and 5616 um2,
+so their gm and 1/f noise
+stay small against the pair} -290 -240 0 0 0.2 0.2 {}
 T {M6, M7 second
 stage, gm sets
 the output pole} -850 -170 0 0 0.2 0.2 {}
@@ -30,7 +33,8 @@ because a short one left the
 first OP iteration singular
 at -40 C. C1 0.73 pF Miller
 cap for the wider pair, loop
-crossover near 6.6 MHz} -490 -255 0 0 0.2 0.2 {}
+crossover near 5.2 MHz with
+a 500 Ohm bridge source} -490 -255 0 0 0.2 0.2 {}
 T {R2, C2 same as R1, C1} 340 -255 0 0 0.2 0.2 {}
 T {R5 115 Ohm, the one pin
 between the output stage
@@ -41,15 +45,15 @@ same as R5} 720 -400 0 0 0.2 0.2 {}
 T {bias and common-mode feedback} -760 40 0 0 0.3 0.3 {}
 T {IB diode, one 10 uA mirror unit,
 W/L 10 for a low Vdsat} -740 270 0 0 0.2 0.2 {}
-T {NB feed, 2 units
-to average mismatch} -280 150 0 0 0.2 0.2 {}
-T {level shift, so M11 sees
+T {NB feed, 1 unit} -280 150 0 0 0.2 0.2 {}
+T {level shift, half width for
+the one-unit feed, so M11 sees
 about the Vsd of M5} -740 350 0 0 0.2 0.2 {}
 T {CMFB sense, W of
 M14 and M15 together} -250 420 0 0 0.2 0.2 {}
-T {CMFB tail, 2 units} 0 150 0 0 0.2 0.2 {}
+T {CMFB tail, 1 unit} 0 150 0 0 0.2 0.2 {}
 T {NB diode, same finger
-as M3 and M4, 1/2.75 of their W} -740 570 0 0 0.2 0.2 {}
+as M3 and M4, 1/3.25 of their W} -740 570 0 0 0.2 0.2 {}
 T {R3, R4 326 kOhm sense,
 light load on the outputs} 220 585 0 0 0.2 0.2 {}
 T {C3, C4 0.3 pF bypass, keeps
@@ -191,7 +195,7 @@ C {iopin.sym} -760 240 0 1 {name=p8 lab=IB}
 C {sg13g2_pr/sg13_hv_pmos.sym} -620 170 0 0 {name=M10 l=2u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -600 -650 0 1 {name=l1 lab=IB}
 C {lab_wire.sym} -640 -500 0 0 {name=l2 lab=OP}
-C {sg13g2_pr/sg13_hv_pmos.sym} -20 -650 0 0 {name=M5 l=2u w=200u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -20 -650 0 0 {name=M5 l=2u w=120u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -40 -650 0 0 {name=l3 lab=IB}
 C {sg13g2_pr/sg13_hv_pmos.sym} -620 -650 0 1 {name=M8 l=2u w=180u ng=18 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 600 -650 0 0 {name=l4 lab=IB}
@@ -199,23 +203,23 @@ C {lab_wire.sym} 640 -500 0 0 {name=l5 lab=ON}
 C {lab_wire.sym} 260 -540 0 0 {name=l6 lab=TAIL}
 C {lab_pin.sym} 0 -510 0 0 {name=l7 lab=CT}
 C {sg13g2_pr/sg13_hv_pmos.sym} 620 -650 0 0 {name=M9 l=2u w=180u ng=18 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} -400 170 0 0 {name=M11 l=2u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} -120 170 0 0 {name=M13 l=2u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -400 170 0 0 {name=M11 l=2u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -120 170 0 0 {name=M13 l=2u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_wire.sym} -220 -390 0 0 {name=l8 lab=X1}
 C {sg13g2_pr/sg13_hv_pmos.sym} -340 -450 0 0 {name=M1 l=2u w=720u ng=72 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_wire.sym} 220 -390 0 0 {name=l9 lab=X2}
 C {sg13g2_pr/sg13_hv_pmos.sym} 340 -450 0 1 {name=M2 l=2u w=720u ng=72 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -360 -130 0 0 {name=l10 lab=NB}
-C {sg13g2_pr/sg13_hv_pmos.sym} -400 370 0 0 {name=M12 l=2u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -400 370 0 0 {name=M12 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 360 -130 0 1 {name=l11 lab=NB}
 C {sg13g2_pr/sg13_hv_pmos.sym} -100 -450 0 1 {name=M14 l=2u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 -450 0 0 {name=M15 l=2u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} -80 370 0 1 {name=M16 l=2u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_wire.sym} -500 -345 0 0 {name=l12 lab=Z1}
-C {sg13g2_pr/sg13_hv_nmos.sym} -340 -130 0 0 {name=M3 l=12u w=198u ng=33 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 340 -130 0 1 {name=M4 l=12u w=198u ng=33 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -340 -130 0 0 {name=M3 l=24u w=234u ng=39 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 340 -130 0 1 {name=M4 l=24u w=234u ng=39 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_wire.sym} 500 -345 0 0 {name=l13 lab=Z2}
-C {sg13g2_pr/sg13_hv_nmos.sym} -400 590 0 0 {name=M17 l=12u w=72u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -400 590 0 0 {name=M17 l=24u w=72u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} -620 -130 0 1 {name=M6 l=1u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 620 -130 0 0 {name=M7 l=1u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} -500 -300 2 1 {name=R1 w=4e-6 l=30.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=2.00k}

@@ -5,13 +5,15 @@ V {}
 S {}
 E {}
 T {ota_se, two-stage Miller amplifier} -300 -560 0 0 0.4 0.4 {}
-T {diode for the 10 uA drawn
+T {diode for the 5 uA drawn
 out of IB, L 1u keeps Vov
-near 0.17 V} 0 -400 0 0 0.2 0.2 {}
-T {tail, 3x MPB for 30 uA} 330 -400 0 0 0.2 0.2 {}
-T {output source, 6x MPB for
-60 uA, Vdsat 0.17 V leaves
-OUT linear to VDD - 0.3 V} 980 -400 0 0 0.2 0.2 {}
+near 0.17 V, 5u fingers
+are the mirror unit} 0 -400 0 0 0.2 0.2 {}
+T {tail, 6x MPB for 30 uA} 330 -400 0 0 0.2 0.2 {}
+T {output source, 1.5x MPB for
+7.5 uA, since OUT has no DC
+load. Vdsat 0.17 V leaves OUT
+linear to VDD - 0.3 V} 980 -400 0 0 0.2 0.2 {}
 T {C1 to C3, estimated
 wire loads} -290 -170 0 0 0.2 0.2 {}
 T {MP1, MP2 480 um2 for offset, gm 0.23 mS for
@@ -21,12 +23,15 @@ of load degeneration} 60 -125 0 0 0.2 0.2 {}
 T {MN3, MN4 120 um2, long L for 1/f noise} 90 15 0 0 0.2 0.2 {}
 T {RS3, RS4 20k, gm*R near 2.5 cuts
 the load's 1/f noise by about 3.5} 90 170 0 0 0.2 0.2 {}
-T {60 uA at Vdsat 0.25 V, so OUT
-stays linear down to 0.3 V} 980 -10 0 0 0.2 0.2 {}
-T {RZ 6.5k, about 2.5/gm of MN6,
-puts the Miller zero in the
-left half plane} 900 -260 0 0 0.2 0.2 {}
-T {CC 5.5 pF, crossover 4.4 to 7 MHz
+T {MN6 W/L 6 holds X near 0.65 V
+at fast_hot, so MN4 stays
+saturated. L 1u keeps X light.
+Vdsat 0.16 V, OUT linear to 0.3 V} 980 -10 0 0 0.2 0.2 {}
+T {RZ 20.6k, 1.3/gm to 1.8/gm of
+MN6 over the corners, puts the
+Miller zero in the left half plane
+near the output pole} 900 -260 0 0 0.2 0.2 {}
+T {CC 7.9 pF, crossover 3.8 to 8.3 MHz
 in the lowpass, bottom plate on OUT} 900 -180 0 0 0.2 0.2 {}
 N 880 -440 900 -440 {}
 N 880 240 900 240 {}
@@ -97,9 +102,9 @@ C {ipin.sym} 520 -180 0 1 {name=p3 lab=INP}
 C {ipin.sym} -80 -180 0 0 {name=p4 lab=INN}
 C {opin.sym} 980 -60 0 0 {name=p5 lab=OUT}
 C {iopin.sym} -240 -300 0 1 {name=p6 lab=IB}
-C {sg13g2_pr/sg13_hv_pmos.sym} -120 -370 0 0 {name=MPB l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -370 0 0 {name=MPT l=1u w=60u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 860 -370 0 0 {name=MPO l=1u w=120u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -120 -370 0 0 {name=MPB l=1u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -370 0 0 {name=MPT l=1u w=60u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 860 -370 0 0 {name=MPO l=1u w=15u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {capa.sym} -200 -220 0 0 {name=C1 value=10f m=1}
 C {lab_wire.sym} 100 -250 0 0 {name=l1 lab=TAIL}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -180 0 0 {name=MP1 l=2u w=240u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -115,7 +120,7 @@ C {capa.sym} -120 -70 0 0 {name=C2 value=10f m=1}
 C {lab_wire.sym} -50 -100 0 0 {name=l5 lab=D1}
 C {capa.sym} 540 -60 0 0 {name=C3 value=10f m=1}
 C {lab_wire.sym} 490 -90 0 0 {name=l6 lab=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 860 0 0 0 {name=MN6 l=2u w=30u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 640 -120 2 1 {name=RZ w=1e-6 l=25.0e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=6.53k}
+C {sg13g2_pr/sg13_hv_nmos.sym} 860 0 0 0 {name=MN6 l=1u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 640 -120 2 1 {name=RZ w=1e-6 l=80.0e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=20.6k}
 C {lab_wire.sym} 640 -160 0 0 {name=l7 lab=Z}
-C {sg13g2_pr/cap_cmim.sym} 640 -230 2 1 {name=CC model=cap_cmim w=60.5e-6 l=60.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 640 -230 2 1 {name=CC model=cap_cmim w=72.6e-6 l=72.6e-6 m=1 spiceprefix=X}

@@ -1,0 +1,123 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {follower, two-stage Miller amplifier for VREFO} -300 -560 0 0 0.4 0.4 {}
+T {diode for the 5 uA drawn
+out of IB, two 5u fingers
+as the mirror unit} 0 -400 0 0 0.2 0.2 {}
+T {tail, 2x MPB for 10 uA} 330 -400 0 0 0.2 0.2 {}
+T {output source, 5.5x MPB for
+28 uA, still 30 uA at fast_hot
+with IBIAS 5 % low, against the
+19.6 uA taken by 100k and the
+two reference legs} 980 -400 0 0 0.2 0.2 {}
+T {C1 to C3, estimated
+wire loads} -290 -170 0 0 0.2 0.2 {}
+T {MP1, MP2 480 um2 for offset, weak
+inversion at 5 uA, gm 0.1 mS sets
+the loop crossover with CC} 60 -125 0 0 0.2 0.2 {}
+T {MN3, MN4 120 um2, long L for 1/f noise} 90 15 0 0 0.2 0.2 {}
+T {RS3, RS4 20k, 0.1 V of
+degeneration at 5 uA} 90 170 0 0 0.2 0.2 {}
+T {MN6 wide and short for gm, 10.5 uA
+and 0.18 mS under the 100k load at
+fast_hot with IBIAS 5 % low} 980 -10 0 0 0.2 0.2 {}
+T {RZ 10.3k, 9.5k at fast_hot, above
+1/gm of the loaded MN6 (5.6k), keeps
+the Miller zero in the left half plane} 900 -260 0 0 0.2 0.2 {}
+T {CC 5.5 pF, crossover 2.3 to 3.5 MHz
+with 2 pF and 100k, bottom plate on OUT} 900 -180 0 0 0.2 0.2 {}
+N 880 -440 900 -440 {}
+N 880 240 900 240 {}
+N -100 -440 -100 -370 {}
+N -100 -340 -100 -300 {}
+N -160 -370 -140 -370 {}
+N -160 -370 -160 -300 {}
+N 180 -300 800 -300 {}
+N 220 -440 220 -370 {}
+N 180 -370 180 -300 {}
+N 220 -340 220 -250 {}
+N 880 -440 880 -370 {}
+N 800 -370 800 -300 {}
+N 800 -370 840 -370 {}
+N 880 -60 880 -30 {}
+N 880 -60 980 -60 {}
+N 220 -250 420 -250 {}
+N -200 -190 -200 240 {}
+N 20 -250 20 -210 {}
+N -80 -180 -20 -180 {}
+N 20 -180 420 -180 {}
+N 420 -250 420 -210 {}
+N 460 -180 520 -180 {}
+N 20 -70 20 -30 {}
+N 20 -70 60 -70 {}
+N 60 -70 60 0 {}
+N 60 0 380 0 {}
+N 20 30 20 90 {}
+N -120 0 20 0 {}
+N 420 -90 420 -30 {}
+N 420 30 420 90 {}
+N 420 0 540 0 {}
+N 20 150 20 240 {}
+N 420 150 420 240 {}
+N -120 -100 20 -100 {}
+N -120 0 -120 240 {}
+N 420 -90 640 -90 {}
+N 540 0 540 240 {}
+N 640 -90 640 0 {}
+N 640 0 840 0 {}
+N 880 0 880 240 {}
+N 640 -200 640 -150 {}
+N 640 -260 880 -260 {}
+N -300 -440 -100 -440 {}
+N -160 -300 -100 -300 {}
+N -240 -300 -160 -300 {}
+N -100 -440 220 -440 {}
+N -100 -300 180 -300 {}
+N 20 -250 220 -250 {}
+N 220 -440 880 -440 {}
+N 880 -260 880 -60 {}
+N -300 240 -200 240 {}
+N -200 -250 20 -250 {}
+N 20 -100 20 -70 {}
+N -120 -40 -120 0 {}
+N 540 -30 540 0 {}
+N -120 240 20 240 {}
+N 20 240 420 240 {}
+N 20 -150 20 -100 {}
+N -200 240 -120 240 {}
+N 420 -150 420 -90 {}
+N 420 240 540 240 {}
+N 540 240 880 240 {}
+N 880 -340 880 -260 {}
+C {iopin.sym} -300 -440 0 1 {name=p1 lab=VDD}
+C {iopin.sym} -300 240 0 1 {name=p2 lab=VSS}
+C {ipin.sym} 520 -180 0 1 {name=p3 lab=INP}
+C {ipin.sym} -80 -180 0 0 {name=p4 lab=INN}
+C {opin.sym} 980 -60 0 0 {name=p5 lab=OUT}
+C {iopin.sym} -240 -300 0 1 {name=p6 lab=IB}
+C {sg13g2_pr/sg13_hv_pmos.sym} -120 -370 0 0 {name=MPB l=1u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -370 0 0 {name=MPT l=1u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 860 -370 0 0 {name=MPO l=1u w=55u ng=11 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {capa.sym} -200 -220 0 0 {name=C1 value=10f m=1}
+C {lab_wire.sym} 100 -250 0 0 {name=l1 lab=TAIL}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -180 0 0 {name=MP1 l=2u w=240u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 -180 0 0 {name=l2 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 440 -180 0 1 {name=MP2 l=2u w=240u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 40 0 0 1 {name=MN3 l=4u w=30u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_wire.sym} 20 70 0 0 {name=l3 lab=S3}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=MN4 l=4u w=30u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_wire.sym} 420 70 0 0 {name=l4 lab=S4}
+C {sg13g2_pr/rppd.sym} 20 120 0 0 {name=RS3 w=1e-6 l=77.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=20.1k}
+C {sg13g2_pr/rppd.sym} 420 120 0 1 {name=RS4 w=1e-6 l=77.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=20.1k}
+C {capa.sym} -120 -70 0 0 {name=C2 value=10f m=1}
+C {lab_wire.sym} -50 -100 0 0 {name=l5 lab=D1}
+C {capa.sym} 540 -60 0 0 {name=C3 value=10f m=1}
+C {lab_wire.sym} 490 -90 0 0 {name=l6 lab=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 860 0 0 0 {name=MN6 l=1u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 640 -120 2 1 {name=RZ w=1e-6 l=40.0e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=10.3k}
+C {lab_wire.sym} 640 -160 0 0 {name=l7 lab=Z}
+C {sg13g2_pr/cap_cmim.sym} 640 -230 2 1 {name=CC model=cap_cmim w=60.5e-6 l=60.5e-6 m=1 spiceprefix=X}

@@ -1,15 +1,15 @@
 # lahar-demod
 
-lahar-demod is a lock-in readout channel for an AC-excited resistive bridge, built on IHP SG13G2 with sg13_hv MOS devices, rppd and rhigh resistors and cap_cmim capacitors. It turns a 10 kHz bridge signal of up to 20 mV peak into a DC output proportional to its in-phase part. A 26 dB fully differential preamplifier feeds a square-rooting four-quadrant multiplier, which multiplies the signal by a 400 mV peak reference sine. An active-RC low-pass with a 1 kHz corner keeps the DC part and drives one output. Because the demodulator is a square-law multiplier rather than a switch, odd carrier harmonics are rejected instead of passed at one third.
+lahar-demod is a lock-in readout channel for an AC-excited resistive bridge, built on IHP SG13G2 with sg13_hv MOS devices, rppd and rhigh resistors and cap_cmim capacitors. It turns a 10 kHz bridge signal of up to 20 mV peak into two DC outputs, OUT for its in-phase part and OUTQ for its quadrature part, so that you can read a complex impedance. A 26 dB fully differential preamplifier feeds two square-rooting four-quadrant multipliers, which multiply the signal by a 400 mV peak reference sine and by its quadrature. An active-RC low-pass with a 1 kHz corner after each keeps the DC part. Because the demodulators are square-law multipliers rather than switches, odd carrier harmonics are rejected instead of passed at one third.
 
 ```
- bridge ──INP/INN──► preamp ──XP/XN──► multiplier ──OP/ON──► lowpass ──► OUT (2 pF)
- (1 kOhm arms)       26 dB, CMFB       two cores, V12·V34    1 kHz       VREFO
- reference ─REFP/REFN───────────────────►─YP/YN┘
- IBIAS ──► bias ──► IB_PRE, IB_MUL, IB_LPF, IB_REF, VCMI, VDA, REFCM, VMID ──► follower ──► VREFO (2 pF)
+                                    ┌─► multiplier (YP/YN ◄─ REFP/REFN) ──OP/ON───► lowpass ──► OUT  (2 pF)
+ bridge ──INP/INN──► preamp ──XP/XN─┤
+ (1 kOhm arms)       26 dB, CMFB    └─► multiplier (YP/YN ◄─ REFQP/REFQN) ─OQP/OQN─► lowpass ──► OUTQ (2 pF)
+ IBIAS ──► bias ──► currents for both paths, VCMI, VDA, REFCM, VMID ──► follower ──► VREFO (2 pF)
 ```
 
-The nominal conversion gain is 40 V/V: OUT moves by 40 mV, relative to VREFO, for each millivolt of in-phase peak amplitude at the bridge. IBIAS is the sensor chip's V/R current, a reference voltage over rppd of the same film, so that every level of the channel is a ratio of rppd resistors.
+The nominal conversion gain is 40 V/V: OUT moves by 40 mV, relative to VREFO, for each millivolt of in-phase peak amplitude at the bridge, and OUTQ likewise for the part that leads the reference by 90 degrees. IBIAS is the sensor chip's V/R current, a reference voltage over rppd of the same film, so that every level of the channel is a ratio of rppd resistors.
 
 The datasheet, doc/datasheet.md, is the guide for using the channel. It gives the pins, the operating conditions, the input common-mode range, the results with the run behind each figure, the main curves, the schematics and the layout.
 
@@ -87,9 +87,11 @@ These targets are not part of `make check`:
 | VDD, VSS | supply | 3.0 to 3.6 V |
 | INP, INN | input | bridge signal, common mode VDD/2, up to 20 mV peak differential, 500 Ohm per side at the design point |
 | REFP, REFN | input | reference sine, 400 mV peak differential about REFCM |
+| REFQP, REFQN | input | quadrature reference, as REFP and REFN but leading by 90 degrees, left open or tied to REFCM when unused |
 | REFCM | output | reference common mode, 1.30 V less one PMOS threshold (about 0.55 V), a weak output that sinks 10 uA, for the reference source to float on |
 | IBIAS | input | 10 uA into the pin at typical sheet resistance, a V/R current of the rppd film (1.30 V over 130 kOhm) within 5 % |
 | OUT | output | DC output, VREFO + 40 V/V times the in-phase bridge amplitude, drives 2 pF |
+| OUTQ | output | DC output, VREFO + 40 V/V times the quadrature bridge amplitude, drives 2 pF |
 | VREFO | output | output reference, VDD/2 from a filtered 2 x 100 kOhm divider buffered by a unity follower, drives 2 pF and 100 kOhm |
 
 IBIAS must track the rppd film. With a fixed 10 uA the levels move with the sheet resistance, and doc/conditions.md gives the gain and nonlinearity for a fixed 9, 10 and 11 uA. The conversion gain also depends on the bridge's own source resistance, since the preamp gain is R2/(R1 + Rs), and OUT and VREFO ring with loads above their specified 2 pF. doc/conditions.md gives both.
@@ -100,13 +102,14 @@ Leaf cells are xschem schematics in xschem/, netlisted by `make netlist` into bu
 
 | Cell | Source | Contents |
 |---|---|---|
-| bias | xschem/bias.sch | self-biased cascode NMOS mirrors from IBIAS with rppd bias resistors, a PMOS cascode branch, VCMI (NMOS threshold replica plus 0.58 V), VDA (0.85 V), REFCM (1.30 V less a PMOS replica), the VMID divider with a 4 pF cap_cmim, IB_REF for the follower |
+| bias | xschem/bias.sch | self-biased cascode NMOS mirrors from IBIAS with rppd bias resistors, a PMOS cascode branch, VCMI (NMOS threshold replica plus 0.58 V), VDA (0.85 V), REFCM (1.30 V less a PMOS replica), the VMID divider with a 4 pF cap_cmim, the 5 uA sinks IB_LPF, IB_LPFQ and IB_REF and the 10 uA sink IB_MULQ beside IB_PRE and IB_MUL |
 | ota_fd | xschem/ota_fd.sch | two-stage Miller, PMOS input, continuous-time CMFB with resistive sense and a PMOS error pair injecting into the first stage |
 | multiplier | xschem/multiplier_sch.tcl, layout/multiplier.tcl | two square-rooting cores with inverted ports, summed into 6.8 kOhm rppd loads, four drain regulators that mirror their current into the PMOS tails, with the dummies and finger splits of the layout |
-| ota_se | xschem/ota_se.sch | two-stage Miller, PMOS input, degenerated NMOS mirror load |
+| ota_se | xschem/ota_se.sch | two-stage Miller, PMOS input, degenerated NMOS mirror load, the lowpass amplifier |
+| follower | xschem/follower.sch | the ota_se topology with its own split (5 uA IB, 10 uA tail, 29 uA output source at tt), the VREFO unity follower |
 | preamp | spice/preamp.spice | ota_fd with R1 = 2 kOhm and R2 = 50 kOhm rppd per side |
 | lowpass | spice/lowpass.spice | ota_se with R3 = 54.6 kOhm rhigh plus 101.4 kOhm rppd, R4 = 2 MOhm rppd and C4 = 80 pF cap_cmim per side |
-| lahar | spice/lahar.spice | the channel, with 500 kOhm rhigh from REFP and REFN to REFCM and an ota_se unity follower from VMID to VREFO, which also drives the lowpass reference leg |
+| lahar | spice/lahar.spice | the channel: one preamp, an in-phase and a quadrature path (multiplier and lowpass each), 500 kOhm rhigh from each of REFP, REFN, REFQP and REFQN to REFCM, the follower from VMID to VREFO, which also drives both lowpass reference legs, and a zero-volt meter in each block's supply |
 
 The multiplier departs from a single core. One core left a V12·V34² term from mobility reduction worth 5.9 % of full scale, so a second core with both ports inverted is summed at OP/ON, as the architecture allows. R3 is split between rhigh and rppd so that the gain stays within 30 % of typical when the two resistor films move apart (gain_skew bench). doc/design_review.rst lists the review findings and their fixes, and doc/failures.md every design failure met.
 
@@ -130,7 +133,7 @@ The planted faults are patches that the fault check applies to a copy. tests/fau
 
 ## Benches
 
-Every bench instantiates the bias cell, so VCMI, VDA, REFCM and VREFO move with the corner. benches/sources.sp holds the stimulus constants and the bias source, and every deck includes it. IBIAS comes from a bench-side V/R generator, 1.30 V over 130 kOhm of kit rppd mirrored into the pin with 10 MOhm in parallel, so it is 9.3 uA at slow_cold and 11.1 uA at fast_hot. The deck parameter ibias_scale scales it, and ibias_fixed=1 replaces it with a fixed 10 uA. The bridge is a bench model with 1 kOhm arms about VDD/2 (rbridge = 500 Ohm per side), the reference comes from two 0.2 V peak sines floating on REFCM through 1 kOhm each, and OUT and VREFO are each loaded with 2 pF, as the converter that reads them. Transient benches run 80 carrier cycles (8 ms) and average over the last 40. Every run uses `rshunt=1e12` (1 TOhm from every node to ground), because without it the operating point at -40 C fails on the nodes between series poly resistors. Where gmin and source stepping still fail (the preamp at slow_cold), ngspice reaches the operating point by its pseudo-transient method. The scripts accept that only when ngspice reports it finished, and the loop benches then check the operating state before judging a loop.
+Every bench instantiates the bias cell, so VCMI, VDA, REFCM and VREFO move with the corner. benches/sources.sp holds the stimulus constants and the bias source, and every deck includes it. IBIAS comes from a bench-side V/R generator, 1.30 V over 130 kOhm of kit rppd mirrored into the pin with 10 MOhm in parallel, so it is 9.3 uA at slow_cold and 11.1 uA at fast_hot. The deck parameter ibias_scale scales it, and ibias_fixed=1 replaces it with a fixed 10 uA. The bridge is a bench model with 1 kOhm arms about VDD/2 (rbridge = 500 Ohm per side), the reference comes from two 0.2 V peak sines floating on REFCM through 1 kOhm each, the quadrature reference from two more that lead them by 90 degrees, and OUT, OUTQ and VREFO are each loaded with 2 pF, as the converter that reads them. Every bench that loads the preamp carries both multipliers. Transient benches run 80 carrier cycles (8 ms) with a 2 us step limit and average over the last 40, and they print the CPU time of each run from ngspice's own count. In the channel bench the bridge excitation follows the supply ramp, as the sensor chip's does. Every run uses `rshunt=1e12` (1 TOhm from every node to ground), because without it the operating point at -40 C fails on the nodes between series poly resistors. Where gmin and source stepping still fail (the preamp at slow_cold), ngspice reaches the operating point by its pseudo-transient method. The scripts accept that only when ngspice reports it finished, and the loop benches then check the operating state before judging a loop.
 
 The linearity bench also prints the margins of the multiplier over its grid. Bench copies of the core devices sit on the same node voltages as the cell's devices and give their threshold and saturation voltage, which works on the extracted cell too. margin_x is the least overdrive of the output devices (x_min less the 0.4 V reference peak), margin_input, margin_drain and margin_tail the least saturation margins of M1, of M3 counted from its drain DA, and of the tails, and margin_bias the least saturation margin of the bias cell's mirrors and cascodes.
 

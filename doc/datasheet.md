@@ -1,18 +1,21 @@
 # lahar-demod datasheet
 
-lahar-demod reads an AC-excited resistive bridge. You excite the bridge at 10 kHz and give the channel the same carrier as a 400 mV peak differential reference. The channel amplifies the bridge signal by 26 dB, multiplies it by the reference in a square-rooting four-quadrant multiplier, and keeps the DC part in a 1 kHz active-RC low-pass. OUT then sits above or below VREFO by about 40 mV for each millivolt of in-phase bridge amplitude, up to 20 mV peak. The quadrature part and the odd carrier harmonics give almost no DC, because the demodulator multiplies by a sine instead of switching.
+lahar-demod reads an AC-excited resistive bridge. You excite the bridge at 10 kHz and give the channel the same carrier twice, as a 400 mV peak differential reference REF and as a quadrature reference REFQ that leads REF by 90 degrees. The channel amplifies the bridge signal by 26 dB, multiplies it by each reference in a square-rooting four-quadrant multiplier, and keeps the DC part of each product in a 1 kHz active-RC low-pass. OUT then sits above or below VREFO by about 40 mV for each millivolt of in-phase bridge amplitude, up to 20 mV peak, and OUTQ does the same for the quadrature part. Together they give the bridge's complex imbalance. The odd carrier harmonics give almost no DC, because the demodulators multiply by a sine instead of switching.
 
 Every device is an sg13_hv MOS transistor, an rppd or rhigh resistor or a cap_cmim capacitor of IHP SG13G2. The channel has no logic and no trim.
 
 ```
-             1 kOhm arms
- bridge ─┬─ INP ─►┌────────┐ XP ┌────────────┐ OP ┌─────────┐
-         └─ INN ─►│ preamp ├───►│ multiplier ├───►│ lowpass ├──► OUT
-                  │ 20 V/V │ XN │ K·X·Y      │ ON │ 1 kHz   │
-                  └────────┘───►└────────────┘───►└────┬────┘
- reference ─ REFP, REFN (about REFCM) ──► YP, YN        │ VREF
- IBIAS ──► bias ──► IB_PRE IB_MUL IB_LPF IB_REF         │
-                    VCMI VDA REFCM VMID ──► follower ───┴────► VREFO
+             1 kOhm arms                        ┌────────────┐ OP  ┌─────────┐
+ bridge ─┬─ INP ─►┌────────┐ XP ┌──────────────►│ multiplier ├────►│ lowpass ├──► OUT
+         └─ INN ─►│ preamp ├───►┤               │ K·X·Y      │ ON  │ 1 kHz   │
+                  │ 20 V/V │ XN │               └─────▲──────┘────►└────┬────┘
+                  └────────┘───►┤  REFP, REFN ──────┘                   │
+                                │               ┌────────────┐ OQP ┌────┴────┐
+                                └──────────────►│ multiplier ├────►│ lowpass ├──► OUTQ
+                                                │ K·X·Y      │ OQN │ 1 kHz   │
+                                                └─────▲──────┘────►└────┬────┘
+                                   REFQP, REFQN ──────┘                   │ VREF
+ IBIAS ──► bias ──► currents for both paths, VCMI VDA REFCM VMID ──► follower ──► VREFO
 ```
 
 ## Pins
@@ -22,13 +25,33 @@ Every device is an sg13_hv MOS transistor, an rppd or rhigh resistor or a cap_cm
 | VDD | supply | 3.0 to 3.6 V | positive supply |
 | VSS | supply | 0 V | ground and substrate |
 | INP, INN | input | VDD/2 common mode, up to 20 mV peak differential | bridge outputs |
-| REFP, REFN | input | 400 mV peak differential about REFCM | reference sine at the carrier frequency |
+| REFP, REFN | input | 400 mV peak differential about REFCM | in-phase reference sine at the carrier frequency |
+| REFQP, REFQN | input | 400 mV peak differential about REFCM, leading REFP by 90 degrees | quadrature reference, or open |
 | REFCM | output | about 0.55 V, sinks 10 uA | common mode on which you float the reference source |
 | IBIAS | input | 10 uA into the pin at typical sheet resistance | bias current from a V/R generator of the rppd film |
-| OUT | output | VREFO ± 0.78 V at tt, ± 0.94 V at slow_cold, for ±20 mV in phase | DC output |
+| OUT | output | VREFO ± 0.78 V at tt, ± 0.94 V at slow_cold, for ±20 mV in phase | in-phase DC output |
+| OUTQ | output | as OUT, for ±20 mV at 90 degrees | quadrature DC output |
 | VREFO | output | VDD/2 | output reference, buffered |
 
-Each of REFP and REFN sees 500 kOhm of rhigh to REFCM inside the channel, so the reference source must float on REFCM rather than drive its own common mode. OUT and VREFO are meant to be read together by a differential converter.
+Each of REFP, REFN, REFQP and REFQN sees 500 kOhm of rhigh to REFCM inside the channel, so the reference sources must float on REFCM rather than drive their own common mode. OUT, OUTQ and VREFO are meant to be read together by a differential converter.
+
+## Magnitude and phase
+
+With REF = sin ωt, REFQ = cos ωt and a bridge signal A·sin(ωt + θ), the outputs are OUT − VREFO = G·A·cos θ and OUTQ − VREFO = G·A·sin θ, with the same conversion gain G on both paths. Both paths invert twice, in the preamp and in the lowpass, so the signs follow the table below. You get the amplitude as the root of the sum of squares divided by G, and the phase as atan2(OUTQ − VREFO, OUT − VREFO) over ±180 degrees. Note that atan(Q/I) is 180 degrees off whenever I is negative.
+
+| Bridge phase θ | OUT − VREFO | OUTQ − VREFO | atan2(Q, I) |
+|---|---|---|---|
+| 0 degrees | +G·A | 0 | 0 degrees |
+| 90 degrees, bridge signal leads REF | 0 | +G·A | 90 degrees |
+| 135 degrees | −0.71·G·A | +0.71·G·A | 135 degrees (atan gives −45) |
+| 180 degrees | −G·A | 0 | 180 degrees |
+| −90 degrees, bridge signal lags REF | 0 | −G·A | −90 degrees |
+
+## Quadrature reference
+
+The quadrature reference must lead REF by exactly 90 degrees with the same amplitude. A phase error of ε in your source rotates the quadrature axis, so it adds sin ε to the crosstalk from an in-phase input into OUTQ, about 1.75 % per degree. The crosstalk figures under Performance are the channel's own, measured with an exact 90 degree source. An amplitude error scales the quadrature gain alone.
+
+If you do not need OUTQ, leave REFQP and REFQN open or tie both to REFCM, never to a rail. REFCM is a weak node of about 133 kOhm. Two 500 kOhm loads to VSS would pull it down by about 190 mV at tt and 300 mV at fast_hot, which takes the in-phase multiplier out of saturation, and tied to VDD they would push in more than its 10 uA sink. With REFQ open the in-phase gain moves by the refq_open figure under Performance. OUTQ may then be left open.
 
 ## Operating conditions
 
@@ -38,11 +61,14 @@ Each of REFP and REFN sees 500 kOhm of rhigh to REFCM inside the channel, so the
 | Temperature | -40 C | 27 C | 105 C | |
 | IBIAS | | 10 uA | | a reference voltage over rppd of the same film, within ±5 % of its V/R value |
 | Carrier frequency | | 10 kHz | | the 1 kHz lowpass pole sets the 2f ripple at OUT |
-| Reference amplitude | | 400 mV peak differential | | each side through about 1 kOhm, floating on REFCM |
+| Reference amplitude | | 400 mV peak differential | | REF and REFQ alike, each side through about 1 kOhm, floating on REFCM |
+| Quadrature reference phase | | 90 degrees ahead of REF | | its error adds to the crosstalk into OUTQ |
 | In-phase bridge amplitude | -20 mV | | 20 mV | peak, differential |
-| Bridge source resistance | | 500 Ohm per side | | two 1 kOhm arms, other values in the curves |
-| Load on OUT | | 2 pF | | |
+| Bridge source resistance | | 500 Ohm per side | 2.5 kOhm per side | two 1 kOhm arms at the design point, the gain at other values in the curves |
+| Load on OUT and on OUTQ | | 2 pF | | |
 | Load on VREFO | | 2 pF and 100 kOhm | | |
+
+The bridge source resistance sets the preamp gain, R2/(R1 + Rs), and with the input pair's capacitance a pole in its loop. A 0.3 pF capacitor across each R2 holds the differential loop at 55 degrees or more with up to 2.5 kOhm per side at every corner, so 2.5 kOhm per side is the largest source you may use.
 
 IBIAS must follow the rppd sheet resistance, because every level of the channel is IBIAS times an rppd resistor. The characterisation runs make IBIAS from 1.30 V over 130 kOhm of kit rppd, mirrored into the pin with 10 MOhm in parallel, so IBIAS is about 9.3 uA at slow_cold and 11.1 uA at fast_hot. If you drive IBIAS with a fixed current instead, the gain and nonlinearity for 9, 10 and 11 uA are listed in the operating-condition tables of doc/conditions.md.
 
@@ -131,7 +157,8 @@ The leaf cells are xschem schematics, printed by `make schematics`.
 | bias | cascoded NMOS mirrors from IBIAS, the levels VCMI, VDA and REFCM as rppd drops and replicas, the VDD/2 divider filtered by a cap_cmim |
 | ota_fd | two-stage Miller amplifier with PMOS input and continuous-time common-mode feedback, used as the preamp |
 | multiplier | two square-rooting cores with inverted ports, summed into rppd loads, with four drain regulators |
-| ota_se | two-stage Miller amplifier with PMOS input, used in the lowpass and as the VREFO follower |
+| ota_se | two-stage Miller amplifier with PMOS input, used in both lowpass filters |
+| follower | the same topology with its own current split, the VREFO unity follower |
 
 ![bias](schematic_bias.png)
 
@@ -140,6 +167,8 @@ The leaf cells are xschem schematics, printed by `make schematics`.
 ![multiplier](schematic_multiplier.png)
 
 ![ota_se](schematic_ota_se.png)
+
+![follower](schematic_follower.png)
 
 The multiplier is drawn in Magic by layout/multiplier.tcl, with the input pairs interdigitated and the square-rooting cells in common centroid.
 

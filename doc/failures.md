@@ -40,6 +40,10 @@ Each note gives the failure as it was met, its cause and the fix. Figures come f
 
 **Stretch noise missed at fast_hot, met at the first recorded attempt.** The channel gave 27.5 nV/rtHz at fast_hot against the 25 nV/rtHz stretch row (noise bench). At 10 kHz the input pair M1/M2 contributed 14.5 nV/rtHz, two thirds of it flicker noise, and the loads M3/M4 another 9.3 nV/rtHz, also mostly flicker. An 80 uA larger tail only brought the channel to 26.7 nV/rtHz, because flicker noise does not fall with current. Three times the gate area at the same current did better: M1/M2 at 720u by 2u, M3/M4 at 198u by 12u, and M17 at 72u by 12u to keep the mirror ratio. With an extra 40 uA of tail as well, the preamp margin fell to 45 degrees, so that variant was dropped. Without the extra tail, 22u by 22u Miller capacitors (0.73 pF) brought the margins back to at least 61.6 degrees (differential) and 64.3 degrees (common mode) at tt, slow_cold and fast_hot. That variant gave 19.2, 15.7 and 24.4 nV/rtHz at the three corners, run on a copy of the netlist (noise, loop_preamp and loop_preamp_cm benches). At the ss_hot_bcs crossing it still gave 26.2 nV/rtHz, because there the lowpass input resistors R3 dominate (19.1 nV/rtHz of the total). These sizes are now in ota_fd.sch. In the clean-clone check of a176cc5 the noise bench gives 19.24, 15.67 and 24.37 nV/rtHz at tt, slow_cold and fast_hot, and the preamp margins are at least 61.6 degrees (differential, slow_cold) and 64.3 degrees (common mode, fast_hot).
 
+**Differential loop at 36 degrees with a 2.5 kOhm source.** With both multipliers loading XP and XN, loop_preamp read 36.4 to 38.6 degrees at 2.5 kOhm per side and 53.4 to 53.8 degrees at 1 kOhm, because the source and the pair's 3.3 pF input capacitance add a pole below crossover. A 0.3 pF cap_cmim across each R2 cancels it with a zero near 11 MHz, which gives 70.8 degrees at fast_hot with 2.5 kOhm, and adds about 0.05 degrees of lag at 10 kHz.
+
+**Noise cost of the tail cut.** Cutting the input tail from 100 to 40 uA, as planned, raised the preamp's own noise at fast_hot from 15.26 to 19.27 nV/rtHz, which would have put the channel near 27 nV/rtHz against the 25 nV/rtHz stretch. Since the pair was enlarged, its thermal noise outweighs its flicker noise, so the plan's figure of 0.8 nV/rtHz for 80 uA no longer held. Halving the NB feed and CMFB tail as well (tail 40 uA) still gave 17.5 nV/rtHz with 55.1 degrees of margin. The tail now gives up 40 uA (60 uA left), the NB feed and CMFB tail 22 uA between them, and the loads M3 and M4 are 234u/24u, so the preamp draws 280 uA at tt and the channel reads 24.73 nV/rtHz at fast_hot.
+
 ## ota_se and lowpass
 
 **Phase margin of 27 degrees.** A 20 kOhm nulling resistor put the Miller zero near 2 MHz, so the loop gain flattened and crossed at 18 MHz. 6.5 kOhm, a little above 1/gm of the second stage, gives 71 to 92 degrees.
@@ -56,13 +60,17 @@ Each note gives the failure as it was met, its cause and the fix. Figures come f
 
 **Loop margin read 5 degrees high.** Voltage injection alone at the amplifier gate overstated the margin, because the 480 um² gate is not a high impedance against the summing node near 5 MHz. Every loop bench combines voltage and current injection.
 
+**Phase margin of 3 degrees after the current cut.** With both paths the supply current was 1.192 mA at tt, so ota_se's output stage went from 60 uA to 7.5 uA with the compensation unchanged. The old 6.5 kOhm RZ was then below 1/gm of MN6 (about 10 kOhm), so the Miller zero moved into the right half plane and loop_lowpass read 3.0 degrees at tt. Raising RZ alone gave 57.6 degrees at fast_hot, where X fell to 0.54 V and took MN4 out of saturation, and a narrower MN6 at 2 um length read -12.7 to 32 degrees there because RZ was again below its 1/gm. MN6 is now 6u/1u, RZ 20.6 kOhm and CC 7.9 pF, which gives 73.0 to 81.2 degrees, and the amplifier draws 44.3 uA at tt with the 30 uA input tail kept.
+
 ## Channel
 
 **Gain 1.61 times typical with the films skewed.** With R3 all rhigh the gain goes as rppd²/rhigh, so rppd at its high and rhigh at its low sheet value (the kit's res_wcs and res_bcs figures) gave 1.606 times typical, and the opposite skew 0.640 (gain_skew bench at tt, 27 C, 3.0 V, on the first lowpass). R3 is now 54.6 kOhm rhigh in series with 101.4 kOhm rppd, which gives 1.23 to 1.27 and 0.77 to 0.79 times typical from -40 C to 105 C at 3.0 V (gain_skew bench) and keeps part of the temperature compensation.
 
+**Transient runs over 40 s of one core.** With the quadrature path in, every transient bench simulates about 60 % more devices. At a 1 us step the channel bench took 57 to 76 s per run at tt. A 2 us step keeps the DC within 4e-7 of the 1 us run, because the step limits the run and not the accuracy, and cut a run to 39 to 50 s (the same deck varied that much with the host's load). The cut-down lowpass amplifiers then tripled the rejected time steps (141 to 435 per run), and the runs went back to 55 to 70 s. A 3 or 4 us step cuts another 20 to 30 % but reads the 2f ripple 4 to 7 % low against the 1 us run, while 2 us reads it 1.7 % low. The step stays at 2 us, and the run_cpu row is printed as missed.
+
 ## VREFO follower
 
-**Follower current above its budget.** The plan gives the follower 60 to 100 uA, and it draws 104 uA at tt, 95 uA at slow_cold and 114.5 uA at fast_hot (channel bench, supply current with and without the follower). ota_se takes 10, 30 and 60 uA from its IB, and the mirror errors and the 10 MOhm IBIAS path add about 4 %. It is not changed, because the channel's supply current stays at 0.87 mA against the 1.0 mA limit and a 9 uA IB_REF sink would break the bias cell's equal 10 uA sinks.
+**Follower current above its budget.** The plan gives the follower 60 to 100 uA, and as a plain ota_se it drew 104 uA at tt, 95 uA at slow_cold and 114.5 uA at fast_hot (channel bench, supply current with and without the follower). ota_se takes 10, 30 and 60 uA from its IB, and the mirror errors and the 10 MOhm IBIAS path add about 4 %. With the quadrature path in, the channel drew 1.192 mA at tt, so the follower became a cell of its own (follower.sch) with a 5 uA IB, a 10 uA tail and a 5.5 : 1 output source. It draws 44.3 uA at tt and keeps 30.1 uA of output source at fast_hot with IBIAS 5 % low, where the 100 kOhm load takes 19.5 uA.
 
 ## Multiplier layout
 
