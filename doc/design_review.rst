@@ -137,7 +137,7 @@ The signed-off channel was read by three reviewers (netlists and waveforms with 
      - open
    * - R24
      - The both-paths supply budget did not close (1019 uA with the multipliers at their measured 237 uA each).
-     - The follower and each lowpass amplifier go to about 45 uA and the preamp input tail gives up 40 uA, with the multipliers unchanged.
+     - The follower and each lowpass amplifier go to about 44 uA, and the preamp gives up 62 uA (40 uA of its input tail, 22 uA of its NB feed and CMFB tail), with the multipliers unchanged. The channel draws 0.965 mA at tt.
      - locked supply_current row with both paths running (channel bench at tt), the per-block currents that the channel bench prints, and the noise bench at fast_hot
    * - R25
      - A 30 uA follower could not source its 100 kOhm load with IBIAS 5 % low.

@@ -15,44 +15,71 @@ The datasheet, doc/datasheet.md, is the guide for using the channel. It gives th
 
 ## Results
 
-Every figure below comes from the run that `make check` made in a clean clone of commit a176cc5, with an empty HOME: `signoff run signoff/lahar.toml` and `signoff run signoff/multiplier.toml` both ended in SIGNOFF PASS, and the check ended with 211 passed, 0 failed. In the channel's configuration the multiplier is its layout, extracted with capacitance only, and the bias cell, ota_fd and ota_se are schematics with estimated wire loads. Those rows say "extracted multiplier". The multiplier configuration simulates the extracted multiplier with schematic bias and lowpass cells around it. The model's agreement row compares the real-number model, with parameters from block runs at the same corner, against the transistor channel with the extracted multiplier. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, slow passives) and fast_hot (ff, 3.6 V, 105 C, fast passives). IBIAS is the V/R current of the benches.
+Every figure below comes from the run that `make check` made in a clean clone of commit 354d398, with an empty HOME: `signoff run signoff/lahar.toml` and `signoff run signoff/multiplier.toml` both ended in SIGNOFF PASS, and the check ended with 218 passed, 0 failed. In the channel's configuration the multiplier is its layout, extracted with capacitance only, and the bias cell, ota_fd, ota_se and the follower are schematics with estimated wire loads. Those rows say "extracted multiplier". The multiplier configuration simulates the extracted multiplier with schematic bias and lowpass cells around it. The model's agreement row compares the real-number model, with parameters from block runs at the same corner, against the transistor channel with the extracted multiplier. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, slow passives) and fast_hot (ff, 3.6 V, 105 C, fast passives). IBIAS is the V/R current of the benches. Project rows are the project's own, in signoff/lahar.toml, and the quadrature path has only project rows.
 
 | Row | Limit | Worst figure | Worst corner or point | From | Bench |
 |---|---|---|---|---|---|
-| Conversion gain at typical | 36 to 44 V/V | 38.75 V/V | tt | extracted multiplier | channel |
-| DC from a 90 degree input against the in-phase DC | at most 10 % | 0.40 % | fast_hot | extracted multiplier | channel |
-| Supply current at 3.3 V, 27 C | at most 1.0 mA | 0.866 mA | tt | extracted multiplier | channel |
-| 2f output ripple at full scale (reported) | none | 74.02 to 77.79 mV peak to peak | all three | extracted multiplier | channel |
+| Conversion gain at typical | 36 to 44 V/V | 38.76 V/V | tt | extracted multiplier | channel |
+| DC from a 90 degree input against the in-phase DC | at most 10 % | 0.54 % | fast_hot | extracted multiplier | channel |
+| Supply current at 3.3 V, 27 C, both paths running | at most 1.0 mA | 0.965 mA | tt | extracted multiplier | channel |
+| 2f output ripple at full scale (reported) | none | 72.69 to 76.33 mV peak to peak | all three | extracted multiplier | channel |
 | Conversion gain against typical at the same temperature | 0.7 to 1.3 | 0.976 to 1.020 | fast_hot, 105 C, 3.6 V | extracted multiplier | gain |
-| Typical conversion gain over temperature (reported) | none | 31.44 to 46.50 V/V | 105 C to -40 C | extracted multiplier | gain |
 | Rejection of a 20 mV peak 30 kHz input | at least 30 dB (stretch 40 dB) | 53.4 dB | fast_hot | extracted multiplier | rejection |
 | Four-quadrant nonlinearity of the multiplier | at most 2 % | 0.61 % | fast_hot, 3.0 V | extracted multiplier | linearity |
 | Four-quadrant nonlinearity, multiplier configuration | at most 2 % | 0.61 % | fast_hot, 3.0 V | extracted layout | linearity |
-| Input-referred noise at 10 kHz (.noise estimate) | at most 40 nV/rtHz (stretch 25) | 24.37 nV/rtHz | fast_hot | extracted multiplier | noise |
-| Output offset referred to the bridge, 3 sigma of 20 samples | at most 3 mV | 1.49 mV | tt | extracted multiplier | offset |
-| Phase margin, preamp differential loop | at least 55 deg | 61.6 deg | slow_cold | extracted multiplier | loop_preamp |
-| Phase margin, preamp common-mode loop | at least 55 deg | 64.3 deg | fast_hot | extracted multiplier | loop_preamp_cm |
-| Phase margin, lowpass loop | at least 55 deg | 80.2 deg | fast_hot | extracted multiplier | loop_lowpass |
+| Input-referred noise at 10 kHz (.noise estimate) | at most 40 nV/rtHz (stretch 25) | 24.73 nV/rtHz | fast_hot | extracted multiplier | noise |
+| Output offset referred to the bridge, mean and 3 sigma of 20 samples | within ±3 mV | -1.44 to +0.85 mV | tt | extracted multiplier | offset |
+| Phase margin, preamp differential loop | at least 55 deg | 87.4 deg | fast_hot | extracted multiplier | loop_preamp |
+| Phase margin, preamp common-mode loop | at least 55 deg | 59.9 deg | fast_hot | extracted multiplier | loop_preamp_cm |
+| Phase margin, lowpass loops | at least 55 deg | 71.5 deg | fast_hot | extracted multiplier | loop_lowpass |
 | Phase margin, multiplier regulator loops (least of 20 loops at 5 grid points) | at least 55 deg | 60.0 deg | fast_hot | extracted multiplier | loop_multiplier |
-| Phase margin, VREFO follower loop | at least 55 deg | 71.2 deg | fast_hot | extracted multiplier | loop_vrefo |
-| Model conversion gain against the transistor channel | at most 5 % | 2.38 % (2.25 % at tt, 2.34 % at fast_hot) | slow_cold | model against extracted multiplier | model |
-| Output pole of the lowpass (project row) | 700 to 1300 Hz | 838.4 to 1218.6 Hz | fast_hot | extracted multiplier | lowpass |
+| Phase margin, VREFO follower loop | at least 55 deg | 75.3 deg | fast_hot | extracted multiplier | loop_vrefo |
+| Model conversion gain against the transistor channel | at most 5 % | 2.37 % (2.24 % at tt) | slow_cold | model against extracted multiplier | model |
+| Quadrature conversion gain at typical (project row) | 36 to 44 V/V | 38.76 V/V | tt | extracted multiplier | channel |
+| OUT from a 90 degree input against the wanted OUTQ (project row) | at most 1 % | 0.54 % | fast_hot | extracted multiplier | channel |
+| OUTQ from a 0 degree input against the wanted OUT (project row) | at most 1 % | 0.54 % | fast_hot | extracted multiplier | channel |
+| Quadrature over in-phase gain, sigma of 20 samples (project row) | at most 0.666 %, so 3 sigma at most 2 % | 0.360 % (3 sigma 1.08 %) | tt | extracted multiplier | offset |
+| OUTQ offset referred to the bridge, mean and 3 sigma of 20 samples (project row) | within ±3 mV | -1.20 to +0.77 mV | tt | extracted multiplier | offset |
+| Rejection of a 30 kHz input on OUTQ (project row) | at least 30 dB | 54.3 dB | fast_hot | extracted multiplier | rejection |
+| Input-referred noise on OUTQ, quadrature reference at its peak (project row) | at most 40 nV/rtHz | 24.73 nV/rtHz | fast_hot | extracted multiplier | noise |
+| Phase margin, quadrature lowpass loop (project row) | at least 55 deg | 71.5 deg | fast_hot | extracted multiplier | loop_lowpass |
+| In-phase gain with REFQ open against REFQ driven (project row) | at most 1 % | 0.0000 % | all three | extracted multiplier | channel |
+| Preamp differential loop with 1 and 2.5 kOhm per side (project row) | at least 55 deg | 70.8 deg | fast_hot, 2.5 kOhm | extracted multiplier | loop_preamp |
+| DC over cycles 20 to 40 against the last 40, excitation ramped with VDD (project row) | at most 1 % | 0.0004 % | slow_cold | extracted multiplier | channel |
+| DC with the excitation up before VDD against the ramped run (project row) | at most 1 % | 0.0000 % | all three | extracted multiplier | channel |
+| CPU time of the longest channel run, one core (stretch project row) | 40 s | 82.4 s, missed | fast_hot (55.3 to 82.4 s over the corners) | extracted multiplier | channel |
+| Output pole of the lowpass (project row) | 700 to 1300 Hz | 837.8 to 1217.5 Hz | slow_cold, fast_hot | extracted multiplier | lowpass |
 | Gain with rppd high and rhigh low, against typical (project row) | 0.7 to 1.3 | 1.270 | tt, -40 C, 3.0 V | extracted multiplier | gain_skew |
-| Gain with rhigh high and rppd low, against typical (project row) | 0.7 to 1.3 | 0.770 | tt, -40 C, 3.0 V | extracted multiplier | gain_skew |
+| Gain with rhigh high and rppd low, against typical (project row) | 0.7 to 1.3 | 0.769 | tt, -40 C, 3.0 V | extracted multiplier | gain_skew |
 | Nonlinearity with IBIAS 5 % low and high (project row) | at most 2 % | 0.74 % | fast_hot, IBIAS 5 % low, 3.0 V | extracted multiplier | linearity |
 | Least overdrive of the output devices, x_min less 0.4 V (project row) | at least 50 mV | 56.8 mV | slow_cold, IBIAS 5 % low, 3.0 V | extracted multiplier | linearity |
 | Least saturation margin of M1, M2, M11, M12 (project row) | at least 50 mV | 182.5 mV | slow_cold, IBIAS 5 % low, 3.0 V | extracted multiplier | linearity |
 | Least saturation margin of M3, M6, M13, M16 from DA to DD (project row) | at least 50 mV | 147.4 mV | fast_hot, IBIAS 5 % low, 3.6 V | extracted multiplier | linearity |
 | Least saturation margin of the tails (project row) | at least 50 mV | 215.2 mV | tt, IBIAS 5 % high, 3.0 V | extracted multiplier | linearity |
 | Least saturation margin of the bias mirrors and cascodes (project row) | at least 50 mV | 73.7 mV | fast_hot, IBIAS 5 % low, 3.0 V | extracted multiplier | linearity |
-| DC shift of VREFO under 100 kOhm (project row) | at most 1 mV | 0.066 mV | fast_hot | extracted multiplier | vrefo_load |
-| 2f ripple on VREFO under 100 kOhm and 2 pF (project row) | at most 1 mV | 0.010 mV | slow_cold | extracted multiplier | vrefo_load |
+| DC shift of VREFO under 100 kOhm (project row) | at most 1 mV | 0.098 mV | fast_hot, IBIAS 5 % low | extracted multiplier | vrefo_load |
+| 2f ripple on VREFO under 100 kOhm and 2 pF (project row) | at most 1 mV | 0.034 mV | slow_cold | extracted multiplier | vrefo_load |
+| Phase margin, VREFO follower with IBIAS 5 % low and high (project row) | at least 55 deg | 71.9 deg | fast_hot, IBIAS 5 % low | extracted multiplier | loop_vrefo |
 | DRC of the multiplier in the kit's KLayout deck | zero errors | zero errors | | extracted layout | drc |
 | LVS of the multiplier | match | 69 devices and 10 ports match | | extracted layout | lvs |
 | Planted faults (crossed copy drains in the schematic, strapped copy drain in the layout) | caught | both caught by LVS | | extracted layout | faults |
-| Planted fault (a lowpass R4 segment cut out by a wrong node) | caught | caught by the lowpass pole row | | extracted multiplier | faults |
+| Planted fault (a lowpass R4 segment cut out by a wrong node) | caught | caught by the lowpass pole row (1623 Hz at fast_hot) | | extracted multiplier | faults |
 
-The multiplier cell is 54,384 um² with 1123 fF of extracted wiring (same run). The noise stretch row (25 nV/rtHz) is met at every corner, with 19.24 nV/rtHz at tt and 15.67 nV/rtHz at slow_cold, since the preamp's input pair and first-stage loads have three times their former gate area. `make rules` passed in the same run, with every N+ point within 7.98 um of a substrate tie and no wide-line space below its bound.
+The channel bench prints the current into each block's supply from a zero-volt meter in spice/lahar.spice, averaged over the last 40 carrier cycles of its +20 mV in-phase run (same run, schematic with the extracted multiplier):
+
+| Block | tt | slow_cold | fast_hot | Budget at tt |
+|---|---|---|---|---|
+| bias and levels | 68.4 uA | 61.3 uA | 76.7 uA | 70 uA |
+| VREFO follower | 44.3 uA | 40.4 uA | 48.7 uA | 45 uA |
+| preamp | 280.4 uA | 256.3 uA | 308.2 uA | 285 uA |
+| multiplier, in phase | 236.6 uA | 273.9 uA | 195.3 uA | 237 uA |
+| multiplier, quadrature | 236.7 uA | 274.0 uA | 195.3 uA | 237 uA |
+| lowpass, in phase | 44.2 uA | 40.3 uA | 48.8 uA | 45 uA |
+| lowpass, quadrature | 44.3 uA | 40.4 uA | 48.8 uA | 45 uA |
+| IBIAS | 10.1 uA | 9.3 uA | 11.1 uA | 10 uA |
+| whole channel | 965.3 uA | 996.1 uA | 933.0 uA | 974 uA |
+
+The multiplier cell is 54,384 um² with 1123 fF of extracted wiring (same run). The noise stretch row (25 nV/rtHz) is met at every corner, with 19.52 nV/rtHz at tt and 24.73 nV/rtHz at fast_hot, where the preamp's current cut costs 0.37 nV/rtHz. `make rules` passed in the same run, with every N+ point within 7.98 um of a substrate tie and no wide-line space below its bound.
 
 ## Running it
 
@@ -63,7 +90,7 @@ Two commands do everything on a fresh machine, including the installation of the
 | Run the channel at tt and print its figures | `bash scripts/setup.sh && make sim` |
 | Run the tests and every signoff configuration | `bash scripts/setup.sh && make check` |
 
-`make check` netlists the leaf cells, draws the multiplier, runs the Tcl tests and the layout rules, and then `signoff run` on each configuration in signoff/. It ends with a line of the form `N passed, N failed`. A configuration counts as passed when signoff exits with 0, which it does for SIGNOFF PASS and SIGNOFF OPEN. The whole check took 16 minutes on 8 cores in the run named under Results.
+`make check` netlists the leaf cells, draws the multiplier, runs the Tcl tests and the layout rules, and then `signoff run` on each configuration in signoff/. It then prints signoff/pending under its heading and ends with a line of the form `N passed, N failed`. A configuration counts as passed when signoff exits with 0, which it does for SIGNOFF PASS and SIGNOFF OPEN. The whole check took 27 minutes on 8 cores in the run named under Results.
 
 The project needs these tools on the machine, outside the package manager: ngspice 45 with the kit's OSDI models, xschem, Magic, netgen, KLayout, the klayout module of the Python at `$PYTHON_EXE` (default /opt/eda/bin/python3), and `signoff`, the sign-off command of this workplace. The kit is read from `$PDK_ROOT/ihp-sg13g2`. `signoff` judges every row of the specification from the project's benches, DRC and LVS of the drawn multiplier, and the planted faults. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
@@ -197,4 +224,4 @@ The exit status is 0 when every rule is met and 1 on any violation. It is 2 when
 
 ## Open items
 
-signoff/pending lists what is not met, with the reason. One item is left: the VREFO follower draws more than its planned 60 to 100 uA, while the channel's supply current stays within its row.
+signoff/pending lists what is not met, with the reason, and `make check` prints it at the end of every run. One item is left: the transient runs take more than the plan's 40 s of one core (stretch row run_cpu, which gates nothing). With both paths each run simulates about 60 % more devices, and the 2 us step is the largest that keeps the 2f ripple within 2 % of a 1 us run. The review items that later steps of the plan take up (the model repairs, the drawn ota_fd, ota_se, follower and bias cells, and the layout repairs of the multiplier) are marked open in doc/design_review.rst.

@@ -87,34 +87,60 @@ The edges are the last steps that held, so the true edges lie up to 0.1 V furthe
 
 ## Performance
 
-Every figure comes from the `make check` run on a clean clone of commit a176cc5, with an empty HOME, in which both signoff configurations ended in SIGNOFF PASS. The view says whether the figure was simulated on the schematic, with the multiplier as its extracted layout, or in the real-number model. The bias cell, ota_fd and ota_se are schematics with estimated wire loads in every view.
+Every figure comes from the `make check` run on a clean clone of commit 354d398, with an empty HOME, in which both signoff configurations ended in SIGNOFF PASS. The view says whether the figure was simulated on the schematic, with the multiplier as its extracted layout, or in the real-number model. The bias cell, ota_fd, ota_se and the follower are schematics with estimated wire loads in every view. The quadrature figures are held by the project's own rows.
 
 | Figure | Limit | At tt | Worst | Worst corner or point | View | Bench |
 |---|---|---|---|---|---|---|
-| Conversion gain, OUT less VREFO per in-phase bridge volt | 36 to 44 V/V | 38.75 V/V | 38.75 V/V | tt | schematic, extracted multiplier | channel |
+| Conversion gain, OUT less VREFO per in-phase bridge volt | 36 to 44 V/V | 38.76 V/V | 38.76 V/V | tt | schematic, extracted multiplier | channel |
+| Conversion gain, OUTQ less VREFO per quadrature bridge volt | 36 to 44 V/V | 38.76 V/V | 38.76 V/V | tt | schematic, extracted multiplier | channel |
 | Conversion gain against typical at the same temperature | 0.7 to 1.3 | 1.000 | 0.976 | fast_hot, 105 C, 3.6 V | schematic, extracted multiplier | gain |
-| Typical conversion gain from -40 C to 105 C | reported | 38.75 V/V at 27 C | 46.50 to 31.44 V/V | tt, -40 C to 105 C | schematic, extracted multiplier | gain |
-| DC from a 90 degree input against the in-phase DC | at most 10 % | 0.35 % | 0.40 % | fast_hot | schematic, extracted multiplier | channel |
-| Rejection of a 20 mV peak 30 kHz input | at least 30 dB (stretch 40 dB) | 55.7 dB | 53.4 dB | fast_hot | schematic, extracted multiplier | rejection |
-| 2f ripple at OUT at full scale, peak to peak | reported | 77.05 mV | 77.79 mV | slow_cold | schematic, extracted multiplier | channel |
+| Typical conversion gain from -40 C to 105 C | reported | 38.76 V/V at 27 C | 46.53 to 31.45 V/V | tt, -40 C to 105 C | schematic, extracted multiplier | gain |
+| DC from a 90 degree input against the in-phase DC | at most 10 % | 0.51 % | 0.54 % | fast_hot | schematic, extracted multiplier | channel |
+| Crosstalk, OUT from a 90 degree input and OUTQ from a 0 degree input, against the wanted output | at most 1 % each | 0.51 % | 0.54 % | fast_hot | schematic, extracted multiplier | channel |
+| Quadrature gain over in-phase gain, 3 sigma of 20 mismatch samples | at most 2 % | 1.08 % | 1.08 % | tt | schematic, extracted multiplier | offset |
+| In-phase gain with REFQP and REFQN open, against REFQ driven | at most 1 % | 0.0000 % | 0.0000 % | all three | schematic, extracted multiplier | channel |
+| Rejection of a 20 mV peak 30 kHz input, OUT | at least 30 dB (stretch 40 dB) | 55.7 dB | 53.4 dB | fast_hot | schematic, extracted multiplier | rejection |
+| Rejection of a 20 mV peak 30 kHz input, OUTQ | at least 30 dB | 56.8 dB | 54.3 dB | fast_hot | schematic, extracted multiplier | rejection |
+| 2f ripple at OUT at full scale, peak to peak | reported | 75.68 mV | 76.33 mV | slow_cold | schematic, extracted multiplier | channel |
 | Four-quadrant nonlinearity of the multiplier | at most 2 % of full scale | 0.54 % | 0.61 % | fast_hot, 3.0 V | schematic, extracted multiplier | linearity |
 | Four-quadrant nonlinearity, multiplier alone | at most 2 % of full scale | 0.54 % | 0.61 % | fast_hot, 3.0 V | extracted layout | linearity (multiplier configuration) |
 | Nonlinearity with IBIAS 5 % low or high | at most 2 % of full scale | 0.68 % | 0.74 % | fast_hot, IBIAS 5 % low, 3.0 V | schematic, extracted multiplier | linearity |
-| Input-referred noise at 10 kHz, bridge excluded (.noise estimate) | at most 40 nV/rtHz (stretch 25) | 19.24 nV/rtHz | 24.37 nV/rtHz | fast_hot | schematic, extracted multiplier | noise |
-| Output offset referred to the bridge, 3 sigma of 20 mismatch samples | at most 3 mV | 1.49 mV | 1.49 mV | tt | schematic, extracted multiplier | offset |
-| Supply current at 3.3 V, 27 C | at most 1.0 mA | 0.866 mA | 0.866 mA | tt | schematic, extracted multiplier | channel |
-| Phase margin, preamp differential loop | at least 55 deg | 62.1 deg | 61.6 deg | slow_cold | schematic, extracted multiplier | loop_preamp |
-| Phase margin, preamp common-mode loop | at least 55 deg | 72.6 deg | 64.3 deg | fast_hot | schematic, extracted multiplier | loop_preamp_cm |
-| Phase margin, lowpass loop with 2 pF on OUT | at least 55 deg | 89.1 deg | 80.2 deg | fast_hot | schematic, extracted multiplier | loop_lowpass |
-| Phase margin, multiplier regulator loops | at least 55 deg | 64.0 deg | 60.0 deg | fast_hot | schematic, extracted multiplier | loop_multiplier |
-| Phase margin, VREFO follower with 2 pF and 100 kOhm | at least 55 deg | 80.5 deg | 71.2 deg | fast_hot | schematic, extracted multiplier | loop_vrefo |
-| Lowpass output pole | 700 to 1300 Hz | 1004 Hz | 1219 Hz | fast_hot | schematic, extracted multiplier | lowpass |
-| DC shift of VREFO when 100 kOhm is connected | at most 1 mV | 0.043 mV | 0.066 mV | fast_hot | schematic, extracted multiplier | vrefo_load |
-| 2f ripple on VREFO, peak to peak | at most 1 mV | 0.009 mV | 0.010 mV | slow_cold | schematic, extracted multiplier | vrefo_load |
-| Gain with the rppd and rhigh films skewed apart, against typical | 0.7 to 1.3 | 1.253 and 0.780 at 27 C | 1.270 and 0.770 | tt, -40 C, 3.0 V | schematic, extracted multiplier | gain_skew |
-| Model conversion gain against the transistors | at most 5 % | 2.25 % | 2.38 % | slow_cold | model against the schematic with extracted multiplier | model |
+| Input-referred noise at 10 kHz on OUT and on OUTQ, bridge excluded (.noise estimate) | at most 40 nV/rtHz (stretch 25) | 19.52 nV/rtHz | 24.73 nV/rtHz | fast_hot | schematic, extracted multiplier | noise |
+| Output offset referred to the bridge, mean and 3 sigma of 20 mismatch samples, OUT | within ±3 mV | -1.44 to +0.85 mV | -1.44 to +0.85 mV | tt | schematic, extracted multiplier | offset |
+| The same, OUTQ | within ±3 mV | -1.20 to +0.77 mV | -1.20 to +0.77 mV | tt | schematic, extracted multiplier | offset |
+| Supply current at 3.3 V, 27 C, both paths | at most 1.0 mA | 0.965 mA | 0.965 mA | tt | schematic, extracted multiplier | channel |
+| Start-up, DC over cycles 20 to 40 against the last 40, excitation ramped with VDD | at most 1 % | 0.0000 % | 0.0004 % | slow_cold | schematic, extracted multiplier | channel |
+| DC with the bridge excitation up before VDD, against the ramped run | at most 1 % | 0.0000 % | 0.0000 % | all three | schematic, extracted multiplier | channel |
+| Phase margin, preamp differential loop, 500 Ohm per side | at least 55 deg | 91.0 deg | 87.4 deg | fast_hot | schematic, extracted multiplier | loop_preamp |
+| Phase margin, preamp differential loop, 1 and 2.5 kOhm per side | at least 55 deg | 75.7 deg at 2.5 kOhm | 70.8 deg | fast_hot, 2.5 kOhm | schematic, extracted multiplier | loop_preamp |
+| Phase margin, preamp common-mode loop | at least 55 deg | 70.4 deg | 59.9 deg | fast_hot | schematic, extracted multiplier | loop_preamp_cm |
+| Phase margin, each lowpass loop with 2 pF on OUT or OUTQ | at least 55 deg | 79.6 deg | 71.5 deg | fast_hot | schematic, extracted multiplier | loop_lowpass |
+| Phase margin, multiplier regulator loops | at least 55 deg | 63.9 deg | 60.0 deg | fast_hot | schematic, extracted multiplier | loop_multiplier |
+| Phase margin, VREFO follower with 2 pF and 100 kOhm | at least 55 deg | 85.0 deg | 75.3 deg | fast_hot | schematic, extracted multiplier | loop_vrefo |
+| The same with IBIAS 5 % low or high | at least 55 deg | 81.5 deg | 71.9 deg | fast_hot, IBIAS 5 % low | schematic, extracted multiplier | loop_vrefo |
+| Lowpass output pole | 700 to 1300 Hz | 1003 Hz | 1217 Hz | fast_hot | schematic, extracted multiplier | lowpass |
+| DC shift of VREFO when 100 kOhm is connected | at most 1 mV | 0.059 mV | 0.098 mV | fast_hot, IBIAS 5 % low | schematic, extracted multiplier | vrefo_load |
+| 2f ripple on VREFO, peak to peak | at most 1 mV | 0.030 mV | 0.034 mV | slow_cold | schematic, extracted multiplier | vrefo_load |
+| Gain with the rppd and rhigh films skewed apart, against typical | 0.7 to 1.3 | 1.253 and 0.780 at 27 C | 1.270 and 0.769 | tt, -40 C, 3.0 V | schematic, extracted multiplier | gain_skew |
+| Model conversion gain against the transistors | at most 5 % | 2.24 % | 2.37 % | slow_cold | model against the schematic with extracted multiplier | model |
 
 The margins of the multiplier's devices over its grid, its DRC and LVS, and the planted faults are listed with the same run in the README. The multiplier cell measures 54,384 um² with 1123 fF of extracted wiring.
+
+## Supply current per block
+
+The channel bench measures the current into each block's supply in its +20 mV in-phase run, from a zero-volt meter per block in the lahar netlist, averaged over the last 40 carrier cycles (same run as above).
+
+| Block | tt (3.3 V, 27 C) | slow_cold (3.0 V, -40 C) | fast_hot (3.6 V, 105 C) |
+|---|---|---|---|
+| bias and levels | 68.4 uA | 61.3 uA | 76.7 uA |
+| VREFO follower | 44.3 uA | 40.4 uA | 48.7 uA |
+| preamp | 280.4 uA | 256.3 uA | 308.2 uA |
+| multiplier, in phase | 236.6 uA | 273.9 uA | 195.3 uA |
+| multiplier, quadrature | 236.7 uA | 274.0 uA | 195.3 uA |
+| lowpass, in phase | 44.2 uA | 40.3 uA | 48.8 uA |
+| lowpass, quadrature | 44.3 uA | 40.4 uA | 48.8 uA |
+| IBIAS | 10.1 uA | 9.3 uA | 11.1 uA |
+| whole channel | 965.3 uA | 996.1 uA | 933.0 uA |
 
 ## Curves
 
