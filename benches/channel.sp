@@ -39,7 +39,7 @@ wrdata channel_minus.txt output output_q
 
 * run in quadrature
 alterparam drive=1
-alterparam phase=90
+alterparam phase=$&lead
 reset
 tran $&tstep $&tstop 0 $&tstep
 rusage trantime

@@ -19,9 +19,9 @@ tran $&tstep $&tstop 0 $&tstep
 rusage trantime
 wrdata offset_zero.txt v(out)-v(vrefo) v(outq)-v(vrefo)
 
-* run at 45 degrees for both gains of this sample
+* run on the diagonal for both gains of this sample
 alterparam drive=1
-alterparam phase=45
+alterparam phase=$&diagonal
 reset
 tran $&tstep $&tstop 0 $&tstep
 rusage trantime

@@ -27,7 +27,7 @@ rusage trantime
 wrdata rejection_inphase.txt v(out)-v(vrefo) v(outq)-v(vrefo)
 
 * run 10 kHz in quadrature
-alterparam phase=90
+alterparam phase=$&lead
 reset
 tran $&tstep $&tstop 0 $&tstep
 rusage trantime
@@ -42,7 +42,7 @@ rusage trantime
 wrdata rejection_at0.txt v(out)-v(vrefo) v(outq)-v(vrefo)
 
 * run 30 kHz at 90 degrees
-alterparam phase=90
+alterparam phase=$&lead
 reset
 tran $&tstep $&tstop 0 $&tstep
 rusage trantime

@@ -1,7 +1,8 @@
 * bench sources
 
 * stimulus constants
-.param vexc=0.5 amp=0.02 drive=1 phase=0 fin=10k fref=10k vref=0.2 lead=90
+.param vexc=0.5 amp=0.02 drive=1 phase=0 fin=10k fref=10k vref=0.2 lead=90 diagonal=45
+.csparam lead={lead} diagonal={diagonal}
 
 * transient step and length, 50 points a carrier cycle over 80 cycles
 .param tstep=2u tstop=8m

@@ -5,7 +5,7 @@ source [file join [file dirname [info script]] measure.tcl]
 set folder $env(SIGNOFF_DIR)
 set period [measure::period]
 set amplitude [measure::stimulus amp]
-set phase [expr {45 * acos(-1) / 180}]
+set phase [expr {[measure::stimulus diagonal] * acos(-1) / 180}]
 
 # Read OUT and OUTQ of each run
 foreach run {zero diagonal} {
