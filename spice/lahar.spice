@@ -3,6 +3,7 @@
 .subckt lahar VDD VSS INP INN REFP REFN REFQP REFQN REFCM IBIAS OUT OUTQ VREFO
 
 * supply meters, zero volts, one per block
+* The channel bench reads each block's current through them.
 vmbias VDD VDD_BIAS 0
 vmbuf VDD VDD_BUF 0
 vmpre VDD VDD_PRE 0
