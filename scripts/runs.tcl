@@ -107,29 +107,33 @@ proc runs::folders {root bench corner point} {
 # The figures are taken whatever the run's rows say, since a point off the
 # design can miss one.
 proc runs::figures {root bench corner point name} {
-    set values {}
-    foreach folder [folders $root $bench $corner $point] {
-        set found 0
-        foreach log {command.log post.log run.log} {
-            set path [file join $folder $log]
-            if {[file exists $path] && [regexp -line "^$name = " [measure::slurp $path]]} {
-                lappend values [measure::printed [measure::slurp $path] $name]
-                set found 1
-                break
-            }
-        }
-        if {!$found} {
-            error "[key $bench $corner $point] printed no $name in $folder"
+    set label [key $bench $corner $point]
+    return [lmap folder [folders $root $bench $corner $point] {printed_in $folder $name $label}]
+}
+
+# Read a printed figure from the logs of one run folder
+proc runs::printed_in {folder name label} {
+    foreach log {command.log post.log run.log} {
+        set path [file join $folder $log]
+        if {[file exists $path] && [regexp -line "^$name = " [measure::slurp $path]]} {
+            return [measure::printed [measure::slurp $path] $name]
         }
     }
-    return $values
+    error "$label printed no $name in $folder"
 }
 
 # Read the figure of a run of one point
+#
+# A row with points of its own adds folders named after the run's folder with
+# those points appended, so the run's own folder is the one that every other
+# folder's name starts with.
 proc runs::figure {root bench corner point name} {
-    set values [figures $root $bench $corner $point $name]
-    if {[llength $values] != 1} {
-        error "[key $bench $corner $point] gave [llength $values] values of $name, one wanted"
+    set folders [folders $root $bench $corner $point]
+    set own [lindex [lsort -command {apply {{a b} {expr {[string length $a] - [string length $b]}}}} $folders] 0]
+    foreach folder $folders {
+        if {![string match $own* $folder]} {
+            error "[key $bench $corner $point] left folders with no common name: [lmap f $folders {file tail $f}]"
+        }
     }
-    return [lindex $values 0]
+    return [printed_in $own $name [key $bench $corner $point]]
 }

@@ -21,11 +21,11 @@ set commands [dict create]
 foreach corner $corners {
     foreach bridge $bridges {
         set point [list rbridge=$bridge]
-        dict set commands [runs::key gain $corner $point] [runs::command $config $out gain $corner $point]
+        dict set commands [runs::key channel $corner $point] [runs::command $config $out channel $corner $point]
     }
     foreach scale $scales {
         set point [list ibias_fixed=1 ibias_scale=$scale]
-        foreach bench {gain linearity} {
+        foreach bench {channel linearity} {
             dict set commands [runs::key $bench $corner $point] [runs::command $config $out $bench $corner $point]
         }
     }
@@ -49,7 +49,7 @@ lappend lines "## Conversion gain against the bridge source resistance" ""
 lappend lines "The bridge source resistance is given per side. The design point is 500 Ohm, two 1 kOhm arms." ""
 lappend lines "| Source resistance | [join $corners { | }] |" "|---[string repeat |--- [llength $corners]]|"
 foreach bridge $bridges {
-    set cells [lmap corner $corners {format %.2f [runs::figure $out gain $corner [list rbridge=$bridge] gain_vv]}]
+    set cells [lmap corner $corners {format %.2f [runs::figure $out channel $corner [list rbridge=$bridge] gain_vv]}]
     lappend lines "| $bridge Ohm | [join $cells { V/V | }] V/V |"
 }
 lappend lines ""
@@ -60,7 +60,7 @@ lappend lines "| IBIAS | [join [lmap corner $corners {string cat "gain at $corne
 lappend lines "|---[string repeat |--- [expr {2 * [llength $corners]}]]|"
 foreach scale $scales {
     set point [list ibias_fixed=1 ibias_scale=$scale]
-    set gains [lmap corner $corners {format "%.2f V/V" [runs::figure $out gain $corner $point gain_vv]}]
+    set gains [lmap corner $corners {format "%.2f V/V" [runs::figure $out channel $corner $point gain_vv]}]
     set errors [lmap corner $corners {format "%.2f %%" [tcl::mathfunc::max {*}[runs::figures $out linearity $corner $point nonlinearity_pct]]}]
     lappend lines "| [format %.1f [expr {10 * $scale}]] uA | [join $gains { | }] | [join $errors { | }] |"
 }

@@ -30,9 +30,16 @@ test figures-each-point {a run with two points gives both figures in folder orde
     runs::figures $scratch linearity tt {} nonlinearity_pct
 } -result {0.52 0.31}
 
-test figure-two-points {one figure wanted from a run with two points fails} -body {
+test figure-two-points {one figure wanted from a run with two unrelated points fails} -body {
     runs::figure $scratch linearity tt {} nonlinearity_pct
-} -returnCodes error -result {linearity_tt gave 2 values of nonlinearity_pct, one wanted}
+} -returnCodes error -result {linearity_tt left folders with no common name: vdd_3.0 vdd_3.6}
+
+test figure-own-point {a row's own points beside the run's point leave the run's figure} -body {
+    run_log loop_vrefo_tt_cload_2p loop_vrefo tt_cload_2p_ibias_scale_0.95 command.log "pm_deg = 71.9"
+    run_log loop_vrefo_tt_cload_2p loop_vrefo tt_cload_2p command.log "pm_deg = 85.0"
+    run_log loop_vrefo_tt_cload_2p loop_vrefo tt_cload_2p_ibias_scale_1.05 command.log "pm_deg = 88.1"
+    runs::figure $scratch loop_vrefo tt {cload=2p} pm_deg
+} -result 85.0
 
 test figures-missing {a folder that printed no such figure fails} -body {
     runs::figures $scratch linearity tt {} pm_deg

@@ -125,7 +125,7 @@ IBIAS must track the rppd film. With a fixed 10 uA the levels move with the shee
 
 ## Cells
 
-Leaf cells are xschem schematics in xschem/, netlisted by `make netlist` into build/spice/. The levels above them are hand-written SPICE in spice/. multiplier.sch is typed out by xschem/multiplier_sch.tcl, which draws the cores, regulators and loads with wires. It keeps every device size in one table, which layout/multiplier.tcl repeats, and computes the device notes from those sizes and the kit's passive figures. It stops without writing if a pin or wire end would touch another net, and `make` reruns it when it changes. bias.sch, ota_fd.sch and ota_se.sch are drawn by hand in xschem, with wires, supplies at top and bottom and the signal left to right. `make schematics` prints each leaf schematic through xschem's SVG export (scripts/schematic.tcl) and renders it to doc/schematic_<cell>.png.
+Leaf cells are xschem schematics in xschem/, netlisted by `make netlist` into build/spice/. The levels above them are hand-written SPICE in spice/. multiplier.sch is typed out by xschem/multiplier_sch.tcl, which draws the cores, regulators and loads with wires. It keeps every device size in one table, which layout/multiplier.tcl repeats, and computes the device notes from those sizes and the kit's passive figures. It stops without writing if a pin or wire end would touch another net, and `make` reruns it when it changes. bias.sch, ota_fd.sch, ota_se.sch and follower.sch are drawn by hand in xschem, with wires, supplies at top and bottom and the signal left to right. `make schematics` prints each leaf schematic through xschem's SVG export (scripts/schematic.tcl) and renders it to doc/schematic_<cell>.png.
 
 | Cell | Source | Contents |
 |---|---|---|
@@ -134,7 +134,7 @@ Leaf cells are xschem schematics in xschem/, netlisted by `make netlist` into bu
 | multiplier | xschem/multiplier_sch.tcl, layout/multiplier.tcl | two square-rooting cores with inverted ports, summed into 6.8 kOhm rppd loads, four drain regulators that mirror their current into the PMOS tails, with the dummies and finger splits of the layout |
 | ota_se | xschem/ota_se.sch | two-stage Miller, PMOS input, degenerated NMOS mirror load, the lowpass amplifier |
 | follower | xschem/follower.sch | the ota_se topology with its own split (5 uA IB, 10 uA tail, 29 uA output source at tt), the VREFO unity follower |
-| preamp | spice/preamp.spice | ota_fd with R1 = 2 kOhm and R2 = 50 kOhm rppd per side |
+| preamp | spice/preamp.spice | ota_fd with R1 = 2 kOhm and R2 = 50 kOhm rppd per side, and a 0.3 pF cap_cmim across each R2 for a bridge source of up to 2.5 kOhm per side |
 | lowpass | spice/lowpass.spice | ota_se with R3 = 54.6 kOhm rhigh plus 101.4 kOhm rppd, R4 = 2 MOhm rppd and C4 = 80 pF cap_cmim per side |
 | lahar | spice/lahar.spice | the channel: one preamp, an in-phase and a quadrature path (multiplier and lowpass each), 500 kOhm rhigh from each of REFP, REFN, REFQP and REFQN to REFCM, the follower from VMID to VREFO, which also drives both lowpass reference legs, and a zero-volt meter in each block's supply |
 
@@ -164,36 +164,36 @@ Every bench instantiates the bias cell, so VCMI, VDA, REFCM and VREFO move with 
 
 The linearity bench also prints the margins of the multiplier over its grid. Bench copies of the core devices sit on the same node voltages as the cell's devices and give their threshold and saturation voltage, which works on the extracted cell too. margin_x is the least overdrive of the output devices (x_min less the 0.4 V reference peak), margin_input, margin_drain and margin_tail the least saturation margins of M1, of M3 counted from its drain DA, and of the tails, and margin_bias the least saturation margin of the bias cell's mirrors and cascodes.
 
-The wall times below are those of the single-threaded ngspice runs in the full signoff run named under Results, on a loaded 8-core machine, taken from the times of each run's files.
+The CPU times below are those that the benches printed in the full signoff run named under Results, one core for each single-threaded ngspice run on a loaded 8-core machine. The same deck varies by about 30 % with the load of the host.
 
-| Bench | Kind | Runs | Wall time of the single-threaded runs |
+| Bench | Kind | Runs | CPU time of one transient run |
 |---|---|---|---|
-| channel | deck with supply ramp, 3 transients | 3 corners | 85 to 88 s a corner |
-| gain | Tcl command, 4 transients | 18 points | 111 to 125 s a point |
-| gain_skew | Tcl command, 6 transients | tt at -40, 27 and 105 C, 3.0 V | 175 to 182 s a point |
-| rejection | deck, 4 transients | 3 corners | 113 to 116 s a corner |
-| offset | deck, 2 transients | 20 mismatch samples at tt | 57 to 69 s a sample |
-| linearity | deck, 17 x 17 dc grid with the margins | 8 points at each corner | 4 to 28 s a point |
-| noise | deck, .noise at 10 kHz | 3 corners | 2 s |
-| loop_preamp, loop_preamp_cm | Tcl command, Tian's double injection | 3 corners | 4 to 5 s each |
-| loop_lowpass | Tcl command | 3 corners | 4 s |
-| loop_multiplier | Tcl command, 4 loops at 5 grid points | 3 corners | 86 to 90 s |
-| loop_vrefo | Tcl command, follower loop with 100 kOhm and 2 pF on VREFO | 3 corners | 5 to 6 s |
-| vrefo_load | deck, 2 transients without and with 100 kOhm on VREFO | 3 corners | 58 to 61 s |
-| lowpass | deck, ac from the lowpass inputs to OUT less VREFO | 3 corners | a few seconds |
-| model | Tcl command, preamp, noise, multiplier grid and lowpass block runs, the model and 2 channel transients | 3 corners | about 100 s a corner |
+| channel | deck with supply and excitation ramp, 7 transients (±20 mV in phase, ±20 mV at 90 degrees, excitation up first, ±20 mV with REFQ open) | 3 corners | 55.3 to 82.4 s |
+| gain | Tcl command, 4 transients | 18 points | 38.0 to 62.0 s |
+| gain_skew | Tcl command, 6 transients | tt at -40, 27 and 105 C, 3.0 V | 38.8 to 65.9 s |
+| rejection | deck, 5 transients (zero, 10 kHz at 0 and 90 degrees, 30 kHz at 0 and 90 degrees) | 3 corners | 36.6 to 92.2 s, the 30 kHz runs the longest |
+| offset | deck, 2 transients (zero and 45 degrees) | 20 mismatch samples at tt | 34.2 to 52.8 s |
+| linearity | deck, 17 x 17 dc grid with the margins | 8 points at each corner | no transient |
+| noise | deck, .noise at 10 kHz on OUT and on OUTQ, and the density | 3 corners | no transient |
+| loop_preamp, loop_preamp_cm | Tcl command, Tian's double injection | 3 corners, loop_preamp also at 1 and 2.5 kOhm per side | no transient |
+| loop_lowpass | Tcl command, both lowpass loops | 3 corners | no transient |
+| loop_multiplier | Tcl command, 4 loops at 5 grid points | 3 corners | no transient |
+| loop_vrefo | Tcl command, follower loop with 100 kOhm and 2 pF on VREFO | 3 corners, also with IBIAS 5 % low and high | no transient |
+| vrefo_load | deck, 2 transients without and with 100 kOhm on VREFO | 3 corners, also with IBIAS 5 % low | 39.4 to 51.2 s |
+| lowpass | deck, ac from the lowpass inputs to OUT less VREFO | 3 corners | no transient |
+| model | Tcl command, preamp, noise, multiplier grid and lowpass block runs, the model and 2 channel transients | 3 corners | 41.2 to 45.8 s |
 
 The measurement scripts in scripts/ are Tcl: measure.tcl holds the bench constants, the cycle average, ripple, k·x·y fit, rejection, phase margin and crossover, the typical-corner header and the ngspice log check, and runs.tcl the parallel runs of `make crossings`, `make tables` and `make plots`, with their names and figure reading. measure.tcl also holds the multiplier fit of the model bench, the lowpass response, the level crossing and the flat span of the input range sweep. The tests in tests/ feed them signals with known answers, swapped inputs and broken files, and run the loop script on a textbook loop through ngspice. tests/rules.test writes small GDS cases with known answers from tests/cases/rules/writer.tcl into build/tests/rules, one on each side of every bound of the layout rules below.
 
 ## Model
 
-The real-number model in model/lahar.sv has one SystemVerilog module for each block, and runs in Icarus Verilog 13. Icarus takes real ports, plusargs read at run time and $dist_normal with an integer seed, and it needs no C++ build step. The preamp is a gain with one pole and white input noise from a fixed seed. That noise is the whole channel's input noise density, because the multiplier and lowpass of the model are noiseless. The multiplier applies its gain, an offset at each port and at the output, and a third-order term at each port. The lowpass is a gain with one pole about VREFO. You give the model its parameters in a plain file of `name = value` lines in SI units, which scripts/model.tcl checks before it builds and runs the testbench (model/bench.sv). The testbench drives the same bridge and reference as the transistor benches, with the constants of benches/sources.sp.
+The real-number model in model/lahar.sv has one SystemVerilog module for each block, and runs in Icarus Verilog 13. Icarus takes real ports, plusargs read at run time and $dist_normal with an integer seed, and it needs no C++ build step. The preamp is a gain with one pole and white input noise from a fixed seed. That noise is the whole channel's input noise density, because the multiplier and lowpass of the model are noiseless. The multiplier applies its gain, an offset at each port and at the output, and a third-order term at each port. The lowpass is a gain with one pole about VREFO. The model has the in-phase path only, and the quadrature path is not modelled yet. You give the model its parameters in a plain file of `name = value` lines in SI units, which scripts/model.tcl checks before it builds and runs the testbench (model/bench.sv). The testbench drives the same bridge and reference as the transistor benches, with the constants of benches/sources.sp.
 
 The model bench (scripts/agreement.tcl) takes the parameters at each corner from block runs: the preamp's gain and lag at 10 kHz in place in the channel (benches/preamp.sp), the channel's input noise density at 10 kHz (benches/noise.sp), a fit of the multiplier's DC grid with the lowpass as load (benches/linearity.sp), and the lowpass gain and pole from its own inputs (benches/lowpass.sp). It then runs the model and the transistor channel on ±20 mV in phase and prints gain_error_pct.
 
 ## Crossings
 
-The locked corners leave out the crossings of the specification's ranges. crossings/lahar.toml includes the channel configuration and adds six corners: ss and ff at 3.0 V with typical passives at -40 C and 105 C respectively, ff with slow passives at -40 C, ss with fast passives at 105 C, and tt at -40 C and 105 C at 3.0 V. `make crossings` runs the linearity (with its margins), loop_multiplier, loop_preamp_cm, loop_lowpass, loop_vrefo and noise benches once at each of them, outside CI, and writes doc/crossings.md. In its run at commit 1b82475 every row was met at every crossing. Only the stretch row noise_stretch, which gates nothing, was missed at ss_hot_bcs (26.2 nV/rtHz), where the lowpass input resistors R3 give most of the noise. `make tables` writes doc/conditions.md: the gain against the bridge source resistance, the gain and nonlinearity with a fixed IBIAS, and the lowpass and follower margins with 10 and 20 pF.
+The locked corners leave out the crossings of the specification's ranges. crossings/lahar.toml includes the channel configuration and adds six corners: ss and ff at 3.0 V with typical passives at -40 C and 105 C respectively, ff with slow passives at -40 C, ss with fast passives at 105 C, and tt at -40 C and 105 C at 3.0 V. `make crossings` runs the linearity (with its margins), loop_multiplier, loop_preamp (also with 1 and 2.5 kOhm per side), loop_preamp_cm, loop_lowpass, loop_vrefo and noise benches once at each of them, outside CI, and writes doc/crossings.md. In its run at commit b2c6895 every row was met at every crossing, and the preamp's differential loop kept at least 71.6 degrees with 2.5 kOhm per side (ss_hot_bcs). Only the stretch row noise_stretch, which gates nothing, was missed at ss_hot_bcs (26.56 nV/rtHz) and tt_hot_low (25.31 nV/rtHz), against 26.2 nV/rtHz at ss_hot_bcs in the crossing run of 1b82475 before the quadrature path. `make tables` writes doc/conditions.md: the gain against the bridge source resistance, the gain and nonlinearity with a fixed IBIAS, and the lowpass and follower margins with 10 and 20 pF.
 
 ## Layout rules
 

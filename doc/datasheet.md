@@ -202,4 +202,4 @@ The multiplier is drawn in Magic by layout/multiplier.tcl, with the input pairs 
 
 ## Model
 
-model/lahar.sv is a real-number SystemVerilog model of the channel for your system simulations. It runs in Icarus Verilog 13 (`iverilog -g2012`). It carries the preamp gain and pole, the channel's input noise density at the preamp input, the multiplier's gain, offsets and third-order terms at each port, and the lowpass gain and pole. You give it a parameter file of `name = value` lines. The model bench writes one for each corner from block runs, and at the three corners the model's conversion gain agrees with the transistor channel within the figure given under Performance. doc/records.md holds its long records: one second of output noise, the full linearity surface and a full-scale output spectrum.
+model/lahar.sv is a real-number SystemVerilog model of the channel for your system simulations. It runs in Icarus Verilog 13 (`iverilog -g2012`). It carries the preamp gain and pole, the channel's input noise density at the preamp input, the multiplier's gain, offsets and third-order terms at each port, and the lowpass gain and pole. You give it a parameter file of `name = value` lines. The model bench writes one for each corner from block runs, and at the three corners the model's conversion gain agrees with the transistor channel within the figure given under Performance. The model has the in-phase path only, so it gives no OUTQ yet. doc/records.md holds its long records: one second of output noise, the full linearity surface and a full-scale output spectrum.

@@ -42,7 +42,7 @@ Each note gives the failure as it was met, its cause and the fix. Figures come f
 
 **Differential loop at 36 degrees with a 2.5 kOhm source.** With both multipliers loading XP and XN, loop_preamp read 36.4 to 38.6 degrees at 2.5 kOhm per side and 53.4 to 53.8 degrees at 1 kOhm, because the source and the pair's 3.3 pF input capacitance add a pole below crossover. A 0.3 pF cap_cmim across each R2 cancels it with a zero near 11 MHz, which gives 70.8 degrees at fast_hot with 2.5 kOhm, and adds about 0.05 degrees of lag at 10 kHz.
 
-**Noise cost of the tail cut.** Cutting the input tail from 100 to 40 uA, as planned, raised the preamp's own noise at fast_hot from 15.26 to 19.27 nV/rtHz, which would have put the channel near 27 nV/rtHz against the 25 nV/rtHz stretch. Since the pair was enlarged, its thermal noise outweighs its flicker noise, so the plan's figure of 0.8 nV/rtHz for 80 uA no longer held. Halving the NB feed and CMFB tail as well (tail 40 uA) still gave 17.5 nV/rtHz with 55.1 degrees of margin. The tail now gives up 40 uA (60 uA left), the NB feed and CMFB tail 22 uA between them, and the loads M3 and M4 are 234u/24u, so the preamp draws 280 uA at tt and the channel reads 24.73 nV/rtHz at fast_hot.
+**Noise cost of the tail cut.** Cutting the input tail from 100 to 40 uA, as planned, raised the preamp's own noise at fast_hot from 15.26 to 19.27 nV/rtHz, which would have put the channel near 27 nV/rtHz against the 25 nV/rtHz stretch. Since the pair was enlarged, its thermal noise outweighs its flicker noise, so the plan's figure of 0.8 nV/rtHz for 80 uA no longer held. Halving the NB feed and CMFB tail as well (tail 40 uA) still gave 17.5 nV/rtHz with 55.1 degrees of margin. The tail now gives up 40 uA (60 uA left), the NB feed and CMFB tail 22 uA between them, and the loads M3 and M4 are 234u/24u, so the preamp draws 280 uA at tt and the channel reads 24.73 nV/rtHz at fast_hot (noise bench in the clean-clone check of 354d398).
 
 ## ota_se and lowpass
 
@@ -66,7 +66,9 @@ Each note gives the failure as it was met, its cause and the fix. Figures come f
 
 **Gain 1.61 times typical with the films skewed.** With R3 all rhigh the gain goes as rppd²/rhigh, so rppd at its high and rhigh at its low sheet value (the kit's res_wcs and res_bcs figures) gave 1.606 times typical, and the opposite skew 0.640 (gain_skew bench at tt, 27 C, 3.0 V, on the first lowpass). R3 is now 54.6 kOhm rhigh in series with 101.4 kOhm rppd, which gives 1.23 to 1.27 and 0.77 to 0.79 times typical from -40 C to 105 C at 3.0 V (gain_skew bench) and keeps part of the temperature compensation.
 
-**Transient runs over 40 s of one core.** With the quadrature path in, every transient bench simulates about 60 % more devices. At a 1 us step the channel bench took 57 to 76 s per run at tt. A 2 us step keeps the DC within 4e-7 of the 1 us run, because the step limits the run and not the accuracy, and cut a run to 39 to 50 s (the same deck varied that much with the host's load). The cut-down lowpass amplifiers then tripled the rejected time steps (141 to 435 per run), and the runs went back to 55 to 70 s. A 3 or 4 us step cuts another 20 to 30 % but reads the 2f ripple 4 to 7 % low against the 1 us run, while 2 us reads it 1.7 % low. The step stays at 2 us, and the run_cpu row is printed as missed.
+**Transient runs over 40 s of one core.** With the quadrature path in, every transient bench simulates about 60 % more devices. At a 1 us step the channel bench took 57 to 76 s per run at tt. A 2 us step keeps the DC within 4e-7 of the 1 us run, because the step limits the run and not the accuracy, and cut a run to 39 to 50 s (the same deck varied that much with the host's load). The cut-down lowpass amplifiers then tripled the rejected time steps (141 to 435 per run), and the runs went back to 55 to 82 s (channel bench in the clean-clone check of 354d398). A 3 or 4 us step cuts another 20 to 30 % but reads the 2f ripple 4 to 7 % low against the 1 us run, while 2 us reads it 1.7 % low. The step stays at 2 us, and the stretch row run_cpu is printed as missed and listed in signoff/pending.
+
+**Excitation-first run stopped with a fixed IBIAS.** In the table run at slow_cold with a fixed 9 uA into IBIAS, the channel bench's run with the bridge excitation up before VDD stopped at 45 us with "timestep too small" on the node between the bench's IBIAS current source and its meter, while VDD was at 2.72 V. The rig drives IBIAS from an ideal current source with only 10 MOhm beside it, so the node has no capacitance of its own. A reproduction of that run with 1 pF from IBIAS to ground, as a generator and its wire would have, ran through 200 us. The fix is not yet in the rig, because it moves the start-up of every bench, and `make tables`, which reads its gains from the channel bench, cannot finish until it is. The V/R IBIAS of the specification converges at every corner (latch row).
 
 ## VREFO follower
 
