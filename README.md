@@ -15,7 +15,7 @@ The datasheet, doc/datasheet.md, is the guide for using the channel. It gives th
 
 ## Results
 
-Every figure below comes from the run that `make check` made in a clean clone of commit 354d398, with an empty HOME: `signoff run signoff/lahar.toml` and `signoff run signoff/multiplier.toml` both ended in SIGNOFF PASS, and the check ended with 218 passed, 0 failed. In the channel's configuration the multiplier is its layout, extracted with capacitance only, and the bias cell, ota_fd, ota_se and the follower are schematics with estimated wire loads. Those rows say "extracted multiplier". The multiplier configuration simulates the extracted multiplier with schematic bias and lowpass cells around it. The model's agreement row compares the real-number model, with parameters from block runs at the same corner, against the transistor channel with the extracted multiplier. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, slow passives) and fast_hot (ff, 3.6 V, 105 C, fast passives). IBIAS is the V/R current of the benches. Project rows are the project's own, in signoff/lahar.toml, and the quadrature path has only project rows.
+Every figure below comes from the run that `make check` made in a clean clone of commit 354d398, with an empty HOME: `signoff run signoff/lahar.toml` and `signoff run signoff/multiplier.toml` both ended in SIGNOFF PASS, and the check ended with 218 passed, 0 failed. In the channel's configuration the multiplier is its layout, extracted with capacitance only, and the bias cell, ota_fd, ota_se and the follower are schematics with estimated wire loads. Those rows say "extracted multiplier". The multiplier configuration simulates the extracted multiplier with schematic bias and lowpass cells around it. The model's agreement row compares the real-number model, with parameters from block runs at the same corner, against the transistor channel with the extracted multiplier. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, slow passives) and fast_hot (ff, 3.6 V, 105 C, fast passives). IBIAS is the V/R current of the benches. The same check on a clean clone of commit 99be888, which changes the benches only in naming the input phases once and the scripts in reading figures, also ended in two SIGNOFF PASS lines with 219 passed, 0 failed, and gave every figure below again to the last digit except the CPU times, which ran up to 238 s a run because `make plots` ran beside it. Project rows are the project's own, in signoff/lahar.toml, and the quadrature path has only project rows.
 
 | Row | Limit | Worst figure | Worst corner or point | From | Bench |
 |---|---|---|---|---|---|
@@ -193,7 +193,7 @@ The model bench (scripts/agreement.tcl) takes the parameters at each corner from
 
 ## Crossings
 
-The locked corners leave out the crossings of the specification's ranges. crossings/lahar.toml includes the channel configuration and adds six corners: ss and ff at 3.0 V with typical passives at -40 C and 105 C respectively, ff with slow passives at -40 C, ss with fast passives at 105 C, and tt at -40 C and 105 C at 3.0 V. `make crossings` runs the linearity (with its margins), loop_multiplier, loop_preamp (also with 1 and 2.5 kOhm per side), loop_preamp_cm, loop_lowpass, loop_vrefo and noise benches once at each of them, outside CI, and writes doc/crossings.md. In its run at commit b2c6895 every row was met at every crossing, and the preamp's differential loop kept at least 71.6 degrees with 2.5 kOhm per side (ss_hot_bcs). Only the stretch row noise_stretch, which gates nothing, was missed at ss_hot_bcs (26.56 nV/rtHz) and tt_hot_low (25.31 nV/rtHz), against 26.2 nV/rtHz at ss_hot_bcs in the crossing run of 1b82475 before the quadrature path. `make tables` writes doc/conditions.md: the gain against the bridge source resistance, the gain and nonlinearity with a fixed IBIAS, and the lowpass and follower margins with 10 and 20 pF.
+The locked corners leave out the crossings of the specification's ranges. crossings/lahar.toml includes the channel configuration and adds six corners: ss and ff at 3.0 V with typical passives at -40 C and 105 C respectively, ff with slow passives at -40 C, ss with fast passives at 105 C, and tt at -40 C and 105 C at 3.0 V. `make crossings` runs the linearity (with its margins), loop_multiplier, loop_preamp (also with 1 and 2.5 kOhm per side), loop_preamp_cm, loop_lowpass, loop_vrefo and noise benches once at each of them, outside CI, and writes doc/crossings.md. In its run at commit b2c6895 every row was met at every crossing, and the preamp's differential loop kept at least 71.6 degrees with 2.5 kOhm per side (ss_hot_bcs). Only the stretch row noise_stretch, which gates nothing, was missed at ss_hot_bcs (26.56 nV/rtHz) and tt_hot_low (25.31 nV/rtHz), against 26.2 nV/rtHz at ss_hot_bcs in the crossing run of 1b82475 before the quadrature path. `make tables` writes doc/conditions.md: the gain against the bridge source resistance, the gain and nonlinearity with a fixed IBIAS, and the lowpass and follower margins with 10 and 20 pF. The file is still the record of commit 31e446d, from before the quadrature path and the current cuts, because the channel bench's excitation-first run stops at the fixed 9 uA point at slow_cold (signoff/pending, latch_fixed_ibias).
 
 ## Layout rules
 
@@ -224,4 +224,4 @@ The exit status is 0 when every rule is met and 1 on any violation. It is 2 when
 
 ## Open items
 
-signoff/pending lists what is not met, with the reason, and `make check` prints it at the end of every run. One item is left: the transient runs take more than the plan's 40 s of one core (stretch row run_cpu, which gates nothing). With both paths each run simulates about 60 % more devices, and the 2 us step is the largest that keeps the 2f ripple within 2 % of a 1 us run. The review items that later steps of the plan take up (the model repairs, the drawn ota_fd, ota_se, follower and bias cells, and the layout repairs of the multiplier) are marked open in doc/design_review.rst.
+signoff/pending lists what is not met, with the reason, and `make check` prints it at the end of every run. Three items are left. The transient runs take more than the plan's 40 s of one core (stretch row run_cpu, which gates nothing), because each run simulates about 60 % more devices with both paths, and the 2 us step is the largest that keeps the 2f ripple within 2 % of a 1 us run. With a fixed 9 uA into IBIAS at slow_cold, outside the V/R IBIAS of the specification, the run with the excitation up before VDD stops on the bench's ideal current source (latch_fixed_ibias), and so doc/conditions.md cannot yet be written again (tables). The review items that later steps of the plan take up (the model repairs, the drawn ota_fd, ota_se, follower and bias cells, and the layout repairs of the multiplier) are marked open in doc/design_review.rst.

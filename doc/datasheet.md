@@ -70,13 +70,13 @@ If you do not need OUTQ, leave REFQP and REFQN open or tie both to REFCM, never 
 
 The bridge source resistance sets the preamp gain, R2/(R1 + Rs), and with the input pair's capacitance a pole in its loop. A 0.3 pF capacitor across each R2 holds the differential loop at 55 degrees or more with up to 2.5 kOhm per side at every corner, so 2.5 kOhm per side is the largest source you may use.
 
-IBIAS must follow the rppd sheet resistance, because every level of the channel is IBIAS times an rppd resistor. The characterisation runs make IBIAS from 1.30 V over 130 kOhm of kit rppd, mirrored into the pin with 10 MOhm in parallel, so IBIAS is about 9.3 uA at slow_cold and 11.1 uA at fast_hot. If you drive IBIAS with a fixed current instead, the gain and nonlinearity for 9, 10 and 11 uA are listed in the operating-condition tables of doc/conditions.md.
+IBIAS must follow the rppd sheet resistance, because every level of the channel is IBIAS times an rppd resistor. The characterisation runs make IBIAS from 1.30 V over 130 kOhm of kit rppd, mirrored into the pin with 10 MOhm in parallel, so IBIAS is about 9.3 uA at slow_cold and 11.1 uA at fast_hot. If you drive IBIAS with a fixed current instead, the gain and nonlinearity for 9, 10 and 11 uA are listed in the operating-condition tables of doc/conditions.md. Those tables were made on commit 31e446d, before the quadrature path and the current cuts, and have not been made again.
 
 The corners are tt (typical MOS and passives, 3.3 V, 27 C), slow_cold (slow MOS and passives, 3.0 V, -40 C) and fast_hot (fast MOS and passives, 3.6 V, 105 C).
 
 ## Input common-mode range
 
-The bridge common mode may move away from VDD/2. The input range below is the span over which the preamp gain at 10 kHz stays within 1 % of its value at VDD/2, found by stepping the common mode in 0.1 V steps in the `make plots` run of commit 1b82475 (preamp bench, schematic preamp loaded by the extracted multiplier).
+The bridge common mode may move away from VDD/2. The input range below is the span over which the preamp gain at 10 kHz stays within 1 % of its value at VDD/2, found by stepping the common mode in 0.1 V steps in the `make plots` run of commit 99be888 (preamp bench, schematic preamp loaded by the extracted multiplier).
 
 | Corner | Supply | Lowest common mode | Highest common mode |
 |---|---|---|---|
@@ -144,7 +144,7 @@ The channel bench measures the current into each block's supply in its +20 mV in
 
 ## Curves
 
-The curves are drawn by `make plots` (scripts/plots.tcl) with gnuplot from the bench outputs of its run at commit 1b82475. Each run has the multiplier as its extracted layout.
+The curves are drawn by `make plots` (scripts/plots.tcl) with gnuplot from the bench outputs of its run at commit 99be888. Each run has the multiplier as its extracted layout.
 
 ![DC transfer](plots/transfer.png)
 
@@ -156,7 +156,7 @@ The conversion gain at tt and 3.3 V from -40 C to 105 C (transfer bench, ±20 mV
 
 ![Gain against bridge source resistance](plots/gain_bridge.png)
 
-The conversion gain at tt and 3.3 V against the bridge source resistance per side (transfer bench). The preamp gain is R2/(R1 + Rs) with R1 = 2 kOhm and R2 = 50 kOhm, so the gain is 38.8 V/V at the 500 Ohm design point and 32.7 V/V at 1 kOhm.
+The conversion gain at tt and 3.3 V against the bridge source resistance per side (transfer bench). The preamp gain is R2/(R1 + Rs) with R1 = 2 kOhm and R2 = 50 kOhm, so the gain is 38.8 V/V at the 500 Ohm design point, 32.7 V/V at 1 kOhm and 22.0 V/V at 2.5 kOhm, the largest source you may use.
 
 ![Multiplier output](plots/multiplier.png)
 
@@ -168,7 +168,7 @@ The input-referred noise density of the channel from 1 kHz to 100 kHz, bridge ex
 
 ![Loop margins against load](plots/margins.png)
 
-The phase margins of the lowpass loop against the load on OUT and of the follower loop against the load on VREFO, at tt and fast_hot (loop_lowpass and loop_vrefo benches). The follower loop is the weaker one. It keeps 55 degrees up to 5 pF at fast_hot (59.6 degrees) and up to 10 pF at tt (56.4 degrees), so keep each load at or below 5 pF, probes included.
+The phase margins of the lowpass loop against the load on OUT and of the follower loop against the load on VREFO, at tt and fast_hot (loop_lowpass and loop_vrefo benches). With the output stage of ota_se cut to 7.5 uA, the lowpass loop is now the weaker one. It keeps 55 degrees up to 5 pF at fast_hot (57.5 degrees) and up to 10 pF at tt (60.7 degrees), and the follower keeps 65.4 degrees at 5 pF at fast_hot, so keep each load on OUT, OUTQ and VREFO at or below 5 pF, probes included.
 
 ![Input range](plots/input_range.png)
 
