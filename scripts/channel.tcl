@@ -12,10 +12,9 @@ set blocks {bias follower preamp multiplier multiplier_q lowpass lowpass_q ibias
 set runs [list plus [list i q supply {*}$blocks] minus {i q} quadrature {i q} quadrature_minus {i q} first {i q} open_plus i open_minus i]
 foreach {run columns} $runs {
     puts "reading $run run"
-    set rows [measure::read_table [file join $folder channel_$run.txt] [expr {[llength $columns] + 1}]]
-    foreach name $columns column [lsearch -all $columns *] {
-        set output($run,$name) [measure::trace $rows [expr {$column + 1}]]
-        set dc($run,$name) [measure::cycle_mean $output($run,$name) $period $cycles]
+    dict for {name trace} [measure::read_columns [file join $folder channel_$run.txt] $columns] {
+        set output($run,$name) $trace
+        set dc($run,$name) [measure::cycle_mean $trace $period $cycles]
     }
 }
 set idd $dc(plus,supply)

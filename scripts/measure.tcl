@@ -1,7 +1,7 @@
 # Channel measurements
 
 namespace eval measure {
-    namespace export slurp printed stimulus period header_params check_log cpu_times print_cpu read_table trace cycle_mean ripple_pp fit_kxy rejection_db phase_margin crossover least typical_header solve fit_multiplier lowpass_response falls_through flat_span
+    namespace export slurp printed stimulus period header_params check_log cpu_times print_cpu read_table trace read_columns cycle_mean ripple_pp fit_kxy rejection_db phase_margin crossover least typical_header solve fit_multiplier lowpass_response falls_through flat_span
     variable sources [file normalize [file join [file dirname [info script]] .. benches sources.sp]]
 
     # DC figures average the last half of the 80 carrier cycles
@@ -102,6 +102,16 @@ proc measure::cpu_times {text count} {
 # Pair the time column of a table with one of its value columns
 proc measure::trace {rows column} {
     lmap row $rows {list [lindex $row 0] [lindex $row $column]}
+}
+
+# Read a record of named columns after its time column, as a dict of traces
+proc measure::read_columns {path names} {
+    set rows [read_table $path [expr {[llength $names] + 1}]]
+    set traces [dict create]
+    foreach name $names column [lsearch -all $names *] {
+        dict set traces $name [trace $rows [expr {$column + 1}]]
+    }
+    return $traces
 }
 
 # Print the CPU time of each named run from a log's text, and return the times

@@ -10,9 +10,8 @@ set phase [expr {[measure::stimulus diagonal] * acos(-1) / 180}]
 # Read OUT and OUTQ of each run
 foreach run {zero diagonal} {
     puts "reading $run run"
-    set rows [measure::read_table [file join $folder offset_$run.txt] 3]
-    foreach path {i q} column {1 2} {
-        set dc($run,$path) [measure::cycle_mean [measure::trace $rows $column] $period $measure::cycles]
+    dict for {path trace} [measure::read_columns [file join $folder offset_$run.txt] {i q}] {
+        set dc($run,$path) [measure::cycle_mean $trace $period $measure::cycles]
     }
 }
 

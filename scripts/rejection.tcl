@@ -9,9 +9,8 @@ set runs {zero inphase quadrature at0 at90}
 # Average OUT and OUTQ of each run over its last carrier cycles
 foreach run $runs {
     puts "reading $run run"
-    set rows [measure::read_table [file join $folder rejection_$run.txt] 3]
-    foreach path {i q} column {1 2} {
-        set dc($run,$path) [measure::cycle_mean [measure::trace $rows $column] $period $measure::cycles]
+    dict for {path trace} [measure::read_columns [file join $folder rejection_$run.txt] {i q}] {
+        set dc($run,$path) [measure::cycle_mean $trace $period $measure::cycles]
     }
 }
 
