@@ -125,13 +125,13 @@ proc runs::printed_in {folder name label} {
 # Read the figure of a run of one point
 #
 # A row with points of its own adds folders named after the run's folder with
-# those points appended, so the run's own folder is the one that every other
-# folder's name starts with.
+# those points appended, so the run's own folder sorts first and every other
+# folder's name starts with it.
 proc runs::figure {root bench corner point name} {
     set folders [folders $root $bench $corner $point]
-    set own [lindex [lsort -command {apply {{a b} {expr {[string length $a] - [string length $b]}}}} $folders] 0]
+    set own [lindex $folders 0]
     foreach folder $folders {
-        if {![string match $own* $folder]} {
+        if {[string first $own $folder] != 0} {
             error "[key $bench $corner $point] left folders with no common name: [lmap f $folders {file tail $f}]"
         }
     }

@@ -64,7 +64,7 @@ Each note gives the failure as it was met, its cause and the fix. Figures come f
 
 ## Channel
 
-**I/Q gain match read -2.12 %.** The first gain_match row held the mean and 3 sigma of G_Q/G_I less one within 2 %, and the run of 354d398's working tree gave -2.117 % at tt. The mean of -1.04 % is the fixed tan(45 deg - lag) term of the 45 degree input, which the crosstalk rows already judge, and the spread alone is 0.36 % sigma (1.08 % at 3 sigma). The row now judges sigma at most 0.666 %, which is the 3 sigma of 2 % that the quadrature plan asks for.
+**I/Q gain match read -2.12 %.** The first gain_match row held the mean and 3 sigma of G_Q/G_I less one within 2 %, and a run on the working tree just before 354d398 gave -2.117 % at tt. The mean of -1.04 % is the fixed tan(45 deg - lag) term of the 45 degree input, which the crosstalk rows already judge, and the spread alone is 0.36 % sigma (1.08 % at 3 sigma). The row now judges sigma at most 0.666 %, which is the 3 sigma of 2 % that the quadrature plan asks for.
 
 **Gain 1.61 times typical with the films skewed.** With R3 all rhigh the gain goes as rppd²/rhigh, so rppd at its high and rhigh at its low sheet value (the kit's res_wcs and res_bcs figures) gave 1.606 times typical, and the opposite skew 0.640 (gain_skew bench at tt, 27 C, 3.0 V, on the first lowpass). R3 is now 54.6 kOhm rhigh in series with 101.4 kOhm rppd, which gives 1.23 to 1.27 and 0.77 to 0.79 times typical from -40 C to 105 C at 3.0 V (gain_skew bench) and keeps part of the temperature compensation.
 
