@@ -51,14 +51,11 @@ tables: netlist layout
 plots: netlist layout
 	tclsh scripts/plots.tcl $(JOBS)
 
-# Write the long model records from the model and noise benches at one corner
+# Write the long model records from a model bench run at one corner
 records: netlist layout
 	@mkdir -p build/records
 	signoff sim signoff/lahar.toml model --corner $(RECORD_CORNER) --out build/records/model
-	signoff sim signoff/lahar.toml noise --corner $(RECORD_CORNER) --out build/records/noise > build/records/noise.log \
-	  || { cat build/records/noise.log; exit 1; }
-	tclsh scripts/records.tcl build/records/model/spec/model/$(RECORD_CORNER)/model.params \
-	  $$(sed -n 's/^noise $(RECORD_CORNER): input_nv=\([0-9.]*\),.*/\1/p' build/records/noise.log)
+	tclsh scripts/records.tcl build/records/model/spec/model/$(RECORD_CORNER)
 
 # Measure LU.b and the wide-line spacing on the multiplier layout
 rules: layout

@@ -32,7 +32,6 @@ cloadq outq 0 {cload}
 .control
 set num_threads=1
 noise v(out,vrefo) vin lin 1 10k 10k
-setplot noise1
 let input_nv = inoise_spectrum * 1e9
 let output_nv = onoise_spectrum * 1e9
 print input_nv output_nv
@@ -42,18 +41,31 @@ alterparam carrier_i=0
 alterparam carrier_q=1
 reset
 noise v(outq,vrefo) vin lin 1 10k 10k
-setplot noise2
 let input_q_nv = inoise_spectrum * 1e9
 print input_q_nv
+
+* A single-point run leaves its spectrum as the current plot, and a sweep
+* leaves its integrated noise after the spectrum.
 
 * density from 1 kHz to 100 kHz, for the datasheet
 alterparam carrier_i=1
 alterparam carrier_q=0
 reset
 noise v(out,vrefo) vin dec 20 1k 100k
-setplot noise3
+setplot previous
 let density_nv = inoise_spectrum * 1e9
 set wr_singlescale
 wrdata noise_density.txt density_nv
+
+* output density of each path with both carriers at rest, for the model
+alterparam carrier_i=0
+reset
+noise v(out,vrefo) vin dec 10 1 10k
+setplot previous
+wrdata noise_rest.txt onoise_spectrum
+reset
+noise v(outq,vrefo) vin dec 10 1 10k
+setplot previous
+wrdata noise_rest_q.txt onoise_spectrum
 .endc
 .end

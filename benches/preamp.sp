@@ -1,4 +1,4 @@
-preamp gain and noise in the channel
+preamp gain, offset and noise in the channel
 .include ../spice/lahar.spice
 .include ../spice/preamp.spice
 .include ../spice/lowpass.spice
@@ -33,6 +33,11 @@ cvrefo vrefo 0 {cload}
 .control
 set num_threads=1
 
+* output offset at rest, XP less XN
+op
+let preamp_offset_mv = 1e3 * (v(xdut.xp) - v(xdut.xn))
+print preamp_offset_mv
+
 * gain at the carrier, XP less XN per volt of bridge
 ac lin 1 $&fin $&fin
 let preamp_re = real(v(xdut.xp) - v(xdut.xn))
@@ -40,8 +45,8 @@ let preamp_im = imag(v(xdut.xp) - v(xdut.xn))
 print preamp_re preamp_im
 
 * input noise density at the carrier, bridge excluded
+* A single-point run leaves its spectrum as the current plot.
 noise v(xdut.xp, xdut.xn) vin lin 1 $&fin $&fin
-setplot noise1
 let preamp_nv = inoise_spectrum * 1e9
 print preamp_nv
 .endc

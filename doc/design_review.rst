@@ -113,20 +113,20 @@ The signed-off channel was read by three reviewers (netlists and waveforms with 
      - project rows startup and latch of the channel bench, every corner
    * - R18
      - The model put the whole channel noise at the preamp input, so its output noise was 5 times low at 100 Hz.
-     - open, for the model repairs
-     - open
+     - The preamp's own density sits at its input, and each lowpass has a white density and a flicker term of fitted exponent at its input, made by thirteen seeded first-order sections, fitted by the model bench to the .noise of OUT less VREFO (OUTQ less VREFO) with both carriers at rest from 1 Hz to 1 kHz.
+     - the noise comparisons of doc/records.md at 10 Hz, 100 Hz and 1 kHz, and the known-answer flicker tests of tests/model.test
    * - R19
      - The model tests did not pin the pole, the third-order terms or the offsets.
-     - open, for the model repairs
-     - open
+     - Known-answer tests of the beat through a 1 kHz pole, a 20 kHz preamp pole, each third-order term alone, the x and y offsets (also apart, with a DC input and the reference at rest), the output offset, the even-order terms, and the flicker source. A race that lagged x one step behind the reference (0.36 degrees at 10 kHz) and a pole recursion that lost the preamp lag at the model step were found by known-answer runs and fixed; each pole now takes its bilinear form, exact at the carrier.
+     - tests/model.test
    * - R20
      - The circuit fault meant to move a model figure is judged on a transistor figure.
-     - open, for the model repairs
-     - open
+     - Project row model_lowpass_corner on the model's corner from a beat run (700 to 1300 Hz), with a second [[fault]] entry of the lowpass R4 patch that fails it.
+     - the lowpass_r4_segment_model fault entry
    * - R21
      - The model's fitted offsets carry nothing.
-     - open, for the model repairs
-     - open
+     - The grid fit has the even-order terms x^2, y^2, x^2 y and x y^2, the preamp output offset and each lowpass input offset come from their operating points, and the model bench prints the model's zero-input DC beside the transistors'. Mismatch offset is not modelled, and the datasheet says so.
+     - the model_rest and rest figures of the model bench
    * - R22
      - Multiplier layout: tail groups without end dummies, OP and ON routed unequally, all four tails on one narrow supply line.
      - open, for the step in which every leaf cell is drawn

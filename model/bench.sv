@@ -5,14 +5,15 @@
 module bench;
     import lahar_settings::*;
 
-    real inp, inn, refp, refn, out, vrefo;
+    real inp, inn, refp, refn, refqp, refqn, out, outq, vrefo;
 
-    lahar dut (.INP(inp), .INN(inn), .REFP(refp), .REFN(refn), .OUT(out), .VREFO(vrefo));
+    lahar dut (.INP(inp), .INN(inn), .REFP(refp), .REFN(refn), .REFQP(refqp), .REFQN(refqn),
+        .OUT(out), .OUTQ(outq), .VREFO(vrefo));
 
     real step, start, stop;
     integer every, steps, file;
     string record;
-    real vexc, fin, phase, fref, vref;
+    real vexc, fin, phase, fref, vref, lead;
     real imbalance, excitation, t;
 
     initial begin
@@ -29,7 +30,7 @@ module bench;
         file = $fopen(record, "w");
         if (file == 0)
             $fatal(1, "cannot write %s", record);
-        $fdisplay(file, "# time out_minus_vrefo");
+        $fdisplay(file, "# time out_minus_vrefo outq_minus_vrefo");
 
         // Read the stimulus
         vexc = setting("vexc");
@@ -37,21 +38,24 @@ module bench;
         phase = setting("phase") * pi / 180.0;
         fref = setting("fref");
         vref = setting("vref");
+        lead = setting("lead") * pi / 180.0;
 
         // Unbalance the bridge arms to give drive*amp across INP and INN
         imbalance = setting("drive") * setting("amp") / (2.0 * vexc);
 
-        // Step the bridge and the reference, and sample the output
+        // Step the bridge and both carriers, and sample the outputs
         steps = $rtoi(stop / step + 0.5);
         for (int n = 0; n <= steps; n++) begin
             t = n * step;
             if (n % every == 0 && t >= start - step / 2.0)
-                $fdisplay(file, "%.12e %.12e", t, out - vrefo);
+                $fdisplay(file, "%.12e %.12e %.12e", t, out - vrefo, outq - vrefo);
             excitation = vexc * $sin(2.0 * pi * fin * t + phase);
             inp = imbalance * excitation;
             inn = -imbalance * excitation;
             refp = vref * $sin(2.0 * pi * fref * t);
             refn = -refp;
+            refqp = vref * $sin(2.0 * pi * fref * t + lead);
+            refqn = -refqp;
             #(step);
         end
 

@@ -23,8 +23,40 @@ package lahar_settings;
             $fatal(1, "pole of %g Hz, a positive one wanted", pole_hz);
         return $exp(-2.0 * pi * pole_hz * step);
     endfunction
+
+    // Give the ratio r of a pole's bilinear form, exact at the carrier
+    //
+    // With s = c (1 - 1/z) / (1 + 1/z) and c = w0 / tan(w0 step / 2), one pole
+    // 1 / (1 + s / wp) becomes y = ((r - 1) y' + u + u') / (r + 1), r = c / wp,
+    // whose gain and phase at w0 are those of the pole itself, at any step.
+    function automatic real bilinear(input real pole_hz, input real step, input real carrier_hz);
+        if (pole_hz <= 0.0 || carrier_hz <= 0.0)
+            $fatal(1, "pole of %g Hz at a carrier of %g Hz, positive ones wanted", pole_hz, carrier_hz);
+        if (2.0 * carrier_hz * step >= 1.0)
+            $fatal(1, "carrier of %g Hz at or above half the rate of a %g s step", carrier_hz, step);
+        return carrier_hz / ($tan(pi * carrier_hz * step) * pole_hz);
+    endfunction
+
+    // Give the sample spread of a one-sided density over the step's Nyquist band
+    function automatic real spread(input real density, input real step);
+        return density * $sqrt(1.0 / (2.0 * step));
+    endfunction
 endpackage
 
+// Unit normal samples of one seeded stream, in steps of a millionth
+module noise_stream #(parameter integer stream = 0) ();
+    import lahar_settings::*;
+
+    integer seed;
+
+    initial seed = $rtoi(setting("seed")) + 1000 * stream;
+
+    function automatic real normal();
+        return $dist_normal(seed, 0, 1000000) / 1.0e6;
+    endfunction
+endmodule
+
+// x = gain (inp - inn + e_n) + offset, through one pole in its bilinear form
 module preamp (
     input real inp,
     input real inn,
@@ -33,74 +65,129 @@ module preamp (
 );
     import lahar_settings::*;
 
-    real gain, a, sigma;
-    integer seed;
+    real gain, r, offset, sigma, drive, last;
+
+    noise_stream #(.stream(0)) noise ();
 
     initial begin
         gain = setting("preamp_gain");
-        a = decay(setting("preamp_pole_hz"), setting("step"));
-        seed = $rtoi(setting("seed"));
-
-        // Spread the one-sided density over the step's Nyquist band
-        // The density is the whole channel's input noise, because the later blocks are noiseless.
-        sigma = setting("preamp_noise") * $sqrt(1.0 / (2.0 * setting("step")));
-        x = 0.0;
+        r = bilinear(setting("preamp_pole_hz"), setting("step"), setting("fref"));
+        offset = setting("preamp_offset");
+        sigma = spread(setting("preamp_noise"), setting("step"));
+        x = offset;
+        last = offset;
     end
 
-    // Draw one noise sample in steps of a millionth of sigma
-    function automatic real noise();
-        return sigma == 0.0 ? 0.0 : sigma * $dist_normal(seed, 0, 1000000) / 1.0e6;
-    endfunction
-
-    always @(posedge tick)
-        x <= a * x + (1.0 - a) * gain * (inp - inn + noise());
+    always @(posedge tick) begin
+        drive = gain * (inp - inn + sigma * noise.normal()) + offset;
+        x <= ((r - 1.0) * x + drive + last) / (r + 1.0);
+        last = drive;
+    end
 endmodule
 
-module multiplier (
+// product = k (x + xo)(y + yo)(1 + cx x^2 + cy y^2) + even-order terms + vo
+//
+// The reference is sampled on the tick that updates x, so that both ports of
+// the product stand for the same input step when the lowpass samples it.
+module multiplier #(parameter name = "mult") (
     input real x,
     input real refp,
     input real refn,
+    input logic tick,
     output real product
 );
     import lahar_settings::*;
 
     real k, x_offset, y_offset, out_offset, cubic_x, cubic_y;
+    real xx, yy, xxy, xyy;
     real y;
 
     initial begin
-        k = setting("mult_k");
-        x_offset = setting("mult_x_offset");
-        y_offset = setting("mult_y_offset");
-        out_offset = setting("mult_out_offset");
-        cubic_x = setting("mult_cubic_x");
-        cubic_y = setting("mult_cubic_y");
+        k = setting({name, "_k"});
+        x_offset = setting({name, "_x_offset"});
+        y_offset = setting({name, "_y_offset"});
+        out_offset = setting({name, "_out_offset"});
+        cubic_x = setting({name, "_cubic_x"});
+        cubic_y = setting({name, "_cubic_y"});
+        xx = setting({name, "_xx"});
+        yy = setting({name, "_yy"});
+        xxy = setting({name, "_xxy"});
+        xyy = setting({name, "_xyy"});
     end
 
+    initial y = 0.0;
+
+    always @(posedge tick)
+        y <= refp - refn;
+
     always @* begin
-        y = refp - refn;
-        product = k * (x + x_offset) * (y + y_offset) * (1.0 + cubic_x * x * x + cubic_y * y * y) + out_offset;
+        product = k * (x + x_offset) * (y + y_offset) * (1.0 + cubic_x * x * x + cubic_y * y * y)
+            + xx * x * x + yy * y * y + xxy * x * x * y + xyy * x * y * y + out_offset;
     end
 endmodule
 
-module lowpass (
+// out = vref + gain (product + offset + e_w + e_f), through one pole in its bilinear form
+//
+// e_w is white, and e_f has the density flicker^2 / f^exponent, made as the sum
+// of first-order sections two a decade. Section k, with pole p_k, carries
+// A p_k^-exponent below its pole, and the sum over sections a ratio r apart
+// is (A / ln r) (pi/2) / sin(pi exponent / 2) / f^exponent, within 6 % from
+// 1 Hz to 30 kHz for exponents up to 1.15.
+module lowpass #(parameter name = "lowpass", parameter integer stream = 1) (
     input real product,
+    input real vref,
     input logic tick,
-    output real out,
-    output real vref
+    output real out
 );
     import lahar_settings::*;
 
-    real gain, a, level;
+    localparam integer sections = 13;
+    localparam real lowest_pole_hz = 0.1;
+    localparam real ratio = 3.16227766016838;
+
+    real gain, r, offset, sigma, flicker, exponent, weight, step, level, drift, drive, last;
+    real pole_decay[sections], pole_sigma[sections], section[sections];
+
+    noise_stream #(.stream(stream)) noise ();
 
     initial begin
-        gain = setting("lowpass_gain");
-        a = decay(setting("lowpass_pole_hz"), setting("step"));
-        vref = setting("vrefo");
+        step = setting("step");
+        gain = setting({name, "_gain"});
+        r = bilinear(setting({name, "_pole_hz"}), step, setting("fref"));
+        offset = setting({name, "_offset"});
+        sigma = spread(setting({name, "_noise"}), step);
+        flicker = setting({name, "_flicker"});
+        exponent = setting({name, "_flicker_exponent"});
+        if (exponent <= 0.0 || exponent >= 2.0)
+            $fatal(1, "%s_flicker_exponent of %g, one between 0 and 2 wanted", name, exponent);
+
+        // Weigh the sections to sum to flicker^2 / f^exponent
+        weight = flicker * flicker * $ln(ratio) * $sin(pi * exponent / 2.0) / (pi / 2.0);
+        for (int n = 0; n < sections; n++) begin
+            real pole, density;
+            pole = lowest_pole_hz * ratio ** n;
+            density = $sqrt(weight * pole ** (-exponent));
+            pole_decay[n] = decay(pole, step);
+            pole_sigma[n] = spread(density, step);
+
+            // Start each section in its stationary spread, density^2 pole pi/2
+            section[n] = flicker == 0.0 ? 0.0 : density * $sqrt(pole * pi / 2.0) * noise.normal();
+        end
         level = 0.0;
+        last = 0.0;
     end
 
-    always @(posedge tick)
-        level <= a * level + (1.0 - a) * gain * product;
+    always @(posedge tick) begin
+        drift = 0.0;
+        if (flicker != 0.0)
+            for (int n = 0; n < sections; n++) begin
+                section[n] = pole_decay[n] * section[n] + (1.0 - pole_decay[n]) * pole_sigma[n] * noise.normal();
+                drift += section[n];
+            end
+        drive = gain * (product + offset + drift + (sigma == 0.0 ? 0.0 : sigma * noise.normal()));
+        level <= ((r - 1.0) * level + drive + last) / (r + 1.0);
+        last = drive;
+    end
 
     always @*
         out = vref + level;
@@ -111,17 +198,22 @@ module lahar (
     input real INN,
     input real REFP,
     input real REFN,
+    input real REFQP,
+    input real REFQN,
     output real OUT,
+    output real OUTQ,
     output real VREFO
 );
     import lahar_settings::*;
 
-    real x, product, step;
+    real x, product, product_q, step;
     logic tick = 1'b0;
 
     preamp preamp (.inp(INP), .inn(INN), .tick(tick), .x(x));
-    multiplier multiplier (.x(x), .refp(REFP), .refn(REFN), .product(product));
-    lowpass lowpass (.product(product), .tick(tick), .out(OUT), .vref(VREFO));
+    multiplier #(.name("mult")) multiplier (.x(x), .refp(REFP), .refn(REFN), .tick(tick), .product(product));
+    multiplier #(.name("multq")) multiplier_q (.x(x), .refp(REFQP), .refn(REFQN), .tick(tick), .product(product_q));
+    lowpass #(.name("lowpass"), .stream(1)) lowpass (.product(product), .vref(VREFO), .tick(tick), .out(OUT));
+    lowpass #(.name("lowpassq"), .stream(2)) lowpass_q (.product(product_q), .vref(VREFO), .tick(tick), .out(OUTQ));
 
     // Tick halfway between the bench's input steps
     //
@@ -130,6 +222,7 @@ module lahar (
     // and the testbench can change the inputs and read OUT on whole steps
     // without a race.
     initial begin
+        VREFO = setting("vrefo");
         step = setting("step");
         if (step <= 0.0)
             $fatal(1, "step of %g s, a positive one wanted", step);

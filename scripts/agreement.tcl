@@ -1,4 +1,4 @@
-# Model conversion gain against the transistor channel
+# Model parameters from block runs, and the model against the transistor channel
 
 source [file join [file dirname [info script]] decks.tcl]
 source [file join [file dirname [info script]] model.tcl]
@@ -8,6 +8,9 @@ set folder $env(SIGNOFF_DIR)
 set header [measure::slurp $env(SIGNOFF_HEADER)]
 set netlist [file normalize $env(SIGNOFF_NETLIST)]
 
+# Band of the rest noise that the lowpass noise is fitted over
+set fit_band {1 1000}
+
 # Run one block deck of the benches folder at this corner
 proc block_run {name} {
     global root folder header netlist
@@ -15,71 +18,94 @@ proc block_run {name} {
     return [deck::write_and_simulate [file join $folder $name.sp] $text]
 }
 
-# Preamp gain and pole in place
+# Preamp gain, pole, output offset and own noise
 set log [block_run preamp]
-set real [measure::printed $log preamp_re]
-set imaginary [measure::printed $log preamp_im]
-set lag [expr {atan2($imaginary, -$real)}]
-if {$real >= 0 || $lag <= 0} {
-    error "the preamp is not inverting with a lagging phase at the carrier ($real, $imaginary)"
+lassign [measure::preamp_response [measure::printed $log preamp_re] [measure::printed $log preamp_im] \
+    [measure::stimulus fin]] preamp_gain preamp_pole
+set parameters [dict create preamp_gain $preamp_gain preamp_pole_hz $preamp_pole \
+    preamp_offset [expr {[measure::printed $log preamp_offset_mv] * 1e-3}] \
+    preamp_noise [expr {[measure::printed $log preamp_nv] * 1e-9}]]
+
+# Multiplier grids of both paths, each loaded by its lowpass
+block_run grid
+set rows [measure::read_table [file join $folder grid.txt] 5]
+foreach {block column} {mult 3 multq 4} {
+    set fit [measure::fit_multiplier [lmap row $rows {list [lindex $row 1] [lindex $row 2] [lindex $row $column]}]]
+    dict for {term value} $fit {
+        dict set parameters ${block}_$term $value
+    }
 }
-set preamp_pole [expr {[measure::stimulus fin] / tan($lag)}]
-set preamp_gain [expr {-hypot($real, $imaginary) / cos($lag)}]
-set preamp_block_noise [measure::printed $log preamp_nv]
 
-# Channel input noise, lumped at the preamp input
-# The model's multiplier and lowpass are noiseless, so the preamp carries the whole .noise
-# input figure of the channel, not only its own share.
-set log [block_run noise]
-set preamp_noise [expr {[measure::printed $log input_nv] * 1e-9}]
-
-# Multiplier grid, loaded by the lowpass
-block_run linearity
-set grid {}
-foreach row [measure::read_table [file join $folder linearity_grid.txt] 4] {
-    lappend grid [lrange $row 1 3]
-}
-set multiplier [measure::fit_multiplier $grid]
-
-# Lowpass gain and corner, from its own inputs
+# Lowpass gain and corner from its inputs, and its input offset at rest
 set log [block_run lowpass]
-lassign [measure::lowpass_response [measure::read_table [file join $folder lowpass_ac.txt] 3]] lowpass_gain lowpass_pole
-set vrefo [measure::printed $log vrefo_v]
+dict set parameters vrefo [measure::printed $log vrefo_v]
+foreach {block suffix} {lowpass "" lowpassq _q} {
+    lassign [measure::lowpass_response [measure::read_table [file join $folder lowpass${suffix}_ac.txt] 3]] gain pole
+    dict set parameters ${block}_gain $gain
+    dict set parameters ${block}_pole_hz $pole
+    dict set parameters ${block}_offset [expr {1e-3 * ([measure::printed $log rest_out${suffix}_mv] / $gain
+        - [measure::printed $log rest_in${suffix}_mv])}]
+}
+
+# Lowpass noise, the rest density of OUT less VREFO referred to the lowpass input
+block_run noise
+lassign $fit_band low high
+foreach {block suffix} {lowpass "" lowpassq _q} {
+    set gain [dict get $parameters ${block}_gain]
+    set pole [dict get $parameters ${block}_pole_hz]
+    set density {}
+    foreach row [measure::read_table [file join $folder noise_rest$suffix.txt] 2] {
+        lassign $row frequency output
+        if {$frequency >= $low && $frequency <= $high} {
+            lappend density [list $frequency [expr {$output * sqrt(1 + ($frequency / $pole) ** 2) / abs($gain)}]]
+        }
+    }
+    set fit [measure::fit_flicker $density]
+    dict set parameters ${block}_noise [dict get $fit white]
+    dict set parameters ${block}_flicker [dict get $fit flicker]
+    dict set parameters ${block}_flicker_exponent [dict get $fit exponent]
+}
 
 # Write the model's parameters
-set parameters [dict create \
-    preamp_gain $preamp_gain preamp_pole_hz $preamp_pole preamp_noise $preamp_noise \
-    mult_k [dict get $multiplier k] mult_x_offset [dict get $multiplier x_offset] \
-    mult_y_offset [dict get $multiplier y_offset] mult_out_offset [dict get $multiplier out_offset] \
-    mult_cubic_x [dict get $multiplier cubic_x] mult_cubic_y [dict get $multiplier cubic_y] \
-    lowpass_gain $lowpass_gain lowpass_pole_hz $lowpass_pole vrefo $vrefo]
 set path [file join $folder model.params]
 set handle [open $path w]
 puts $handle "# model parameters at corner $env(SIGNOFF_CORNER)"
-dict for {name value} $parameters {
-    puts $handle [format "%s = %.6g" $name $value]
+foreach name $model::names {
+    puts $handle [format "%s = %.6g" $name [dict get $parameters $name]]
 }
 close $handle
 
-# Run the model and the transistors on the channel stimulus
-set model_gain [model::channel_gain [model::build $folder] [model::read_params $path] $folder]
-set gain [deck::channel_gain $folder channel $header $netlist]
-if {$gain <= 0} {
-    error "the transistor channel gave no positive gain"
+# Run the model
+set image [model::build $folder]
+set params [model::read_params $path]
+set model_gain [model::channel_gain $image $params $folder]
+set model_gain_q [model::channel_gain $image $params $folder {} q]
+set model_rest [model::dc $image $params $folder rest [dict merge $model::quiet {amp 0}]]
+set model_corner [model::lowpass_corner $image $params $folder]
+
+# Run the transistors on the same stimulus
+set lead [measure::stimulus lead]
+set dc [deck::channel_dc $folder channel $header $netlist \
+    [list plus {drive 1} minus {drive -1} quadrature [list phase $lead] quadrature_minus [list phase $lead drive -1] rest {amp 0}]]
+set amplitude [measure::stimulus amp]
+set gain [measure::two_sign_gain [dict get $dc plus i] [dict get $dc minus i] $amplitude]
+set gain_q [measure::two_sign_gain [dict get $dc quadrature q] [dict get $dc quadrature_minus q] $amplitude]
+if {$gain <= 0 || $gain_q <= 0} {
+    error "the transistor channel gave no positive gain (in phase $gain, quadrature $gain_q)"
 }
 
-puts [format "preamp_gain_vv = %.4f" $preamp_gain]
-puts [format "preamp_pole_khz = %.2f" [expr {$preamp_pole / 1e3}]]
-puts [format "preamp_block_noise_nv = %.3f" $preamp_block_noise]
-puts [format "preamp_noise_nv = %.3f" [expr {$preamp_noise * 1e9}]]
-puts [format "mult_k_per_v = %.5f" [dict get $multiplier k]]
-puts [format "mult_x_offset_mv = %.4f" [expr {[dict get $multiplier x_offset] * 1e3}]]
-puts [format "mult_y_offset_mv = %.4f" [expr {[dict get $multiplier y_offset] * 1e3}]]
-puts [format "mult_out_offset_mv = %.4f" [expr {[dict get $multiplier out_offset] * 1e3}]]
-puts [format "mult_cubic_x_per_v2 = %.5f" [dict get $multiplier cubic_x]]
-puts [format "mult_cubic_y_per_v2 = %.5f" [dict get $multiplier cubic_y]]
-puts [format "lowpass_gain_vv = %.4f" $lowpass_gain]
-puts [format "lowpass_pole_hz = %.2f" $lowpass_pole]
+puts "model parameters, as written to $path:"
+foreach name $model::names {
+    puts [format "  %s %.6g" $name [dict get $parameters $name]]
+}
 puts [format "model_gain_vv = %.4f" $model_gain]
 puts [format "gain_vv = %.4f" $gain]
 puts [format "gain_error_pct = %.4f" [expr {100.0 * abs($model_gain - $gain) / $gain}]]
+puts [format "model_gain_q_vv = %.4f" $model_gain_q]
+puts [format "gain_q_vv = %.4f" $gain_q]
+puts [format "gain_q_error_pct = %.4f" [expr {100.0 * abs($model_gain_q - $gain_q) / $gain_q}]]
+foreach path {i q} {
+    puts [format "model_rest_%s_mv = %.4f" $path [expr {[dict get $model_rest $path] * 1e3}]]
+    puts [format "rest_%s_mv = %.4f" $path [expr {[dict get $dc rest $path] * 1e3}]]
+}
+puts [format "model_pole_hz = %.2f" $model_corner]

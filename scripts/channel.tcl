@@ -20,23 +20,23 @@ foreach {run columns} $runs {
 set idd $dc(plus,supply)
 
 # Refer each path to its opposite-sign run
-set wanted_i [expr {($dc(plus,i) - $dc(minus,i)) / 2}]
-set wanted_q [expr {($dc(quadrature,q) - $dc(quadrature_minus,q)) / 2}]
-if {$wanted_i <= 0 || $wanted_q <= 0} {
-    error "a path gave no positive gain (in phase $wanted_i V, quadrature $wanted_q V)"
+set gain [measure::two_sign_gain $dc(plus,i) $dc(minus,i) $amplitude]
+set gain_q [measure::two_sign_gain $dc(quadrature,q) $dc(quadrature_minus,q) $amplitude]
+if {$gain <= 0 || $gain_q <= 0} {
+    error "a path gave no positive gain (in phase $gain V/V, quadrature $gain_q V/V)"
 }
-set gain [expr {$wanted_i / $amplitude}]
-set gain_q [expr {$wanted_q / $amplitude}]
+set wanted_i [expr {$gain * $amplitude}]
+set wanted_q [expr {$gain_q * $amplitude}]
 
 # Crosstalk each way, against the wanted path and against OUT
-set leak_i [expr {abs($dc(quadrature,i) - $dc(quadrature_minus,i)) / 2}]
-set leak_q [expr {abs($dc(plus,q) - $dc(minus,q)) / 2}]
-set quadrature [expr {100.0 * $leak_i / $wanted_i}]
-set crosstalk_qi [expr {100.0 * $leak_i / $wanted_q}]
-set crosstalk_iq [expr {100.0 * $leak_q / $wanted_i}]
+set leak_i [expr {abs([measure::two_sign_gain $dc(quadrature,i) $dc(quadrature_minus,i) $amplitude])}]
+set leak_q [expr {abs([measure::two_sign_gain $dc(plus,q) $dc(minus,q) $amplitude])}]
+set quadrature [expr {100.0 * $leak_i / $gain}]
+set crosstalk_qi [expr {100.0 * $leak_i / $gain_q}]
+set crosstalk_iq [expr {100.0 * $leak_q / $gain}]
 
 # In-phase gain with the quadrature pins open
-set gain_open [expr {($dc(open_plus,i) - $dc(open_minus,i)) / (2 * $amplitude)}]
+set gain_open [measure::two_sign_gain $dc(open_plus,i) $dc(open_minus,i) $amplitude]
 set open_pct [expr {100.0 * abs($gain_open / $gain - 1)}]
 
 # Start-up, the half window before the final one against the final DC

@@ -53,40 +53,45 @@ proc deck::from_bench {bench header netlist} {
     return [join $out \n]
 }
 
-# Conversion gain of the channel from runs with both signs of drive
-proc deck::channel_gain {folder name header netlist} {
+# DC of OUT and OUTQ less VREFO in runs that each set some stimulus constants
+#
+# Runs is a list of names and settings. A constant that one run sets is set
+# in every run, to its value in the bench sources where a run does not name it.
+proc deck::channel_dc {folder name header netlist runs} {
     variable root
-    set text [list "gain run $name" $header ".include $netlist"]
+    set text [list "channel runs $name" $header ".include $netlist"]
     foreach level {spice/lahar.spice spice/preamp.spice spice/lowpass.spice benches/rig.sp} {
         lappend text ".include [file join $root $level]"
     }
-    lappend text [measure::header_params $header]
-    lappend text [string map [list NAME $name] {
-vdd vdd 0 {vdd}
-.control
-set num_threads=1
-set wr_singlescale
-option interp=0
-tran $&tstep $&tstop 0 $&tstep
-rusage trantime
-wrdata NAME_plus.txt v(out)-v(vrefo)
-alterparam drive=-1
-reset
-tran $&tstep $&tstop 0 $&tstep
-rusage trantime
-wrdata NAME_minus.txt v(out)-v(vrefo)
-.endc
-.end}]
-    foreach run {plus minus} {
+    lappend text [measure::header_params $header] "vdd vdd 0 {vdd}" .control \
+        "set num_threads=1" "set wr_singlescale" "option interp=0"
+    set keys [lsort -unique [concat {*}[lmap {run settings} $runs {dict keys $settings}]]]
+    foreach {run settings} $runs {
+        lappend text "" "* run $run"
+        foreach key $keys {
+            set value [expr {[dict exists $settings $key] ? [dict get $settings $key] : [measure::stimulus $key]}]
+            lappend text "alterparam $key=$value"
+        }
+        lappend text reset {tran $&tstep $&tstop 0 $&tstep} "rusage trantime" \
+            "wrdata ${name}_$run.txt v(out)-v(vrefo) v(outq)-v(vrefo)"
         file delete -force [file join $folder ${name}_$run.txt]
     }
+    lappend text .endc .end
     set log [write_and_simulate [file join $folder $name.sp] [join $text \n]]
-    measure::print_cpu $log [list ${name}_plus ${name}_minus]
+    measure::print_cpu $log [lmap {run settings} $runs {string cat ${name}_$run}]
 
     set period [measure::period]
-    foreach run {plus minus} {
-        set rows [measure::read_table [file join $folder ${name}_$run.txt] 2]
-        set dc($run) [measure::cycle_mean $rows $period $measure::cycles]
+    set result [dict create]
+    foreach {run settings} $runs {
+        dict for {path trace} [measure::read_columns [file join $folder ${name}_$run.txt] {i q}] {
+            dict set result $run $path [measure::cycle_mean $trace $period $measure::cycles]
+        }
     }
-    return [expr {($dc(plus) - $dc(minus)) / (2 * [measure::stimulus amp])}]
+    return $result
+}
+
+# Conversion gain of the channel from runs with both signs of drive
+proc deck::channel_gain {folder name header netlist} {
+    set dc [channel_dc $folder $name $header $netlist {plus {drive 1} minus {drive -1}}]
+    return [measure::two_sign_gain [dict get $dc plus i] [dict get $dc minus i] [measure::stimulus amp]]
 }

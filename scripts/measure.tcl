@@ -1,7 +1,7 @@
 # Channel measurements
 
 namespace eval measure {
-    namespace export slurp printed stimulus period header_params check_log cpu_times print_cpu read_table trace read_columns cycle_mean ripple_pp fit_kxy rejection_db phase_margin crossover least typical_header solve fit_multiplier lowpass_response falls_through flat_span
+    namespace export slurp printed stimulus period header_params check_log cpu_times print_cpu read_table trace read_columns cycle_mean ripple_pp fit_kxy rejection_db phase_margin crossover least typical_header solve fit_multiplier fit_flicker preamp_response two_sign_gain lowpass_response falls_through flat_span
     variable sources [file normalize [file join [file dirname [info script]] .. benches sources.sp]]
 
     # DC figures average the last half of the 80 carrier cycles
@@ -300,27 +300,30 @@ proc measure::solve {matrix vector} {
     return $result
 }
 
-# Fit v = k*(x + xo)*(y + yo)*(1 + cx*x^2 + cy*y^2) + vo over a DC grid
+# Fit v = k*(x + xo)*(y + yo)*(1 + cx*x^2 + cy*y^2) + even-order terms + vo over a DC grid
 #
-# The least-squares fit is linear in the terms 1, x, y, x*y, x^3*y and x*y^3,
-# and the offsets and cubic factors are read from those to first order.
+# The least-squares fit is linear in the terms 1, x, y, x*y, x^3*y, x*y^3 and
+# the even-order x^2, y^2, x^2*y, x*y^2, and the offsets and cubic factors are
+# read from those to first order.
 proc measure::fit_multiplier {rows} {
-    set normal [lrepeat 6 [lrepeat 6 0.0]]
-    set right [lrepeat 6 0.0]
+    set count 10
+    if {[llength $rows] < $count} {
+        error "the grid holds [llength $rows] points, at least $count wanted"
+    }
+    set normal [lrepeat $count [lrepeat $count 0.0]]
+    set right [lrepeat $count 0.0]
     foreach row $rows {
         lassign $row x y v
-        set terms [list 1.0 $x $y [expr {$x * $y}] [expr {$x ** 3 * $y}] [expr {$x * $y ** 3}]]
-        for {set i 0} {$i < 6} {incr i} {
+        set terms [list 1.0 $x $y [expr {$x * $y}] [expr {$x ** 3 * $y}] [expr {$x * $y ** 3}] \
+            [expr {$x * $x}] [expr {$y * $y}] [expr {$x * $x * $y}] [expr {$x * $y * $y}]]
+        for {set i 0} {$i < $count} {incr i} {
             lset right $i [expr {[lindex $right $i] + [lindex $terms $i] * $v}]
-            for {set j 0} {$j < 6} {incr j} {
+            for {set j 0} {$j < $count} {incr j} {
                 lset normal $i $j [expr {[lindex $normal $i $j] + [lindex $terms $i] * [lindex $terms $j]}]
             }
         }
     }
-    if {[llength $rows] < 6} {
-        error "the grid holds [llength $rows] points, at least 6 wanted"
-    }
-    lassign [solve $normal $right] constant along_x along_y k cubic_x cubic_y
+    lassign [solve $normal $right] constant along_x along_y k cubic_x cubic_y xx yy xxy xyy
     if {$k == 0} {
         error "the fitted gain is zero"
     }
@@ -328,7 +331,75 @@ proc measure::fit_multiplier {rows} {
     set y_offset [expr {$along_x / $k}]
     return [dict create k $k x_offset $x_offset y_offset $y_offset \
         out_offset [expr {$constant - $k * $x_offset * $y_offset}] \
-        cubic_x [expr {$cubic_x / $k}] cubic_y [expr {$cubic_y / $k}]]
+        cubic_x [expr {$cubic_x / $k}] cubic_y [expr {$cubic_y / $k}] \
+        xx $xx yy $yy xxy $xxy xyy $xyy]
+}
+
+# Fit a density of white plus flicker, n^2 + f1^2 / f^exponent, to rows of frequency and V/rtHz
+#
+# For each exponent on a grid the fit is linear in n^2 and f1^2, weighted so
+# that each point counts by its relative error, and the exponent with the
+# least error wins. A negative white term is dropped and the flicker refitted.
+proc measure::fit_flicker {rows} {
+    if {[llength $rows] < 3} {
+        error "the density holds [llength $rows] points, at least 3 wanted"
+    }
+    set best ""
+    for {set step 20} {$step <= 180} {incr step} {
+        set exponent [expr {$step / 100.0}]
+        set a11 0.0; set a12 0.0; set a22 0.0; set b1 0.0; set b2 0.0
+        foreach row $rows {
+            lassign $row frequency density
+            if {$frequency <= 0 || $density <= 0} {
+                error "density point ($frequency Hz, $density) is not positive"
+            }
+            set u [expr {1.0 / $density ** 2}]
+            set v [expr {$frequency ** -$exponent / $density ** 2}]
+            set a11 [expr {$a11 + $u * $u}]
+            set a12 [expr {$a12 + $u * $v}]
+            set a22 [expr {$a22 + $v * $v}]
+            set b1 [expr {$b1 + $u}]
+            set b2 [expr {$b2 + $v}]
+        }
+        lassign [solve [list [list $a11 $a12] [list $a12 $a22]] [list $b1 $b2]] white flicker
+        if {$white < 0} {
+            set white 0.0
+            set flicker [expr {$b2 / $a22}]
+        }
+        if {$flicker <= 0} {
+            continue
+        }
+        set error 0.0
+        foreach row $rows {
+            lassign $row frequency density
+            set error [expr {$error + (($white + $flicker * $frequency ** -$exponent) / $density ** 2 - 1) ** 2}]
+        }
+        if {$best eq "" || $error < [lindex $best 0]} {
+            set best [list $error $white $flicker $exponent]
+        }
+    }
+    if {$best eq ""} {
+        error "no flicker term fits the density"
+    }
+    lassign $best error white flicker exponent
+    return [dict create white [expr {sqrt($white)}] flicker [expr {sqrt($flicker)}] exponent $exponent]
+}
+
+# Gain and pole of an inverting first-order stage from its response at one frequency
+proc measure::preamp_response {real imaginary frequency} {
+    set lag [expr {atan2($imaginary, -$real)}]
+    if {$real >= 0 || $lag <= 0} {
+        error "the stage is not inverting with a lagging phase at $frequency Hz ($real, $imaginary)"
+    }
+    return [list [expr {-hypot($real, $imaginary) / cos($lag)}] [expr {$frequency / tan($lag)}]]
+}
+
+# Gain from the DC of runs with both signs of an amplitude
+proc measure::two_sign_gain {plus minus amplitude} {
+    if {$amplitude == 0} {
+        error "the runs have no amplitude"
+    }
+    return [expr {($plus - $minus) / (2.0 * $amplitude)}]
 }
 
 # Low-frequency gain and corner of rows of frequency, real and imaginary part

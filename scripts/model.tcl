@@ -3,14 +3,25 @@
 source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval model {
-    namespace export build read_params run dc channel_gain
+    namespace export build read_params run dc channel_gain beat_amplitude lowpass_corner
     variable root [file normalize [file join [file dirname [info script]] ..]]
-    variable names {
-        preamp_gain preamp_pole_hz preamp_noise
-        mult_k mult_x_offset mult_y_offset mult_out_offset mult_cubic_x mult_cubic_y
-        lowpass_gain lowpass_pole_hz vrefo
+
+    # Parameters of the preamp, each path's multiplier and each path's lowpass
+    variable names {preamp_gain preamp_pole_hz preamp_offset preamp_noise vrefo}
+    foreach block {mult multq} {
+        foreach term {k x_offset y_offset out_offset cubic_x cubic_y xx yy xxy xyy} {
+            lappend names ${block}_$term
+        }
     }
-    variable stimuli {vexc amp drive phase fin fref vref}
+    foreach block {lowpass lowpassq} {
+        foreach term {gain pole_hz offset noise flicker flicker_exponent} {
+            lappend names ${block}_$term
+        }
+    }
+    variable stimuli {vexc amp drive phase fin fref vref lead}
+
+    # Settings that silence every noise source
+    variable quiet {preamp_noise 0 lowpass_noise 0 lowpass_flicker 0 lowpassq_noise 0 lowpassq_flicker 0}
 
     # Model time step, 1000 points a carrier cycle
     #
@@ -23,6 +34,9 @@ namespace eval model {
     variable every 10
     variable seed 1
     variable carrier_cycles 80
+
+    # Beat of the input against the carrier, for the lowpass corner
+    variable beat 500
 }
 
 # Compile the model and its testbench into a folder of its own
@@ -78,13 +92,21 @@ proc model::read_params {path} {
             error "$path: no parameter $name"
         }
     }
-    foreach name {preamp_pole_hz lowpass_pole_hz} {
+    foreach name {preamp_pole_hz lowpass_pole_hz lowpassq_pole_hz} {
         if {[dict get $params $name] <= 0} {
             error "$path: $name must be positive"
         }
     }
-    if {[dict get $params preamp_noise] < 0} {
-        error "$path: preamp_noise must not be negative"
+    foreach name {preamp_noise lowpass_noise lowpass_flicker lowpassq_noise lowpassq_flicker} {
+        if {[dict get $params $name] < 0} {
+            error "$path: $name must not be negative"
+        }
+    }
+    foreach name {lowpass_flicker_exponent lowpassq_flicker_exponent} {
+        set exponent [dict get $params $name]
+        if {$exponent <= 0 || $exponent >= 2} {
+            error "$path: $name must lie between 0 and 2"
+        }
     }
     return $params
 }
@@ -94,7 +116,7 @@ proc model::number {text} {
     return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
 }
 
-# Run one record and return its rows of time and OUT - VREFO
+# Run one record and return its rows of time, OUT - VREFO and OUTQ - VREFO
 #
 # Settings override a stimulus constant or a parameter by its name, and set
 # the record with start, stop, every (steps between samples), step and seed.
@@ -149,7 +171,7 @@ proc model::run {image params folder name {settings {}}} {
     }
 
     # Check that the record reached its stop time
-    set rows [measure::read_table $record 2]
+    set rows [measure::read_table $record 3]
     set last [lindex $rows end 0]
     if {abs($last - [dict get $values stop]) > [dict get $values step]} {
         error "model run $name stopped at $last s, not at [dict get $values stop] s"
@@ -157,7 +179,7 @@ proc model::run {image params folder name {settings {}}} {
     return $rows
 }
 
-# DC output over the last whole cycles of a run as long as the transistor channel's
+# DC of each path over the last whole cycles of a run as long as the transistor channel's
 proc model::dc {image params folder name {settings {}}} {
     variable carrier_cycles
     set period [measure::period]
@@ -165,19 +187,53 @@ proc model::dc {image params folder name {settings {}}} {
     dict set settings start [expr {$stop - ($measure::cycles + 1) * $period}]
     dict set settings stop $stop
     set rows [run $image $params $folder $name $settings]
-    return [measure::cycle_mean $rows $period $measure::cycles]
+    return [dict create \
+        i [measure::cycle_mean [measure::trace $rows 1] $period $measure::cycles] \
+        q [measure::cycle_mean [measure::trace $rows 2] $period $measure::cycles]]
 }
 
-# Conversion gain from in-phase runs of both signs, without noise
-proc model::channel_gain {image params folder {settings {}}} {
-    set settings [dict merge [dict create amp [measure::stimulus amp] drive [measure::stimulus drive]] $settings]
-    dict set settings preamp_noise 0
+# Conversion gain of one path from runs of both signs, without noise
+#
+# The in-phase path takes the bridge signal in phase with REF, and the
+# quadrature path takes it leading by the quadrature carrier's lead.
+proc model::channel_gain {image params folder {settings {}} {path i}} {
+    variable quiet
+    set phase [dict get {i 0 q 1} $path]
+    set settings [dict merge [dict create amp [measure::stimulus amp] drive [measure::stimulus drive] \
+        phase [expr {$phase * [measure::stimulus lead]}]] $quiet $settings]
 
     # Run the drive with both signs
     set drive [dict get $settings drive]
     foreach {run sign} {plus 1 minus -1} {
         dict set settings drive [expr {$sign * $drive}]
-        set dc($run) [dc $image $params $folder gain_$run $settings]
+        set dc($run) [dict get [dc $image $params $folder gain_${path}_$run $settings] $path]
     }
-    return [expr {($dc(plus) - $dc(minus)) / (2 * [dict get $settings amp])}]
+    return [measure::two_sign_gain $dc(plus) $dc(minus) [dict get $settings amp]]
+}
+
+# Amplitude of the in-phase beat with the input a beat above the carrier, without noise
+#
+# The beat is taken over its whole cycles after the first half of the run.
+proc model::beat_amplitude {image params folder {settings {}}} {
+    variable quiet
+    variable beat
+    variable carrier_cycles
+    set period [expr {1.0 / $beat}]
+    set stop [expr {$carrier_cycles * [measure::period]}]
+    set cycles [expr {int($stop / 2 / $period)}]
+    set settings [dict merge [dict create fin [expr {[measure::stimulus fref] + $beat}] \
+        start [expr {$stop - $cycles * $period}] stop $stop] $quiet $settings]
+    set rows [run $image $params $folder beat $settings]
+    return [measure::amplitude [measure::trace $rows 1] $beat $period $cycles]
+}
+
+# Lowpass corner of the in-phase path, from its beat against its conversion gain
+proc model::lowpass_corner {image params folder} {
+    variable beat
+    set level [expr {[beat_amplitude $image $params $folder] \
+        / abs([channel_gain $image $params $folder] * [measure::stimulus amp])}]
+    if {$level >= 1 || $level <= 0} {
+        error "the beat is [format %.4f $level] of the conversion gain, so no corner follows"
+    }
+    return [expr {$beat / sqrt(1 / $level ** 2 - 1)}]
 }

@@ -58,7 +58,7 @@ proc transfer_levels {corner point levels} {
 # Gain from a two-level transfer run
 proc transfer_gain {corner point} {
     lassign [transfer_levels $corner [concat levels=2 $point] 2] minus plus
-    return [expr {($plus - $minus) / (2 * [measure::stimulus amp])}]
+    return [measure::two_sign_gain $plus $minus [measure::stimulus amp]]
 }
 
 # Write rows of numbers for gnuplot
@@ -70,6 +70,16 @@ proc write_data {name rows} {
     }
     close $handle
     return $path
+}
+
+# Write a generated table under doc/
+proc write_table {name title text header lines} {
+    set path doc/$name.md
+    set handle [open $path w]
+    puts $handle "# $title\n\n$text\n\n$header"
+    puts $handle [join $lines \n]
+    close $handle
+    puts "wrote $path"
 }
 
 # Draw one plot with gnuplot
@@ -96,7 +106,7 @@ foreach temperature $temperatures {
 foreach bridge $bridges {
     add_run transfer tt [list levels=2 rbridge=$bridge]
 }
-foreach corner {tt fast_hot} {
+foreach corner $corners {
     foreach bench {loop_lowpass loop_vrefo} {
         foreach load $loads {
             add_run $bench $corner [list cload=$load]
@@ -176,19 +186,27 @@ foreach corner {tt fast_hot} {
 }
 draw noise "set xlabel 'frequency (Hz)'\nset ylabel 'input noise (nV/rtHz)'\nset logscale x\nset xrange \[1000:100000\]\nset key top right\nplot [join $plots {, }]"
 
-# Draw the loop margins against load
+# Draw the loop margins against load, and write them as a table
 set plots {}
-foreach corner {tt fast_hot} {
-    foreach {bench node} {loop_lowpass OUT loop_vrefo VREFO} {
-        set rows {}
-        foreach load $loads {
-            lappend rows [list [string trimright $load p] [runs::figure $out $bench $corner [list cload=$load] pm_deg]]
-        }
+set lines {}
+foreach {bench node} {loop_lowpass OUT loop_vrefo VREFO} {
+    foreach load $loads {
+        lappend lines "| $bench | $load on $node | [join [lmap corner $corners {
+            format "%.1f deg" [runs::figure $out $bench $corner [list cload=$load] pm_deg]
+        }] { | }] |"
+    }
+    foreach corner {tt fast_hot} {
+        set rows [lmap load $loads {
+            list [string trimright $load p] [runs::figure $out $bench $corner [list cload=$load] pm_deg]
+        }]
         set path [write_data ${bench}_$corner $rows]
         lappend plots "'$path' using 1:2 with linespoints title '$node, $corner'"
     }
 }
 draw margins "set xlabel 'load capacitance (pF)'\nset ylabel 'phase margin (deg)'\nset logscale x\nset key bottom left\nplot [join $plots {, }], 55 with lines dashtype 2 title 'limit'"
+write_table margins "Phase margin against load capacitance" \
+    "This file is written by `make plots` (scripts/plots.tcl) from `signoff sim $config` runs of the loop_lowpass and loop_vrefo benches at commit $revision, and is not edited by hand. The specified load is 2 pF on OUT and on VREFO. The multiplier is its extracted layout and the other cells are schematics." \
+    "| Loop | Load | [join $corners { | }] |\n|---|---[string repeat |--- [llength $corners]]|" $lines
 
 # Find the input common-mode range, where the preamp gain holds within 1 %
 set lines {}
@@ -215,10 +233,7 @@ foreach {corner vdd} $range_corners {
 }
 draw input_range "set xlabel 'bridge common mode (V)'\nset ylabel 'preamp gain at 10 kHz (V/V)'\nset key bottom left\nplot [join $plots {, }]"
 
-set handle [open doc/input_range.md w]
-puts $handle "# Input common-mode range\n"
-puts $handle "This file is written by `make plots` (scripts/plots.tcl) from `signoff sim $config preamp` runs at commit $revision, and is not edited by hand. The bridge common mode was stepped by $range_step V from $range_step V above VSS to $range_step V below VDD, and the range is the span of steps where the preamp gain at 10 kHz stays within 1 % of its value at VDD/2. The multiplier is its extracted layout and the other cells are schematics.\n"
-puts $handle "| Corner | Supply | VDD/2 | Lowest | Highest |\n|---|---|---|---|---|"
-puts $handle [join $lines \n]
-close $handle
-puts "wrote doc/input_range.md from [dict size $commands] runs"
+write_table input_range "Input common-mode range" \
+    "This file is written by `make plots` (scripts/plots.tcl) from `signoff sim $config preamp` runs at commit $revision, and is not edited by hand. The bridge common mode was stepped by $range_step V from $range_step V above VSS to $range_step V below VDD, and the range is the span of steps where the preamp gain at 10 kHz stays within 1 % of its value at VDD/2. The multiplier is its extracted layout and the other cells are schematics." \
+    "| Corner | Supply | VDD/2 | Lowest | Highest |\n|---|---|---|---|---|" $lines
+puts "plots drawn from [dict size $commands] runs"

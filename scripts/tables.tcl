@@ -13,8 +13,6 @@ set out build/tables
 
 set bridges {175 500 1000 2500}
 set scales {0.9 1.0 1.1}
-set loads {10p 20p}
-set loops {loop_lowpass pm_deg OUT loop_vrefo pm_deg VREFO}
 
 # Collect every run
 set commands [dict create]
@@ -26,12 +24,6 @@ foreach corner $corners {
     foreach scale $scales {
         set point [list ibias_fixed=1 ibias_scale=$scale]
         foreach bench {channel linearity} {
-            dict set commands [runs::key $bench $corner $point] [runs::command $config $out $bench $corner $point]
-        }
-    }
-    foreach {bench name node} $loops {
-        foreach load $loads {
-            set point [list cload=$load]
             dict set commands [runs::key $bench $corner $point] [runs::command $config $out $bench $corner $point]
         }
     }
@@ -64,17 +56,7 @@ foreach scale $scales {
     set errors [lmap corner $corners {format "%.2f %%" [tcl::mathfunc::max {*}[runs::figures $out linearity $corner $point nonlinearity_pct]]}]
     lappend lines "| [format %.1f [expr {10 * $scale}]] uA | [join $gains { | }] | [join $errors { | }] |"
 }
-lappend lines ""
-
-lappend lines "## Phase margin against load capacitance" ""
-lappend lines "The specified load is 2 pF on OUT and on VREFO." ""
-lappend lines "| Loop | Load | [join $corners { | }] |" "|---|---[string repeat |--- [llength $corners]]|"
-foreach {bench name node} $loops {
-    foreach load $loads {
-        set cells [lmap corner $corners {format "%.1f deg" [runs::figure $out $bench $corner [list cload=$load] $name]}]
-        lappend lines "| $bench | $load on $node | [join $cells { | }] |"
-    }
-}
+lappend lines "" "The phase margins against load capacitance are in doc/margins.md, written by `make plots`."
 
 set handle [open $report w]
 puts $handle [join $lines \n]

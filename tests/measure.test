@@ -283,23 +283,25 @@ test header-params-none {a header without parameters gives nothing} -body {
     measure::header_params ".lib models.lib mos_tt\n.temp 27"
 } -result {}
 
-# Grid of the fitted terms with chosen coefficients
-proc multiplier_grid {constant along_x along_y k cubic_x cubic_y} {
+# Grid of the fitted terms with chosen coefficients, the even-order ones x^2, y^2, x^2 y, x y^2
+proc multiplier_grid {constant along_x along_y k cubic_x cubic_y {even {0 0 0 0}}} {
+    lassign $even xx yy xxy xyy
     set rows {}
     for {set i -4} {$i <= 4} {incr i} {
         for {set j -4} {$j <= 4} {incr j} {
             set x [expr {0.1 * $i}]
             set y [expr {0.1 * $j}]
             lappend rows [list $x $y [expr {$constant + $along_x * $x + $along_y * $y + $k * $x * $y
-                + $cubic_x * $x ** 3 * $y + $cubic_y * $x * $y ** 3}]]
+                + $cubic_x * $x ** 3 * $y + $cubic_y * $x * $y ** 3
+                + $xx * $x * $x + $yy * $y * $y + $xxy * $x * $x * $y + $xyy * $x * $y * $y}]]
         }
     }
     return $rows
 }
 
-# Round every value of a dict for comparison
+# Round every value of a dict for comparison, with no sign on a zero
 proc rounded {values} {
-    dict map {name value} $values {format %.6f $value}
+    dict map {name value} $values {format %.6f [expr {abs($value) < 5e-7 ? 0.0 : $value}]}
 }
 
 test solve-known {a 3 by 3 system that needs a row swap} -body {
@@ -312,19 +314,69 @@ test solve-singular {a singular system fails} -body {
 
 test fit-multiplier-known {gain, offsets and cubic factors from an exact grid} -body {
     rounded [measure::fit_multiplier [multiplier_grid 0.002 -0.004 0.008 0.8 0.08 -0.16]]
-} -result {k 0.800000 x_offset 0.010000 y_offset -0.005000 out_offset 0.002040 cubic_x 0.100000 cubic_y -0.200000}
+} -result {k 0.800000 x_offset 0.010000 y_offset -0.005000 out_offset 0.002040 cubic_x 0.100000 cubic_y -0.200000 xx 0.000000 yy 0.000000 xxy 0.000000 xyy 0.000000}
+
+test fit-multiplier-even {the even-order terms come back each on its own, and move nothing else} -body {
+    rounded [measure::fit_multiplier [multiplier_grid 0.002 -0.004 0.008 0.8 0.08 -0.16 {0.01 -0.02 0.03 -0.04}]]
+} -result {k 0.800000 x_offset 0.010000 y_offset -0.005000 out_offset 0.002040 cubic_x 0.100000 cubic_y -0.200000 xx 0.010000 yy -0.020000 xxy 0.030000 xyy -0.040000}
 
 test fit-multiplier-swapped {a negative gain turns every factor's sign as it should} -body {
     rounded [measure::fit_multiplier [multiplier_grid -0.002 0.004 -0.008 -0.8 -0.08 0.16]]
-} -result {k -0.800000 x_offset 0.010000 y_offset -0.005000 out_offset -0.002040 cubic_x 0.100000 cubic_y -0.200000}
+} -result {k -0.800000 x_offset 0.010000 y_offset -0.005000 out_offset -0.002040 cubic_x 0.100000 cubic_y -0.200000 xx 0.000000 yy 0.000000 xxy 0.000000 xyy 0.000000}
 
-test fit-multiplier-short {a grid of fewer than six points fails} -body {
+test fit-multiplier-short {a grid of fewer points than terms fails} -body {
     measure::fit_multiplier {{0 0 0} {0.1 0.1 0.01} {0.2 0.2 0.04}}
-} -returnCodes error -result {the grid holds 3 points, at least 6 wanted}
+} -returnCodes error -result {the grid holds 3 points, at least 10 wanted}
 
 test fit-multiplier-flat {a grid along one port alone does not span the terms} -body {
-    measure::fit_multiplier [lmap i {1 2 3 4 5 6 7} {list [expr {0.1 * $i}] 0.0 0.0}]
+    measure::fit_multiplier [lmap i {1 2 3 4 5 6 7 8 9 10 11} {list [expr {0.1 * $i}] 0.0 0.0}]
 } -returnCodes error -result {the system is singular}
+
+# Rows of frequency and density of white plus flicker, 10 points a decade from 1 Hz to 1 kHz
+proc flicker_density {white flicker exponent} {
+    lmap n [lsearch -all [lrepeat 31 0] 0] {
+        set frequency [expr {10 ** ($n / 10.0)}]
+        list $frequency [expr {sqrt($white ** 2 + $flicker ** 2 / $frequency ** $exponent)}]
+    }
+}
+
+test fit-flicker-known {white, flicker and exponent come back from an exact density} -body {
+    set fit [measure::fit_flicker [flicker_density 80e-9 5e-6 1.15]]
+    list [format %.2f [expr {[dict get $fit white] * 1e9}]] [format %.3f [expr {[dict get $fit flicker] * 1e6}]] [dict get $fit exponent]
+} -result {80.00 5.000 1.15}
+
+test fit-flicker-pure {a density without a white floor gives a white term of zero} -body {
+    set fit [measure::fit_flicker [flicker_density 0 1e-6 1]]
+    list [format %.2f [expr {[dict get $fit white] * 1e9}]] [format %.3f [expr {[dict get $fit flicker] * 1e6}]] [dict get $fit exponent]
+} -result {0.00 1.000 1.0}
+
+test fit-flicker-short {two points do not fix three terms} -body {
+    measure::fit_flicker {{1 1e-6} {10 3e-7}}
+} -returnCodes error -result {the density holds 2 points, at least 3 wanted}
+
+test fit-flicker-zero {a zero density fails} -body {
+    measure::fit_flicker {{1 1e-6} {10 0} {100 1e-7}}
+} -returnCodes error -result {density point (10 Hz, 0) is not positive}
+
+test preamp-response-known {gain -20 with a 20 kHz pole reads -16 + 8j at 10 kHz} -body {
+    lmap value [measure::preamp_response -16 8 10e3] {format %.3f $value}
+} -result {-20.000 20000.000}
+
+test preamp-response-leading {a leading phase fails} -body {
+    measure::preamp_response -16 -8 10e3
+} -returnCodes error -result {the stage is not inverting with a lagging phase at 10e3 Hz (-16, -8)}
+
+test two-sign-gain-known {0.79 V and -0.76 V from 20 mV give 38.75 V/V} -body {
+    format %.2f [measure::two_sign_gain 0.79 -0.76 0.02]
+} -result 38.75
+
+test two-sign-gain-order {swapping the runs turns the sign} -body {
+    format %.2f [measure::two_sign_gain -0.76 0.79 0.02]
+} -result -38.75
+
+test two-sign-gain-zero {runs without amplitude fail} -body {
+    measure::two_sign_gain 0.79 -0.76 0
+} -returnCodes error -result {the runs have no amplitude}
 
 # Rows of a first-order response of gain and corner, 40 points a decade
 proc first_order {gain corner} {

@@ -104,8 +104,8 @@ These targets are not part of `make check`:
 | `make rules` | measures LU.b and the wide-line spacing on the GDS (also run by `make check`) |
 | `make crossings` | runs the shortest benches at the crossings and writes doc/crossings.md |
 | `make tables` | writes the operating-condition tables of doc/conditions.md |
-| `make records` | runs the model and noise benches at RECORD_CORNER (tt) and writes the model's long records to doc/records.md |
-| `make plots` | runs the datasheet curves and the input range sweep (plots/lahar.toml), draws doc/plots/*.png with gnuplot and writes doc/input_range.md |
+| `make records` | runs the model bench at RECORD_CORNER (tt) and writes the model's long records to doc/records.md |
+| `make plots` | runs the datasheet curves, the loop margins against load and the input range sweep (plots/lahar.toml), draws doc/plots/*.png with gnuplot and writes doc/input_range.md and doc/margins.md |
 
 ## Ports
 
@@ -156,7 +156,7 @@ The multiplier is drawn by layout/multiplier.tcl, which places the kit's own Mag
 
 Every N+ row has substrate ties beside it, every well has its own tie, and every port is labelled on metal in the top cell. signoff/multiplier.toml (kind analog) checks the cell alone: DRC in the kit's KLayout deck, LVS against the schematic with its dummies, and the nonlinearity row on the netlist extracted with capacitance only. signoff/lahar.toml gives the multiplier its layout, so every bench of the channel simulates the extracted multiplier with the other cells as schematics.
 
-The planted faults are patches that the fault check applies to a copy. tests/faults/strapped_copy_drain.patch moves the drain of M4 in the layout script from OP to ON, and tests/faults/crossed_copy_drains.patch crosses the drains of M4 and M5 in the schematic. LVS catches both. tests/faults/lowpass_r4_segment.patch starts the third R4 segment of the lowpass on the wrong node, so R4 falls to 1.5 MOhm. The lowpass pole row catches it, and the model bench prints the same pole.
+The planted faults are patches that the fault check applies to a copy. tests/faults/strapped_copy_drain.patch moves the drain of M4 in the layout script from OP to ON, and tests/faults/crossed_copy_drains.patch crosses the drains of M4 and M5 in the schematic. LVS catches both. tests/faults/lowpass_r4_segment.patch starts the third R4 segment of the lowpass on the wrong node, so R4 falls to 1.5 MOhm. Two fault entries plant it: the lowpass pole row catches it on the transistors, and the project row model_lowpass_corner catches it on the model's own corner from its beat run, a figure measured by running the model.
 
 ## Benches
 
@@ -174,22 +174,39 @@ The CPU times below are those that the benches printed in the full signoff run n
 | rejection | deck, 5 transients (zero, 10 kHz at 0 and 90 degrees, 30 kHz at 0 and 90 degrees) | 3 corners | 36.6 to 92.2 s, the 30 kHz runs the longest |
 | offset | deck, 2 transients (zero and 45 degrees) | 20 mismatch samples at tt | 34.2 to 52.8 s |
 | linearity | deck, 17 x 17 dc grid with the margins | 8 points at each corner | no transient |
-| noise | deck, .noise at 10 kHz on OUT and on OUTQ, and the density | 3 corners | no transient |
+| noise | deck, .noise at 10 kHz on OUT and on OUTQ, the density, and the output density of each path from 1 Hz to 10 kHz with both carriers at rest | 3 corners | no transient |
 | loop_preamp, loop_preamp_cm | Tcl command, Tian's double injection | 3 corners, loop_preamp also at 1 and 2.5 kOhm per side | no transient |
 | loop_lowpass | Tcl command, both lowpass loops | 3 corners | no transient |
 | loop_multiplier | Tcl command, 4 loops at 5 grid points | 3 corners | no transient |
 | loop_vrefo | Tcl command, follower loop with 100 kOhm and 2 pF on VREFO | 3 corners, also with IBIAS 5 % low and high | no transient |
 | vrefo_load | deck, 2 transients without and with 100 kOhm on VREFO | 3 corners, also with IBIAS 5 % low | 39.4 to 51.2 s |
-| lowpass | deck, ac from the lowpass inputs to OUT less VREFO | 3 corners | no transient |
-| model | Tcl command, preamp, noise, multiplier grid and lowpass block runs, the model and 2 channel transients | 3 corners | 41.2 to 45.8 s |
+| lowpass | deck, ac from each lowpass's inputs to OUT or OUTQ less VREFO, and their operating points | 3 corners | no transient |
+| model | Tcl command, preamp, noise, multiplier grids and lowpass block runs, the model of both paths, and 5 channel transients (±20 mV in phase, ±20 mV at 90 degrees, zero input) | 3 corners | MODEL_CPU |
 
-The measurement scripts in scripts/ are Tcl: measure.tcl holds the bench constants, the cycle average, ripple, k·x·y fit, rejection, phase margin and crossover, the typical-corner header and the ngspice log check, and runs.tcl the parallel runs of `make crossings`, `make tables` and `make plots`, with their names and figure reading. measure.tcl also holds the multiplier fit of the model bench, the lowpass response, the level crossing and the flat span of the input range sweep. The tests in tests/ feed them signals with known answers, swapped inputs and broken files, and run the loop script on a textbook loop through ngspice. tests/rules.test writes small GDS cases with known answers from tests/cases/rules/writer.tcl into build/tests/rules, one on each side of every bound of the layout rules below.
+The measurement scripts in scripts/ are Tcl: measure.tcl holds the bench constants, the cycle average, ripple, k·x·y fit, rejection, phase margin and crossover, the typical-corner header and the ngspice log check, and runs.tcl the parallel runs of `make crossings`, `make tables` and `make plots`, with their names and figure reading. measure.tcl also holds the fits of the model bench (the multiplier's terms from its grid, white and flicker noise from a density, the preamp's gain and pole from its response at one frequency), the gain from two runs of opposite sign, the lowpass response, the level crossing and the flat span of the input range sweep. The tests in tests/ feed them signals with known answers, swapped inputs and broken files, and run the loop script on a textbook loop through ngspice. tests/rules.test writes small GDS cases with known answers from tests/cases/rules/writer.tcl into build/tests/rules, one on each side of every bound of the layout rules below.
 
 ## Model
 
-The real-number model in model/lahar.sv has one SystemVerilog module for each block, and runs in Icarus Verilog 13. Icarus takes real ports, plusargs read at run time and $dist_normal with an integer seed, and it needs no C++ build step. The preamp is a gain with one pole and white input noise from a fixed seed. That noise is the whole channel's input noise density, because the multiplier and lowpass of the model are noiseless. The multiplier applies its gain, an offset at each port and at the output, and a third-order term at each port. The lowpass is a gain with one pole about VREFO. The model has the in-phase path only, and the quadrature path is not modelled yet. You give the model its parameters in a plain file of `name = value` lines in SI units, which scripts/model.tcl checks before it builds and runs the testbench (model/bench.sv). The testbench drives the same bridge and reference as the transistor benches, with the constants of benches/sources.sp.
+The real-number model in model/lahar.sv has one SystemVerilog module for each block, and runs in Icarus Verilog 13. Icarus takes real ports, plusargs read at run time and $dist_normal with an integer seed, and it needs no C++ build step. It models both paths: INP, INN, REFP, REFN, REFQP and REFQN in, OUT, OUTQ and VREFO out. Each noise sits where it arises:
 
-The model bench (scripts/agreement.tcl) takes the parameters at each corner from block runs: the preamp's gain and lag at 10 kHz in place in the channel (benches/preamp.sp), the channel's input noise density at 10 kHz (benches/noise.sp), a fit of the multiplier's DC grid with the lowpass as load (benches/linearity.sp), and the lowpass gain and pole from its own inputs (benches/lowpass.sp). It then runs the model and the transistor channel on ±20 mV in phase and prints gain_error_pct.
+- The preamp is a gain with one pole and an output offset, with its own white input noise density, which the reference mixes to DC.
+- Each multiplier, one on REF and one on REFQ with parameters of its own, applies its gain, an offset at each port and at the output, a third-order term at each port and the even-order terms x², y², x²y and xy². It samples its reference on the tick that updates x, so both ports stand for the same input step.
+- Each lowpass is a gain with one pole about VREFO, with an input offset, a white density and a flicker term at its input. The flicker term has the density flicker²/f^exponent and comes from thirteen seeded first-order sections two a decade from 0.1 Hz to 100 kHz, each started in its stationary spread. Each noise source draws from a stream of its own.
+
+You give the model its parameters in a plain file of `name = value` lines in SI units, which scripts/model.tcl checks before it builds and runs the testbench (model/bench.sv). The testbench drives the same bridge and carriers as the transistor benches, with the constants of benches/sources.sp, and records OUT and OUTQ less VREFO. Mismatch offset is not modelled: the offsets are those of the schematic's operating point.
+
+The model bench (scripts/agreement.tcl) takes the parameters at each corner from block runs:
+
+| Parameters | Block run |
+|---|---|
+| preamp gain and pole from its response at 10 kHz, output offset, own input noise at 10 kHz | benches/preamp.sp, in place in the channel |
+| each multiplier's terms, from a least-squares fit of its DC grid on its own bias outputs with its lowpass as load | benches/grid.sp |
+| each lowpass's gain and pole from its own inputs, and its input offset from the operating point | benches/lowpass.sp |
+| each lowpass's white and flicker terms, fitted from 1 Hz to 1 kHz to the .noise of OUT less VREFO (OUTQ less VREFO) with both carriers at rest, referred to its input through its gain and pole | benches/noise.sp |
+
+It then runs the model and the transistor channel on ±20 mV in phase and in quadrature and at zero input, and prints gain_error_pct and gain_q_error_pct, the zero-input DC of both beside each other (model_rest_i_mv and rest_i_mv, and the same for q), and model_pole_hz, the model's lowpass corner from the beat of a 10.5 kHz input on the 10 kHz carrier against its conversion gain. The lowpass R4 fault is caught on that model figure as well as on the transistors' corner.
+
+tests/model.test pins each term of the model to a known answer on an ideal channel of 20 V/V: a 10.5 kHz input through a 1 kHz pole beats at 0.35777 V, a 20 kHz preamp pole leaves 16 V/V within 0.3 %, each third-order term alone gives 20.6 and 22.4 V/V, x and y offsets of 10 and 20 mV give -2.000 mV at zero input and 38.000 mV with a 20 mV DC input and the reference at rest (which tells the ports apart), an output offset of 1 mV gives -10.000 mV, and a flicker density of 1 uV at 1 Hz comes out as 10 uV/sqrt(f) within 10 % at 10 Hz, 100 Hz and 1 kHz.
 
 ## Crossings
 

@@ -202,4 +202,12 @@ The multiplier is drawn in Magic by layout/multiplier.tcl, with the input pairs 
 
 ## Model
 
-model/lahar.sv is a real-number SystemVerilog model of the channel for your system simulations. It runs in Icarus Verilog 13 (`iverilog -g2012`). It carries the preamp gain and pole, the channel's input noise density at the preamp input, the multiplier's gain, offsets and third-order terms at each port, and the lowpass gain and pole. You give it a parameter file of `name = value` lines. The model bench writes one for each corner from block runs, and at the three corners the model's conversion gain agrees with the transistor channel within the figure given under Performance. The model has the in-phase path only, so it gives no OUTQ yet. doc/records.md holds its long records: one second of output noise, the full linearity surface and a full-scale output spectrum.
+model/lahar.sv is a real-number SystemVerilog model of both paths of the channel for your system simulations. It runs in Icarus Verilog 13 (`iverilog -g2012`), with the pins INP, INN, REFP, REFN, REFQP, REFQN, OUT, OUTQ and VREFO. You give it a parameter file of `name = value` lines, and the model bench writes one for each corner from block runs at that corner. It carries:
+
+- the preamp's gain, pole and output offset, and its own input noise density at 10 kHz, which the reference mixes to DC;
+- each multiplier's gain, offsets at each port and at the output, third-order terms at each port and even-order terms x², y², x²y and xy², from a DC grid of that multiplier on its own bias outputs;
+- each lowpass's gain, pole and input offset, and a white density with a flicker term at its input, fitted to the transistors' output noise with both carriers at rest, which dominates OUT below a few hundred hertz.
+
+Mismatch offset is not modelled. The model's offsets are those of the schematic's operating point, and its zero-input DC agrees with the transistors' (model bench, model_rest_i_mv against rest_i_mv). The mismatch offset of the Performance table (offset bench, 20 samples) comes on top; if your system simulation needs it, add it as mult_out_offset or lowpass_offset.
+
+At the three corners the model's conversion gain agrees with the transistor channel on both paths within the figures under Performance, and its lowpass corner, taken from a beat run, lies in the same window as the transistors'. doc/records.md holds its long records at tt: ten seconds of output noise with the carriers at rest and ten with the reference running, each compared with the transistors' .noise at 10 Hz, 100 Hz and 1 kHz, the full linearity surface, a full-scale output spectrum, and a bridge signal at 30 degrees read back as magnitude and phase from one second of OUT and OUTQ. Use atan2(OUTQ − VREFO, OUT − VREFO) for the phase, as in the sign table of the quadrature section.

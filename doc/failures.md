@@ -98,6 +98,14 @@ Each note gives the failure as it was met, its cause and the fix. Figures come f
 
 **Model failure text lost.** When vvp stopped on a bad setting, the driver reported only "child process exited abnormally", because it checked the exit code before looking for the FATAL line. It now reports the FATAL line first.
 
+**x one step behind the reference.** With the quadrature path in the model, an ideal channel gave -2.51 mV on OUTQ from a full-scale in-phase input, 0.63 % of the wanted output with no circuit cause. The lowpass sampled the product on the tick that updated x with a nonblocking assignment, so the product paired x from the step before with the reference of the current step: a lag of one 100 ns step, 0.36 degrees at 10 kHz. Each multiplier now samples its reference on the same tick, and the ideal channel gives 0.0000 mV each way (tests/model.test, gain-crosstalk).
+
+**Preamp lag lost at the model step.** The magnitude and phase record read a bridge signal at 30 degrees back as 30.01 degrees, where the preamp's 3.4 MHz pole should lag it to 29.83. The recursion y = a y' + (1 - a) u follows a pole only for steps much shorter than its time constant: at 100 ns the preamp lagged 0.05 degrees at 10 kHz instead of 0.17, and at the records' 1 us step not at all. Each pole of the model now takes its bilinear form prewarped at the carrier, whose gain and phase at 10 kHz are the pole's own at any step. A 1 MHz pole now turns each path by exactly 0.01 of the other's output, and a 20 kHz pole gives 16.000 V/V (tests/model.test).
+
+**Rest noise steeper than 1/f.** The transistors' density of OUT less VREFO with both carriers at rest falls 3.75 times a decade from 1 to 10 Hz and 3.70 times from 10 to 100 Hz at tt (noise bench), that is 14 times a decade in power where a 1/f term gives 10. A white density with a 1/f term cannot meet both decades. The flicker term's exponent is fitted with its level (1.15 at tt), and the sections are weighted for that exponent.
+
+**Noise at 10 Hz from one second.** The first rest record lasted 1 s at a 1 us step, and its density from 5 to 20 Hz read 22.6 uV/rtHz against the .noise's 19.4, a miss of 16 % from five overlapping segments of 3 Hz bins. With both carriers at rest nothing runs at the carrier, so that record now takes a 10 us step for 10 s, and each figure of the records states its own spread.
+
 ## Multiplier schematic
 
 **Committed notes not reproducible.** The Python writer no longer gave the notes in the committed multiplier.sch (6.9 kOhm and 3.2 kOhm against 6.8 and 3.1). A patch backup of the writer had been committed in its place and later deleted. The Tcl writer computes each note from the sizes with the kit's width offset, head resistance and capacitor edge terms, and it reproduces the committed values.
