@@ -119,7 +119,7 @@ proc records::linearity {image params folder} {
             set amplitude [expr {$amplitude_scale * (2.0 * $i / ($points - 1) - 1)}]
             set settings [dict merge $model::quiet [dict create amp $amplitude vref [expr {$reference / 2}]]]
             lappend rows [list $amplitude $reference \
-                [model::dc $image $params $folder linearity_${i}_$j $settings]]
+                [dict get [model::dc $image $params $folder linearity_${i}_$j $settings] i]]
         }
     }
     return [surface $rows $amplitude_scale $reference_scale]
@@ -167,7 +167,6 @@ proc records::gains {image params folder} {
         dict set gains $path [model::channel_gain $image $params $folder {} $path]
         dict set gains ${path}_long [model::channel_gain $image $params $folder [list step $long_step] $path]
     }
-    dict set gains rest [model::dc $image $params $folder rest [dict merge $model::quiet {amp 0}]]
     foreach path {i q} {
         puts [format "gain_%s_vv = %.4f" $path [dict get $gains $path]]
     }

@@ -295,6 +295,16 @@ test surface-deviations {the table places the bump at its own point} -body {
     list [format %.4f [lindex $deviations end 2]] [format %.4f [lindex $deviations 0 2]]
 } -result {0.9396 -0.0599}
 
+test surface-model {a 3 by 3 grid of the ideal channel fits k = (-10)(-10)/2 = 50 per volt with no deviation} -setup {
+    set points $records::points
+    set records::points 3
+} -body {
+    set surface [records::linearity $image $ideal $folder]
+    list [format %.3f [dict get $surface k]] [format %.3f [dict get $surface nonlinearity]]
+} -cleanup {
+    set records::points $points
+} -result {50.000 0.000}
+
 # Spectral figures
 test amplitude-harmonic {a 20 kHz ripple of 39 mV over whole carrier cycles} -body {
     set rows {}
