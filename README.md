@@ -15,7 +15,7 @@ The datasheet, doc/datasheet.md, is the guide for using the channel. It gives th
 
 ## Results
 
-Every figure below comes from the run that `make check` made in a clean clone of commit 354d398, with an empty HOME: `signoff run signoff/lahar.toml` and `signoff run signoff/multiplier.toml` both ended in SIGNOFF PASS, and the check ended with 218 passed, 0 failed. In the channel's configuration the multiplier is its layout, extracted with capacitance only, and the bias cell, ota_fd, ota_se and the follower are schematics with estimated wire loads. Those rows say "extracted multiplier". The multiplier configuration simulates the extracted multiplier with schematic bias and lowpass cells around it. The model's agreement row compares the real-number model, with parameters from block runs at the same corner, against the transistor channel with the extracted multiplier. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, slow passives) and fast_hot (ff, 3.6 V, 105 C, fast passives). IBIAS is the V/R current of the benches. The same check on a clean clone of commit 99be888, which changes the benches only in naming the input phases once and the scripts in reading figures, also ended in two SIGNOFF PASS lines with 219 passed, 0 failed, and gave every figure below again to the last digit except the CPU times, which ran up to 238 s a run because `make plots` ran beside it. A third check, on commit e920650 after the record scripts were tidied, passed alike in 24 minutes with the same figures. Project rows are the project's own, in signoff/lahar.toml, and the quadrature path has only project rows.
+Every figure below comes from the run that `make check` made in a clean clone of commit 354d398, with an empty HOME: `signoff run signoff/lahar.toml` and `signoff run signoff/multiplier.toml` both ended in SIGNOFF PASS, and the check ended with 218 passed, 0 failed. In the channel's configuration the multiplier is its layout, extracted with capacitance only, and the bias cell, ota_fd, ota_se and the follower are schematics with estimated wire loads. Those rows say "extracted multiplier". The multiplier configuration simulates the extracted multiplier with schematic bias and lowpass cells around it. The model's agreement row compares the real-number model, with parameters from block runs at the same corner, against the transistor channel with the extracted multiplier. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, slow passives) and fast_hot (ff, 3.6 V, 105 C, fast passives). IBIAS is the V/R current of the benches. The same check on a clean clone of commit 99be888, which changes the benches only in naming the input phases once and the scripts in reading figures, also ended in two SIGNOFF PASS lines with 219 passed, 0 failed, and gave every figure below again to the last digit except the CPU times, which ran up to 238 s a run because `make plots` ran beside it. A third check, on commit e920650 after the record scripts were tidied, passed alike in 24 minutes with the same figures. The check on a clean clone of commit 658e9c9, which carries the quadrature path in the model and adds the model's rows, ended in two SIGNOFF PASS lines with 250 passed, 0 failed, in 44 minutes with `make records` and a bias-cell run beside it, and gave every figure of the earlier run again except the CPU times (up to 98.3 s a run). The model rows below come from it. Project rows are the project's own, in signoff/lahar.toml, and the quadrature path has only project rows.
 
 | Row | Limit | Worst figure | Worst corner or point | From | Bench |
 |---|---|---|---|---|---|
@@ -35,6 +35,9 @@ Every figure below comes from the run that `make check` made in a clean clone of
 | Phase margin, multiplier regulator loops (least of 20 loops at 5 grid points) | at least 55 deg | 60.0 deg | fast_hot | extracted multiplier | loop_multiplier |
 | Phase margin, VREFO follower loop | at least 55 deg | 75.3 deg | fast_hot | extracted multiplier | loop_vrefo |
 | Model conversion gain against the transistor channel | at most 5 % | 2.37 % (2.24 % at tt) | slow_cold | model against extracted multiplier | model |
+| Model conversion gain of the quadrature path against the transistor channel (project row, run of 658e9c9) | at most 5 % | 2.37 % (2.24 % at tt) | slow_cold | model against extracted multiplier | model |
+| Lowpass corner of the model from a beat run (project row, run of 658e9c9) | 700 to 1300 Hz | 837.9 to 1217.5 Hz | slow_cold, fast_hot | model, parameters from extracted multiplier runs | model |
+| Zero-input DC of OUT less VREFO, model beside transistors (printed, run of 658e9c9) | none | -6.91 mV and -6.96 mV at tt, -10.66 and -10.71 mV at fast_hot | all three | model and extracted multiplier | model |
 | Quadrature conversion gain at typical (project row) | 36 to 44 V/V | 38.76 V/V | tt | extracted multiplier | channel |
 | OUT from a 90 degree input against the wanted OUTQ (project row) | at most 1 % | 0.54 % | fast_hot | extracted multiplier | channel |
 | OUTQ from a 0 degree input against the wanted OUT (project row) | at most 1 % | 0.54 % | fast_hot | extracted multiplier | channel |
@@ -121,7 +124,7 @@ These targets are not part of `make check`:
 | OUTQ | output | DC output, VREFO + 40 V/V times the quadrature bridge amplitude, drives 2 pF |
 | VREFO | output | output reference, VDD/2 from a filtered 2 x 100 kOhm divider buffered by a unity follower, drives 2 pF and 100 kOhm |
 
-IBIAS must track the rppd film. With a fixed 10 uA the levels move with the sheet resistance, and doc/conditions.md gives the gain and nonlinearity for a fixed 9, 10 and 11 uA. The conversion gain also depends on the bridge's own source resistance, since the preamp gain is R2/(R1 + Rs), and OUT and VREFO ring with loads above their specified 2 pF. doc/conditions.md gives both.
+IBIAS must track the rppd film. With a fixed 10 uA the levels move with the sheet resistance, and doc/conditions.md gives the gain and nonlinearity for a fixed 9, 10 and 11 uA. The conversion gain also depends on the bridge's own source resistance, since the preamp gain is R2/(R1 + Rs), which doc/conditions.md gives too, and OUT and VREFO ring with loads above their specified 2 pF, which doc/margins.md gives.
 
 ## Cells
 
@@ -181,7 +184,7 @@ The CPU times below are those that the benches printed in the full signoff run n
 | loop_vrefo | Tcl command, follower loop with 100 kOhm and 2 pF on VREFO | 3 corners, also with IBIAS 5 % low and high | no transient |
 | vrefo_load | deck, 2 transients without and with 100 kOhm on VREFO | 3 corners, also with IBIAS 5 % low | 39.4 to 51.2 s |
 | lowpass | deck, ac from each lowpass's inputs to OUT or OUTQ less VREFO, and their operating points | 3 corners | no transient |
-| model | Tcl command, preamp, noise, multiplier grids and lowpass block runs, the model of both paths, and 5 channel transients (±20 mV in phase, ±20 mV at 90 degrees, zero input) | 3 corners | MODEL_CPU |
+| model | Tcl command, preamp, noise, multiplier grids and lowpass block runs, the model of both paths, and 5 channel transients (±20 mV in phase, ±20 mV at 90 degrees, zero input) | 3 corners | 41.8 to 55.0 s |
 
 The measurement scripts in scripts/ are Tcl: measure.tcl holds the bench constants, the cycle average, ripple, k·x·y fit, rejection, phase margin and crossover, the typical-corner header and the ngspice log check, and runs.tcl the parallel runs of `make crossings`, `make tables` and `make plots`, with their names and figure reading. measure.tcl also holds the fits of the model bench (the multiplier's terms from its grid, white and flicker noise from a density, the preamp's gain and pole from its response at one frequency), the gain from two runs of opposite sign, the lowpass response, the level crossing and the flat span of the input range sweep. The tests in tests/ feed them signals with known answers, swapped inputs and broken files, and run the loop script on a textbook loop through ngspice. tests/rules.test writes small GDS cases with known answers from tests/cases/rules/writer.tcl into build/tests/rules, one on each side of every bound of the layout rules below.
 
@@ -210,7 +213,7 @@ tests/model.test pins each term of the model to a known answer on an ideal chann
 
 ## Crossings
 
-The locked corners leave out the crossings of the specification's ranges. crossings/lahar.toml includes the channel configuration and adds six corners: ss and ff at 3.0 V with typical passives at -40 C and 105 C respectively, ff with slow passives at -40 C, ss with fast passives at 105 C, and tt at -40 C and 105 C at 3.0 V. `make crossings` runs the linearity (with its margins), loop_multiplier, loop_preamp (also with 1 and 2.5 kOhm per side), loop_preamp_cm, loop_lowpass, loop_vrefo and noise benches once at each of them, outside CI, and writes doc/crossings.md. In its run at commit b2c6895 every row was met at every crossing, and the preamp's differential loop kept at least 71.6 degrees with 2.5 kOhm per side (ss_hot_bcs). Only the stretch row noise_stretch, which gates nothing, was missed at ss_hot_bcs (26.56 nV/rtHz) and tt_hot_low (25.31 nV/rtHz), against 26.2 nV/rtHz at ss_hot_bcs in the crossing run of 1b82475 before the quadrature path. `make tables` writes doc/conditions.md: the gain against the bridge source resistance, the gain and nonlinearity with a fixed IBIAS, and the lowpass and follower margins with 10 and 20 pF. The file is still the record of commit 31e446d, from before the quadrature path and the current cuts, because the channel bench's excitation-first run stops at the fixed 9 uA point at slow_cold (signoff/pending, latch_fixed_ibias).
+The locked corners leave out the crossings of the specification's ranges. crossings/lahar.toml includes the channel configuration and adds six corners: ss and ff at 3.0 V with typical passives at -40 C and 105 C respectively, ff with slow passives at -40 C, ss with fast passives at 105 C, and tt at -40 C and 105 C at 3.0 V. `make crossings` runs the linearity (with its margins), loop_multiplier, loop_preamp (also with 1 and 2.5 kOhm per side), loop_preamp_cm, loop_lowpass, loop_vrefo and noise benches once at each of them, outside CI, and writes doc/crossings.md. In its run at commit b2c6895 every row was met at every crossing, and the preamp's differential loop kept at least 71.6 degrees with 2.5 kOhm per side (ss_hot_bcs). Only the stretch row noise_stretch, which gates nothing, was missed at ss_hot_bcs (26.56 nV/rtHz) and tt_hot_low (25.31 nV/rtHz), against 26.2 nV/rtHz at ss_hot_bcs in the crossing run of 1b82475 before the quadrature path. `make tables` writes doc/conditions.md: the gain against the bridge source resistance, and the gain and nonlinearity with a fixed IBIAS. The lowpass and follower margins against load, from 2 to 50 pF at the three corners, are run once, by `make plots`, which draws them and writes doc/margins.md. The file is still the record of commit 31e446d, from before the quadrature path and the current cuts, because the channel bench's excitation-first run stops at the fixed 9 uA point at slow_cold (signoff/pending, latch_fixed_ibias).
 
 ## Layout rules
 
@@ -241,4 +244,4 @@ The exit status is 0 when every rule is met and 1 on any violation. It is 2 when
 
 ## Open items
 
-signoff/pending lists what is not met, with the reason, and `make check` prints it at the end of every run. Three items are left. The transient runs take more than the plan's 40 s of one core (stretch row run_cpu, which gates nothing), because each run simulates about 60 % more devices with both paths, and the 2 us step is the largest that keeps the 2f ripple within 2 % of a 1 us run. With a fixed 9 uA into IBIAS at slow_cold, outside the V/R IBIAS of the specification, the run with the excitation up before VDD stops on the bench's ideal current source (latch_fixed_ibias), and so doc/conditions.md cannot yet be written again (tables). The review items that later steps of the plan take up (the model repairs, the drawn ota_fd, ota_se, follower and bias cells, and the layout repairs of the multiplier) are marked open in doc/design_review.rst.
+signoff/pending lists what is not met, with the reason, and `make check` prints it at the end of every run. Three items are left. The transient runs take more than the plan's 40 s of one core (stretch row run_cpu, which gates nothing), because each run simulates about 60 % more devices with both paths, and the 2 us step is the largest that keeps the 2f ripple within 2 % of a 1 us run. With a fixed 9 uA into IBIAS at slow_cold, outside the V/R IBIAS of the specification, the run with the excitation up before VDD stops on the bench's ideal current source (latch_fixed_ibias), and so doc/conditions.md cannot yet be written again (tables). The review items that later steps of the plan take up (the modes, the drawn ota_fd, ota_se, follower and bias cells, and the layout repairs of the multiplier) are marked open in doc/design_review.rst.

@@ -123,6 +123,9 @@ Every figure comes from the `make check` run on a clean clone of commit 354d398,
 | 2f ripple on VREFO, peak to peak | at most 1 mV | 0.030 mV | 0.034 mV | slow_cold | schematic, extracted multiplier | vrefo_load |
 | Gain with the rppd and rhigh films skewed apart, against typical | 0.7 to 1.3 | 1.253 and 0.780 at 27 C | 1.270 and 0.769 | tt, -40 C, 3.0 V | schematic, extracted multiplier | gain_skew |
 | Model conversion gain against the transistors | at most 5 % | 2.24 % | 2.37 % | slow_cold | model against the schematic with extracted multiplier | model |
+| The same on the quadrature path (run of 658e9c9) | at most 5 % | 2.24 % | 2.37 % | slow_cold | model against the schematic with extracted multiplier | model |
+| Lowpass corner of the model from a beat run (run of 658e9c9) | 700 to 1300 Hz | 1003 Hz | 1217 Hz | fast_hot | model | model |
+| Zero-input DC of OUT less VREFO, model and transistors (run of 658e9c9) | reported | -6.91 and -6.96 mV | -10.66 and -10.71 mV | fast_hot | model and schematic with extracted multiplier | model |
 
 The margins of the multiplier's devices over its grid, its DRC and LVS, and the planted faults are listed with the same run in the README. The multiplier cell measures 54,384 um² with 1123 fF of extracted wiring.
 
@@ -168,7 +171,7 @@ The input-referred noise density of the channel from 1 kHz to 100 kHz, bridge ex
 
 ![Loop margins against load](plots/margins.png)
 
-The phase margins of the lowpass loop against the load on OUT and of the follower loop against the load on VREFO, at tt and fast_hot (loop_lowpass and loop_vrefo benches). With the output stage of ota_se cut to 7.5 uA, the lowpass loop is now the weaker one. It keeps 55 degrees up to 5 pF at fast_hot (57.5 degrees) and up to 10 pF at tt (60.7 degrees), and the follower keeps 65.4 degrees at 5 pF at fast_hot, so keep each load on OUT, OUTQ and VREFO at or below 5 pF, probes included.
+The phase margins of the lowpass loop against the load on OUT and of the follower loop against the load on VREFO, at tt and fast_hot (loop_lowpass and loop_vrefo benches). doc/margins.md gives them at all three corners, from the `make plots` run of commit 66340d8. With the output stage of ota_se cut to 7.5 uA, the lowpass loop is now the weaker one. It keeps 55 degrees up to 5 pF at fast_hot (57.5 degrees) and up to 10 pF at tt (60.7 degrees), and the follower keeps 65.4 degrees at 5 pF at fast_hot, so keep each load on OUT, OUTQ and VREFO at or below 5 pF, probes included.
 
 ![Input range](plots/input_range.png)
 
