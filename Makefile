@@ -75,6 +75,7 @@ build/spice/%.spice: xschem/%.sch
 # Print a leaf schematic as SVG with xschem, then render it to a small PNG
 SCHEMATIC_WIDTH ?= 1000
 doc/schematic_multiplier.png: SCHEMATIC_WIDTH = 3200
+doc/schematic_bias.png: SCHEMATIC_WIDTH = 2400
 doc/schematic_%.png: xschem/%.sch scripts/schematic.tcl
 	@mkdir -p build/schematics $(XSCHEM_HOME)/.xschem
 	rm -f build/schematics/$*.svg build/schematics/$*.png

@@ -4,8 +4,8 @@ multiplier dc grids of both paths, for the model
 
 * supply and bias
 vdd vdd 0 {vdd}
-xbias vdd 0 ibias ibpre ibmul iblpf ibref ibmulq iblpfq vcmi vda refcm vmid bias
-xbuf vdd 0 vmid vrefo vrefo ibref follower
+xbias vdd 0 ibias ibpre ibmul iblpf ibref ibmulq iblpfq vcmi vda refcm vmid en enq off offq onq bias
+xbuf vdd 0 vmid vrefo vrefo ibref off follower
 rpre vdd ibpre 100k
 
 * ports about VCMI and REFCM, 100 Ohm sources, one Y for both multipliers
@@ -23,8 +23,8 @@ ryn yns yn 100
 * each multiplier loaded by its lowpass
 xmul vdd 0 xp xn yp yn op on vda ibmul multiplier
 xmulq vdd 0 xp xn yp yn oqp oqn vda ibmulq multiplier
-xlpf vdd 0 op on out vrefo iblpf lowpass
-xlpfq vdd 0 oqp oqn outq vrefo iblpfq lowpass
+xlpf vdd 0 op on out vrefo iblpf off lowpass
+xlpfq vdd 0 oqp oqn outq vrefo iblpfq offq lowpass
 cload out 0 {cload}
 cloadq outq 0 {cload}
 cvrefo vrefo 0 {cload}

@@ -5,8 +5,8 @@ multiplier regulator loops
 * supply and bias
 vdd vdd 0 {vdd}
 .include sources.sp
-xbias vdd 0 ibias ibpre ibmul iblpf ibref ibmulq iblpfq vcmi vda refcm vmid bias
-xbuf vdd 0 vmid vrefo vrefo ibref follower
+xbias vdd 0 ibias ibpre ibmul iblpf ibref ibmulq iblpfq vcmi vda refcm vmid en enq off offq onq bias
+xbuf vdd 0 vmid vrefo vrefo ibref off follower
 rpre vdd ibpre 100k
 rmulq vdd ibmulq 100k
 rlpfq vdd iblpfq 100k
@@ -23,6 +23,6 @@ ryn yns yn 100
 
 * multiplier loaded by the lowpass
 xdut vdd 0 xp xn yp yn op on vda ibmul multiplier
-xlpf vdd 0 op on out vrefo iblpf lowpass
+xlpf vdd 0 op on out vrefo iblpf off lowpass
 cload out 0 {cload}
 .end

@@ -18,7 +18,7 @@ rrefn refcm refn {rcarrier}
 rrefqp refcm refqp {rcarrier}
 rrefqn refcm refqn {rcarrier}
 
-xdut vdd 0 inp inn refp refn refqp refqn refcm ibias out outq vrefo lahar
+xdut vdd 0 inp inn refp refn refqp refqn refcm ibias out outq vrefo en enq lahar
 cload out 0 {cload}
 cloadq outq 0 {cload}
 .end

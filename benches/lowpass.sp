@@ -4,8 +4,8 @@ lowpass gain, pole and offset of both paths
 
 * supply and bias
 vdd vdd 0 {vdd}
-xbias vdd 0 ibias ibpre ibmul iblpf ibref ibmulq iblpfq vcmi vda refcm vmid bias
-xbuf vdd 0 vmid vrefo vrefo ibref follower
+xbias vdd 0 ibias ibpre ibmul iblpf ibref ibmulq iblpfq vcmi vda refcm vmid en enq off offq onq bias
+xbuf vdd 0 vmid vrefo vrefo ibref off follower
 rpre vdd ibpre 100k
 
 * multipliers as the sources, X driven about VCMI, Y held at its peak
@@ -22,8 +22,8 @@ xmul vdd 0 xp xn yp yn op on vda ibmul multiplier
 xmulq vdd 0 xp xn yp yn oqp oqn vda ibmulq multiplier
 
 * lowpass filters and their converter loads
-xdut vdd 0 op on out vrefo iblpf lowpass
-xdutq vdd 0 oqp oqn outq vrefo iblpfq lowpass
+xdut vdd 0 op on out vrefo iblpf off lowpass
+xdutq vdd 0 oqp oqn outq vrefo iblpfq offq lowpass
 cload out 0 {cload}
 cloadq outq 0 {cload}
 cvrefo vrefo 0 {cload}

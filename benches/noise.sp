@@ -25,7 +25,7 @@ vrefqn refqns refcm dc {-carrier_q*vref}
 rrefqp refqps refqp {rcarrier}
 rrefqn refqns refqn {rcarrier}
 
-xdut vdd 0 inp inn refp refn refqp refqn refcm ibias out outq vrefo lahar
+xdut vdd 0 inp inn refp refn refqp refqn refcm ibias out outq vrefo en enq lahar
 cload out 0 {cload}
 cloadq outq 0 {cload}
 

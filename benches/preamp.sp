@@ -25,7 +25,7 @@ rrefqp refcm refqp {rcarrier}
 rrefqn refcm refqn {rcarrier}
 
 * channel, both multipliers loading the preamp as in use
-xdut vdd 0 inp inn refp refn refqp refqn refcm ibias out outq vrefo lahar
+xdut vdd 0 inp inn refp refn refqp refqn refcm ibias out outq vrefo en enq lahar
 cload out 0 {cload}
 cloadq outq 0 {cload}
 cvrefo vrefo 0 {cload}

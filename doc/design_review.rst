@@ -155,3 +155,23 @@ The signed-off channel was read by three reviewers (netlists and waveforms with 
      - The lowpass pole cannot fail on ota_se, because it is set by the passives alone.
      - open, for the step in which every leaf cell is drawn (the drawn ota_se's own rows are its loop margins)
      - open
+   * - R29
+     - An amplifier turned off by its bias alone still sinks through its output device.
+     - ota_fd, ota_se and the follower clamp each output-stage gate to VSS with a switch on their OFF pin, and the bias cell pulls every PMOS bias line to VDD. The OUTQ park switch ramps over about 2 us, because the clamp pulls OUTQ through the Miller capacitor.
+     - project rows off_sources, toggle_kick and toggle_shift (modes bench at 0 and -135 degrees, VREFO printed with OUT), and the fault quadrature_clamp_on_off
+   * - R30
+     - A shunt to VSS keeps the IBIAS generator's 10 uA flowing.
+     - The bench gates its generator, current and 10 MOhm, with EN, and the datasheet puts the generator in the channel's power-down domain. The off row counts the IBIAS pin.
+     - project rows off_current and off_current_hot
+   * - R31
+     - The pin pulls were in no budget.
+     - Long-channel pulls of at most 0.225 uA at 3.6 V, the ENQ pull-up off while EN is low and ENQ gated with EN by a NAND.
+     - project rows off_current (ENQ high, low and open) and supply_q_off, and the locked supply_current row
+   * - R32
+     - A 40-cycle average cannot see a toggle kick.
+     - The worst single-cycle mean over the 20 cycles after each ENQ edge is judged beside the 40-cycle mean, and the wake-up and quadrature recovery are judged against always-on runs.
+     - project rows toggle_kick, toggle_shift, wake and q_recovery
+   * - R33
+     - With the quadrature path off, the REFQ resistors still load REFCM.
+     - A series switch between each REFQ resistor and REFCM opens with ENQ low.
+     - project row q_off_gain (REFQ open, at VSS and at VDD)

@@ -60,6 +60,7 @@ endmodule
 module preamp (
     input real inp,
     input real inn,
+    input logic run,
     input logic tick,
     output real x
 );
@@ -79,7 +80,7 @@ module preamp (
     end
 
     always @(posedge tick) begin
-        drive = gain * (inp - inn + sigma * noise.normal()) + offset;
+        drive = run ? gain * (inp - inn + sigma * noise.normal()) + offset : 0.0;
         x <= ((r - 1.0) * x + drive + last) / (r + 1.0);
         last = drive;
     end
@@ -128,6 +129,8 @@ endmodule
 
 // out = vref + gain (product + offset + e_w + e_f), through one pole in its bilinear form
 //
+// While the path is off, its level rests at zero and out is parked on vref.
+//
 // e_w is white, and e_f has the density flicker^2 / f^exponent, made as the sum
 // of first-order sections two a decade. Section k, with pole p_k, carries
 // A p_k^-exponent below its pole, and the sum over sections a ratio r apart
@@ -136,6 +139,7 @@ endmodule
 module lowpass #(parameter name = "lowpass", parameter integer stream = 1) (
     input real product,
     input real vref,
+    input logic run,
     input logic tick,
     output real out
 );
@@ -185,12 +189,39 @@ module lowpass #(parameter name = "lowpass", parameter integer stream = 1) (
                 drift += section[n];
             end
         drive = gain * (product + offset + drift + (sigma == 0.0 ? 0.0 : sigma * noise.normal()));
-        level <= ((r - 1.0) * level + drive + last) / (r + 1.0);
+        if (!run) begin
+            drive = 0.0;
+            level <= 0.0;
+        end else
+            level <= ((r - 1.0) * level + drive + last) / (r + 1.0);
         last = drive;
     end
 
     always @*
-        out = vref + level;
+        out = run ? vref + level : vref;
+endmodule
+
+// Follow an enable a delay after it rises, and drop at once when it falls
+module wake #(parameter name = "wake_s") (
+    input logic enable,
+    output logic awake
+);
+    import lahar_settings::*;
+
+    real delay;
+
+    initial begin
+        delay = setting(name);
+        awake = 1'b0;
+    end
+
+    always @(posedge enable) begin
+        #(delay);
+        awake = enable;
+    end
+
+    always @(negedge enable)
+        awake = 1'b0;
 endmodule
 
 module lahar (
@@ -200,20 +231,34 @@ module lahar (
     input real REFN,
     input real REFQP,
     input real REFQN,
+    input logic EN,
+    input logic ENQ,
     output real OUT,
     output real OUTQ,
     output real VREFO
 );
     import lahar_settings::*;
 
-    real x, product, product_q, step;
+    real x, product, product_q, step, vrefo;
     logic tick = 1'b0;
+    logic awake, awake_q, run_q;
 
-    preamp preamp (.inp(INP), .inn(INN), .tick(tick), .x(x));
+    preamp preamp (.inp(INP), .inn(INN), .run(awake), .tick(tick), .x(x));
     multiplier #(.name("mult")) multiplier (.x(x), .refp(REFP), .refn(REFN), .tick(tick), .product(product));
     multiplier #(.name("multq")) multiplier_q (.x(x), .refp(REFQP), .refn(REFQN), .tick(tick), .product(product_q));
-    lowpass #(.name("lowpass"), .stream(1)) lowpass (.product(product), .vref(VREFO), .tick(tick), .out(OUT));
-    lowpass #(.name("lowpassq"), .stream(2)) lowpass_q (.product(product_q), .vref(VREFO), .tick(tick), .out(OUTQ));
+    lowpass #(.name("lowpass"), .stream(1)) lowpass (.product(product), .vref(VREFO), .run(awake), .tick(tick), .out(OUT));
+    lowpass #(.name("lowpassq"), .stream(2)) lowpass_q (.product(product_q), .vref(VREFO), .run(awake_q), .tick(tick), .out(OUTQ));
+
+    // Wake each path a start-up delay after its enable rises
+    //
+    // The delays stand for the bias start-up. EN low holds every output at VSS,
+    // and ENQ low parks OUTQ on VREFO.
+    assign run_q = EN && ENQ;
+    wake #(.name("wake_s")) wake_channel (.enable(EN), .awake(awake));
+    wake #(.name("wake_q_s")) wake_quadrature (.enable(run_q), .awake(awake_q));
+
+    always @*
+        VREFO = awake ? vrefo : 0.0;
 
     // Tick halfway between the bench's input steps
     //
@@ -222,7 +267,7 @@ module lahar (
     // and the testbench can change the inputs and read OUT on whole steps
     // without a race.
     initial begin
-        VREFO = setting("vrefo");
+        vrefo = setting("vrefo");
         step = setting("step");
         if (step <= 0.0)
             $fatal(1, "step of %g s, a positive one wanted", step);

@@ -66,6 +66,18 @@ foreach {block suffix} {lowpass "" lowpassq _q} {
     dict set parameters ${block}_flicker_exponent [dict get $fit exponent]
 }
 
+# Bias start from EN rising, VDD up, for both paths' wake delays
+#
+# The same mirrors start both paths, so the quadrature path takes the same
+# delay after ENQ rises.
+set wake_at [measure::stimulus wake_at]
+set traces [deck::channel_runs $folder wake $header $netlist [list wake [list en_level 0 en_rise $wake_at]]]
+set period [measure::period]
+set vrefo_on [measure::cycle_mean [dict get $traces wake vrefo] $period $measure::cycles]
+set wake_delay [expr {[measure::rises_to [dict get $traces wake vrefo] $wake_at [expr {0.99 * $vrefo_on}]] - $wake_at}]
+dict set parameters wake_s $wake_delay
+dict set parameters wake_q_s $wake_delay
+
 # Write the model's parameters
 set path [file join $folder model.params]
 set handle [open $path w]
@@ -82,6 +94,9 @@ set model_gain [model::channel_gain $image $params $folder]
 set model_gain_q [model::channel_gain $image $params $folder {} q]
 set model_rest [model::dc $image $params $folder rest [dict merge $model::quiet {amp 0}]]
 set model_corner [model::lowpass_corner $image $params $folder]
+set model_on [dict get [model::dc $image $params $folder on $model::quiet] i]
+set rows [model::run $image $params $folder wake [dict merge $model::quiet [list en_at $wake_at stop [measure::stimulus tstop]]]]
+set model_wake [measure::settling [measure::trace $rows 1] $period $wake_at $model_on 0.01]
 
 # Run the transistors on the same stimulus
 set lead [measure::stimulus lead]
@@ -93,6 +108,7 @@ set gain_q [measure::two_sign_gain [dict get $dc quadrature q] [dict get $dc qua
 if {$gain <= 0 || $gain_q <= 0} {
     error "the transistor channel gave no positive gain (in phase $gain, quadrature $gain_q)"
 }
+set wake [measure::settling [dict get $traces wake i] $period $wake_at [dict get $dc plus i] 0.01]
 
 puts "model parameters, as written to $path:"
 foreach name $model::names {
@@ -109,3 +125,6 @@ foreach path {i q} {
     puts [format "rest_%s_mv = %.4f" $path [expr {[dict get $dc rest $path] * 1e3}]]
 }
 puts [format "model_pole_hz = %.2f" $model_corner]
+puts [format "wake_delay_us = %.2f" [expr {$wake_delay * 1e6}]]
+puts [format "model_wake_ms = %.3f" [expr {$model_wake * 1e3}]]
+puts [format "wake_ms = %.3f" [expr {$wake * 1e3}]]

@@ -53,11 +53,11 @@ proc deck::from_bench {bench header netlist} {
     return [join $out \n]
 }
 
-# DC of OUT and OUTQ less VREFO in runs that each set some stimulus constants
+# Traces of OUT and OUTQ less VREFO, and of VREFO, in runs that each set some stimulus constants
 #
 # Runs is a list of names and settings. A constant that one run sets is set
 # in every run, to its value in the bench sources where a run does not name it.
-proc deck::channel_dc {folder name header netlist runs} {
+proc deck::channel_runs {folder name header netlist runs} {
     variable root
     set text [list "channel runs $name" $header ".include $netlist"]
     foreach level {spice/lahar.spice spice/preamp.spice spice/lowpass.spice benches/rig.sp} {
@@ -73,18 +73,27 @@ proc deck::channel_dc {folder name header netlist runs} {
             lappend text "alterparam $key=$value"
         }
         lappend text reset {tran $&tstep $&tstop 0 $&tstep} "rusage trantime" \
-            "wrdata ${name}_$run.txt v(out)-v(vrefo) v(outq)-v(vrefo)"
+            "wrdata ${name}_$run.txt v(out)-v(vrefo) v(outq)-v(vrefo) v(vrefo)"
         file delete -force [file join $folder ${name}_$run.txt]
     }
     lappend text .endc .end
     set log [write_and_simulate [file join $folder $name.sp] [join $text \n]]
     measure::print_cpu $log [lmap {run settings} $runs {string cat ${name}_$run}]
 
-    set period [measure::period]
     set result [dict create]
     foreach {run settings} $runs {
-        dict for {path trace} [measure::read_columns [file join $folder ${name}_$run.txt] {i q}] {
-            dict set result $run $path [measure::cycle_mean $trace $period $measure::cycles]
+        dict set result $run [measure::read_columns [file join $folder ${name}_$run.txt] {i q vrefo}]
+    }
+    return $result
+}
+
+# DC of OUT and OUTQ less VREFO over the last cycles of each run
+proc deck::channel_dc {folder name header netlist runs} {
+    set period [measure::period]
+    set result [dict create]
+    dict for {run traces} [channel_runs $folder $name $header $netlist $runs] {
+        foreach path {i q} {
+            dict set result $run $path [measure::cycle_mean [dict get $traces $path] $period $measure::cycles]
         }
     }
     return $result

@@ -1,7 +1,7 @@
 # Channel measurements
 
 namespace eval measure {
-    namespace export slurp printed stimulus period header_params check_log cpu_times print_cpu read_table trace read_columns cycle_mean ripple_pp fit_kxy rejection_db phase_margin crossover least typical_header solve fit_multiplier fit_flicker preamp_response two_sign_gain lowpass_response falls_through flat_span
+    namespace export slurp printed stimulus period header_params check_log cpu_times print_cpu read_table trace read_columns cycle_mean cycle_rms cycle_means rises_to settling ripple_pp fit_kxy rejection_db phase_margin crossover least typical_header solve fit_multiplier fit_flicker preamp_response two_sign_gain lowpass_response falls_through flat_span
     variable sources [file normalize [file join [file dirname [info script]] .. benches sources.sp]]
 
     # DC figures average the last half of the 80 carrier cycles
@@ -213,6 +213,64 @@ proc measure::cycle_mean {rows period cycles {stop ""}} {
         set previous $row
     }
     return [expr {$area / ($stop - $start)}]
+}
+
+# RMS over the last whole cycles before stop
+proc measure::cycle_rms {rows period cycles {stop ""}} {
+    set squares [lmap row $rows {list [lindex $row 0] [expr {[lindex $row 1] ** 2}]}]
+    return [expr {sqrt([cycle_mean $squares $period $cycles $stop])}]
+}
+
+# Mean of each whole cycle from a start time to the end of a record, as rows of cycle end and mean
+proc measure::cycle_means {rows period start} {
+    set means {}
+    set count [expr {int(([lindex $rows end 0] - $start) / $period + 1e-6)}]
+    for {set index 1} {$index <= $count} {incr index} {
+        set end [expr {$start + $index * $period}]
+        lappend means [list $end [cycle_mean $rows $period 1 $end]]
+    }
+    return $means
+}
+
+# First time from a start at which a rising trace reaches a level, between samples
+proc measure::rises_to {rows start level} {
+    set previous ""
+    foreach row $rows {
+        lassign $row time value
+        if {$time < $start} {
+            continue
+        }
+        if {$value >= $level} {
+            if {$previous eq ""} {
+                return $time
+            }
+            lassign $previous time0 value0
+            return [expr {$time0 + ($level - $value0) / ($value - $value0) * ($time - $time0)}]
+        }
+        set previous $row
+    }
+    error "the trace never reaches $level after $start s"
+}
+
+# Time from an edge until every later cycle mean stays within a share of a level
+#
+# A record whose last cycle is still outside the band has not settled, and fails.
+proc measure::settling {rows period edge level share} {
+    set means [cycle_means $rows $period $edge]
+    if {[llength $means] == 0} {
+        error "the record holds no whole cycle after the edge at $edge s"
+    }
+    set last ""
+    foreach pair $means {
+        lassign $pair end mean
+        if {abs($mean - $level) > $share * abs($level)} {
+            set last $end
+        }
+    }
+    if {$last eq [lindex $means end 0]} {
+        error "the last cycle after the edge at $edge s is still off by more than [expr {100.0 * $share}] %"
+    }
+    return [expr {$last eq "" ? 0.0 : $last - $edge}]
 }
 
 # Peak-to-peak over the same window

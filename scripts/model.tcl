@@ -7,7 +7,7 @@ namespace eval model {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 
     # Parameters of the preamp, each path's multiplier and each path's lowpass
-    variable names {preamp_gain preamp_pole_hz preamp_offset preamp_noise vrefo}
+    variable names {preamp_gain preamp_pole_hz preamp_offset preamp_noise vrefo wake_s wake_q_s}
     foreach block {mult multq} {
         foreach term {k x_offset y_offset out_offset cubic_x cubic_y xx yy xxy xyy} {
             lappend names ${block}_$term
@@ -19,6 +19,9 @@ namespace eval model {
         }
     }
     variable stimuli {vexc amp drive phase fin fref vref lead}
+
+    # Mode pins, each high from the start unless a run moves its edges
+    variable modes {en_at 0 enq_fall 1e9 enq_rise 1e9}
 
     # Settings that silence every noise source
     variable quiet {preamp_noise 0 lowpass_noise 0 lowpass_flicker 0 lowpassq_noise 0 lowpassq_flicker 0}
@@ -97,7 +100,7 @@ proc model::read_params {path} {
             error "$path: $name must be positive"
         }
     }
-    foreach name {preamp_noise lowpass_noise lowpass_flicker lowpassq_noise lowpassq_flicker} {
+    foreach name {preamp_noise lowpass_noise lowpass_flicker lowpassq_noise lowpassq_flicker wake_s wake_q_s} {
         if {[dict get $params $name] < 0} {
             error "$path: $name must not be negative"
         }
@@ -116,7 +119,7 @@ proc model::number {text} {
     return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
 }
 
-# Run one record and return its rows of time, OUT - VREFO and OUTQ - VREFO
+# Run one record and return its rows of time, OUT - VREFO, OUTQ - VREFO and VREFO
 #
 # Settings override a stimulus constant or a parameter by its name, and set
 # the record with start, stop, every (steps between samples), step and seed.
@@ -126,9 +129,10 @@ proc model::run {image params folder name {settings {}}} {
     variable step
     variable every
     variable seed
+    variable modes
 
     # Merge the settings over the defaults
-    set values [dict create step $step every $every seed $seed start 0 stop ""]
+    set values [dict merge [dict create step $step every $every seed $seed start 0 stop ""] $modes]
     foreach stimulus $stimuli {
         dict set values $stimulus [measure::stimulus $stimulus]
     }
@@ -171,7 +175,7 @@ proc model::run {image params folder name {settings {}}} {
     }
 
     # Check that the record reached its stop time
-    set rows [measure::read_table $record 3]
+    set rows [measure::read_table $record 4]
     set last [lindex $rows end 0]
     if {abs($last - [dict get $values stop]) > [dict get $values step]} {
         error "model run $name stopped at $last s, not at [dict get $values stop] s"

@@ -100,6 +100,7 @@ foreach corner $corners {
     add_run noise $corner {}
 }
 add_run linearity tt {vdd=3.3}
+add_run modes tt {}
 foreach temperature $temperatures {
     add_run transfer tt [list levels=2 temp=$temperature]
 }
@@ -207,6 +208,16 @@ draw margins "set xlabel 'load capacitance (pF)'\nset ylabel 'phase margin (deg)
 write_table margins "Phase margin against load capacitance" \
     "This file is written by `make plots` (scripts/plots.tcl) from `signoff sim $config` runs of the loop_lowpass and loop_vrefo benches at commit $revision, and is not edited by hand. The specified load is 2 pF on OUT and on VREFO. The multiplier is its extracted layout and the other cells are schematics." \
     "| Loop | Load | [join $corners { | }] |\n|---|---[string repeat |--- [llength $corners]]|" $lines
+
+# Draw the wake-up from EN rising against the always-on run
+set modes_folder [run_folder modes tt {}]
+set wake [measure::read_columns [file join $modes_folder modes_wake.txt] {i q vrefo}]
+set level [measure::cycle_mean [dict get [measure::read_columns [file join $modes_folder modes_on.txt] {i q supply}] i] [measure::period] $measure::cycles]
+set path [write_data wake [lmap out [dict get $wake i] vrefo [dict get $wake vrefo] {
+    list [expr {[lindex $out 0] * 1e3}] [lindex $out 1] [lindex $vrefo 1] $level
+}]]
+draw wake "set xlabel 'time (ms), EN rising at [expr {[measure::stimulus wake_at] * 1e3}] ms'\nset ylabel 'volts'\nset key bottom right
+plot '$path' using 1:2 with lines title 'OUT - VREFO', '' using 1:3 with lines title 'VREFO', '' using 1:4 with lines dashtype 2 title 'OUT - VREFO, always on'"
 
 # Find the input common-mode range, where the preamp gain holds within 1 %
 set lines {}

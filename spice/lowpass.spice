@@ -1,8 +1,8 @@
 * lowpass level
-.subckt lowpass VDD VSS INP INN OUT VREF IB
+.subckt lowpass VDD VSS INP INN OUT VREF IB OFF
 
 * amplifier
-XOTA VDD VSS NP NM OUT IB ota_se
+XOTA VDD VSS NP NM OUT IB OFF ota_se
 
 * input resistors R3, 156k as 54.6k rhigh and 101.4k rppd (2u wide for matching)
 * The split keeps the gain within 30 % when the two films move apart, and the

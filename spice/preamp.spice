@@ -1,9 +1,9 @@
 * lahar preamp
 
-.subckt preamp VDD VSS INP INN OUTP OUTN VCM IB
+.subckt preamp VDD VSS INP INN OUTP OUTN VCM IB OFF
 
 * amplifier, inverting through R1 and R2
-xota VDD VSS SP SN OUTP OUTN VCM IB ota_fd
+xota VDD VSS SP SN OUTP OUTN VCM IB OFF ota_fd
 
 * input resistors, 2 kOhm
 xr1p INP SN VSS rppd w=4e-6 l=30.6e-6 m=1 b=0 $ wide, about 10 uA DC flows here so 1/f noise matters

@@ -332,6 +332,35 @@ test fit-multiplier-flat {a grid along one port alone does not span the terms} -
     measure::fit_multiplier [lmap i {1 2 3 4 5 6 7 8 9 10 11} {list [expr {0.1 * $i}] 0.0 0.0}]
 } -returnCodes error -result {the system is singular}
 
+# Rows of a first-order step of 1 V with a 1 ms time constant from 1 ms, 10 us apart
+proc first_order_step {} {
+    lmap n [lsearch -all [lrepeat 1001 0] 0] {
+        set time [expr {$n * 1e-5}]
+        list $time [expr {$time < 1e-3 ? 0.0 : 1 - exp(-($time - 1e-3) / 1e-3)}]
+    }
+}
+
+test rises-to-known {a 1 ms step reaches 0.5 at ln(2) ms after its start} -body {
+    format %.3f [expr {([measure::rises_to [first_order_step] 1e-3 0.5] - 1e-3) * 1e3}]
+} -result 0.693
+
+test rises-to-never {a trace that never reaches the level fails} -body {
+    measure::rises_to [first_order_step] 1e-3 2
+} -returnCodes error -result {the trace never reaches 2 after 1e-3 s}
+
+test settling-known {a 1 ms step stays within 1 % of 1 V after the last cycle whose mean is off by more, which ends at 4.6 ms as ln(100) is 4.61} -body {
+    format %.1f [expr {[measure::settling [first_order_step] 1e-4 1e-3 1.0 0.01] * 1e3}]
+} -result 4.6
+
+test settling-never {a record still outside the band at its end fails} -body {
+    measure::settling [first_order_step] 1e-4 1e-3 1.0 0.0001
+} -returnCodes error -result {the last cycle after the edge at 1e-3 s is still off by more than 0.01 %}
+
+test cycle-rms-known {a sine of 1 V peak has an RMS of 0.7071 V over whole cycles} -body {
+    set rows [lmap n [lsearch -all [lrepeat 2001 0] 0] {list [expr {$n * 1e-6}] [expr {sin(2 * acos(-1) * 1e4 * $n * 1e-6)}]}]
+    format %.4f [measure::cycle_rms $rows 1e-4 10]
+} -result 0.7071
+
 # Rows of frequency and density of white plus flicker, 10 points a decade from 1 Hz to 1 kHz
 proc flicker_density {white flicker exponent} {
     lmap n [lsearch -all [lrepeat 31 0] 0] {

@@ -29,7 +29,7 @@ proc variant {name pattern replacement} {
 # Parameter files
 test params-typical {a whole file gives every name once} -body {
     list [dict size $typical] [llength $model::names] [dict get $typical mult_k] [dict get $typical lowpassq_gain]
-} -result {37 37 0.76 -12.8}
+} -result {39 39 0.76 -12.8}
 
 test params-missing-file {a missing parameter file fails} -body {
     model::read_params [file join $cases absent.params]
@@ -191,6 +191,25 @@ test even-y {a y^2 term of 0.1 per volt gives (-10)(0.1)(0.4^2/2) = -80 mV at ze
 test even-x {an x^2 term of 0.1 per volt shifts the full-scale DC by (-10)(0.1)(0.2^2/2) = -20 mV} -body {
     lindex [rest_mv [dict replace $ideal mult_xx 0.1] {amp 0.02}] 0
 } -result 380.000
+
+# Mode pins
+test mode-off {with EN low every output sits at VSS} -body {
+    set rows [model::run $image $ideal $folder off {stop 1e-3 en_at 1}]
+    lsort -unique [lmap row $rows {format %.6f [expr {abs([lindex $row 1]) + abs([lindex $row 2]) + abs([lindex $row 3])}]}]
+} -result 0.000000
+
+test mode-wake {EN rising at 1 ms with a 0.2 ms delay brings VREFO up at 1.2 ms, and the cycle means of the 1 kHz lowpass are within 1 % from 0.786 ms later, so the last one off ends 0.900 ms after EN} -body {
+    set params [dict replace $ideal lowpass_pole_hz 1000 wake_s 0.2e-3]
+    set rows [model::run $image $params $folder wake {stop 4e-3 en_at 1e-3 amp 0.02}]
+    set vrefo [measure::trace $rows 3]
+    list [format %.2f [measure::value_at $vrefo 1.19e-3]] [format %.2f [measure::value_at $vrefo 1.21e-3]] \
+        [format %.3f [expr {[measure::settling [measure::trace $rows 1] [measure::period] 1e-3 0.4 0.01] * 1e3}]]
+} -result {0.00 1.65 0.900}
+
+test mode-quadrature-off {with ENQ low OUTQ is parked on VREFO and OUT keeps its 0.4 V} -body {
+    set dc [model::dc $image $ideal $folder q_off {amp 0.02 phase 45 enq_fall 0}]
+    list [format %.4f [dict get $dc i]] [format %.4f [dict get $dc q]]
+} -result {0.2828 0.0000}
 
 # Noise records
 #

@@ -83,10 +83,42 @@ crossover, so the follower's gates
 cannot couple its loop into VMID.
 It buys 7 degrees of margin, and
 a larger cap buys none} 880 540 0 0 0.2 0.2 {}
+T {MP24 and MN31 open the
+divider while EN is low.
+40u/0.4u and 10u/0.45u
+match within 60 Ohm, so
+VMID keeps its ratio
+within 0.6 mV} 440 560 0 0 0.2 0.2 {}
+T {MN29 passes IBIAS to the
+Q cascodes while ONQ is
+high, MN30 grounds them
+while OFFQ is high, so
+MN16 and MN18 sink nothing} 1700 -1200 0 0 0.2 0.2 {}
+T {four 0.3u/150u in series sink
+0.23 uA at most from EN at 3.6 V,
+so a floating EN reads low} 2050 -340 0 0 0.2 0.2 {}
+T {inverters of 2u/0.5u over
+1u/0.5u, no static current
+with EN at a rail} 2370 -1200 0 0 0.2 0.2 {}
+T {two 0.5u/150u in series source
+0.22 uA at most into ENQ at
+3.6 V, off while EN is low} 2750 -1200 0 0 0.2 0.2 {}
+T {NAND with ON, so a
+floating ENQ draws
+nothing while EN is low} 3150 -1200 0 0 0.2 0.2 {}
+T {1u/0.5u pull-ups hold PY and each bias line at VDD
+while the channel or the Q path is off. They leak
+under 1 nA when open} 2050 -40 0 0 0.2 0.2 {}
+T {IBIAS to VSS zeroes every NMOS gate. VCMI would
+sit near 0.2 V for ms on the MN12 diode, and VMID
+floats once the divider opens, so both are grounded} 2050 300 0 0 0.2 0.2 {}
+T {mode pins and switches} 2050 -1280 0 0 0.3 0.3 {}
 N 1130 -620 1360 -620 {}
 N 1360 -620 1590 -620 {}
-N 1070 -1060 1300 -1060 {}
-N 1300 -1060 1530 -1060 {}
+N 1070 -1060 1780 -1060 {}
+N 1780 -1060 1780 -1030 {}
+N 1300 -940 1530 -940 {}
+N 1530 -940 1780 -940 {}
 N 1070 -790 1300 -790 {}
 N 1300 -790 1530 -790 {}
 N 840 -1060 1070 -1060 {}
@@ -190,9 +222,11 @@ N 40 680 100 680 {}
 N 100 680 100 730 {}
 N 100 660 360 660 {}
 N 100 760 100 900 {}
-N 700 300 700 370 {}
+N 700 300 700 330 {}
+N 700 360 700 370 {}
 N 700 470 700 510 {}
-N 700 570 700 900 {}
+N 700 570 700 590 {}
+N 700 620 700 900 {}
 N 700 470 960 470 {}
 N 860 -185 860 140 {}
 N 860 530 860 900 {}
@@ -241,7 +275,7 @@ N 440 140 860 140 {}
 N 700 900 860 900 {}
 N 1360 -1120 1360 -890 {}
 N 1300 -860 1320 -860 {}
-N 1300 -1060 1300 -860 {}
+N 1300 -940 1300 -860 {}
 N 1360 -860 1460 -860 {}
 N 1360 -830 1360 -750 {}
 N 1300 -720 1320 -720 {}
@@ -249,12 +283,122 @@ N 1300 -790 1300 -720 {}
 N 1360 -720 1360 -620 {}
 N 1590 -1120 1590 -890 {}
 N 1530 -860 1550 -860 {}
-N 1530 -1060 1530 -860 {}
+N 1530 -940 1530 -860 {}
 N 1590 -860 1690 -860 {}
 N 1590 -830 1590 -750 {}
 N 1530 -720 1550 -720 {}
 N 1530 -790 1530 -720 {}
 N 1590 -720 1590 -620 {}
+N 1780 -1000 1880 -1000 {}
+N 1780 -970 1780 -940 {}
+N 1780 -910 1780 -850 {}
+N 2050 -800 2150 -800 {}
+N 2150 -800 2370 -800 {}
+N 2150 -800 2150 -770 {}
+N 2150 -740 2290 -740 {}
+N 2150 -640 2290 -640 {}
+N 2150 -540 2290 -540 {}
+N 2150 -440 2290 -440 {}
+N 2150 -710 2150 -670 {}
+N 2150 -610 2150 -570 {}
+N 2150 -510 2150 -470 {}
+N 2290 -740 2290 -640 {}
+N 2290 -640 2290 -540 {}
+N 2290 -540 2290 -440 {}
+N 2290 -440 2290 -380 {}
+N 2150 -410 2150 -380 {}
+N 2110 -740 2110 -440 {}
+N 2410 -1100 2410 -1000 {}
+N 2410 -600 2410 -380 {}
+N 2410 -970 2410 -800 {}
+N 2410 -800 2410 -630 {}
+N 2370 -1000 2370 -800 {}
+N 2370 -800 2370 -600 {}
+N 2410 -800 2490 -800 {}
+N 2490 -800 2630 -800 {}
+N 2490 -800 2490 -700 {}
+N 2670 -1100 2670 -1000 {}
+N 2670 -600 2670 -380 {}
+N 2670 -970 2670 -800 {}
+N 2670 -800 2670 -630 {}
+N 2630 -1000 2630 -800 {}
+N 2630 -800 2630 -600 {}
+N 2850 -1100 2850 -1040 {}
+N 2850 -1010 2850 -970 {}
+N 2850 -940 2950 -940 {}
+N 2810 -1040 2810 -940 {}
+N 2810 -880 2850 -880 {}
+N 2850 -910 2850 -880 {}
+N 2850 -880 3090 -880 {}
+N 3130 -1100 3130 -1000 {}
+N 3270 -1100 3270 -1000 {}
+N 3130 -970 3130 -940 {}
+N 3130 -940 3270 -940 {}
+N 3270 -970 3270 -940 {}
+N 3270 -940 3270 -910 {}
+N 3270 -880 3370 -880 {}
+N 3270 -850 3270 -650 {}
+N 3270 -620 3270 -380 {}
+N 3090 -1000 3090 -880 {}
+N 3090 -880 3230 -880 {}
+N 3190 -1000 3230 -1000 {}
+N 3190 -620 3230 -620 {}
+N 3190 -1000 3190 -800 {}
+N 3190 -800 3190 -620 {}
+N 2670 -800 3190 -800 {}
+N 3270 -940 3450 -940 {}
+N 3450 -940 3450 -800 {}
+N 3450 -800 3610 -800 {}
+N 3450 -800 3450 -700 {}
+N 3650 -1100 3650 -1000 {}
+N 3650 -600 3650 -380 {}
+N 3650 -970 3650 -800 {}
+N 3650 -800 3650 -630 {}
+N 3610 -1000 3610 -800 {}
+N 3610 -800 3610 -600 {}
+N 3650 -800 3730 -800 {}
+N 2050 -1100 2410 -1100 {}
+N 2410 -1100 2670 -1100 {}
+N 2670 -1100 2850 -1100 {}
+N 2850 -1100 3130 -1100 {}
+N 3130 -1100 3270 -1100 {}
+N 3270 -1100 3650 -1100 {}
+N 2050 -380 2150 -380 {}
+N 2150 -380 2290 -380 {}
+N 2290 -380 2410 -380 {}
+N 2410 -380 2670 -380 {}
+N 2670 -380 3270 -380 {}
+N 3270 -380 3650 -380 {}
+N 2170 -220 2170 -160 {}
+N 2170 -130 2170 -100 {}
+N 2350 -220 2350 -160 {}
+N 2350 -130 2350 -100 {}
+N 2530 -220 2530 -160 {}
+N 2530 -130 2530 -100 {}
+N 2710 -220 2710 -160 {}
+N 2710 -130 2710 -100 {}
+N 2890 -220 2890 -160 {}
+N 2890 -130 2890 -100 {}
+N 3070 -220 3070 -160 {}
+N 3070 -130 3070 -100 {}
+N 3250 -220 3250 -160 {}
+N 3250 -130 3250 -100 {}
+N 2050 -220 2170 -220 {}
+N 2170 -220 2350 -220 {}
+N 2350 -220 2530 -220 {}
+N 2530 -220 2710 -220 {}
+N 2710 -220 2890 -220 {}
+N 2890 -220 3070 -220 {}
+N 3070 -220 3250 -220 {}
+N 2170 100 2170 130 {}
+N 2170 160 2170 260 {}
+N 2350 100 2350 130 {}
+N 2350 160 2350 260 {}
+N 2530 100 2530 130 {}
+N 2530 160 2530 260 {}
+N 2050 260 2170 260 {}
+N 2170 260 2350 260 {}
+N 2350 260 2530 260 {}
 C {iopin.sym} -100 -460 0 1 {name=p1 lab=VDD}
 C {iopin.sym} -100 140 0 1 {name=p2 lab=VSS}
 C {ipin.sym} -100 -1060 0 0 {name=p3 lab=IBIAS}
@@ -345,3 +489,79 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 1570 -860 0 0 {name=MN18 l=2u w=10u ng=1 m=1 mode
 C {lab_pin.sym} 1690 -860 0 1 {name=l71 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1570 -720 0 0 {name=MN17 l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_wire.sym} 1590 -810 0 0 {name=l72 lab=NS8}
+C {sg13g2_pr/sg13_hv_pmos.sym} 680 330 0 0 {name=MP24 l=0.4u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 330 0 0 {name=l80 lab=OFF}
+C {sg13g2_pr/sg13_hv_nmos.sym} 680 620 0 0 {name=MN31 l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 620 0 0 {name=l81 lab=ON}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1760 -1000 0 0 {name=MN29 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1740 -1000 0 0 {name=l82 lab=ONQ}
+C {lab_pin.sym} 1880 -1000 0 1 {name=l83 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1760 -910 0 0 {name=MN30 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1740 -910 0 0 {name=l84 lab=OFFQ}
+C {lab_pin.sym} 1780 -850 0 1 {name=l85 lab=VSS}
+C {lab_wire.sym} 1660 -940 0 0 {name=l86 lab=QC}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2130 -740 0 0 {name=MN19 l=150u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2130 -640 0 0 {name=MN20 l=150u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2130 -540 0 0 {name=MN21 l=150u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2130 -440 0 0 {name=MN22 l=150u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_wire.sym} 2150 -690 0 0 {name=l87 lab=ES1}
+C {lab_wire.sym} 2150 -590 0 0 {name=l88 lab=ES2}
+C {lab_wire.sym} 2150 -490 0 0 {name=l89 lab=ES3}
+C {lab_pin.sym} 2110 -740 0 0 {name=l90 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2390 -1000 0 0 {name=MP12 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2390 -600 0 0 {name=MN23 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2650 -1000 0 0 {name=MP13 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2650 -600 0 0 {name=MN24 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_wire.sym} 2750 -800 0 0 {name=l91 lab=ON}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2830 -1040 0 0 {name=MP10 l=150u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2830 -940 0 0 {name=MP11 l=150u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_wire.sym} 2850 -990 0 0 {name=l92 lab=QS1}
+C {lab_pin.sym} 2950 -940 0 1 {name=l93 lab=VDD}
+C {lab_pin.sym} 2810 -1040 0 0 {name=l94 lab=OFF}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3110 -1000 0 0 {name=MP14 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3250 -1000 0 0 {name=MP15 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3250 -880 0 0 {name=MN25 l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3370 -880 0 1 {name=l95 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3250 -620 0 0 {name=MN26 l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_wire.sym} 3270 -750 0 0 {name=l96 lab=QN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3630 -1000 0 0 {name=MP16 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3630 -600 0 0 {name=MN27 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2050 -1100 0 0 {name=l97 lab=VDD}
+C {lab_pin.sym} 2050 -380 0 0 {name=l98 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2150 -160 0 0 {name=MP17 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2130 -160 0 0 {name=l99 lab=ON}
+C {lab_pin.sym} 2170 -100 0 1 {name=l100 lab=PY}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2330 -160 0 0 {name=MP18 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2310 -160 0 0 {name=l101 lab=ON}
+C {lab_pin.sym} 2350 -100 0 1 {name=l102 lab=IB_PRE}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2510 -160 0 0 {name=MP19 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2490 -160 0 0 {name=l103 lab=ON}
+C {lab_pin.sym} 2530 -100 0 1 {name=l104 lab=IB_MUL}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2690 -160 0 0 {name=MP20 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2670 -160 0 0 {name=l105 lab=ON}
+C {lab_pin.sym} 2710 -100 0 1 {name=l106 lab=IB_LPF}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2870 -160 0 0 {name=MP21 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2850 -160 0 0 {name=l107 lab=ON}
+C {lab_pin.sym} 2890 -100 0 1 {name=l108 lab=IB_REF}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3050 -160 0 0 {name=MP22 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3030 -160 0 0 {name=l109 lab=ONQ}
+C {lab_pin.sym} 3070 -100 0 1 {name=l110 lab=IB_MULQ}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3230 -160 0 0 {name=MP23 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3210 -160 0 0 {name=l111 lab=ONQ}
+C {lab_pin.sym} 3250 -100 0 1 {name=l112 lab=IB_LPFQ}
+C {lab_pin.sym} 2050 -220 0 0 {name=l113 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2150 160 0 0 {name=MN28 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2130 160 0 0 {name=l114 lab=OFF}
+C {lab_pin.sym} 2170 100 0 1 {name=l115 lab=IBIAS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2330 160 0 0 {name=MN33 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2310 160 0 0 {name=l116 lab=OFF}
+C {lab_pin.sym} 2350 100 0 1 {name=l117 lab=VCMI}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2510 160 0 0 {name=MN32 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2490 160 0 0 {name=l118 lab=OFF}
+C {lab_pin.sym} 2530 100 0 1 {name=l119 lab=VMID}
+C {lab_pin.sym} 2050 260 0 0 {name=l120 lab=VSS}
+C {ipin.sym} 2050 -800 0 0 {name=p14 lab=EN}
+C {ipin.sym} 2810 -880 0 0 {name=p15 lab=ENQ}
+C {opin.sym} 2490 -700 0 0 {name=p16 lab=OFF}
+C {opin.sym} 3450 -700 0 0 {name=p17 lab=OFFQ}
+C {opin.sym} 3730 -800 0 0 {name=p18 lab=ONQ}

@@ -59,6 +59,11 @@ light load on the outputs} 220 585 0 0 0.2 0.2 {}
 T {C3, C4 0.3 pF bypass, keeps
 the sense flat past crossover} 220 630 0 0 0.2 0.2 {}
 T {C5 to C10 estimated wire loads} 620 620 0 0 0.2 0.2 {}
+T {MNC1, MNC2 hold X1, X2 at VSS
+while the preamp is off, because
+M6, M7 would otherwise draw from
+the bridge through R1 and R2.
+Small, they hold unbiased nodes} -200 -300 0 0 0.2 0.2 {}
 N 640 -720 760 -720 {}
 N 640 -20 760 -20 {}
 N -640 -720 -640 -650 {}
@@ -165,6 +170,10 @@ N -640 -420 -640 -300 {}
 N 640 -420 640 -300 {}
 N -640 -20 -550 -20 {}
 N 320 -20 550 -20 {}
+N -320 -220 -240 -220 {}
+N -240 -190 -240 -20 {}
+N 240 -220 320 -220 {}
+N 240 -190 240 -20 {}
 N -760 100 -600 100 {}
 N -660 240 -600 240 {}
 N -760 240 -660 240 {}
@@ -248,3 +257,8 @@ C {capa.sym} 0 290 0 0 {name=C8 m=1 value=10f}
 C {capa.sym} -200 -570 2 0 {name=C9 m=1 value=10f}
 C {lab_pin.sym} 0 320 0 0 {name=l23 lab=VSS}
 C {capa.sym} -320 510 0 0 {name=C10 m=1 value=10f}
+C {ipin.sym} -760 300 0 0 {name=p9 lab=OFF}
+C {sg13g2_pr/sg13_hv_nmos.sym} -220 -190 0 1 {name=MNC1 l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -200 -190 0 1 {name=l30 lab=OFF}
+C {sg13g2_pr/sg13_hv_nmos.sym} 220 -190 0 0 {name=MNC2 l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 200 -190 0 0 {name=l31 lab=OFF}

@@ -33,6 +33,11 @@ Miller zero in the left half plane
 near the output pole} 900 -260 0 0 0.2 0.2 {}
 T {CC 7.9 pF, crossover 3.8 to 8.3 MHz
 in the lowpass, bottom plate on OUT} 900 -180 0 0 0.2 0.2 {}
+T {MNC holds X at VSS while the
+block is off, because the Miller
+capacitor would lift X and MN6
+would sink from OUT. Small, as it
+only holds an unbiased node} 560 80 0 0 0.2 0.2 {}
 N 880 -440 900 -440 {}
 N 880 240 900 240 {}
 N -100 -440 -100 -370 {}
@@ -95,6 +100,8 @@ N -200 240 -120 240 {}
 N 420 -150 420 -90 {}
 N 420 240 540 240 {}
 N 540 240 880 240 {}
+N 700 30 700 240 {}
+N 600 30 660 30 {}
 N 880 -340 880 -260 {}
 C {iopin.sym} -300 -440 0 1 {name=p1 lab=VDD}
 C {iopin.sym} -300 240 0 1 {name=p2 lab=VSS}
@@ -124,3 +131,5 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 860 0 0 0 {name=MN6 l=1u w=6u ng=1 m=1 model=sg13
 C {sg13g2_pr/rppd.sym} 640 -120 2 1 {name=RZ w=1e-6 l=80.0e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=20.6k}
 C {lab_wire.sym} 640 -160 0 0 {name=l7 lab=Z}
 C {sg13g2_pr/cap_cmim.sym} 640 -230 2 1 {name=CC model=cap_cmim w=72.6e-6 l=72.6e-6 m=1 spiceprefix=X}
+C {ipin.sym} 600 30 0 0 {name=p7 lab=OFF}
+C {sg13g2_pr/sg13_hv_nmos.sym} 680 30 0 0 {name=MNC l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}

@@ -184,7 +184,8 @@ The CPU times below are those that the benches printed in the full signoff run n
 | loop_vrefo | Tcl command, follower loop with 100 kOhm and 2 pF on VREFO | 3 corners, also with IBIAS 5 % low and high | no transient |
 | vrefo_load | deck, 2 transients without and with 100 kOhm on VREFO | 3 corners, also with IBIAS 5 % low | 39.4 to 51.2 s |
 | lowpass | deck, ac from each lowpass's inputs to OUT or OUTQ less VREFO, and their operating points | 3 corners | no transient |
-| model | Tcl command, preamp, noise, multiplier grids and lowpass block runs, the model of both paths, and 5 channel transients (±20 mV in phase, ±20 mV at 90 degrees, zero input) | 3 corners | 41.8 to 55.0 s |
+| model | Tcl command, preamp, noise, multiplier grids and lowpass block runs, the model of both paths, and 6 channel transients (EN rising at 1 ms, ±20 mV in phase, ±20 mV at 90 degrees, zero input) | 3 corners | MODEL_CPU |
+| modes | deck, 10 transients (EN rising at 1 ms, EN low with ENQ low and open, always on, ENQ low with REFQ open, at VSS and at VDD, ENQ falling at 4 ms and rising at 8 ms at 0 and -135 degrees, always on at -135 degrees) | 3 corners | MODES_CPU |
 
 The measurement scripts in scripts/ are Tcl: measure.tcl holds the bench constants, the cycle average, ripple, k·x·y fit, rejection, phase margin and crossover, the typical-corner header and the ngspice log check, and runs.tcl the parallel runs of `make crossings`, `make tables` and `make plots`, with their names and figure reading. measure.tcl also holds the fits of the model bench (the multiplier's terms from its grid, white and flicker noise from a density, the preamp's gain and pole from its response at one frequency), the gain from two runs of opposite sign, the lowpass response, the level crossing and the flat span of the input range sweep. The tests in tests/ feed them signals with known answers, swapped inputs and broken files, and run the loop script on a textbook loop through ngspice. tests/rules.test writes small GDS cases with known answers from tests/cases/rules/writer.tcl into build/tests/rules, one on each side of every bound of the layout rules below.
 
@@ -196,7 +197,7 @@ The real-number model in model/lahar.sv has one SystemVerilog module for each bl
 - Each multiplier, one on REF and one on REFQ with parameters of its own, applies its gain, an offset at each port and at the output, a third-order term at each port and the even-order terms x², y², x²y and xy². It samples its reference on the tick that updates x, so both ports stand for the same input step.
 - Each lowpass is a gain with one pole about VREFO, with an input offset, a white density and a flicker term at its input. The flicker term has the density flicker²/f^exponent and comes from thirteen seeded first-order sections two a decade from 0.1 Hz to 100 kHz, each started in its stationary spread. Each noise source draws from a stream of its own.
 
-You give the model its parameters in a plain file of `name = value` lines in SI units, which scripts/model.tcl checks before it builds and runs the testbench (model/bench.sv). The testbench drives the same bridge and carriers as the transistor benches, with the constants of benches/sources.sp, and records OUT and OUTQ less VREFO. Mismatch offset is not modelled: the offsets are those of the schematic's operating point.
+The model has the pins EN and ENQ. EN low holds OUT, OUTQ and VREFO at VSS, and ENQ low parks OUTQ on VREFO. Each path starts its wake delay after its enable rises, then runs from rest. You give the model its parameters in a plain file of `name = value` lines in SI units, which scripts/model.tcl checks before it builds and runs the testbench (model/bench.sv). The testbench drives the same bridge and carriers as the transistor benches, with the constants of benches/sources.sp, and records OUT and OUTQ less VREFO. Mismatch offset is not modelled: the offsets are those of the schematic's operating point.
 
 The model bench (scripts/agreement.tcl) takes the parameters at each corner from block runs:
 
@@ -207,7 +208,7 @@ The model bench (scripts/agreement.tcl) takes the parameters at each corner from
 | each lowpass's gain and pole from its own inputs, and its input offset from the operating point | benches/lowpass.sp |
 | each lowpass's white and flicker terms, fitted from 1 Hz to 1 kHz to the .noise of OUT less VREFO (OUTQ less VREFO) with both carriers at rest, referred to its input through its gain and pole | benches/noise.sp |
 
-It then runs the model and the transistor channel on ±20 mV in phase and in quadrature and at zero input, and prints gain_error_pct and gain_q_error_pct, the zero-input DC of both beside each other (model_rest_i_mv and rest_i_mv, and the same for q), and model_pole_hz, the model's lowpass corner from the beat of a 10.5 kHz input on the 10 kHz carrier against its conversion gain. The lowpass R4 fault is caught on that model figure as well as on the transistors' corner.
+It takes the bias start-up delay from a transistor run with EN rising at 1 ms (VREFO within 1 % of its level), and gives it to both paths as wake_s and wake_q_s, since the same mirrors start them. It then runs the model and the transistor channel on ±20 mV in phase and in quadrature and at zero input, and prints gain_error_pct and gain_q_error_pct, the zero-input DC of both beside each other (model_rest_i_mv and rest_i_mv, and the same for q), model_pole_hz, the model's lowpass corner from the beat of a 10.5 kHz input on the 10 kHz carrier against its conversion gain, and the wake-up to 1 % of the model (model_wake_ms) beside the transistors' (wake_ms). The lowpass R4 fault is caught on that model figure as well as on the transistors' corner.
 
 tests/model.test pins each term of the model to a known answer on an ideal channel of 20 V/V: a 10.5 kHz input through a 1 kHz pole beats at 0.35777 V, a 20 kHz preamp pole leaves 16 V/V within 0.3 %, each third-order term alone gives 20.6 and 22.4 V/V, x and y offsets of 10 and 20 mV give -2.000 mV at zero input and 38.000 mV with a 20 mV DC input and the reference at rest (which tells the ports apart), an output offset of 1 mV gives -10.000 mV, and a flicker density of 1 uV at 1 Hz comes out as 10 uV/sqrt(f) within 10 % at 10 Hz, 100 Hz and 1 kHz.
 

@@ -32,6 +32,8 @@ Every device is an sg13_hv MOS transistor, an rppd or rhigh resistor or a cap_cm
 | OUT | output | VREFO ± 0.78 V at tt, ± 0.94 V at slow_cold, for ±20 mV in phase | in-phase DC output |
 | OUTQ | output | as OUT, for ±20 mV at 90 degrees | quadrature DC output |
 | VREFO | output | VDD/2 | output reference, buffered |
+| EN | input | CMOS on VDD, weak pull-down | high: channel on; low or open: channel off |
+| ENQ | input | CMOS on VDD, weak pull-up while EN is high | high or open: quadrature path on; low: quadrature path off |
 
 Each of REFP, REFN, REFQP and REFQN sees 500 kOhm of rhigh to REFCM inside the channel, so the reference sources must float on REFCM rather than drive their own common mode. OUT, OUTQ and VREFO are meant to be read together by a differential converter.
 
@@ -52,6 +54,28 @@ With REF = sin ωt, REFQ = cos ωt and a bridge signal A·sin(ωt + θ), the out
 The quadrature reference must lead REF by exactly 90 degrees with the same amplitude. A phase error of ε in your source rotates the quadrature axis, so it adds sin ε to the crosstalk from an in-phase input into OUTQ, about 1.75 % per degree. The crosstalk figures under Performance are the channel's own, measured with an exact 90 degree source. An amplitude error scales the quadrature gain alone.
 
 If you do not need OUTQ, leave REFQP and REFQN open or tie both to REFCM, never to a rail. REFCM is a weak node of about 133 kOhm. Two 500 kOhm loads to VSS would pull it down by about 190 mV at tt and 300 mV at fast_hot, which takes the in-phase multiplier out of saturation, and tied to VDD they would push in more than its 10 uA sink. With REFQ open the in-phase gain moves by the refq_open figure under Performance. OUTQ may then be left open.
+
+## Modes
+
+EN and ENQ are static pins at CMOS levels on VDD. Each drives its switches through an inverter pair of sg13_hv devices inside the bias cell, and ENQ is gated with EN.
+
+| EN | ENQ | State |
+|---|---|---|
+| high | high or open | both paths on |
+| high | low | quadrature path off, OUTQ parked on VREFO |
+| low or open | any | channel off, OUT, OUTQ and VREFO at VSS |
+
+A floating EN is pulled low and a floating ENQ is pulled high, each by long-channel devices that draw at most 0.3 uA with the pin driven to the other rail at 3.6 V. The ENQ pull-up is itself off while EN is low, so a floating ENQ draws nothing then. If you tie ENQ low, its pull-up draws that current from VDD, and it is counted in the supply figures.
+
+While EN is low every amplifier is off: its bias lines sit at their off rail and each output-stage gate is clamped to VSS, so no output device can draw from a pin. The VMID divider is open and IBIAS is held at VSS. The IBIAS generator must belong to the same power-down domain and be off while EN is low, because the pin is then a short to VSS. The bridge excitation and the reference sources may keep running: the channel draws no DC from INP and INN, and each reference pin sees only its 500 kOhm to REFCM, which floats while the channel is off. REFCM may then sit up to some hundred millivolts below VSS, because the floating reference source follows it.
+
+With ENQ low the quadrature multiplier and lowpass are off as above, OUTQ is switched to VREFO, and a series switch opens each REFQ resistor, so REFQP and REFQN may then be open, tied to REFCM or tied to either rail. With ENQ high the rule of the quadrature reference above applies. The switch that parks OUTQ closes over about 2 us, so that the follower can carry the charge that OUTQ and its Miller capacitor hold. The in-phase path keeps running through every ENQ edge.
+
+MODES_TABLE
+
+![Wake-up](plots/wake.png)
+
+The wake-up from EN rising with VDD up, at tt with +20 mV in phase (modes bench, `make plots`). VREFO is up within some microseconds, and OUT then settles with the 1 kHz lowpass.
 
 ## Operating conditions
 
@@ -205,7 +229,7 @@ The multiplier is drawn in Magic by layout/multiplier.tcl, with the input pairs 
 
 ## Model
 
-model/lahar.sv is a real-number SystemVerilog model of both paths of the channel for your system simulations. It runs in Icarus Verilog 13 (`iverilog -g2012`), with the pins INP, INN, REFP, REFN, REFQP, REFQN, OUT, OUTQ and VREFO. You give it a parameter file of `name = value` lines, and the model bench writes one for each corner from block runs at that corner. It carries:
+model/lahar.sv is a real-number SystemVerilog model of both paths of the channel for your system simulations. It runs in Icarus Verilog 13 (`iverilog -g2012`), with the pins INP, INN, REFP, REFN, REFQP, REFQN, EN, ENQ, OUT, OUTQ and VREFO. EN and ENQ act as on the channel, and each path starts after a wake delay that the model bench takes from a transistor run with EN rising. You give it a parameter file of `name = value` lines, and the model bench writes one for each corner from block runs at that corner. It carries:
 
 - the preamp's gain, pole and output offset, and its own input noise density at 10 kHz, which the reference mixes to DC;
 - each multiplier's gain, offsets at each port and at the output, third-order terms at each port and even-order terms x², y², x²y and xy², from a DC grid of that multiplier on its own bias outputs;

@@ -134,3 +134,18 @@ Each note gives the failure as it was met, its cause and the fix. Figures come f
 **Model output noise below the .noise figure.** The first `make records` run from the model bench's parameters at tt gave 0.807 uV/rtHz near DC and 21.3 uV RMS to 1 kHz. That matched the preamp block's own 13.42 nV/rtHz within 7.2 and 1.9 %, but fell 25 and 29 % below what the channel's .noise input figure of 19.24 nV/rtHz gives, because the model's multiplier and lowpass are noiseless and the multiplier, lowpass and VREFO divider add the rest. The model bench now takes the preamp's noise density from the channel's noise deck, so the model carries the whole input noise at its preamp input, and prints the preamp block's own share beside it.
 
 **Records marked as made from a changed tree.** The records, tables, plots and crossings scripts named their commit when their runs ended, so edits made meanwhile (to the README and to signoff/pending, which no run reads) marked three records as made "with uncommitted changes", and they were run again. Each script now names the commit before its runs start, and the documents are left out of that check.
+
+## Modes
+
+**Example pull too strong.** One sg13_hv_pmos of 0.5u by 150u, as a first pull-up, draws 0.32 to 0.42 uA at 3.6 V over the three corners, and one sg13_hv_nmos of 0.5u by 150u as a pull-down 1.06 to 1.46 uA, against 0.3 uA. Three 0.3u by 150u NMOS in series still gave 0.299 uA at slow_cold. The ENQ pull-up is two such PMOS in series (at most 0.213 uA) and the EN pull-down four 0.3u by 150u NMOS (at most 0.225 uA).
+
+**VMID and VCMI floating while off.** With both ends of the VMID divider open, VMID floated at 1.70 to 1.73 V with EN low, and VCMI sat at 0.18 V, held by its threshold replica in subthreshold. Each now has a switch to VSS that closes with EN low.
+
+**Wake-up run stopped at the IBIAS source.** The first wake-up run stopped when EN rose ("timestep too small" at ibias_sense): the bench's ideal current source met the pin switch with nothing to charge. The generator now has 1 pF of output capacitance in benches/sources.sp, as a real one has. It also lets the excitation-first run with a fixed 9 uA at slow_cold run through (see the channel note above).
+
+**Mode edges as expressions of time.** With EN and ENQ written as B-sources whose levels were clipped functions of time, the ENQ toggle run stopped at its first edge ("timestep too small"), because the simulator did not see the corners. Each edge is now the corner of a pwl source, which scales a B-source that follows VDD.
+
+**Resistor currents read as constants.** The first off-state runs read 8.4 uA from the bridge with EN low and with EN high alike. The @rbpa[i] vectors of the bridge arms held one value for the whole run. The rig now has a zero-volt meter in series with each input pin, and the off current from the bridge reads in nanoamperes.
+
+**ENQ falling kicked VREFO.** At -135 degrees the first toggle runs moved the first cycle of OUT less VREFO by 8.1 mV (1.06 % of full scale, against 0.5 %). When ENQ fell, the clamp of the quadrature lowpass pulled OUTQ down through its 7.9 pF Miller capacitor, and the park switch then shared OUTQ's charge with VREFO at once, so VREFO fell by 0.44 V for about a microsecond, beyond what the follower's output source can carry. Each gate of the park switch now ramps through 1 MOhm of rhigh and 2 pF, about 2 us, so the follower carries the charge as it comes. The same edge then moved OUT by 0.35 mV (0.045 %) in a short check at tt.
+
