@@ -213,8 +213,8 @@ write_table margins "Phase margin against load capacitance" \
 set modes_folder [run_folder modes tt {}]
 set wake [measure::read_columns [file join $modes_folder modes_wake.txt] {i q vrefo}]
 set level [measure::cycle_mean [dict get [measure::read_columns [file join $modes_folder modes_on.txt] {i q supply}] i] [measure::period] $measure::cycles]
-set path [write_data wake [lmap out [dict get $wake i] vrefo [dict get $wake vrefo] {
-    list [expr {[lindex $out 0] * 1e3}] [lindex $out 1] [lindex $vrefo 1] $level
+set path [write_data wake [lmap sample [dict get $wake i] vrefo [dict get $wake vrefo] {
+    list [expr {[lindex $sample 0] * 1e3}] [lindex $sample 1] [lindex $vrefo 1] $level
 }]]
 draw wake "set xlabel 'time (ms), EN rising at [expr {[measure::stimulus wake_at] * 1e3}] ms'\nset ylabel 'volts'\nset key bottom right
 plot '$path' using 1:2 with lines title 'OUT - VREFO', '' using 1:3 with lines title 'VREFO', '' using 1:4 with lines dashtype 2 title 'OUT - VREFO, always on'"

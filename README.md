@@ -163,7 +163,7 @@ The planted faults are patches that the fault check applies to a copy. tests/fau
 
 ## Benches
 
-Every bench instantiates the bias cell, so VCMI, VDA, REFCM and VREFO move with the corner. benches/sources.sp holds the stimulus constants and the bias source, and every deck includes it. IBIAS comes from a bench-side V/R generator, 1.30 V over 130 kOhm of kit rppd mirrored into the pin with 10 MOhm in parallel, so it is 9.3 uA at slow_cold and 11.1 uA at fast_hot. The deck parameter ibias_scale scales it, and ibias_fixed=1 replaces it with a fixed 10 uA. The bridge is a bench model with 1 kOhm arms about VDD/2 (rbridge = 500 Ohm per side), the reference comes from two 0.2 V peak sines floating on REFCM through 1 kOhm each, the quadrature reference from two more that lead them by 90 degrees, and OUT, OUTQ and VREFO are each loaded with 2 pF, as the converter that reads them. Every bench that loads the preamp carries both multipliers. Transient benches run 80 carrier cycles (8 ms) with a 2 us step limit and average over the last 40, and they print the CPU time of each run from ngspice's own count. In the channel bench the bridge excitation follows the supply ramp, as the sensor chip's does. Every run uses `rshunt=1e12` (1 TOhm from every node to ground), because without it the operating point at -40 C fails on the nodes between series poly resistors. Where gmin and source stepping still fail (the preamp at slow_cold), ngspice reaches the operating point by its pseudo-transient method. The scripts accept that only when ngspice reports it finished, and the loop benches then check the operating state before judging a loop.
+Every bench instantiates the bias cell, so VCMI, VDA, REFCM and VREFO move with the corner. benches/sources.sp holds the stimulus constants and the bias source, and every deck includes it. IBIAS comes from a bench-side V/R generator, 1.30 V over 130 kOhm of kit rppd mirrored into the pin with 10 MOhm in parallel, so it is 9.3 uA at slow_cold and 11.1 uA at fast_hot. The deck parameter ibias_scale scales it, and ibias_fixed=1 replaces it with a fixed 10 uA. The bridge is a bench model with 1 kOhm arms about VDD/2 (rbridge = 500 Ohm per side), the reference comes from two 0.2 V peak sines floating on REFCM through 1 kOhm each, the quadrature reference from two more that lead them by 90 degrees, and OUT, OUTQ and VREFO are each loaded with 2 pF, as the converter that reads them. EN and ENQ are driven through 1 kOhm from sources that follow VDD and are high unless a run moves their edges, and the IBIAS generator, which has 1 pF of output capacitance, is gated with EN. The rig meters the current into INP and INN, and can tie REFQP and REFQN to either rail. Every bench that loads the preamp carries both multipliers. Transient benches run 80 carrier cycles (8 ms) with a 2 us step limit and average over the last 40, and they print the CPU time of each run from ngspice's own count. In the channel bench the bridge excitation follows the supply ramp, as the sensor chip's does. Every run uses `rshunt=1e12` (1 TOhm from every node to ground), because without it the operating point at -40 C fails on the nodes between series poly resistors. Where gmin and source stepping still fail (the preamp at slow_cold), ngspice reaches the operating point by its pseudo-transient method. The scripts accept that only when ngspice reports it finished, and the loop benches then check the operating state before judging a loop.
 
 The linearity bench also prints the margins of the multiplier over its grid. Bench copies of the core devices sit on the same node voltages as the cell's devices and give their threshold and saturation voltage, which works on the extracted cell too. margin_x is the least overdrive of the output devices (x_min less the 0.4 V reference peak), margin_input, margin_drain and margin_tail the least saturation margins of M1, of M3 counted from its drain DA, and of the tails, and margin_bias the least saturation margin of the bias cell's mirrors and cascodes.
 
