@@ -38,6 +38,16 @@ Every figure below comes from the run that `make check` made in a clean clone of
 | Model conversion gain of the quadrature path against the transistor channel (project row, run of 658e9c9) | at most 5 % | 2.37 % (2.24 % at tt) | slow_cold | model against extracted multiplier | model |
 | Lowpass corner of the model from a beat run (project row, run of 658e9c9) | 700 to 1300 Hz | 837.9 to 1217.5 Hz | slow_cold, fast_hot | model, parameters from extracted multiplier runs | model |
 | Zero-input DC of OUT less VREFO, model beside transistors (printed, run of 658e9c9) | none | -6.91 mV and -6.96 mV at tt, -10.66 and -10.71 mV at fast_hot | all three | model and extracted multiplier | model |
+| Current into VDD and IBIAS with EN low, ENQ high, low and open (project rows, run of 3ed3fff) | at most 1 uA at tt, 5 uA at fast_hot | 0.018 uA at tt, 0.063 uA at fast_hot | fast_hot; slow_cold not measured (signoff/pending) | extracted multiplier | modes |
+| RMS current from the bridge and each carrier source with EN low (project row, run of 3ed3fff) | at most 1 uA | 0.26 uA at tt, 0.41 uA at fast_hot | fast_hot; slow_cold not measured | extracted multiplier | modes |
+| Wake-up from EN rising to within 1 % of an always-on run (project row, run of 3ed3fff) | at most 2 ms | 0.8 ms at tt, 0.6 ms at fast_hot | tt; slow_cold not measured | extracted multiplier | modes |
+| Supply current with ENQ low, 3.3 V, 27 C (project row, run of 3ed3fff) | at most 0.70 mA | 0.684 mA | tt | extracted multiplier | modes |
+| OUT with ENQ low against ENQ high, REFQ open, at VSS and at VDD (project row, run of 3ed3fff) | within 0.5 % | 0.0000 % | tt and fast_hot; slow_cold not measured | extracted multiplier | modes |
+| OUTQ less VREFO with ENQ low (project row, run of 3ed3fff) | within 1 mV | 0.29 mV | fast_hot; slow_cold not measured | extracted multiplier | modes |
+| Worst single-cycle kick of OUT less VREFO or VREFO over 20 cycles after an ENQ edge, 0 and -135 degrees (project row, run of 3ed3fff) | within 0.5 % of full scale | 0.18 % | fast_hot; slow_cold not measured | extracted multiplier | modes |
+| The same over the 40 cycles after each edge (project row, run of 3ed3fff) | within 0.5 % | 0.008 % | fast_hot; slow_cold not measured | extracted multiplier | modes |
+| Quadrature recovery from ENQ rising, -135 degrees (project row, run of 3ed3fff) | at most 2 ms | 0.7 ms at tt, 0.6 ms at fast_hot | tt; slow_cold not measured | extracted multiplier | modes |
+| Model wake-up beside the transistors' (printed, run of 3ed3fff) | none | 0.70 and 0.80 ms at tt, 0.90 and 0.90 ms at slow_cold, 0.60 and 0.60 ms at fast_hot | all three | model and extracted multiplier | model |
 | Quadrature conversion gain at typical (project row) | 36 to 44 V/V | 38.76 V/V | tt | extracted multiplier | channel |
 | OUT from a 90 degree input against the wanted OUTQ (project row) | at most 1 % | 0.54 % | fast_hot | extracted multiplier | channel |
 | OUTQ from a 0 degree input against the wanted OUT (project row) | at most 1 % | 0.54 % | fast_hot | extracted multiplier | channel |
@@ -184,8 +194,8 @@ The CPU times below are those that the benches printed in the full signoff run n
 | loop_vrefo | Tcl command, follower loop with 100 kOhm and 2 pF on VREFO | 3 corners, also with IBIAS 5 % low and high | no transient |
 | vrefo_load | deck, 2 transients without and with 100 kOhm on VREFO | 3 corners, also with IBIAS 5 % low | 39.4 to 51.2 s |
 | lowpass | deck, ac from each lowpass's inputs to OUT or OUTQ less VREFO, and their operating points | 3 corners | no transient |
-| model | Tcl command, preamp, noise, multiplier grids and lowpass block runs, the model of both paths, and 6 channel transients (EN rising at 1 ms, ±20 mV in phase, ±20 mV at 90 degrees, zero input) | 3 corners | MODEL_CPU |
-| modes | deck, 10 transients (EN rising at 1 ms, EN low with ENQ low and open, always on, ENQ low with REFQ open, at VSS and at VDD, ENQ falling at 4 ms and rising at 8 ms at 0 and -135 degrees, always on at -135 degrees) | 3 corners | MODES_CPU |
+| model | Tcl command, preamp, noise, multiplier grids and lowpass block runs, the model of both paths, and 6 channel transients (EN rising at 1 ms, ±20 mV in phase, ±20 mV at 90 degrees, zero input) | 3 corners | 39.9 to 89.1 s (run of 3ed3fff, with `make plots` beside it) |
+| modes | deck, 10 transients (EN rising at 1 ms, EN low with ENQ low and open, always on, ENQ low with REFQ open, at VSS and at VDD, ENQ falling at 4 ms and rising at 8 ms at 0 and -135 degrees, always on at -135 degrees) | 3 corners | 7.3 to 90.3 s at tt and fast_hot (run of 3ed3fff, with `make plots` beside it); the run stops at slow_cold (signoff/pending) |
 
 The measurement scripts in scripts/ are Tcl: measure.tcl holds the bench constants, the cycle average, ripple, k·x·y fit, rejection, phase margin and crossover, the typical-corner header and the ngspice log check, and runs.tcl the parallel runs of `make crossings`, `make tables` and `make plots`, with their names and figure reading. measure.tcl also holds the fits of the model bench (the multiplier's terms from its grid, white and flicker noise from a density, the preamp's gain and pole from its response at one frequency), the gain from two runs of opposite sign, the lowpass response, the level crossing and the flat span of the input range sweep. The tests in tests/ feed them signals with known answers, swapped inputs and broken files, and run the loop script on a textbook loop through ngspice. tests/rules.test writes small GDS cases with known answers from tests/cases/rules/writer.tcl into build/tests/rules, one on each side of every bound of the layout rules below.
 

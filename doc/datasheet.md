@@ -71,11 +71,23 @@ While EN is low every amplifier is off: its bias lines sit at their off rail and
 
 With ENQ low the quadrature multiplier and lowpass are off as above, OUTQ is switched to VREFO, and a series switch opens each REFQ resistor, so REFQP and REFQN may then be open, tied to REFCM or tied to either rail. With ENQ high the rule of the quadrature reference above applies. The switch that parks OUTQ closes over about 2 us, so that the follower can carry the charge that OUTQ and its Miller capacitor hold. The in-phase path keeps running through every ENQ edge.
 
-MODES_TABLE
+The figures below come from the modes bench in the `make check` run on a clean clone of commit 3ed3fff, with the multiplier as its extracted layout. At slow_cold that run stopped when ENQ rose in the -135 degree toggle run, so no mode figure was taken there (signoff/pending). The model bench's own transistor run with EN rising gave a wake-up of 0.9 ms at slow_cold.
+
+| Figure | Limit | tt | fast_hot |
+|---|---|---|---|
+| Current into VDD and IBIAS with EN low, ENQ high, low and open | 1 uA at tt, 5 uA at fast_hot | 0.018 uA | 0.063 uA |
+| RMS current from the bridge and each carrier source with EN low, worst pin | 1 uA | 0.26 uA | 0.41 uA |
+| Wake-up from EN rising, VDD up, to within 1 % of an always-on run | 2 ms | 0.8 ms | 0.6 ms |
+| Supply current with ENQ low, 3.3 V, 27 C | 0.70 mA | 0.684 mA | not judged |
+| OUT with ENQ low against ENQ high, REFQ open, at VSS and at VDD | 0.5 % | 0.0000 % | 0.0000 % |
+| OUTQ less VREFO with ENQ low | 1 mV | 0.26 mV | 0.29 mV |
+| Worst single-cycle kick over the 20 cycles after an ENQ edge, 0 and -135 degrees | 0.5 % of full scale | 0.055 % | 0.18 % |
+| Shift of the 40-cycle mean after an ENQ edge | 0.5 % | 0.003 % | 0.008 % |
+| Quadrature recovery from ENQ rising, -135 degrees | 2 ms | 0.7 ms | 0.6 ms |
 
 ![Wake-up](plots/wake.png)
 
-The wake-up from EN rising with VDD up, at tt with +20 mV in phase (modes bench, `make plots`). VREFO is up within some microseconds, and OUT then settles with the 1 kHz lowpass.
+The wake-up from EN rising with VDD up, at tt with +20 mV in phase (modes bench in the `make plots` run of commit fa3fb5c). VREFO is up within some microseconds, and OUT then settles with the 1 kHz lowpass.
 
 ## Operating conditions
 
@@ -195,7 +207,7 @@ The input-referred noise density of the channel from 1 kHz to 100 kHz, bridge ex
 
 ![Loop margins against load](plots/margins.png)
 
-The phase margins of the lowpass loop against the load on OUT and of the follower loop against the load on VREFO, at tt and fast_hot (loop_lowpass and loop_vrefo benches). doc/margins.md gives them at all three corners, from the `make plots` run of commit 66340d8. With the output stage of ota_se cut to 7.5 uA, the lowpass loop is now the weaker one. It keeps 55 degrees up to 5 pF at fast_hot (57.5 degrees) and up to 10 pF at tt (60.7 degrees), and the follower keeps 65.4 degrees at 5 pF at fast_hot, so keep each load on OUT, OUTQ and VREFO at or below 5 pF, probes included.
+The phase margins of the lowpass loop against the load on OUT and of the follower loop against the load on VREFO, at tt and fast_hot (loop_lowpass and loop_vrefo benches). doc/margins.md gives them at all three corners, from the `make plots` run of commit fa3fb5c. With the output stage of ota_se cut to 7.5 uA, the lowpass loop is now the weaker one. It keeps 55 degrees up to 5 pF at fast_hot (57.5 degrees) and up to 10 pF at tt (60.7 degrees), and the follower keeps 65.4 degrees at 5 pF at fast_hot, so keep each load on OUT, OUTQ and VREFO at or below 5 pF, probes included.
 
 ![Input range](plots/input_range.png)
 

@@ -127,6 +127,8 @@ Each note gives the failure as it was met, its cause and the fix. Figures come f
 
 **Four linearity folders.** The linearity bench also runs its points with IBIAS 5 % low and high, so the multiplier plot found four run folders where it wanted one. It now takes the folder at nominal IBIAS.
 
+**Wake-up samples overwrote the run root.** The first `make plots` run with the wake-up curve drew it and then stopped at the input range ("left no run folder"), because the wake-up loop took its samples into a variable named out, the root of the runs, as the grid plot once did. The loop variable is now named sample.
+
 **Grid output overwrote the run root.** The multiplier plot read each grid row into a variable named out, which also held the root of the runs, so the noise plot found no run folder. The grid column is now named output.
 
 ## Model records
@@ -148,4 +150,6 @@ Each note gives the failure as it was met, its cause and the fix. Figures come f
 **Resistor currents read as constants.** The first off-state runs read 8.4 uA from the bridge with EN low and with EN high alike. The @rbpa[i] vectors of the bridge arms held one value for the whole run. The rig now has a zero-volt meter in series with each input pin, and the off current from the bridge reads in nanoamperes.
 
 **ENQ falling kicked VREFO.** At -135 degrees the first toggle runs moved the first cycle of OUT less VREFO by 8.1 mV (1.06 % of full scale, against 0.5 %). When ENQ fell, the clamp of the quadrature lowpass pulled OUTQ down through its 7.9 pF Miller capacitor, and the park switch then shared OUTQ's charge with VREFO at once, so VREFO fell by 0.44 V for about a microsecond, beyond what the follower's output source can carry. Each gate of the park switch now ramps through 1 MOhm of rhigh and 2 pF, about 2 us, so the follower carries the charge as it comes. The same edge then moved OUT by 0.35 mV (0.045 %) in a short check at tt.
+
+**Toggle run stopped at slow_cold.** In the clean-clone check of 3ed3fff the modes bench stopped at slow_cold when ENQ rose in the -135 degree toggle run ("timestep too small" at the IBIAS source, 8.0004 ms), so no mode figure was taken at that corner. Every mode row was met at tt and fast_hot. The bias cell cuts the quadrature mirrors by switching the cascode gate of MN16 and MN18 from IBIAS to VSS, and the stop comes at the edge that switches it back to IBIAS. The planned fix is a series PMOS in each quadrature mirror leg, which would leave IBIAS alone. It is not yet drawn, and the eight mode rows that the stop leaves unmeasured stand in signoff/pending.
 

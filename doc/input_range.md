@@ -1,6 +1,6 @@
 # Input common-mode range
 
-This file is written by `make plots` (scripts/plots.tcl) from `signoff sim plots/lahar.toml preamp` runs at commit 66340d8, and is not edited by hand. The bridge common mode was stepped by 0.1 V from 0.1 V above VSS to 0.1 V below VDD, and the range is the span of steps where the preamp gain at 10 kHz stays within 1 % of its value at VDD/2. The multiplier is its extracted layout and the other cells are schematics.
+This file is written by `make plots` (scripts/plots.tcl) from `signoff sim plots/lahar.toml preamp` runs at commit fa3fb5c, and is not edited by hand. The bridge common mode was stepped by 0.1 V from 0.1 V above VSS to 0.1 V below VDD, and the range is the span of steps where the preamp gain at 10 kHz stays within 1 % of its value at VDD/2. The multiplier is its extracted layout and the other cells are schematics.
 
 | Corner | Supply | VDD/2 | Lowest | Highest |
 |---|---|---|---|---|
