@@ -134,8 +134,8 @@ endmodule
 // e_w is white, and e_f has the density flicker^2 / f^exponent, made as the sum
 // of first-order sections two a decade. Section k, with pole p_k, carries
 // A p_k^-exponent below its pole, and the sum over sections a ratio r apart
-// is (A / ln r) (pi/2) / sin(pi exponent / 2) / f^exponent, within 6 % from
-// 1 Hz to 30 kHz for exponents up to 1.15.
+// is (A / ln r) (pi/2) / sin(pi exponent / 2) / f^exponent, within 6 % in power
+// from 1 Hz to 10 kHz for exponents of 1 to 1.15.
 module lowpass #(parameter name = "lowpass", parameter integer stream = 1) (
     input real product,
     input real vref,

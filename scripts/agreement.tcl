@@ -66,12 +66,18 @@ foreach {block suffix} {lowpass "" lowpassq _q} {
     dict set parameters ${block}_flicker_exponent [dict get $fit exponent]
 }
 
-# Bias start from EN rising, VDD up, for both paths' wake delays
+# Run the transistors: both signs in phase and in quadrature, zero input, and EN rising with VDD up
+set lead [measure::stimulus lead]
+set wake_at [measure::stimulus wake_at]
+set traces [deck::channel_runs $folder channel $header $netlist [list \
+    plus {drive 1} minus {drive -1} quadrature [list phase $lead] quadrature_minus [list phase $lead drive -1] \
+    rest {amp 0} wake [list en_level 0 en_rise $wake_at]]]
+set dc [deck::traces_dc $traces]
+
+# Bias start from EN rising, for both paths' wake delays
 #
 # The same mirrors start both paths, so the quadrature path takes the same
 # delay after ENQ rises.
-set wake_at [measure::stimulus wake_at]
-set traces [deck::channel_runs $folder wake $header $netlist [list wake [list en_level 0 en_rise $wake_at]]]
 set period [measure::period]
 set vrefo_on [measure::cycle_mean [dict get $traces wake vrefo] $period $measure::cycles]
 set wake_delay [expr {[measure::rises_to [dict get $traces wake vrefo] $wake_at [expr {0.99 * $vrefo_on}]] - $wake_at}]
@@ -98,10 +104,7 @@ set model_on [dict get [model::dc $image $params $folder on $model::quiet] i]
 set rows [model::run $image $params $folder wake [dict merge $model::quiet [list en_at $wake_at stop [measure::stimulus tstop]]]]
 set model_wake [measure::settling [measure::trace $rows 1] $period $wake_at $model_on 0.01]
 
-# Run the transistors on the same stimulus
-set lead [measure::stimulus lead]
-set dc [deck::channel_dc $folder channel $header $netlist \
-    [list plus {drive 1} minus {drive -1} quadrature [list phase $lead] quadrature_minus [list phase $lead drive -1] rest {amp 0}]]
+# Compare the model with the transistors
 set amplitude [measure::stimulus amp]
 set gain [measure::two_sign_gain [dict get $dc plus i] [dict get $dc minus i] $amplitude]
 set gain_q [measure::two_sign_gain [dict get $dc quadrature q] [dict get $dc quadrature_minus q] $amplitude]

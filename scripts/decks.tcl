@@ -87,16 +87,21 @@ proc deck::channel_runs {folder name header netlist runs} {
     return $result
 }
 
-# DC of OUT and OUTQ less VREFO over the last cycles of each run
-proc deck::channel_dc {folder name header netlist runs} {
+# DC of OUT and OUTQ less VREFO over the last cycles of each run's traces
+proc deck::traces_dc {runs} {
     set period [measure::period]
     set result [dict create]
-    dict for {run traces} [channel_runs $folder $name $header $netlist $runs] {
+    dict for {run traces} $runs {
         foreach path {i q} {
             dict set result $run $path [measure::cycle_mean [dict get $traces $path] $period $measure::cycles]
         }
     }
     return $result
+}
+
+# DC of OUT and OUTQ less VREFO in runs that each set some stimulus constants
+proc deck::channel_dc {folder name header netlist runs} {
+    return [traces_dc [channel_runs $folder $name $header $netlist $runs]]
 }
 
 # Conversion gain of the channel from runs with both signs of drive

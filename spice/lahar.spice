@@ -41,14 +41,14 @@ xmsqp RQP ONQ REFCM VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1 $ kilohms in series wi
 xmsqn RQN ONQ REFCM VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1 $ same as xmsqp
 * OUTQ parked on VREFO with the quadrature path off
 * The switch gates ramp over some microseconds. The quadrature clamp pulls
-* OUTQ through the Miller capacitor, which then holds about 12 pF on OUTQ, and
-* the follower sources only some tens of microamperes, so a fast switch would
-* pull VREFO down by some hundred millivolts.
+* OUTQ through the 7.9 pF Miller capacitor, which with the 2 pF load then
+* loads OUTQ, and the follower sources only some tens of microamperes, so a
+* fast switch pulled VREFO down by 0.44 V.
 xrpkn OFFQ PKN VSS rhigh w=0.5e-6 l=338e-6 m=1 b=0 $ 1 MOhm, 2 us with xcpkn
 xcpkn PKN VSS cap_cmim w=36.5e-6 l=36.5e-6 m=1 $ 2 pF
 xrpkp ONQ PKP VSS rhigh w=0.5e-6 l=338e-6 m=1 b=0 $ same as xrpkn
 xcpkp PKP VSS cap_cmim w=36.5e-6 l=36.5e-6 m=1 $ same as xcpkn
-xmpkn OUTQ PKN VREFO VSS sg13_hv_nmos w=10u l=0.5u ng=2 m=1 $ with xmpkp, at most 1.3k at mid-rail at slow_cold
+xmpkn OUTQ PKN VREFO VSS sg13_hv_nmos w=10u l=0.5u ng=2 m=1 $ with xmpkp, parks OUTQ within 0.3 mV of VREFO
 xmpkp OUTQ PKP VREFO VDD sg13_hv_pmos w=20u l=0.5u ng=4 m=1 $ twice the NMOS width for its lower mobility
 * outputs held at VSS with the channel off
 xmoff OUT OFF VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 m=1 $ holds an unbiased node, minimum load on OUT
