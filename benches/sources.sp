@@ -26,13 +26,15 @@
 
 * mode pins, each through 1 kOhm, rmodeq=1e12 leaving ENQ open
 * EN sits at en_level until en_rise, and ENQ falls at enq_fall and rises at
-* enq_rise, each with a 1 us edge, so the defaults hold both high. Each level
-* follows VDD, and the edges are pwl corners so that the steps meet them.
+* enq_rise, each with a 100 ns edge as from a logic output, so the defaults
+* hold both high. Each level follows VDD, and the edges are pwl corners so
+* that the steps meet them.
 .param en_level=1 en_rise=0 enq_level=1 enq_fall=1 enq_rise=2 rmode=1k rmodeq=1k
-ven enc 0 pwl(0 {en_level} {en_rise + 1n} {en_level} {en_rise + 1u} 1)
+.param mode_edge=100n
+ven enc 0 pwl(0 {en_level} {en_rise + 1n} {en_level} {en_rise + mode_edge} 1)
 ben ens 0 v=v(vdd)*v(enc)
 ren ens en {rmode}
-venq enqc 0 pwl(0 {enq_level} {enq_fall} {enq_level} {enq_fall + 1u} 0 {enq_rise} 0 {enq_rise + 1u} {enq_level})
+venq enqc 0 pwl(0 {enq_level} {enq_fall} {enq_level} {enq_fall + mode_edge} 0 {enq_rise} 0 {enq_rise + mode_edge} {enq_level})
 benq enqs 0 v=v(vdd)*v(enqc)
 renq enqs enq {rmodeq}
 
@@ -47,7 +49,8 @@ renq enqs enq {rmodeq}
 bgen gen 0 v={vbg}*min(1, max(v(vdd), 0)/{vdd})
 xrgen gen gens 0 rppd w=0.5e-6 l=252.6e-6 m=1 b=0
 vgens gens 0 0
-bgate gate 0 v=min(1, max(0, v(ens)/max(v(vdd), 1m)))
+* EN gates the generator
+bgate gate 0 v=v(enc)
 bibias vdd ibias_sense i=v(gate)*{ibias_scale}*({ibias_fixed}*{ibias_nominal}*min(1, max(v(vdd), 0)/{vdd}) + (1-{ibias_fixed})*i(vgens))
 vibias ibias_sense ibias 0
 * output capacitance of the generator

@@ -89,11 +89,12 @@ divider while EN is low.
 match within 60 Ohm, so
 VMID keeps its ratio
 within 0.6 mV} 440 560 0 0 0.2 0.2 {}
-T {MN29 passes IBIAS to the
-Q cascodes while ONQ is
-high, MN30 grounds them
-while OFFQ is high, so
-MN16 and MN18 sink nothing} 1700 -1200 0 0 0.2 0.2 {}
+T {MP25 and MP26 open the
+Q legs while OFFQ is high.
+4u/0.5u drops under 10 mV
+at 9 uA, and IBIAS is not
+switched, so no edge
+reaches the reference} 1700 -1200 0 0 0.2 0.2 {}
 T {four 0.3u/150u in series sink
 0.23 uA at most from EN at 3.6 V,
 so a floating EN reads low} 2050 -340 0 0 0.2 0.2 {}
@@ -115,10 +116,8 @@ floats once the divider opens, so both are grounded} 2050 300 0 0 0.2 0.2 {}
 T {mode pins and switches} 2050 -1280 0 0 0.3 0.3 {}
 N 1130 -620 1360 -620 {}
 N 1360 -620 1590 -620 {}
-N 1070 -1060 1780 -1060 {}
-N 1780 -1060 1780 -1030 {}
+N 1070 -1060 1300 -1060 {}
 N 1300 -940 1530 -940 {}
-N 1530 -940 1780 -940 {}
 N 1070 -790 1300 -790 {}
 N 1300 -790 1530 -790 {}
 N 840 -1060 1070 -1060 {}
@@ -273,7 +272,10 @@ N 100 900 700 900 {}
 N 700 430 700 470 {}
 N 440 140 860 140 {}
 N 700 900 860 900 {}
-N 1360 -1120 1360 -890 {}
+N 1360 -1120 1360 -1020 {}
+N 1360 -960 1360 -890 {}
+N 1360 -990 1460 -990 {}
+N 1300 -1060 1300 -940 {}
 N 1300 -860 1320 -860 {}
 N 1300 -940 1300 -860 {}
 N 1360 -860 1460 -860 {}
@@ -281,7 +283,9 @@ N 1360 -830 1360 -750 {}
 N 1300 -720 1320 -720 {}
 N 1300 -790 1300 -720 {}
 N 1360 -720 1360 -620 {}
-N 1590 -1120 1590 -890 {}
+N 1590 -1120 1590 -1020 {}
+N 1590 -960 1590 -890 {}
+N 1590 -990 1690 -990 {}
 N 1530 -860 1550 -860 {}
 N 1530 -940 1530 -860 {}
 N 1590 -860 1690 -860 {}
@@ -289,9 +293,6 @@ N 1590 -830 1590 -750 {}
 N 1530 -720 1550 -720 {}
 N 1530 -790 1530 -720 {}
 N 1590 -720 1590 -620 {}
-N 1780 -1000 1880 -1000 {}
-N 1780 -970 1780 -940 {}
-N 1780 -910 1780 -850 {}
 N 2050 -800 2150 -800 {}
 N 2150 -800 2370 -800 {}
 N 2150 -800 2150 -770 {}
@@ -489,17 +490,16 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 1570 -860 0 0 {name=MN18 l=2u w=10u ng=1 m=1 mode
 C {lab_pin.sym} 1690 -860 0 1 {name=l71 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1570 -720 0 0 {name=MN17 l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_wire.sym} 1590 -810 0 0 {name=l72 lab=NS8}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1340 -990 0 0 {name=MP25 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 -990 0 0 {name=l86 lab=OFFQ}
+C {lab_pin.sym} 1460 -990 0 1 {name=l82 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1570 -990 0 0 {name=MP26 l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1550 -990 0 0 {name=l84 lab=OFFQ}
+C {lab_pin.sym} 1690 -990 0 1 {name=l83 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 680 330 0 0 {name=MP24 l=0.4u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 330 0 0 {name=l80 lab=OFF}
 C {sg13g2_pr/sg13_hv_nmos.sym} 680 620 0 0 {name=MN31 l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 620 0 0 {name=l81 lab=ON}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1760 -1000 0 0 {name=MN29 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1740 -1000 0 0 {name=l82 lab=ONQ}
-C {lab_pin.sym} 1880 -1000 0 1 {name=l83 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1760 -910 0 0 {name=MN30 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1740 -910 0 0 {name=l84 lab=OFFQ}
-C {lab_pin.sym} 1780 -850 0 1 {name=l85 lab=VSS}
-C {lab_wire.sym} 1660 -940 0 0 {name=l86 lab=QC}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2130 -740 0 0 {name=MN19 l=150u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2130 -640 0 0 {name=MN20 l=150u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2130 -540 0 0 {name=MN21 l=150u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}

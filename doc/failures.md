@@ -151,5 +151,5 @@ Each note gives the failure as it was met, its cause and the fix. Figures come f
 
 **ENQ falling kicked VREFO.** At -135 degrees the first toggle runs moved the first cycle of OUT less VREFO by 8.1 mV (1.06 % of full scale, against 0.5 %). When ENQ fell, the clamp of the quadrature lowpass pulled OUTQ down through its 7.9 pF Miller capacitor, and the park switch then shared OUTQ's charge with VREFO at once, so VREFO fell by 0.44 V for about a microsecond, beyond what the follower's output source can carry. Each gate of the park switch now ramps through 1 MOhm of rhigh and 2 pF, about 2 us, so the follower carries the charge as it comes. The same edge then moved OUT by 0.35 mV (0.045 %) in a short check at tt.
 
-**Toggle run stopped at slow_cold.** In the clean-clone check of 3ed3fff the modes bench stopped at slow_cold when ENQ rose in the -135 degree toggle run ("timestep too small" at the IBIAS source, 8.0004 ms), so no mode figure was taken at that corner. Every mode row was met at tt and fast_hot. The bias cell cuts the quadrature mirrors by switching the cascode gate of MN16 and MN18 from IBIAS to VSS, and the stop comes at the edge that switches it back to IBIAS. The planned fix is a series PMOS in each quadrature mirror leg, which would leave IBIAS alone. It is not yet drawn, and the eight mode rows that the stop leaves unmeasured stand in signoff/pending.
+**Toggle run stopped at slow_cold.** In the clean-clone check of 3ed3fff the modes bench stopped at slow_cold when ENQ rose in the -135 degree toggle run ("timestep too small" at the IBIAS source, 8.0004 ms), so no mode figure was taken at that corner. The bias cell then cut the quadrature mirrors by switching the cascode gate of MN16 and MN18 between IBIAS and VSS, so every ENQ edge reached the master reference. Those gates now stay on IBIAS, and a series PMOS in each quadrature leg (MP25, MP26, gate OFFQ) opens it instead. That alone did not clear the stop: the run still stopped 0.37 us into the 1 us ENQ edge, with ENQ at 1.10 V and OFFQ half-way down, now reported at EN. A short copy of the -135 degree run stopped at the same instant with itl4 = 100, with gmin = 1e-11, without rshunt, with trapezoidal integration, with the rhigh of the park switch replaced by an ideal resistor, with both pin pulls split into shorter devices, and with either pull removed. Copies that changed the circuit more (the series PMOS held on, the quadrature clamp removed, both pulls removed) ran through, which points at no single device, so the cause inside the solver was not found. With a 100 ns edge, as a logic output gives, it ran through, and the whole modes bench at slow_cold then met every mode row. Both mode pins now take that edge in benches/sources.sp.
 
