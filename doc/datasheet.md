@@ -71,19 +71,19 @@ While EN is low every amplifier is off: its bias lines sit at their off rail and
 
 With ENQ low the quadrature multiplier and lowpass are off as above, OUTQ is switched to VREFO, and a series switch opens each REFQ resistor, so REFQP and REFQN may then be open, tied to REFCM or tied to either rail. With ENQ high the rule of the quadrature reference above applies. The switch that parks OUTQ closes over about 2 us, so that the follower can carry the charge that OUTQ and its Miller capacitor hold. The in-phase path keeps running through every ENQ edge.
 
-The figures below come from the modes bench in the `make check` run on a clean clone of commit 3ed3fff, with the multiplier as its extracted layout. At slow_cold that run stopped when ENQ rose in the -135 degree toggle run, so no mode figure was taken there (signoff/pending). The model bench's own transistor run with EN rising gave a wake-up of 0.9 ms at slow_cold.
+The figures at tt and fast_hot come from the modes bench in the `make check` run on a clean clone of commit 3ed3fff, and those at slow_cold from `signoff sim signoff/lahar.toml modes --corner slow_cold` on commit 3fe802a, each with the multiplier as its extracted layout. Commit 3fe802a opens the quadrature mirror legs with series switches and gives the mode pins of the bench a 100 ns edge, and its run is the first in which the slow_cold toggle runs finish.
 
-| Figure | Limit | tt | fast_hot |
-|---|---|---|---|
-| Current into VDD and IBIAS with EN low, ENQ high, low and open | 1 uA at tt, 5 uA at fast_hot | 0.018 uA | 0.063 uA |
-| RMS current from the bridge and each carrier source with EN low, worst pin | 1 uA | 0.26 uA | 0.41 uA |
-| Wake-up from EN rising, VDD up, to within 1 % of an always-on run | 2 ms | 0.8 ms | 0.6 ms |
-| Supply current with ENQ low, 3.3 V, 27 C | 0.70 mA | 0.684 mA | not judged |
-| OUT with ENQ low against ENQ high, REFQ open, at VSS and at VDD | 0.5 % | 0.0000 % | 0.0000 % |
-| OUTQ less VREFO with ENQ low | 1 mV | 0.26 mV | 0.29 mV |
-| Worst single-cycle kick over the 20 cycles after an ENQ edge, 0 and -135 degrees | 0.5 % of full scale | 0.055 % | 0.18 % |
-| Shift of the 40-cycle mean after an ENQ edge | 0.5 % | 0.003 % | 0.008 % |
-| Quadrature recovery from ENQ rising, -135 degrees | 2 ms | 0.7 ms | 0.6 ms |
+| Figure | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| Current into VDD and IBIAS with EN low, ENQ high, low and open | 1 uA at tt, 5 uA at fast_hot | 0.018 uA | 0.015 uA | 0.063 uA |
+| RMS current from the bridge and each carrier source with EN low, worst pin | 1 uA | 0.26 uA | 0.18 uA | 0.41 uA |
+| Wake-up from EN rising, VDD up, to within 1 % of an always-on run | 2 ms | 0.8 ms | 0.9 ms | 0.6 ms |
+| Supply current with ENQ low, 3.3 V, 27 C | 0.70 mA | 0.684 mA | not judged | not judged |
+| OUT with ENQ low against ENQ high, REFQ open, at VSS and at VDD | 0.5 % | 0.0000 % | 0.0000 % | 0.0000 % |
+| OUTQ less VREFO with ENQ low | 1 mV | 0.26 mV | 0.26 mV | 0.29 mV |
+| Worst single-cycle kick over the 20 cycles after an ENQ edge, 0 and -135 degrees | 0.5 % of full scale | 0.055 % | 0.073 % | 0.18 % |
+| Shift of the 40-cycle mean after an ENQ edge | 0.5 % | 0.003 % | 0.038 % | 0.008 % |
+| Quadrature recovery from ENQ rising, -135 degrees | 2 ms | 0.7 ms | 0.9 ms | 0.6 ms |
 
 ![Wake-up](plots/wake.png)
 
