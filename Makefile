@@ -5,6 +5,8 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 export PDK_ROOT PYTHON_EXE
 
 CELLS := bias ota_fd multiplier ota_se follower
+DRAWN := multiplier
+LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 SCHEMATICS := $(CELLS:%=doc/schematic_%.png)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -23,9 +25,9 @@ netlist: $(NETLISTS)
 
 schematics: $(SCHEMATICS)
 
-layout: build/gds/multiplier.gds
+layout: $(LAYOUTS)
 
-layout-png: doc/multiplier_layout.png
+layout-png: $(DRAWN:%=doc/%_layout.png)
 
 # Run the channel at the typical corner and print its figures
 sim: netlist layout
@@ -57,9 +59,12 @@ records: netlist layout
 	signoff sim signoff/lahar.toml model --corner $(RECORD_CORNER) --out build/records/model
 	tclsh scripts/records.tcl build/records/model/spec/model/$(RECORD_CORNER)
 
-# Measure LU.b and the wide-line spacing on the multiplier layout
+# Measure LU.b and the wide-line spacing on every drawn cell
 rules: layout
-	$(PYTHON_EXE) scripts/rules.py build/gds/multiplier.gds multiplier
+	@for cell in $(DRAWN); do \
+	  echo "rules on $$cell"; \
+	  $(PYTHON_EXE) scripts/rules.py build/gds/$$cell.gds $$cell || exit 1; \
+	done
 
 # Type out the schematic that a script draws
 xschem/multiplier.sch: xschem/multiplier_sch.tcl
@@ -87,17 +92,17 @@ doc/schematic_%.png: xschem/%.sch scripts/schematic.tcl
 	pngquant --force --output $@ 32 build/schematics/$*.png
 	@echo "wrote $@ ($$(wc -c < $@) bytes)"
 
-# Draw the multiplier in Magic, then add the resistor EXTBlock that Magic leaves out
-build/gds/multiplier.gds: layout/multiplier.tcl layout/extblock.py
-	@mkdir -p build/layout $(@D)
-	rm -f build/layout/*.mag build/layout/*.gds
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/multiplier.tcl > magic.log 2>&1 \
+# Draw a cell in Magic, then add the resistor EXTBlock that Magic leaves out
+build/gds/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
+	@mkdir -p build/layout/$* $(@D)
+	rm -f build/layout/$*/*.mag build/layout/$*/*.gds
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl > magic.log 2>&1 \
 	  || { tail -n 20 magic.log; exit 1; }
-	@grep -q 'Error parsing' build/layout/magic.log && { grep 'Error parsing' build/layout/magic.log; exit 1; } || true
-	$(PYTHON_EXE) layout/extblock.py build/layout/multiplier.gds $@
+	@grep -q 'Error parsing' build/layout/$*/magic.log && { grep 'Error parsing' build/layout/$*/magic.log; exit 1; } || true
+	$(PYTHON_EXE) layout/extblock.py build/layout/$*/$*.gds $@
 
-# Render the multiplier GDS for the documentation
-doc/multiplier_layout.png: build/gds/multiplier.gds layout/render.py
+# Render a drawn cell for the documentation
+doc/%_layout.png: build/gds/%.gds layout/render.py
 	klayout -zz -r layout/render.py -rd gds=$< -rd png=$@
 
 clean:
