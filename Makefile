@@ -17,7 +17,7 @@ RECORD_CORNER ?= tt
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all netlist schematics layout layout-png sim test check rules crossings tables records plots clean
+.PHONY: all netlist schematics layout layout-png sim test check rules gradient crossings tables records plots clean
 
 all: netlist layout
 
@@ -65,6 +65,14 @@ rules: layout
 	  echo "rules on $$cell"; \
 	  $(PYTHON_EXE) scripts/rules.py build/gds/$$cell.gds $$cell || exit 1; \
 	done
+
+# Move beta between the multiplier's cells and print what OP less ON gains
+gradient: netlist
+	@mkdir -p build/gradient
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/gradient/
+	cd build/gradient && PDK=ihp-sg13g2 ngspice -b ../../benches/gradient.sp > gradient.log 2>&1 \
+	  || { tail -n 20 gradient.log; exit 1; }
+	@grep -E '^(A|B) and|^(offset|feedthrough|added)' build/gradient/gradient.log
 
 # Type out the schematic that a script draws
 xschem/multiplier.sch: xschem/multiplier_sch.tcl

@@ -87,15 +87,19 @@ foreach device $load_order {
     incr index
 }
 
-# Place the PMOS cross-quad, cores on the diagonals
-# Each cell holds its three devices in A B C C B A order between two dummies.
+# Place the PMOS cells as a quad, A and C on one diagonal
+# The output holds v^2 (bA + bC - bB - bD), so A and C go on a diagonal, where
+# neither a row nor a column gradient reaches that sum. With a 1 % beta step
+# at tt (make gradient), rows of A, C over B, D moved OP less ON by 0.98 mV at
+# V12 = 0, and the rows or columns of this quad by under 1 nV. Each cell holds
+# its three devices in A B C C B A order between two dummies.
 set cells {
     A {SA {M3 DA YP} {M4 OP YN} {M5 ON YP}}
     B {SB {M6 DB YP} {M7 ON YN} {M8 OP YP}}
     C {SC {M13 DC YN} {M14 OP YP} {M15 ON YN}}
     D {SD {M16 DD YN} {M17 ON YP} {M18 OP YN}}
 }
-set quad {{high A 0} {high C 1} {low D 0} {low B 1}}
+set quad {{high A 0} {high B 1} {low D 0} {low C 1}}
 foreach entry $quad {
     lassign $entry level letter column
     set y [set quad_${level}_y]
@@ -230,8 +234,8 @@ close_group VDD down n $start
 # Nets that share a track must not overlap along it.
 set rows [dict create \
     tail [list $tail_y $tail_up -$tail_down {TA TB TC TD VDD} {SA SB SC SD}] \
-    high [list $quad_high_y $quad_up -$quad_down {YP YN} {{DA DC} OP ON {SA SC}}] \
-    low [list $quad_low_y $quad_up -$quad_down {YP YN} {{DD DB} OP ON {SD SB}}] \
+    high [list $quad_high_y $quad_up -$quad_down {YP YN} {{DA DB} OP ON {SA SB}}] \
+    low [list $quad_low_y $quad_up -$quad_down {YP YN} {{DD DC} OP ON {SD SC}}] \
     input [list $input_y $input_up -$input_up {XP XN VSS} {DA DB DC DD VSS}] \
     load [list $input_y $half_load -$half_load {OP ON VSS} {OP1 ON1 VSS}] \
     reg [list $reg_y $reg_up -$reg_down {{CSA CSD CSB CSC} {GA GD GB GC} IB VDA VDD {DA DB} {DD DC} {TA TB} {TD TC}} \
