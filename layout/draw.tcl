@@ -135,15 +135,29 @@ proc tie {row net side kind x1 x2 y} {
 # Span of a transistor along its row
 proc half_span {l nf} { return [expr {$nf * ($l + 0.38) / 2.0 + 0.15}] }
 
+# Rails are buses wider than bus_w, keyed by row, side and net
+set rails [dict create]
+proc bus_width {row side net} {
+    global rails bus_w
+    if {[dict exists $rails "$row $side $net"]} { return [dict get $rails "$row $side $net"] }
+    return $bus_w
+}
+
 # Find the track of a net's bus in a row
+# A rail must be the outermost track of its side, and widens away from the row.
 proc bus_y {row side net} {
-    global rows track
+    global rows track bus_w
     lassign [dict get $rows $row] y up down up_tracks down_tracks
     if {$side eq "up"} { set tracks $up_tracks; set base [expr {$y + $up}]; set step $track } \
     else { set tracks $down_tracks; set base [expr {$y + $down}]; set step [expr {-$track}] }
     set index 0
     foreach slot $tracks {
-        if {[lsearch -exact $slot $net] >= 0} { return [grid [expr {$base + $index * $step}]] }
+        if {[lsearch -exact $slot $net] >= 0} {
+            set extra [expr {([bus_width $row $side $net] - $bus_w) / 2.0}]
+            if {$extra > 0 && $index != [llength $tracks] - 1} { error "rail $net is not the outermost track of row $row" }
+            set sign [expr {$step > 0 ? 1 : -1}]
+            return [grid [expr {$base + $index * $step + $sign * $extra}]]
+        }
         incr index
     }
     error "no $side track for $net in row $row"
@@ -172,18 +186,18 @@ proc join_terminals {} {
         via via2 $x $y
         via via2 $x $by
         vline metal3 $x $y $by $line_w
-        lappend verticals [list $x [expr {min($y, $by)}] [expr {max($y, $by)}]]
+        lappend verticals [list $x [expr {min($y, $by)}] [expr {max($y, $by)}] $net]
         dict lappend buses "$row $side $net" $x
     }
 }
 
 # Draw the buses out to the channel of their net
 proc draw_buses {channel} {
-    global buses bus_w
+    global buses
     dict for {key xs} $buses {
         lassign $key row side net
         if {[dict exists $channel $net]} { lappend xs [dict get $channel $net] }
-        hline metal2 [bus_y $row $side $net] [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $bus_w
+        hline metal2 [bus_y $row $side $net] [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] [bus_width $row $side $net]
     }
 }
 

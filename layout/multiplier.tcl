@@ -9,9 +9,16 @@ set wi 10;    set li 1;   set ngi 1; set skew 4
 set wm 1;     set lm 1;   set mir 4
 set wbias 2;  set lbias 2; set ngbias 4; set ngtp 1
 set cc_w 70;  set cc_l 70; set rz_l 12
-set tail_group 4              ;# tail fingers in one interleaved group
+set tail_group 4; set tail_end 2  ;# tail fingers in a large and a small group
 
 source [file join [file dirname [info script]] draw.tcl]
+
+# Supply rails, wider than the signal buses, each the outermost track of its row
+set rail_w 1.2
+set rail_channel 2.0
+foreach key {{tail up VDD} {input up VSS} {input down VSS} {load up VSS} {load down VSS}} {
+    dict set rails $key $rail_w
+}
 
 cellname rename (UNNAMED) multiplier
 units microns
@@ -50,7 +57,13 @@ set p_pitch [expr {$lp + 1.6}]
 set n_pitch [expr {$ln + 1.6}]
 set cell_w [expr {($ngp * 3 + 2) * $p_pitch}]
 set quad_gap 8
-set quad_x0 [expr {($width - 2 * $cell_w - $quad_gap) / 2.0}]
+# Start the core just inside regulator D's slot, so that the channels on its
+# left fall in the gap after regulator A and those on its right in the gap
+# after regulator B
+set core_x0 [expr {$cap_pitch + 2}]
+set quad_x0 [expr {$core_x0 + 2}]
+set core_x1 [expr {$quad_x0 + 2 * $cell_w + $quad_gap + 2}]
+set core_centre [expr {($core_x0 + $core_x1) / 2.0}]
 
 # Place the input row, one dummy at each end
 set input_order {dummy M1 M2 M11 M12 M12 M11 M2 M1 dummy}
@@ -126,21 +139,43 @@ foreach entry $quad {
         [expr {$x0 + $cell_w + 1.2 + $well_margin}] [expr {$y + $half_p + $well_margin + 0.5}]
 }
 
-# Place the tails in one well, finger groups interleaved A B C D D C B A
-set groups [expr {$ngt / $tail_group}]
-set pattern {A B C D D C B A}
-set tail_pitch [expr {2 * [half_span $lt $tail_group] + 1.2}]
-set tail_count [expr {4 * $groups}]
-set tail_x0 [expr {($width - $tail_count * $tail_pitch) / 2.0}]
-for {set index 0} {$index < $tail_count} {incr index} {
-    set letter [lindex $pattern [expr {$index % 8}]]
-    set name T$index
-    set x [expr {$tail_x0 + $index * $tail_pitch + $tail_pitch / 2.0}]
-    place $name sg13_hv_pmos $x $tail_y w $wt l $lt nf $tail_group m 1
-    widen_gates $name $tail_group $lt
-    fet tail $name $tail_group VDD T$letter S$letter up up down
+# Place the tails in one well, common-centroid, with a dummy at each end
+# Each tail has four groups of tail_group fingers (upper case) and two of
+# tail_end (lower case). The row reads the same both ways, so the centroid of
+# every tail falls at the row's centre.
+set half_row {A B C D a b c d D C B A}
+set tail_order [concat dummy $half_row [lreverse $half_row] dummy]
+set tail_slots {}
+set row_w 0
+foreach slot $tail_order {
+    set nf [expr {[string is upper $slot] && $slot ne "dummy" ? $tail_group : $tail_end}]
+    set pitch [expr {2 * [half_span $lt $nf] + 1.2}]
+    lappend tail_slots [list $slot $nf $pitch]
+    set row_w [expr {$row_w + $pitch}]
 }
-set tail_x1 [expr {$tail_x0 + $tail_count * $tail_pitch}]
+set tail_x0 [expr {$core_centre - $row_w / 2.0}]
+set at $tail_x0
+set fingers [dict create A 0 B 0 C 0 D 0]
+set index 0
+foreach entry $tail_slots {
+    lassign $entry slot nf pitch
+    set name T$index
+    place $name sg13_hv_pmos [expr {$at + $pitch / 2.0}] $tail_y w $wt l $lt nf $nf m 1
+    widen_gates $name $nf $lt
+    if {$slot eq "dummy"} {
+        fet tail $name $nf VDD VDD VDD up up up
+    } else {
+        set letter [string toupper $slot]
+        fet tail $name $nf VDD T$letter S$letter up up down
+        dict incr fingers $letter $nf
+    }
+    set at [expr {$at + $pitch}]
+    incr index
+}
+dict for {letter count} $fingers {
+    if {$count != $ngt} { error "tail $letter has $count fingers, not $ngt" }
+}
+set tail_x1 $at
 set tie_y [expr {$tail_y + $wt / 2.0 + $gap + 0.8}]
 tie tail VDD up n [expr {$tail_x0 - 1.2}] [expr {$tail_x1 + 1.2}] $tie_y
 rect nwell [expr {$tail_x0 - 1.2 - $well_margin}] [expr {$tail_y - $wt / 2.0 - $well_margin - 0.5}] \
@@ -234,8 +269,8 @@ close_group VDD down n $start
 # Nets that share a track must not overlap along it.
 set rows [dict create \
     tail [list $tail_y $tail_up -$tail_down {TA TB TC TD VDD} {SA SB SC SD}] \
-    high [list $quad_high_y $quad_up -$quad_down {YP YN} {{DA DB} OP ON {SA SB}}] \
-    low [list $quad_low_y $quad_up -$quad_down {YP YN} {{DD DC} OP ON {SD SC}}] \
+    high [list $quad_high_y $quad_up -$quad_down {YP YN} {OP {DA DB} ON {SA SB}}] \
+    low [list $quad_low_y $quad_up -$quad_down {YP YN} {OP {DD DC} ON {SD SC}}] \
     input [list $input_y $input_up -$input_up {XP XN VSS} {DA DB DC DD VSS}] \
     load [list $input_y $half_load -$half_load {OP ON VSS} {OP1 ON1 VSS}] \
     reg [list $reg_y $reg_up -$reg_down {{CSA CSD CSB CSC} {GA GD GB GC} IB VDA VDD {DA DB} {DD DC} {TA TB} {TD TC}} \
@@ -243,42 +278,66 @@ set rows [dict create \
 
 join_terminals
 
-# Run metal4 channels on both sides of the core
-set left_nets {YP YN VSS DA DD SA SD TA TD}
-set right_nets {OP ON VDD IB VDA DB DC SB SC TB TC}
-set core_x0 [expr {$quad_x0 - 2}]
-set core_x1 [expr {$quad_x0 + 2 * $cell_w + $quad_gap + 2}]
-
-proc clear_at {x points taken} {
-    global verticals
-    foreach used $taken { if {abs($used - $x) < 0.8} { return 0 } }
-    foreach y $points {
-        foreach line $verticals {
-            lassign $line vx y1 y2
-            if {abs($vx - $x) < 0.75 && $y > $y1 - 0.5 && $y < $y2 + 0.5} { return 0 }
-        }
+# Run metal4 channels beside the core, mirrored about its centre
+# Each left net faces its mirror on the right at the same distance, so OP and
+# ON, the drains and the sources see alike wiring. OP and ON lie nearest the
+# core, where their buses are shortest, and the supplies outermost as rails.
+set left_nets {OP YP DA DD SA SD TA TD VSS}
+set right_nets {ON YN DB DC SB SC TB TC VDD}
+set channel_pitch 1.0
+set channel [dict create]
+set channel_width [dict create VDD $rail_channel VSS $rail_channel]
+foreach nets [list $left_nets $right_nets] side {-1 1} edge [list $core_x0 $core_x1] {
+    set index 0
+    foreach net $nets {
+        set w [expr {[dict exists $channel_width $net] ? [dict get $channel_width $net] : $bus_w}]
+        set x [grid [expr {$edge + $side * (1 + $index * $channel_pitch + ($w - $bus_w) / 2.0)}]]
+        dict set channel $net $x
+        incr index
     }
-    return 1
 }
 
-set channel [dict create]
-set taken {}
-foreach {nets start step} [list $left_nets $core_x0 -1 $right_nets $core_x1 1] {
-    set x $start
-    foreach net $nets {
-        set points [stack_points $net]
-        if {[llength $points] < 2} { continue }
-        while {![clear_at $x $points $taken]} { set x [grid [expr {$x + $step * 0.2}]] }
-        dict set channel $net $x
-        lappend taken $x
-        vline metal4 $x [tcl::mathfunc::min {*}$points] [tcl::mathfunc::max {*}$points] $bus_w
-        foreach y $points {
+# Stop where a channel's via would land on another net's vertical
+dict for {net x} $channel {
+    set w [expr {[dict exists $channel_width $net] ? [dict get $channel_width $net] : $bus_w}]
+    foreach y [stack_points $net] {
+        foreach line $verticals {
+            lassign $line vx y1 y2 other
+            if {$other ne $net && abs($vx - $x) < $w / 2.0 + 0.6 && $y > $y1 - 0.5 && $y < $y2 + 0.5} {
+                error "channel $net at x $x meets a vertical of $other at y $y"
+            }
+        }
+    }
+}
+
+# Draw each channel with its vias, an array of cuts where a rail meets it
+dict for {net x} $channel {
+    set points [stack_points $net]
+    if {[llength $points] < 2} { error "channel $net joins fewer than two buses" }
+    set w [expr {[dict exists $channel_width $net] ? [dict get $channel_width $net] : $bus_w}]
+    vline metal4 $x [tcl::mathfunc::min {*}$points] [tcl::mathfunc::max {*}$points] $w
+    dict for {key xs} $buses {
+        lassign $key row side name
+        if {$name ne $net} { continue }
+        set y [bus_y $row $side $net]
+        if {[bus_width $row $side $net] > $bus_w} {
+            foreach dx {-0.5 0 0.5} { foreach dy {-0.25 0.25} { via {via2 via3} [expr {$x + $dx}] [expr {$y + $dy}] } }
+            rect metal2 [expr {$x - 0.75}] [expr {$y - 0.6}] [expr {$x + 0.75}] [expr {$y + 0.6}]
+            rect metal3 [expr {$x - 0.75}] [expr {$y - 0.5}] [expr {$x + 0.75}] [expr {$y + 0.5}]
+        } else {
             via {via2 via3} $x $y
             rect metal3 [expr {$x - 0.21}] [expr {$y - 0.21}] [expr {$x + 0.21}] [expr {$y + 0.21}]
         }
-        set x [grid [expr {$x + $step * $track}]]
     }
 }
+
+# Print the supply current density against the kit's limits
+# The kit's tech LEF allows 2 mA/um on Metal2 to Metal4 and 0.4 mA a via cut.
+set supply_ma 0.39
+puts [format "supply %.2f mA, four tails at full scale and -40 C" $supply_ma]
+puts [format "supply rails %.1f um: %.2f mA/um against 2" $rail_w [expr {$supply_ma / $rail_w}]]
+puts [format "supply channels %.1f um: %.2f mA/um against 2" $rail_channel [expr {$supply_ma / $rail_channel}]]
+puts [format "rail junctions, 6 cuts a via layer: %.3f mA a cut against 0.4" [expr {$supply_ma / 6}]]
 
 # Stop on a net whose buses no channel joins
 dict for {key xs} $buses {

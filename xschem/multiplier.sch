@@ -50,6 +50,12 @@ C {sg13g2_pr/sg13_hv_pmos.sym} -620 -860 0 0 {name=M9 l=0.5u w=100u ng=20 m=1 mo
 N -600 -860 -600 -890 {lab=VDD}
 N -600 -890 -600 -1000 {lab=VDD}
 N -600 -830 -600 -760 {lab=SA}
+C {sg13g2_pr/sg13_hv_pmos.sym} -820 -860 0 0 {name=MD11 l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+N -800 -860 -800 -890 {lab=VDD}
+N -800 -890 -800 -1000 {lab=VDD}
+N -800 -830 -800 -860 {lab=VDD}
+N -840 -860 -840 -920 {lab=VDD}
+N -840 -920 -800 -920 {lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} -820 -150 0 0 {name=M1 l=6u w=5.25u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 N -800 -150 -800 -120 {lab=VSS}
 C {lab_pin.sym} -840 -150 0 0 {name=l5 lab=XP}
@@ -299,6 +305,12 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 4420 -860 0 1 {name=M20 l=0.5u w=100u ng=20 m=1 m
 N 4400 -860 4400 -890 {lab=VDD}
 N 4400 -890 4400 -1000 {lab=VDD}
 N 4400 -830 4400 -760 {lab=SD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4620 -860 0 1 {name=MD12 l=0.5u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 4600 -860 4600 -890 {lab=VDD}
+N 4600 -890 4600 -1000 {lab=VDD}
+N 4600 -830 4600 -860 {lab=VDD}
+N 4640 -860 4640 -920 {lab=VDD}
+N 4640 -920 4600 -920 {lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4620 -150 0 1 {name=M12 l=6u w=5.25u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 4600 -150 4600 -120 {lab=VSS}
 C {lab_pin.sym} 4640 -150 0 1 {name=l41 lab=XP}
@@ -424,7 +436,7 @@ dominant pole of the
 drain node loop} -1000 -262 0 0 0.3 0.3 {}
 T {MB: 10 uA drawn out of IB,
 one finger per pair tail} -2090 -895 0 0 0.3 0.3 {}
-T {MD1 to MD10, RD1, RD2:
+T {MD1 to MD12, RD1, RD2:
 row end dummies, off} -1100 -635 0 0 0.3 0.3 {}
 T {Typed out by xschem/multiplier_sch.tcl. Edit the script, not this file.} -2500 -1300 0 0 0.4 0.4 {}
 T {The second core takes both ports inverted and cancels the V12*V34^2 term of mobility reduction.} -2500 -1220 0 0 0.3 0.3 {}

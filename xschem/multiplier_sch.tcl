@@ -5,7 +5,7 @@ set sizes {
     wn 5.25   ln 6      ngn 2
     wp 9.3    lp 5.4    ngp 2
     wr 2      lr 52.5   segments 2
-    wt 5      lt 0.5    ngt 20    wd 5    ngd 1
+    wt 5      lt 0.5    ngt 20    wd 5    ngd 1    tail_end 2
     wi 10     li 1      ngi 1     skew 4
     wm 1      lm 1      mir 4
     wbias 2   lbias 2   ngbias 4  ngtp 1
@@ -23,12 +23,13 @@ set ib_ua 10
 
 # List the square-rooting cells, devices from the outer row end inwards
 # Columns are the cell, its core, tail, input device and gate, cell devices
-# with gate and drain, the cell's dummies and the input row dummy at its end.
+# with gate and drain, the cell's dummies, and the dummies at the ends of the
+# input row and the tail row.
 set cells {
-    A 1 M9  {M1 XP}  {{M3 YP DA} {M5 YP ON} {M4 YN OP}}   {MD3 MD4}  MD1
-    B 1 M10 {M2 XN}  {{M6 YP DB} {M7 YN ON} {M8 YP OP}}   {MD5 MD6}  {}
-    C 2 M19 {M11 XN} {{M13 YN DC} {M15 YN ON} {M14 YP OP}} {MD7 MD8}  {}
-    D 2 M20 {M12 XP} {{M16 YN DD} {M17 YP ON} {M18 YN OP}} {MD9 MD10} MD2
+    A 1 M9  {M1 XP}  {{M3 YP DA} {M5 YP ON} {M4 YN OP}}   {MD3 MD4}  MD1 MD11
+    B 1 M10 {M2 XN}  {{M6 YP DB} {M7 YN ON} {M8 YP OP}}   {MD5 MD6}  {}  {}
+    C 2 M19 {M11 XN} {{M13 YN DC} {M15 YN ON} {M14 YP OP}} {MD7 MD8}  {}  {}
+    D 2 M20 {M12 XP} {{M16 YN DD} {M17 YP ON} {M18 YN OP}} {MD9 MD10} MD2 MD12
 }
 set core_pitch 3800
 set centre_gap 100
@@ -154,7 +155,7 @@ proc capacitor {name x y top bottom w l} {
 
 # Draw a cell with its input device, tail and regulator
 # The frame of cell A puts the core centre at x 0 and the regulator at the far left.
-proc half {letter tail input devices dummies input_dummy} {
+proc half {letter tail input devices dummies input_dummy tail_dummy} {
     global row
     set source S$letter
     set gate T$letter
@@ -192,6 +193,12 @@ proc half {letter tail input devices dummies input_dummy} {
     mos p $tail -520 $row(top) 0 $source $gate VDD [expr {[size wt] * [size ngt]}] [size lt] [size ngt]
     to_rail VDD -500 [expr {$row(top) - 30}]
     wire $source -500 [expr {$row(top) + 30}] -500 $row(source)
+    if {$tail_dummy ne ""} {
+        mos p $tail_dummy -720 $row(top) 0 VDD VDD VDD [expr {[size wt] * [size tail_end]}] [size lt] [size tail_end]
+        to_rail VDD -700 [expr {$row(top) - 30}]
+        wire VDD -700 [expr {$row(top) + 30}] -700 $row(top)
+        wire VDD -740 $row(top) -740 [expr {$row(top) - 60}] -700 [expr {$row(top) - 60}]
+    }
 
     # Place the input device below the drain node
     lassign $input name xgate
@@ -273,10 +280,10 @@ wire IB -2180 [expr {$row(top) + 30}] -2180 -760
 wire IB -2220 $row(top) -2220 -790 -2180 -790
 
 # Draw the cores, cells A and C left of their centre
-foreach {letter core tail input devices dummies input_dummy} $cells {
+foreach {letter core tail input devices dummies input_dummy tail_dummy} $cells {
     set mirror [expr {$letter in {A C} ? 1 : -1}]
     set frame [list [expr {($core - 1) * $core_pitch - $mirror * $centre_gap}] $mirror]
-    half $letter $tail $input $devices $dummies $input_dummy
+    half $letter $tail $input $devices $dummies $input_dummy $tail_dummy
 }
 set frame {0 1}
 
@@ -374,7 +381,7 @@ set notes [list \
         [format "%.1f kOhm, zero near %.0f MHz for phase margin" [expr {$zero_ohm / 1000}] $zero_mhz] \
     "CA to CD" CA 120 -62 20 [format "%.1f pF, dominant pole of the drain node loop" [expr {$cap_ff / 1000}]] \
     "MB" MB 110 -35 26 [format "%d uA drawn out of IB, one finger per pair tail" $ib_ua] \
-    "MD1 to MD10, RD1, RD2" MD3 -80 45 22 "row end dummies, off" \
+    "MD1 to MD12, RD1, RD2" MD3 -80 45 22 "row end dummies, off" \
 ]
 foreach {group device dx dy columns note} $notes {
     lassign $at($device) x y
