@@ -5,7 +5,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 export PDK_ROOT PYTHON_EXE
 
 CELLS := bias ota_fd multiplier ota_se follower
-DRAWN := multiplier
+DRAWN := multiplier ota_se follower
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 SCHEMATICS := $(CELLS:%=doc/schematic_%.png)
@@ -17,7 +17,7 @@ RECORD_CORNER ?= tt
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all netlist schematics layout layout-png sim test check rules gradient crossings tables records plots clean
+.PHONY: all netlist schematics layout layout-png sim test check rules wiring gradient crossings tables records plots clean
 
 all: netlist layout
 
@@ -66,6 +66,11 @@ rules: layout
 	  $(PYTHON_EXE) scripts/rules.py build/gds/$$cell.gds $$cell || exit 1; \
 	done
 
+# Extract the multiplier and print the wiring capacitance of its signal nets
+wiring: layout netlist
+	signoff extract signoff/multiplier.toml multiplier
+	tclsh scripts/netcap.tcl build/extracted/multiplier.spice OP ON XP XN DA DB DC DD -- DA DB DC DD
+
 # Move beta between the multiplier's cells and print what OP less ON gains
 gradient: netlist
 	@mkdir -p build/gradient
@@ -108,6 +113,8 @@ build/gds/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
 	  || { tail -n 20 magic.log; exit 1; }
 	@grep -q 'Error parsing' build/layout/$*/magic.log && { grep 'Error parsing' build/layout/$*/magic.log; exit 1; } || true
 	$(PYTHON_EXE) layout/extblock.py build/layout/$*/$*.gds $@
+
+build/gds/ota_se.gds build/gds/follower.gds: layout/miller.tcl
 
 # Render a drawn cell for the documentation
 doc/%_layout.png: build/gds/%.gds layout/render.py

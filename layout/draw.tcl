@@ -226,3 +226,27 @@ proc finish {cell ports} {
     save $cell
     gds write $cell
 }
+
+# Span of a row of transistors, each with its space after it
+proc span {l nf} { return [expr {2 * [half_span $l $nf]}] }
+
+proc row_span {items} {
+    set total 0
+    foreach item $items {
+        lassign $item name device w l nf space
+        set total [expr {$total + [span $l $nf] + $space}]
+    }
+    return [expr {$total - [lindex [lindex $items end] 5]}]
+}
+
+# Place a row of transistors left to right from start
+proc lay_row {y start items} {
+    set cursor $start
+    foreach item $items {
+        lassign $item name device w l nf space
+        set half [half_span $l $nf]
+        place $name $device [expr {$cursor + $half}] $y w $w l $l nf $nf m 1
+        set cursor [expr {$cursor + 2 * $half + $space}]
+    }
+    return $cursor
+}

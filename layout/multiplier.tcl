@@ -270,7 +270,7 @@ close_group VDD down n $start
 set rows [dict create \
     tail [list $tail_y $tail_up -$tail_down {TA TB TC TD VDD} {SA SB SC SD}] \
     high [list $quad_high_y $quad_up -$quad_down {YP YN} {OP {DA DB} ON {SA SB}}] \
-    low [list $quad_low_y $quad_up -$quad_down {YP YN} {OP {DD DC} ON {SD SC}}] \
+    low [list $quad_low_y $quad_up -$quad_down {YP YN} {ON {DD DC} OP {SD SC}}] \
     input [list $input_y $input_up -$input_up {XP XN VSS} {DA DB DC DD VSS}] \
     load [list $input_y $half_load -$half_load {OP ON VSS} {OP1 ON1 VSS}] \
     reg [list $reg_y $reg_up -$reg_down {{CSA CSD CSB CSC} {GA GD GB GC} IB VDA VDD {DA DB} {DD DC} {TA TB} {TD TC}} \

@@ -14,12 +14,11 @@ T {output source, 5.5x MPB for
 with IBIAS 5 % low, against the
 19.6 uA taken by 100k and the
 two reference legs} 980 -400 0 0 0.2 0.2 {}
-T {C1 to C3, estimated
-wire loads} -290 -170 0 0 0.2 0.2 {}
 T {MP1, MP2 480 um2 for offset, weak
 inversion at 5 uA, gm 0.1 mS sets
 the loop crossover with CC} 60 -125 0 0 0.2 0.2 {}
-T {MN3, MN4 120 um2, long L for 1/f noise} 90 15 0 0 0.2 0.2 {}
+T {MN3, MN4 120 um2, long L for 1/f noise,
+six 5u fingers each, interleaved} 90 15 0 0 0.2 0.2 {}
 T {RS3, RS4 20k, 0.1 V of
 degeneration at 5 uA} 90 170 0 0 0.2 0.2 {}
 T {MN6 wide and short for gm, 10.5 uA
@@ -35,6 +34,10 @@ block is off, because the Miller
 capacitor would lift X and MN6
 would sink from OUT. Small, as it
 only holds an unbiased node} 560 80 0 0 0.2 0.2 {}
+T {MPD1, MPD2 end dummies of
+the input pair, off} 560 -540 0 0 0.2 0.2 {}
+T {MND1, MND2 end dummies of the
+load, RD1, RD2 of RS3 and RS4, off} 600 290 0 0 0.2 0.2 {}
 N 880 -440 900 -440 {}
 N 880 240 900 240 {}
 N -100 -440 -100 -370 {}
@@ -51,7 +54,6 @@ N 800 -370 840 -370 {}
 N 880 -60 880 -30 {}
 N 880 -60 980 -60 {}
 N 220 -250 420 -250 {}
-N -200 -190 -200 240 {}
 N 20 -250 20 -210 {}
 N -80 -180 -20 -180 {}
 N 20 -180 420 -180 {}
@@ -68,7 +70,6 @@ N 420 30 420 90 {}
 N 420 0 540 0 {}
 N 20 150 20 240 {}
 N 420 150 420 240 {}
-N -120 -100 20 -100 {}
 N -120 0 -120 240 {}
 N 420 -90 640 -90 {}
 N 540 0 540 240 {}
@@ -83,23 +84,56 @@ N -240 -300 -160 -300 {}
 N -100 -440 220 -440 {}
 N -100 -300 180 -300 {}
 N 20 -250 220 -250 {}
-N 220 -440 880 -440 {}
+N 220 -440 320 -440 {}
+N 320 -440 480 -440 {}
+N 480 -440 880 -440 {}
 N 880 -260 880 -60 {}
 N -300 240 -200 240 {}
-N -200 -250 20 -250 {}
 N 20 -100 20 -70 {}
-N -120 -40 -120 0 {}
-N 540 -30 540 0 {}
 N -120 240 20 240 {}
-N 20 240 420 240 {}
+N 20 240 120 240 {}
+N 120 240 240 240 {}
+N 240 240 310 240 {}
+N 310 240 340 240 {}
+N 340 240 420 240 {}
 N 20 -150 20 -100 {}
 N -200 240 -120 240 {}
 N 420 -150 420 -90 {}
-N 420 240 540 240 {}
+N 420 240 450 240 {}
+N 450 240 480 240 {}
+N 480 240 540 240 {}
 N 540 240 880 240 {}
 N 700 30 700 240 {}
 N 600 30 660 30 {}
 N 880 -340 880 -260 {}
+N 320 -480 320 -440 {}
+N 320 -510 320 -480 {}
+N 320 -540 320 -510 {}
+N 280 -510 280 -540 {}
+N 280 -540 320 -540 {}
+N 480 -480 480 -440 {}
+N 480 -510 480 -480 {}
+N 480 -540 480 -510 {}
+N 440 -510 440 -540 {}
+N 440 -540 480 -540 {}
+N 120 240 120 280 {}
+N 120 280 120 310 {}
+N 120 310 120 340 {}
+N 80 310 80 340 {}
+N 80 340 120 340 {}
+N 240 240 240 280 {}
+N 240 280 240 310 {}
+N 240 310 240 340 {}
+N 200 310 200 340 {}
+N 200 340 240 340 {}
+N 340 240 340 280 {}
+N 340 340 340 360 {}
+N 310 360 340 360 {}
+N 310 240 310 360 {}
+N 480 240 480 280 {}
+N 480 340 480 360 {}
+N 450 360 480 360 {}
+N 450 240 450 360 {}
 C {iopin.sym} -300 -440 0 1 {name=p1 lab=VDD}
 C {iopin.sym} -300 240 0 1 {name=p2 lab=VSS}
 C {ipin.sym} 520 -180 0 1 {name=p3 lab=INP}
@@ -109,20 +143,17 @@ C {iopin.sym} -240 -300 0 1 {name=p6 lab=IB}
 C {sg13g2_pr/sg13_hv_pmos.sym} -120 -370 0 0 {name=MPB l=1u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -370 0 0 {name=MPT l=1u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 860 -370 0 0 {name=MPO l=1u w=55u ng=11 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {capa.sym} -200 -220 0 0 {name=C1 value=10f m=1}
 C {lab_wire.sym} 100 -250 0 0 {name=l1 lab=TAIL}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -180 0 0 {name=MP1 l=2u w=240u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -180 0 0 {name=l2 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 440 -180 0 1 {name=MP2 l=2u w=240u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 40 0 0 1 {name=MN3 l=4u w=30u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 40 0 0 1 {name=MN3 l=4u w=30u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_wire.sym} 20 70 0 0 {name=l3 lab=S3}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=MN4 l=4u w=30u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=MN4 l=4u w=30u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_wire.sym} 420 70 0 0 {name=l4 lab=S4}
 C {sg13g2_pr/rppd.sym} 20 120 0 0 {name=RS3 w=1e-6 l=77.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=20.1k}
 C {sg13g2_pr/rppd.sym} 420 120 0 1 {name=RS4 w=1e-6 l=77.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=20.1k}
-C {capa.sym} -120 -70 0 0 {name=C2 value=10f m=1}
-C {lab_wire.sym} -50 -100 0 0 {name=l5 lab=D1}
-C {capa.sym} 540 -60 0 0 {name=C3 value=10f m=1}
+C {lab_wire.sym} 20 -110 0 0 {name=l5 lab=D1}
 C {lab_wire.sym} 490 -90 0 0 {name=l6 lab=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 860 0 0 0 {name=MN6 l=1u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 640 -120 2 1 {name=RZ w=1e-6 l=40.0e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=10.3k}
@@ -130,3 +161,9 @@ C {lab_wire.sym} 640 -160 0 0 {name=l7 lab=Z}
 C {sg13g2_pr/cap_cmim.sym} 640 -230 2 1 {name=CC model=cap_cmim w=60.5e-6 l=60.5e-6 m=1 spiceprefix=X}
 C {ipin.sym} 600 30 0 0 {name=p7 lab=OFF}
 C {sg13g2_pr/sg13_hv_nmos.sym} 680 30 0 0 {name=MNC l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -510 0 0 {name=MPD1 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 460 -510 0 0 {name=MPD2 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 310 0 0 {name=MND1 l=4u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 220 310 0 0 {name=MND2 l=4u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 340 310 0 0 {name=RD1 w=1e-6 l=77.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=20.1k}
+C {sg13g2_pr/rppd.sym} 480 310 0 0 {name=RD2 w=1e-6 l=77.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=20.1k}
