@@ -90,6 +90,9 @@ Each note gives the failure as it was met, its cause and the fix. Figures come f
 
 **CSA to CSD split in LVS.** A well tie went to a bus below its row and the sources to a bus above, and nothing joined the two. The tie now goes up to the sources' bus, and the script stops on any net whose buses no channel joins.
 
+**Rail vias without an end cap (V2.c1).** The first rail junctions put a three-by-two array of Via2 cuts on every bus that a supply channel meets, and on the regulators' 0.3 um supply buses the outer cuts stood at the bus end, 18 of them without Metal2 end cap. The array now goes only on a rail, with a Metal2 patch over it, and a thin bus keeps its single via.
+
+
 ## Model and model bench
 
 **Preamp lag read with the wrong sign.** The first model bench run stopped with "the preamp is not inverting with a lagging phase". For an inverting stage the lag is atan2(Im, -Re), and the script had negated both parts. With that fixed the preamp lags 0.08 degrees at 10 kHz at tt, and the model agrees with the transistors within 2.2 to 2.3 % at the three corners (model bench).
@@ -153,3 +156,8 @@ Each note gives the failure as it was met, its cause and the fix. Figures come f
 
 **Toggle run stopped at slow_cold.** In the clean-clone check of 3ed3fff the modes bench stopped at slow_cold when ENQ rose in the -135 degree toggle run ("timestep too small" at the IBIAS source, 8.0004 ms), so no mode figure was taken at that corner. The bias cell then cut the quadrature mirrors by switching the cascode gate of MN16 and MN18 between IBIAS and VSS, so every ENQ edge reached the master reference. Those gates now stay on IBIAS, and a series PMOS in each quadrature leg (MP25, MP26, gate OFFQ) opens it instead. That alone did not clear the stop: the run still stopped 0.37 us into the 1 us ENQ edge, with ENQ at 1.10 V and OFFQ half-way down, now reported at EN. A short copy of the -135 degree run stopped at the same instant with itl4 = 100, with gmin = 1e-11, without rshunt, with trapezoidal integration, with the rhigh of the park switch replaced by an ideal resistor, with both pin pulls split into shorter devices, and with either pull removed. Copies that changed the circuit more (the series PMOS held on, the quadrature clamp removed, both pulls removed) ran through, which points at no single device, so the cause inside the solver was not found. With a 100 ns edge, as a logic output gives, it ran through, and the whole modes bench at slow_cold then met every mode row. Both mode pins now take that edge in benches/sources.sp.
 
+## Leaf cell layouts
+
+**ota_se input pair at half its width.** The first ota_se layout made 12 two-finger units of the input pair where 24 were needed, because its loop counted the fingers of one side only, and LVS found MP1 and MP2 at 120 um against 240 um. The loop now counts both sides.
+
+**Lowpass margin lost to the drawn X node.** With the first ota_se layout extracted, the lowpass loop margin at slow_cold fell from 73.7 to 66.9 degrees (still above 55). A run with only the wiring capacitors of X removed gave 74.9 degrees, because the 116 fF on X forms a pole with RZ. An empty track now separates X from D1 in the pair and load rows, RZ sits beside the channel of X, and the pair's units share their drains, which halves the drain columns on X and D1. X fell to 73 fF and the margin came back to 71.4 degrees.
