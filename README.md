@@ -155,21 +155,43 @@ The multiplier departs from a single core. One core left a V12·V34² term from 
 
 ## Layout
 
-The multiplier is drawn by layout/multiplier.tcl, which places the kit's own Magic generators (sg13_hv_nmos, sg13_hv_pmos, rppd, cap_cmim) at positions computed from the device sizes at its top and wires them with straight metal. Those sizes must equal the ones in xschem/multiplier_sch.tcl, and LVS fails where they do not. `make layout` runs it in Magic and then adds the EXTBlock layer that Magic leaves out of rppd (layout/extblock.py). The cell is 54,384 um² (signoff's multiplier.area_um2).
+Every leaf cell is drawn by a short Magic Tcl script in layout/, which places the kit's own generators (sg13_hv_nmos, sg13_hv_pmos, rppd, rhigh, cap_cmim) at positions computed from the device sizes at its top and wires them with straight metal on fixed coordinates, with no router and no search. The procedures that every script uses (placing a generator, terminals, buses, rails and port labels) are in layout/draw.tcl. ota_se.tcl and follower.tcl set their sizes and share the Miller-amplifier floorplan of layout/miller.tcl. The sizes at the top of each script must equal the schematic's, and LVS fails where they do not. `make layout` runs every script in Magic and then adds the EXTBlock layer that Magic leaves out of rppd (layout/extblock.py).
+
+Each drawn cell has its layout key in signoff/lahar.toml, so every bench of the channel simulates it extracted with capacitance only, and a configuration of its own (kind analog, the three corners of the locked files) with one row on that cell alone:
+
+| Cell | Configuration | Its own row |
+|---|---|---|
+| multiplier | signoff/multiplier.toml (locked limits) | four-quadrant nonlinearity, at most 2 % |
+| ota_se | signoff/ota_se.toml | lowpass loop phase margin, at least 55 deg |
+| follower | signoff/follower.toml | VREFO follower loop phase margin, at least 55 deg |
+
+Every N+ area lies within 20 um of a substrate tie, every well has its own tie, and every port is labelled on metal in the top cell. `make rules` measures LU.b and the wide-line spacing on every GDS.
+
+### Multiplier
 
 ![multiplier layout](doc/multiplier_layout.png)
 
 | Group | Arrangement |
 |---|---|
 | M1, M2, M11, M12 | one row, two fingers each in the order A B C D D C B A, one dummy at each end |
-| M3-M8, M13-M18 | one n-well per cell on its source node, each cell A B C C B A with end dummies, the four wells as a cross-quad with the two cores on the diagonals |
-| M9, M10, M19, M20 | one n-well on VDD, fingers in groups of four in the order A B C D D C B A |
+| M3-M8, M13-M18 | one n-well per cell on its source node, each cell A B C C B A with end dummies, cells A and B in the upper row and D and C below, so that A and C lie on one diagonal |
+| M9, M10, M19, M20 | one n-well on VDD, per tail four groups of four fingers and two of two, in a row that reads the same both ways, with a dummy at each end |
 | R_L | two segments per load, A B B A between dummy resistors |
 | regulators | one row above their compensation capacitors, the capacitors in one row at the bottom |
+| channels | metal4 beside the core, mirrored about its centre (OP facing ON, each drain and source facing its mirror), in the gaps between the regulators |
+| supplies | VDD and VSS as 1.2 um rails on the outer tracks of their rows and 2 um channels, with six cuts a via layer where a rail meets its channel |
 
-Every N+ row has substrate ties beside it, every well has its own tie, and every port is labelled on metal in the top cell. signoff/multiplier.toml (kind analog) checks the cell alone: DRC in the kit's KLayout deck, LVS against the schematic with its dummies, and the nonlinearity row on the netlist extracted with capacitance only. signoff/lahar.toml gives the multiplier its layout, so every bench of the channel simulates the extracted multiplier with the other cells as schematics.
+The output holds v²·(βA + βC − βB − βD), so the quad puts A and C on one diagonal. `make gradient` moves β by 1 % between two pairs of cells on the schematic at tt: with A and C in one row against B and D, OP less ON moved by 0.98 mV at V12 = 0, and with the rows or the columns of the drawn quad by under 1 nV. A step between the columns leaves 1.97 mV of reference feedthrough at 10 kHz, which the lowpass removes.
 
-The planted faults are patches that the fault check applies to a copy. tests/faults/strapped_copy_drain.patch moves the drain of M4 in the layout script from OP to ON, and tests/faults/crossed_copy_drains.patch crosses the drains of M4 and M5 in the schematic. LVS catches both. tests/faults/lowpass_r4_segment.patch starts the third R4 segment of the lowpass on the wrong node, so R4 falls to 1.5 MOhm. Two fault entries plant it: the lowpass pole row catches it on the transistors, and the project row model_lowpass_corner catches it on the model's own corner from its beat run, a figure measured by running the model.
+`make wiring` extracts the cell and prints the wiring capacitance of its signal nets. On commit 3645e2a it gave OP 52.97 fF and ON 49.98 fF, of which 13.07 and 14.07 fF to the four drain nodes, XP 21.97 fF and XN 23.42 fF, and 39.4, 45.5, 44.5 and 34.1 fF on DA to DD. The layout script prints the supply current density: 0.39 mA into the four tails at full scale and -40 C gives 0.33 mA/um on the rails, 0.20 mA/um on the channels and 0.065 mA a cut, against the kit's 2 mA/um on Metal2 to Metal4 and 0.4 mA a via cut (its tech LEF). The cell is 54,773 um² (signoff's multiplier.area_um2).
+
+### ota_se and follower
+
+![ota_se layout](doc/ota_se_layout.png)
+
+The input pair is 24 two-finger units that share their drains, in A B B A order with a dummy at each end, and the mirror load 12 single-finger units in A B B A order between dummies, with the output device and the clamp beside it. The degeneration resistors lie between dummy resistors, and the compensation capacitor and zero resistor are farthest from the pair. An empty track keeps the first-stage output X off the D1 track, because the capacitance of X forms a pole with RZ. ota_se is 23,182 um² and the follower 23,451 um².
+
+The planted faults are patches that the fault check applies to a copy. tests/faults/strapped_copy_drain.patch moves the drain of M4 in the layout script from OP to ON, and tests/faults/crossed_copy_drains.patch crosses the drains of M4 and M5 in the schematic. LVS catches both. tests/faults/mirror_source_on_s3.patch puts the sources of the mirror output MN4 on the S3 bus of the Miller-amplifier layout, and LVS catches it in ota_se's configuration. tests/faults/lowpass_r4_segment.patch starts the third R4 segment of the lowpass on the wrong node, so R4 falls to 1.5 MOhm. Two fault entries plant it: the lowpass pole row catches it on the transistors, and the project row model_lowpass_corner catches it on the model's own corner from its beat run, a figure measured by running the model.
 
 ## Benches
 
@@ -228,7 +250,7 @@ The locked corners leave out the crossings of the specification's ranges. crossi
 
 ## Layout rules
 
-`make rules` measures two of the kit's rules, LU.b and the space beside wide lines, on build/gds/multiplier.gds (top cell multiplier). You can run the script on any cell with `$PYTHON_EXE scripts/rules.py FILE.gds TOP`. It is written in Python rather than Tcl because it needs KLayout's geometry engine (the klayout module) to read GDS and measure distances, and plain tclsh can do neither.
+`make rules` measures two of the kit's rules, LU.b and the space beside wide lines, on the GDS of every drawn cell (build/gds/CELL.gds, top cell CELL). You can run the script on any cell with `$PYTHON_EXE scripts/rules.py FILE.gds TOP`. It is written in Python rather than Tcl because it needs KLayout's geometry engine (the klayout module) to read GDS and measure distances, and plain tclsh can do neither.
 
 The script reads the drawing datatypes of the kit's layer map and flattens the top cell. An N+ area is Activ outside NWell and PWell block that is covered by neither pSD nor nSD block. A substrate tie is Activ under pSD outside NWell and PWell block. LU.b is met when every point of every N+ area lies within 20 um of a tie. Note that this is stricter than the kit's own deck, which passes an N+ shape as soon as any part of it is within reach of a tie. Distances are Euclidean and accurate to about 2 nm.
 
