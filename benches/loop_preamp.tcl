@@ -8,10 +8,9 @@ if {$mode ni {dm cm}} {
 
 # Break both outputs between the second stage and its series resistor
 set deck loop_preamp.sp
-set loops [list $mode [list mode $mode probes {
-    {cells ota_fd xdut.xpre.xota XR5 OUTP driver}
-    {cells ota_fd xdut.xpre.xota XR6 OUTN driver}
-}]]
+set loops [list $mode [list mode $mode probes [list \
+    [list cells ota_fd xdut.xpre.xota [device_on ota_fd rppd {OP OUTP} 1] OUTP driver] \
+    [list cells ota_fd xdut.xpre.xota [device_on ota_fd rppd {ON OUTN} 1] OUTN driver]]]]
 set points {rest {}}
 
 # Hold the outputs on VCMI before the loop is judged

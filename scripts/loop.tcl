@@ -20,6 +20,42 @@ proc subckt_ports {texts model} {
     error "no subckt $model to look up a port in"
 }
 
+# Find the one instance of a model in a subckt of the cells, by its pins
+#
+# An extracted cell has its devices renumbered, so a loop is broken at the
+# instance whose first terminals match the pattern (glob, * for any). With
+# either set, a two-terminal pattern may match in both orders.
+proc device_on {subckt model pattern {either 0}} {
+    set inside 0
+    set found {}
+    set patterns [list $pattern]
+    if {$either} { lappend patterns [lreverse $pattern] }
+    foreach line [split [regsub -all {\n\+} [measure::slurp $::env(SIGNOFF_NETLIST)] " "] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set inside [string equal -nocase [lindex $words 1] $subckt]
+            continue
+        }
+        if {$first eq ".ends"} { set inside 0 }
+        if {!$inside || ![string match x* $first]} { continue }
+        set at [lsearch -exact -nocase $words $model]
+        if {$at < 1} { continue }
+        set terminals [lrange $words 1 [expr {$at - 1}]]
+        foreach candidate $patterns {
+            set match 1
+            foreach want $candidate have $terminals {
+                if {$want ne "" && ![string match -nocase $want $have]} { set match 0 }
+            }
+            if {$match} { lappend found [lindex $words 0]; break }
+        }
+    }
+    if {[llength $found] != 1} {
+        error "found [llength $found] $model in $subckt on [join $pattern], one wanted"
+    }
+    return [lindex $found 0]
+}
+
 # Split a net at one instance and add the two injection sources
 #
 # The instance's pins on the net move to NET__probe. With side driver the

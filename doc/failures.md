@@ -161,3 +161,11 @@ Each note gives the failure as it was met, its cause and the fix. Figures come f
 **ota_se input pair at half its width.** The first ota_se layout made 12 two-finger units of the input pair where 24 were needed, because its loop counted the fingers of one side only, and LVS found MP1 and MP2 at 120 um against 240 um. The loop now counts both sides.
 
 **Lowpass margin lost to the drawn X node.** With the first ota_se layout extracted, the lowpass loop margin at slow_cold fell from 73.7 to 66.9 degrees (still above 55). A run with only the wiring capacitors of X removed gave 74.9 degrees, because the 116 fF on X forms a pole with RZ. An empty track now separates X from D1 in the pair and load rows, RZ sits beside the channel of X, and the pair's units share their drains, which halves the drain columns on X and D1. X fell to 73 fF and the margin came back to 71.4 degrees.
+
+**Metal2 area on the rhigh heads (M2.d).** The 0.5 um wide rhigh segments of the ota_fd common-mode sense have heads under the Metal2 minimum area, 8 violations in the first ota_fd layout. Each head now has a Metal2 pad.
+
+**X1 and X2 coupled.** In the first ota_fd layout the two first-stage outputs ran on neighbouring tracks, with 133 fF between them, which loads the first stage twice over in the differential mode. VSS now runs between them in the load rows and an empty track in the input rows, and the coupling is 31 fF. An empty track in the supply row also brought the IB coupling of OP and ON from 14 and 22 fF to 14.0 and 16.9 fF.
+
+**Operating point lost with ota_fd extracted.** With the first ota_fd layout the channel's DC point failed at tt, with gmin and source stepping. Magic gave the first dummy whose terminals all sit on one node that node's whole Metal1 area as its source junction (as = 376 um², ps = 2.57 mm on TAIL), and with that junction zeroed by hand the point converged. The input-row dummies now sit on VDD in wells of their own, 2 um from the TAIL well, where such a junction does no harm.
+
+**Loop benches named their break points.** benches/loop_preamp.tcl broke the loop at the instances XR5 and XR6, which an extracted ota_fd renumbers, so the preamp loop rows could not run on it. It now finds each output resistor by its pins, as the multiplier's loop bench finds its sensing transistors, through one procedure in scripts/loop.tcl.
