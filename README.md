@@ -162,6 +162,7 @@ Each drawn cell has its layout key in signoff/lahar.toml, so every bench of the 
 | Cell | Configuration | Its own row |
 |---|---|---|
 | multiplier | signoff/multiplier.toml (locked limits) | four-quadrant nonlinearity, at most 2 % |
+| ota_fd | signoff/ota_fd.toml | preamp differential loop phase margin, at least 55 deg |
 | ota_se | signoff/ota_se.toml | lowpass loop phase margin, at least 55 deg |
 | follower | signoff/follower.toml | VREFO follower loop phase margin, at least 55 deg |
 
@@ -184,6 +185,12 @@ Every N+ area lies within 20 um of a substrate tie, every well has its own tie, 
 The output holds v²·(βA + βC − βB − βD), so the quad puts A and C on one diagonal. `make gradient` moves β by 1 % between two pairs of cells on the schematic at tt: with A and C in one row against B and D, OP less ON moved by 0.98 mV at V12 = 0, and with the rows or the columns of the drawn quad by under 1 nV. A step between the columns leaves 1.97 mV of reference feedthrough at 10 kHz, which the lowpass removes.
 
 `make wiring` extracts the cell and prints the wiring capacitance of its signal nets. On commit 3645e2a it gave OP 52.97 fF and ON 49.98 fF, of which 13.07 and 14.07 fF to the four drain nodes, XP 21.97 fF and XN 23.42 fF, and 39.4, 45.5, 44.5 and 34.1 fF on DA to DD. The layout script prints the supply current density: 0.39 mA into the four tails at full scale and -40 C gives 0.33 mA/um on the rails, 0.20 mA/um on the channels and 0.065 mA a cut, against the kit's 2 mA/um on Metal2 to Metal4 and 0.4 mA a via cut (its tech LEF). The cell is 54,773 um² (signoff's multiplier.area_um2).
+
+### ota_fd
+
+![ota_fd layout](doc/ota_fd_layout.png)
+
+The 720u/2u input pair is drawn as two rows in the order A B B A over B A A B, in groups of 18 fingers in one well on TAIL, with dummies on VDD in wells of their own at the row ends. The NMOS loads are interdigitated in two-finger groups. The two halves are mirrored about one vertical axis, with the Miller capacitors, the common-mode sense resistors (each rhigh R3 and R4 in two segments) and their capacitors symmetric on it and CMS on the axis. X1 and X2 never run on neighbouring tracks, which holds their coupling to 31 fF. layout/extblock.py also adds the EXTBlock and nSD layers that Magic leaves out of rhigh. The cell is 67,123 um².
 
 ### ota_se and follower
 
