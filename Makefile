@@ -5,7 +5,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 export PDK_ROOT PYTHON_EXE
 
 CELLS := bias ota_fd multiplier ota_se follower
-DRAWN := multiplier ota_fd ota_se follower
+DRAWN := bias ota_fd multiplier ota_se follower
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 SCHEMATICS := $(CELLS:%=doc/schematic_%.png)

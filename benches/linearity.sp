@@ -27,9 +27,9 @@ xdut vdd 0 xp xn yp yn op on vda ibmul multiplier
 xlpf vdd 0 op on out vrefo iblpf off lowpass
 cload out 0 {cload}
 
-* Copies of the core devices on their nodes' voltages give vth and vdss from
-* node voltages alone, since the extracted cell renumbers its devices. Their
-* sizes must equal the cell's.
+* Copies of the core and bias devices on their nodes' voltages give vth and
+* vdss from node voltages alone, since an extracted cell renumbers its
+* devices. Their sizes must equal the cells'.
 .subckt copy_n d g s b w=1u l=1u ng=1
 ed rd 0 d 0 1
 eg rg 0 g 0 1
@@ -74,6 +74,33 @@ xc10 xdut.sb xdut.tb vdd vdd copy_p w={tail_w} l={tail_l} ng={tail_ng}
 xc19 xdut.sc xdut.tc vdd vdd copy_p w={tail_w} l={tail_l} ng={tail_ng}
 xc20 xdut.sd xdut.td vdd vdd copy_p w={tail_w} l={tail_l} ng={tail_ng}
 
+* copies of the bias mirrors and their cascodes, sized as in the bias cell
+xbxmn1 xbias.ns1 xbias.nx 0 0 copy_n w=20u l=2u ng=2
+xbxmn2 xbias.nx ibias xbias.ns1 0 copy_n w=20u l=2u ng=2
+xbxmn3 xbias.ns2 xbias.nx 0 0 copy_n w=20u l=2u ng=2
+xbxmn4 ibpre ibias xbias.ns2 0 copy_n w=20u l=2u ng=2
+xbxmn5 xbias.ns3 xbias.nx 0 0 copy_n w=20u l=2u ng=2
+xbxmn6 ibmul ibias xbias.ns3 0 copy_n w=20u l=2u ng=2
+xbxmn7 xbias.ns4 xbias.nx 0 0 copy_n w=10u l=2u ng=1
+xbxmn8 iblpf ibias xbias.ns4 0 copy_n w=10u l=2u ng=1
+xbxmn9 xbias.ns5 xbias.nx 0 0 copy_n w=20u l=2u ng=2
+xbxmn10 xbias.pb ibias xbias.ns5 0 copy_n w=20u l=2u ng=2
+xbxmn11 refcm xbias.nx 0 0 copy_n w=20u l=2u ng=2
+xbxmn13 xbias.ns6 xbias.nx 0 0 copy_n w=10u l=2u ng=1
+xbxmn14 ibref ibias xbias.ns6 0 copy_n w=10u l=2u ng=1
+xbxmn15 xbias.ns7 xbias.nx 0 0 copy_n w=20u l=2u ng=2
+xbxmn16 xbias.qm ibias xbias.ns7 0 copy_n w=20u l=2u ng=2
+xbxmn17 xbias.ns8 xbias.nx 0 0 copy_n w=10u l=2u ng=1
+xbxmn18 xbias.ql ibias xbias.ns8 0 copy_n w=10u l=2u ng=1
+xbxmp1 xbias.ps1 xbias.py vdd vdd copy_p w=50u l=2u ng=5
+xbxmp2 xbias.py xbias.pb xbias.ps1 vdd copy_p w=50u l=2u ng=5
+xbxmp3 xbias.ps2 xbias.py vdd vdd copy_p w=50u l=2u ng=5
+xbxmp4 vcmi xbias.pb xbias.ps2 vdd copy_p w=50u l=2u ng=5
+xbxmp5 xbias.ps3 xbias.py vdd vdd copy_p w=50u l=2u ng=5
+xbxmp6 vda xbias.pb xbias.ps3 vdd copy_p w=50u l=2u ng=5
+xbxmp7 xbias.ps4 xbias.py vdd vdd copy_p w=100u l=2u ng=10
+xbxmp8 xbias.nref xbias.pb xbias.ps4 vdd copy_p w=100u l=2u ng=10
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -83,11 +110,11 @@ op
 let ibias_ua = i(vibias) * 1e6
 print ibias_ua
 foreach device xmn1 xmn2 xmn3 xmn4 xmn5 xmn6 xmn7 xmn8 xmn9 xmn10 xmn11 xmn13 xmn14 xmn15 xmn16 xmn17 xmn18
-  let margin = 1e3 * (@n.xbias.{$device}.nsg13_hv_nmos[vds] - @n.xbias.{$device}.nsg13_hv_nmos[vdss])
+  let margin = 1e3 * (@n.xb{$device}.xm.nsg13_hv_nmos[vds] - @n.xb{$device}.xm.nsg13_hv_nmos[vdss])
   echo "margin_bias_{$device}_mv = $&margin"
 end
 foreach device xmp1 xmp2 xmp3 xmp4 xmp5 xmp6 xmp7 xmp8
-  let margin = 1e3 * (@n.xbias.{$device}.nsg13_hv_pmos[vds] - @n.xbias.{$device}.nsg13_hv_pmos[vdss])
+  let margin = 1e3 * (@n.xb{$device}.xm.nsg13_hv_pmos[vds] - @n.xb{$device}.xm.nsg13_hv_pmos[vdss])
   echo "margin_bias_{$device}_mv = $&margin"
 end
 
