@@ -1,4 +1,4 @@
-# Multiplier layout picture
+# Cell layout picture
 import os
 
 import pya
