@@ -161,12 +161,21 @@ Each drawn cell has its layout key in signoff/lahar.toml, so every bench of the 
 
 | Cell | Configuration | Its own row |
 |---|---|---|
+| bias | signoff/bias.toml | VCMI less its replica's threshold, VDA, REFCM, VMID less VDD/2 and the six output currents against IBIAS, at rest, each within a window from the plan |
 | multiplier | signoff/multiplier.toml (locked limits) | four-quadrant nonlinearity, at most 2 % |
 | ota_fd | signoff/ota_fd.toml | preamp differential loop phase margin, at least 55 deg |
 | ota_se | signoff/ota_se.toml | lowpass loop phase margin, at least 55 deg |
 | follower | signoff/follower.toml | VREFO follower loop phase margin, at least 55 deg |
 
 Every N+ area lies within 20 um of a substrate tie, every well has its own tie, and every port is labelled on metal in the top cell. `make rules` measures LU.b and the wide-line spacing on every GDS.
+
+### bias
+
+![bias layout](doc/bias_layout.png)
+
+The NMOS sinks and their cascodes are unit fingers interleaved in one row with dummies at both ends, and the PMOS reference branch and its copies likewise in a row of their own, with MP9 in its own well on NREF. The level resistors R1 to R5 are rppd segments interleaved in one row between dummy resistors (R1 and R2 in two, R3 in three, R4 in four, R5 in six), and the VMID divider (four segments a side) and its cap_cmim lie apart at the right. The mode group sits in rows of its own at the top, with the 150 um long pulls drawn as long single devices. VDA runs five tracks and a supply bus away from NREF, because coupling between them closes a loop through REFCM (doc/failures.md). benches/bias.sp runs the cell alone at rest from a 50 us transient, with each output into its block's own PMOS diode. The cell is 64,179 um².
+
+signoff/bias.toml gives each figure its window and the reason for it.
 
 ### Multiplier
 
@@ -184,7 +193,7 @@ Every N+ area lies within 20 um of a substrate tie, every well has its own tie, 
 
 The output holds v²·(βA + βC − βB − βD), so the quad puts A and C on one diagonal. `make gradient` moves β by 1 % between two pairs of cells on the schematic at tt: with A and C in one row against B and D, OP less ON moved by 0.98 mV at V12 = 0, and with the rows or the columns of the drawn quad by under 1 nV. A step between the columns leaves 1.97 mV of reference feedthrough at 10 kHz, which the lowpass removes.
 
-`make wiring` extracts the cell and prints the wiring capacitance of its signal nets. On commit 3645e2a it gave OP 52.97 fF and ON 49.98 fF, of which 13.07 and 14.07 fF to the four drain nodes, XP 21.97 fF and XN 23.42 fF, and 39.4, 45.5, 44.5 and 34.1 fF on DA to DD. The layout script prints the supply current density: 0.39 mA into the four tails at full scale and -40 C gives 0.33 mA/um on the rails, 0.20 mA/um on the channels and 0.065 mA a cut, against the kit's 2 mA/um on Metal2 to Metal4 and 0.4 mA a via cut (its tech LEF). The cell is 54,773 um² (signoff's multiplier.area_um2).
+`make wiring` extracts the cell and prints the wiring capacitance of its signal nets. On commit 63a1029 it gave OP 52.97 fF and ON 49.98 fF, of which 13.07 and 14.07 fF to the four drain nodes, XP 21.97 fF and XN 23.42 fF, and 39.4, 45.5, 44.5 and 34.1 fF on DA to DD. The layout script prints the supply current density: 0.39 mA into the four tails at full scale and -40 C gives 0.33 mA/um on the rails, 0.20 mA/um on the channels and 0.065 mA a cut, against the kit's 2 mA/um on Metal2 to Metal4 and 0.4 mA a via cut (its tech LEF). The cell is 54,773 um² (signoff's multiplier.area_um2).
 
 ### ota_fd
 

@@ -235,9 +235,17 @@ The leaf cells are xschem schematics, printed by `make schematics`.
 
 ![follower](schematic_follower.png)
 
-The multiplier is drawn in Magic by layout/multiplier.tcl, with the input pairs interdigitated and the square-rooting cells in common centroid.
+Every leaf cell is drawn in Magic by its own script in layout/, with its matched devices interleaved or in common centroid between dummies, and every bench of the channel simulates all five cells extracted with capacitance only.
+
+![bias layout](bias_layout.png)
+
+![ota_fd layout](ota_fd_layout.png)
 
 ![multiplier layout](multiplier_layout.png)
+
+![ota_se layout](ota_se_layout.png)
+
+![follower layout](follower_layout.png)
 
 ## Model
 

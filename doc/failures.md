@@ -169,3 +169,7 @@ Each note gives the failure as it was met, its cause and the fix. Figures come f
 **Operating point lost with ota_fd extracted.** With the first ota_fd layout the channel's DC point failed at tt, with gmin and source stepping. Magic gave the first dummy whose terminals all sit on one node that node's whole Metal1 area as its source junction (as = 376 um², ps = 2.57 mm on TAIL), and with that junction zeroed by hand the point converged. The input-row dummies now sit on VDD in wells of their own, 2 um from the TAIL well, where such a junction does no harm.
 
 **Loop benches named their break points.** benches/loop_preamp.tcl broke the loop at the instances XR5 and XR6, which an extracted ota_fd renumbers, so the preamp loop rows could not run on it. It now finds each output resistor by its pins, as the multiplier's loop bench finds its sensing transistors, through one procedure in scripts/loop.tcl.
+
+**Metal area in the bias cell (M1.d, M2.d, M2.a).** The first bias layout had 8 M1.d, 80 M2.d and 8 M2.a errors: the rppd heads, the contacts of the 0.3 and 0.5 um wide pulls and the gate pads of gates under 0.5 um (MP24, MN31) were under the metal minimum area or width. The heads now have Metal2 pads, the long pulls outward tabs, and the short gates wider pads.
+
+**Channel oscillating on REFCM.** With the first bias layout extracted, the channel at tt oscillated at about 7 MHz, with REFCM and NREF swinging 1.8 V peak to peak, and its run was stopped after 27 minutes. 18.5 fF between the neighbouring VDA and NREF buses closed a loop from REFCM through the carrier sources into the multiplier's Y inputs, its regulators, VDA, and back through NREF. The same capacitor added to the schematic made it oscillate too: 3 and 8 fF stayed stable, 12 and 18 fF oscillated. The tracks now keep VDA five tracks and a supply bus away from NREF, with 0.6 fF left, and the extracted channel is stable at every corner (REFCM ripple 0.34 to 0.71 mV in start-up runs by hand). A 2 pF capacitor from VDA or from REFCM to VSS kept the schematic with 18 fF stable in a run by hand, and is not yet drawn, so the margin against wiring above the cell stays thin (signoff/pending).
