@@ -93,7 +93,7 @@ The first channel schematic met every row, and was then driven as a user will (I
 Review of the signed-off channel and of the quadrature plan
 -----------------------------------------------------------
 
-The signed-off channel was read by three reviewers (netlists and waveforms with short runs, the drawn multiplier and its extraction, the model and the measurement code with known answers and changed copies), and the plan for the quadrature path and the drawn cells was then checked by hand. The items are numbered as in that review. Those marked open belong to a later step of the plan, which is named.
+The signed-off channel was read by three reviewers (netlists and waveforms with short runs, the drawn multiplier and its extraction, the model and the measurement code with known answers and changed copies), and the plan for the quadrature path and the drawn cells was then checked by hand. The items are numbered as in that review.
 
 .. list-table::
    :header-rows: 1
@@ -129,12 +129,12 @@ The signed-off channel was read by three reviewers (netlists and waveforms with 
      - the model_rest and rest figures of the model bench
    * - R22
      - Multiplier layout: tail groups without end dummies, OP and ON routed unequally, all four tails on one narrow supply line.
-     - open, for the step in which every leaf cell is drawn
-     - open
+     - The tail row reads the same both ways, with four groups of four fingers and two of two per tail and a dummy at each end. The metal4 channels sit at fixed positions, mirrored about the core, with OP facing ON and each drain and source facing its mirror, and the quad rows alternate OP and ON on their nearest track. VDD and VSS run as 1.2 um rails and 2 um channels with six cuts a via layer at each junction, and the track search is gone.
+     - ``make wiring`` (OP 52.97 fF and ON 49.98 fF, 13.07 and 14.07 fF of it to the drain nodes, on commit 63a1029), the supply current density that the layout script prints, and the multiplier configuration's DRC and LVS
    * - R23
      - The cross-quad doubles the gradient between its rows.
-     - open, for the step in which every leaf cell is drawn
-     - open
+     - Cells A and C sit on one diagonal, chosen by a beta-gradient run on the schematic (``make gradient``): a 1 % step between rows of A, C and B, D moved OP less ON by 0.98 mV, and between the rows or the columns of the drawn quad by under 1 nV.
+     - ``make gradient`` and the layout notes of the README
    * - R24
      - The both-paths supply budget did not close (1019 uA with the multipliers at their measured 237 uA each).
      - The follower and each lowpass amplifier go to about 44 uA, and the preamp gives up 62 uA (40 uA of its input tail, 22 uA of its NB feed and CMFB tail), with the multipliers unchanged. The channel draws 0.965 mA at tt.
@@ -153,8 +153,8 @@ The signed-off channel was read by three reviewers (netlists and waveforms with 
      - the sign table of the datasheet
    * - R28
      - The lowpass pole cannot fail on ota_se, because it is set by the passives alone.
-     - open, for the step in which every leaf cell is drawn (the drawn ota_se's own rows are its loop margins)
-     - open
+     - The drawn ota_se's own row is the lowpass loop margin, and the follower's its loop margin.
+     - signoff/ota_se.toml (pm_lowpass) and signoff/follower.toml (pm_vrefo), on the extracted cells
    * - R29
      - An amplifier turned off by its bias alone still sinks through its output device.
      - ota_fd, ota_se and the follower clamp each output-stage gate to VSS with a switch on their OFF pin, and the bias cell pulls every PMOS bias line to VDD. The OUTQ park switch ramps over about 2 us, because the clamp pulls OUTQ through the Miller capacitor.

@@ -293,4 +293,4 @@ The exit status is 0 when every rule is met and 1 on any violation. It is 2 when
 
 ## Open items
 
-signoff/pending lists what is not met, with the reason, and `make check` prints it at the end of every run. The transient runs take more than the plan's 40 s of one core (stretch row run_cpu, which gates nothing), because each run simulates about 60 % more devices with both paths, and the 2 us step is the largest that keeps the 2f ripple within 2 % of a 1 us run. doc/conditions.md has not been written again since commit 31e446d (tables). Its runs used to stop at a fixed 9 uA into IBIAS at slow_cold, and with 1 pF on the bench's generator that point now runs through. Every mode row is met at every corner. The slow_cold toggle runs finish since commit 3fe802a, whose mode pins have a 100 ns edge (doc/failures.md). The review items that later steps of the plan take up (the drawn ota_fd, ota_se, follower and bias cells, and the layout repairs of the multiplier) are marked open in doc/design_review.rst.
+signoff/pending lists what is not met, with the reason, and `make check` prints it at the end of every run. The transient runs take more than the plan's 40 s of one core (stretch row run_cpu, which gates nothing), because each run simulates about 60 % more devices with both paths, and the 2 us step is the largest that keeps the 2f ripple within 2 % of a 1 us run. doc/conditions.md has not been written again since commit 31e446d (tables). Its runs used to stop at a fixed 9 uA into IBIAS at slow_cold, and with 1 pF on the bench's generator that point now runs through. Every mode row is met at every corner. The slow_cold toggle runs finish since commit 3fe802a, whose mode pins have a 100 ns edge (doc/failures.md). Every review item of doc/design_review.rst has its fix. The channel oscillates on REFCM when 12 fF or more couples VDA into NREF, and the drawn bias cell keeps that coupling at 0.6 fF, but the capacitor that would give wiring above the cell a margin is not drawn (refcm_coupling). The whole check takes far longer than the 25 minutes on 8 cores that the drawn cells are to keep (ci_time).
