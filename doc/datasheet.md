@@ -123,7 +123,7 @@ The edges are the last steps that held, so the true edges lie up to 0.1 V furthe
 
 ## Performance
 
-Every figure comes from the `make check` run on a clean clone of commit 354d398, with an empty HOME, in which both signoff configurations ended in SIGNOFF PASS. The view says whether the figure was simulated on the schematic, with the multiplier as its extracted layout, or in the real-number model. The bias cell, ota_fd, ota_se and the follower are schematics with estimated wire loads in every view. The quadrature figures are held by the project's own rows.
+Every figure comes from the `make check` run on a clean clone of commit 354d398, with an empty HOME, in which both signoff configurations ended in SIGNOFF PASS. The view says whether the figure was simulated on the schematic, with the multiplier as its extracted layout, or in the real-number model. In that run the bias cell, ota_fd, ota_se and the follower were schematics with estimated wire loads in every view. All five cells are now drawn and simulated extracted, and this table has not yet been written from a run with them. The quadrature figures are held by the project's own rows.
 
 | Figure | Limit | At tt | Worst | Worst corner or point | View | Bench |
 |---|---|---|---|---|---|---|
