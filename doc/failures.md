@@ -174,4 +174,4 @@ Each note gives the failure as it was met, its cause and the fix. Figures come f
 
 **Channel oscillating on REFCM.** With the first bias layout extracted, the channel at tt oscillated at about 7 MHz, with REFCM and NREF swinging 1.8 V peak to peak, and its run was stopped after 27 minutes. 18.5 fF between the neighbouring VDA and NREF buses closed a loop from REFCM through the carrier sources into the multiplier's Y inputs, its regulators, VDA, and back through NREF. The same capacitor added to the schematic made it oscillate too: 3 and 8 fF stayed stable, 12 and 18 fF oscillated. The tracks now keep VDA five tracks and a supply bus away from NREF, with 0.6 fF left, and the extracted channel is stable at every corner (REFCM ripple 0.34 to 0.71 mV in start-up runs by hand). A 2 pF capacitor from VDA or from REFCM to VSS kept the schematic with 18 fF stable in a run by hand, and is not yet drawn, so the margin against wiring above the cell stays thin (signoff/pending).
 
-**Operating point lost at tt with every cell drawn.** In the clean-clone check of 6bf3c80, the first with all five cells extracted, the operating point at tt failed ("timestep too small", trouble with node en) in the preamp block run of the model bench, in loop_vrefo at every IBIAS scale, in loop_preamp at 1 and 2.5 kOhm, and 22 us into the first run of the modes bench. slow_cold and fast_hot ran through and met every row there. EN is the pin whose pull-down is four 0.3u/150u NMOS in series, drawn in the bias cell as single long devices, and the same node was named when the slow_cold toggle runs stopped before. No fix is tried yet, and the rows that those runs judge stand in signoff/pending.
+**Operating point lost at tt with every cell drawn.** In the clean-clone check of 6bf3c80, the first with all five cells extracted, the operating point at tt failed ("timestep too small", trouble with node en) in the preamp block run of the model bench, in loop_vrefo at every IBIAS scale, in loop_preamp at 1 and 2.5 kOhm, and 22 us into the first run of the modes bench. slow_cold and fast_hot ran through and met every row there. EN is the pin whose pull-down is four 0.3u/150u NMOS in series, drawn in the bias cell as single long devices, and the same node was named when the slow_cold toggle runs stopped before. A copy of the failing preamp run failed alike with those four devices removed from the extracted cell, and with their pre_layout flag set to 1 as on the schematic, so they are not the cause, which is not yet found. The rows that those runs judge stand in signoff/pending.
