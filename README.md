@@ -15,7 +15,7 @@ The datasheet, doc/datasheet.md, is the guide for using the channel. It gives th
 
 ## Results
 
-Every figure below comes from the run that `make check` made in a clean clone of commit 354d398, with an empty HOME: `signoff run signoff/lahar.toml` and `signoff run signoff/multiplier.toml` both ended in SIGNOFF PASS, and the check ended with 218 passed, 0 failed. In the channel's configuration the multiplier is its layout, extracted with capacitance only, and the bias cell, ota_fd, ota_se and the follower are schematics with estimated wire loads. Those rows say "extracted multiplier". The multiplier configuration simulates the extracted multiplier with schematic bias and lowpass cells around it. The model's agreement row compares the real-number model, with parameters from block runs at the same corner, against the transistor channel with the extracted multiplier. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, slow passives) and fast_hot (ff, 3.6 V, 105 C, fast passives). IBIAS is the V/R current of the benches. The same check on a clean clone of commit 99be888, which changes the benches only in naming the input phases once and the scripts in reading figures, also ended in two SIGNOFF PASS lines with 219 passed, 0 failed, and gave every figure below again to the last digit except the CPU times, which ran up to 238 s a run because `make plots` ran beside it. A third check, on commit e920650 after the record scripts were tidied, passed alike in 24 minutes with the same figures. The check on a clean clone of commit 658e9c9, which carries the quadrature path in the model and adds the model's rows, ended in two SIGNOFF PASS lines with 250 passed, 0 failed, in 44 minutes with `make records` and a bias-cell run beside it, and gave every figure of the earlier run again except the CPU times (up to 98.3 s a run). The model rows below come from it. The check on a clean clone of commit 3ed3fff, which adds the modes, ended with SIGNOFF FAIL for the channel and SIGNOFF PASS for the multiplier (258 passed, 1 failed, 76 minutes with `make plots` beside it): the modes bench stopped at slow_cold and the planted mode fault could not be judged there (signoff/pending). Every other row passed, with the figures below again within 0.2 % except the mismatch rows, whose draws move with the added switches (OUT offset -1.12 mV, OUTQ offset -1.07 mV, gain match sigma 0.23 %), the preamp common-mode margin (61.7 degrees at fast_hot) and the CPU times. The mode rows below come from that check. The check on a clean clone of d490726, which lists those open items in signoff/pending, ended in SIGNOFF OPEN for the channel and SIGNOFF PASS for the multiplier, with 259 passed, 0 failed, in 69 minutes. The later commit 1a16d62 runs the model bench's transistor runs in one deck. Its model bench at tt gave the same figures, and it has not been through the whole check. Commit 3fe802a opens the quadrature mirror legs with series PMOS and gives the bench's mode pins a 100 ns edge. Its modes bench at slow_cold met every mode row (the slow_cold figures below), and it has not been through the whole check. The check on a clean clone of commit 6bf3c80 is the first with all five leaf cells drawn and every bench of the channel simulating them extracted. The configurations of the bias cell and the follower ended in SIGNOFF PASS before the channel's, whose rows took 100 minutes, and at tt the operating point failed in the model bench, loop_vrefo, loop_preamp at 1 and 2.5 kOhm and the modes bench (signoff/pending). The table below keeps the figures of the earlier runs that it names, with one cell drawn, and has not been written again from that check. Project rows are the project's own, in signoff/lahar.toml, and the quadrature path has only project rows.
+Every figure below comes from the run that `make check` made in a clean clone of commit 354d398, with an empty HOME: `signoff run signoff/lahar.toml` and `signoff run signoff/multiplier.toml` both ended in SIGNOFF PASS, and the check ended with 218 passed, 0 failed. In the channel's configuration the multiplier is its layout, extracted with capacitance only, and the bias cell, ota_fd, ota_se and the follower are schematics with estimated wire loads. Those rows say "extracted multiplier". The multiplier configuration simulates the extracted multiplier with schematic bias and lowpass cells around it. The model's agreement row compares the real-number model, with parameters from block runs at the same corner, against the transistor channel with the extracted multiplier. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, slow passives) and fast_hot (ff, 3.6 V, 105 C, fast passives). IBIAS is the V/R current of the benches. The same check on a clean clone of commit 99be888, which changes the benches only in naming the input phases once and the scripts in reading figures, also ended in two SIGNOFF PASS lines with 219 passed, 0 failed, and gave every figure below again to the last digit except the CPU times, which ran up to 238 s a run because `make plots` ran beside it. A third check, on commit e920650 after the record scripts were tidied, passed alike in 24 minutes with the same figures. The check on a clean clone of commit 658e9c9, which carries the quadrature path in the model and adds the model's rows, ended in two SIGNOFF PASS lines with 250 passed, 0 failed, in 44 minutes with `make records` and a bias-cell run beside it, and gave every figure of the earlier run again except the CPU times (up to 98.3 s a run). The model rows below come from it. The check on a clean clone of commit 3ed3fff, which adds the modes, ended with SIGNOFF FAIL for the channel and SIGNOFF PASS for the multiplier (258 passed, 1 failed, 76 minutes with `make plots` beside it): the modes bench stopped at slow_cold and the planted mode fault could not be judged there (signoff/pending). Every other row passed, with the figures below again within 0.2 % except the mismatch rows, whose draws move with the added switches (OUT offset -1.12 mV, OUTQ offset -1.07 mV, gain match sigma 0.23 %), the preamp common-mode margin (61.7 degrees at fast_hot) and the CPU times. The mode rows below come from that check. The check on a clean clone of d490726, which lists those open items in signoff/pending, ended in SIGNOFF OPEN for the channel and SIGNOFF PASS for the multiplier, with 259 passed, 0 failed, in 69 minutes. The later commit 1a16d62 runs the model bench's transistor runs in one deck. Its model bench at tt gave the same figures, and it has not been through the whole check. Commit 3fe802a opens the quadrature mirror legs with series PMOS and gives the bench's mode pins a 100 ns edge. Its modes bench at slow_cold met every mode row (the slow_cold figures below), and it has not been through the whole check. The check on a clean clone of commit 6bf3c80 is the first with all five leaf cells drawn and every bench of the channel simulating them extracted. The configurations of the five cells ended in SIGNOFF PASS, and the channel's in SIGNOFF FAIL (262 passed, 1 failed). Its rows took 100 minutes. At tt the operating point failed in the model bench, loop_vrefo, loop_preamp at 1 and 2.5 kOhm and the modes bench, and two planted faults could not be judged. Those rows and faults now stand in signoff/pending. The table below keeps the figures of the earlier runs that it names, with one cell drawn, and has not been written again from that check. Project rows are the project's own, in signoff/lahar.toml, and the quadrature path has only project rows.
 
 | Row | Limit | Worst figure | Worst corner or point | From | Bench |
 |---|---|---|---|---|---|
