@@ -7,6 +7,7 @@ export PDK_ROOT PYTHON_EXE
 CELLS := bias ota_fd multiplier ota_se follower
 DRAWN := bias ota_fd multiplier ota_se follower
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
+PEX := $(DRAWN:%=build/pex/%.spice)
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 SCHEMATICS := $(CELLS:%=doc/schematic_%.png)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -17,9 +18,9 @@ RECORD_CORNER ?= tt
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all netlist schematics layout layout-png sim test check rules wiring gradient crossings tables records plots clean
+.PHONY: all netlist schematics layout pex layout-png sim test check rules wiring gradient crossings tables records plots clean
 
-all: netlist layout
+all: netlist layout pex
 
 netlist: $(NETLISTS)
 
@@ -27,10 +28,12 @@ schematics: $(SCHEMATICS)
 
 layout: $(LAYOUTS)
 
+pex: $(PEX)
+
 layout-png: $(DRAWN:%=doc/%_layout.png)
 
 # Run the channel at the typical corner and print its figures
-sim: netlist layout
+sim: pex
 	signoff sim signoff/lahar.toml channel --corner tt
 
 # Run the measurement script tests
@@ -38,23 +41,23 @@ test:
 	tclsh tests/all.tcl
 
 # Run the tests and every signoff configuration
-check: netlist layout
+check: pex
 	bash scripts/check.sh
 
 # Run the shortest benches at the crossings, outside CI
-crossings: netlist layout
+crossings: pex
 	tclsh scripts/crossings.tcl $(JOBS)
 
 # Write the operating-condition tables for the datasheet
-tables: netlist layout
+tables: pex
 	tclsh scripts/tables.tcl $(JOBS)
 
 # Draw the datasheet curves and find the input range
-plots: netlist layout
+plots: pex
 	tclsh scripts/plots.tcl $(JOBS)
 
 # Write the long model records from a model bench run at one corner
-records: netlist layout
+records: pex
 	@mkdir -p build/records
 	signoff sim signoff/lahar.toml model --corner $(RECORD_CORNER) --out build/records/model
 	tclsh scripts/records.tcl build/records/model/spec/model/$(RECORD_CORNER)
@@ -115,6 +118,13 @@ build/gds/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
 	$(PYTHON_EXE) layout/extblock.py build/layout/$*/$*.gds $@
 
 build/gds/ota_se.gds build/gds/follower.gds: layout/miller.tcl
+
+# Extract a drawn cell, then merge its parallel fingers for the channel
+build/pex/%.spice: build/gds/%.gds scripts/reduce.tcl $(NETLISTS)
+	@mkdir -p $(@D)
+	signoff extract signoff/$*.toml $*
+	tclsh scripts/reduce.tcl build/extracted/$*.spice > $@.tmp
+	mv $@.tmp $@
 
 # Render a drawn cell for the documentation
 doc/%_layout.png: build/gds/%.gds layout/render.py

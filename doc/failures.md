@@ -174,4 +174,11 @@ Each note gives the failure as it was met, its cause and the fix. Figures come f
 
 **Channel oscillating on REFCM.** With the first bias layout extracted, the channel at tt oscillated at about 7 MHz, with REFCM and NREF swinging 1.8 V peak to peak, and its run was stopped after 27 minutes. 18.5 fF between the neighbouring VDA and NREF buses closed a loop from REFCM through the carrier sources into the multiplier's Y inputs, its regulators, VDA, and back through NREF. The same capacitor added to the schematic made it oscillate too: 3 and 8 fF stayed stable, 12 and 18 fF oscillated. The tracks now keep VDA five tracks and a supply bus away from NREF, with 0.6 fF left, and the extracted channel is stable at every corner (REFCM ripple 0.34 to 0.71 mV in start-up runs by hand). A 2 pF capacitor from VDA or from REFCM to VSS kept the schematic with 18 fF stable in a run by hand, and is not yet drawn, so the margin against wiring above the cell stays thin (signoff/pending).
 
-**Operating point lost at tt with every cell drawn.** In the clean-clone check of 6bf3c80, the first with all five cells extracted, the operating point at tt failed ("timestep too small", trouble with node en) in the preamp block run of the model bench, in loop_vrefo at every IBIAS scale, in loop_preamp at 1 and 2.5 kOhm, and 22 us into the first run of the modes bench. slow_cold and fast_hot ran through and met every row there. EN is the pin whose pull-down is four 0.3u/150u NMOS in series, drawn in the bias cell as single long devices, and the same node was named when the slow_cold toggle runs stopped before. A copy of the failing preamp run failed alike with those four devices removed from the extracted cell, and with their pre_layout flag set to 1 as on the schematic, so they are not the cause, which is not yet found. The rows that those runs judge stand in signoff/pending.
+**Operating point lost at tt with every cell drawn.** In the clean-clone check of 6bf3c80, the first with all five cells extracted, the operating point at tt failed ("timestep too small", trouble with node en) in the preamp block run of the model bench, in loop_vrefo at every IBIAS scale, in loop_preamp at 1 and 2.5 kOhm, and 22 us into the first run of the modes bench. slow_cold and fast_hot ran through and met every row there. EN is only the first node in ngspice's list: the failing runs end with every node at NaN. Copies of the loop_vrefo run (57 s each) showed how it arises:
+- With the extracted bias or the extracted follower put back to its schematic, it converged. With the bias cell's junction areas left to the model, it converged too, but not with any half or sixth of them, so no one device is the cause.
+- Newton's first iterations from the zero start reached NaN, and ngspice carried the NaN on into gmin stepping, source stepping and its pseudo-transient fallback, which all failed from there. Before the NaN, ngspice reported internal nodes of the kit's poly resistors (the follower's and lowpass's RZ, the lowpass input resistors) beyond the model's vmax. Single kit devices gave finite currents up to 1e6 V and failed at 1e9 V, so the iterations had run away by orders of magnitude.
+- The pseudo-transient method alone, from the zero start, reached the operating point in every failing run, but it left OUT 0.11 V from VREFO in loop_vrefo and failed in the model's DC sweep, since ngspice takes its state after 10 us as the point. It is not used.
+- KLU in place of Sparse converged, with 3.7 times the Newton iterations in a channel run. A pivot threshold of 1e-2 in place of 1e-3 converged with the same iterations and the same output to 1 uV; a nodeset of EN and ENQ converged only in loop_vrefo.
+The channel's configuration now sets pivrel=1e-2, and simulates each cell with its parallel fingers merged (below). With both, loop_vrefo converges at tt at every IBIAS scale (pm_vrefo 83.2 degrees), while loop_preamp at 1 and 2.5 kOhm and the model's preamp run still reach NaN, and the modes bench now stops at the falling ENQ edge of its -135 degree toggle run (4.00003 ms). Those rows stay in signoff/pending. Which runs fail moves with any change to the netlist, the threshold or the edge: the slow_cold modes run with a 1 us ENQ edge, which stopped before, now runs through and meets every mode row. The mode-pin edge of the bench stays at 100 ns, as from a logic output.
+
+**Channel runs three times slower with the cells drawn.** Magic writes each finger of a kit transistor as a device, so the five extracted cells carried 769 transistors against 170 on the schematics, and a channel run took 139 to 204 s of one core. The CPU time goes into evaluating the PSP model, not into the wiring capacitors. scripts/reduce.tcl now merges fingers with the same nets and sizes into one device with m fingers before the channel simulates them (make pex), keeping every capacitor. The kit scales a device's mismatch with the root of m·w·l, so the merged device keeps its fingers' spread. The merged cells carry 198 transistors, and a 3 ms channel run at tt took 19.3 s in place of 62.9 s, with OUT the same to 8 uV and the supply current to 0.06 uA.
