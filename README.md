@@ -103,7 +103,7 @@ Two commands do everything on a fresh machine, including the installation of the
 | Run the channel at tt and print its figures | `bash scripts/setup.sh && make sim` |
 | Run the tests and every signoff configuration | `bash scripts/setup.sh && make check` |
 
-`make check` netlists the leaf cells, draws the multiplier, runs the Tcl tests and the layout rules, and then `signoff run` on each configuration in signoff/. It then prints signoff/pending under its heading and ends with a line of the form `N passed, N failed`. A configuration counts as passed when signoff exits with 0, which it does for SIGNOFF PASS and SIGNOFF OPEN. The whole check took 27 minutes on 8 cores in the run named under Results.
+`make check` netlists the leaf cells, draws and extracts each of them (`make pex`), runs the Tcl tests and the layout rules, and then `signoff run` on each configuration in signoff/. It then prints signoff/pending under its heading and ends with a line of the form `N passed, N failed`. A configuration counts as passed when signoff exits with 0, which it does for SIGNOFF PASS and SIGNOFF OPEN. The whole check took 27 minutes on 8 cores in the run named under Results.
 
 The project needs these tools on the machine, outside the package manager: ngspice 45 with the kit's OSDI models, xschem, Magic, netgen, KLayout, the klayout module of the Python at `$PYTHON_EXE` (default /opt/eda/bin/python3), and `signoff`, the sign-off command of this workplace. The kit is read from `$PDK_ROOT/ihp-sg13g2`. `signoff` judges every row of the specification from the project's benches, DRC and LVS of the drawn multiplier, and the planted faults. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
@@ -111,8 +111,9 @@ These targets are not part of `make check`:
 
 | Target | What it does |
 |---|---|
-| `make layout` | draws build/gds/multiplier.gds with Magic (never committed) |
-| `make layout-png` | renders doc/multiplier_layout.png from that GDS |
+| `make layout` | draws build/gds/<cell>.gds for each leaf cell with Magic (never committed) |
+| `make pex` | extracts each drawn cell with `signoff extract` and writes build/pex/<cell>.spice with its parallel fingers merged (also run by `make check`) |
+| `make layout-png` | renders doc/<cell>_layout.png from each GDS |
 | `make schematics` | prints each leaf schematic with xschem to doc/schematic_<cell>.png |
 | `make rules` | measures LU.b and the wide-line spacing on the GDS (also run by `make check`) |
 | `make crossings` | runs the shortest benches at the crossings and writes doc/crossings.md |
@@ -157,7 +158,7 @@ The multiplier departs from a single core. One core left a V12·V34² term from 
 
 Every leaf cell is drawn by a short Magic Tcl script in layout/, which places the kit's own generators (sg13_hv_nmos, sg13_hv_pmos, rppd, rhigh, cap_cmim) at positions computed from the device sizes at its top and wires them with straight metal on fixed coordinates, with no router and no search. The procedures that every script uses (placing a generator, terminals, buses, rails and port labels) are in layout/draw.tcl. ota_se.tcl and follower.tcl set their sizes and share the Miller-amplifier floorplan of layout/miller.tcl. The sizes at the top of each script must equal the schematic's, and LVS fails where they do not. `make layout` runs every script in Magic and then adds the EXTBlock layer that Magic leaves out of rppd (layout/extblock.py).
 
-Each drawn cell has its layout key in signoff/lahar.toml, so every bench of the channel simulates it extracted with capacitance only, and a configuration of its own (kind analog, the three corners of the locked files) with one row on that cell alone:
+Each drawn cell has its layout key in signoff/lahar.toml, so every bench of the channel simulates it extracted with capacitance only. The channel reads build/pex/<cell>.spice, Magic's netlist from `signoff extract` with each set of fingers that share their four nets and sizes merged into one device of m fingers by scripts/reduce.tcl, every capacitor kept. Each cell's own configuration matches Magic's netlist against the schematic (LVS). The channel's configuration, of kind models, takes the merged netlist as given, and tests/reduce.test checks the merge. Magic writes each finger as a device, 769 transistors in the five cells against 198 merged, and the merge cut a channel run by a factor of 3.3 (doc/failures.md). Each cell also has a configuration of its own (kind analog, the three corners of the locked files) with one row on that cell alone:
 
 | Cell | Configuration | Its own row |
 |---|---|---|
@@ -211,7 +212,7 @@ The planted faults are patches that the fault check applies to a copy. tests/fau
 
 ## Benches
 
-Every bench instantiates the bias cell, so VCMI, VDA, REFCM and VREFO move with the corner. benches/sources.sp holds the stimulus constants and the bias source, and every deck includes it. IBIAS comes from a bench-side V/R generator, 1.30 V over 130 kOhm of kit rppd mirrored into the pin with 10 MOhm in parallel, so it is 9.3 uA at slow_cold and 11.1 uA at fast_hot. The deck parameter ibias_scale scales it, and ibias_fixed=1 replaces it with a fixed 10 uA. The bridge is a bench model with 1 kOhm arms about VDD/2 (rbridge = 500 Ohm per side), the reference comes from two 0.2 V peak sines floating on REFCM through 1 kOhm each, the quadrature reference from two more that lead them by 90 degrees, and OUT, OUTQ and VREFO are each loaded with 2 pF, as the converter that reads them. EN and ENQ are driven through 1 kOhm from sources that follow VDD and are high unless a run moves their edges, and the IBIAS generator, which has 1 pF of output capacitance, is gated with EN. The rig meters the current into INP and INN, and can tie REFQP and REFQN to either rail. Every bench that loads the preamp carries both multipliers. Transient benches run 80 carrier cycles (8 ms) with a 2 us step limit and average over the last 40, and they print the CPU time of each run from ngspice's own count. In the channel bench the bridge excitation follows the supply ramp, as the sensor chip's does. Every run uses `rshunt=1e12` (1 TOhm from every node to ground), because without it the operating point at -40 C fails on the nodes between series poly resistors. Where gmin and source stepping still fail (the preamp at slow_cold), ngspice reaches the operating point by its pseudo-transient method. The scripts accept that only when ngspice reports it finished, and the loop benches then check the operating state before judging a loop.
+Every bench instantiates the bias cell, so VCMI, VDA, REFCM and VREFO move with the corner. benches/sources.sp holds the stimulus constants and the bias source, and every deck includes it. IBIAS comes from a bench-side V/R generator, 1.30 V over 130 kOhm of kit rppd mirrored into the pin with 10 MOhm in parallel, so it is 9.3 uA at slow_cold and 11.1 uA at fast_hot. The deck parameter ibias_scale scales it, and ibias_fixed=1 replaces it with a fixed 10 uA. The bridge is a bench model with 1 kOhm arms about VDD/2 (rbridge = 500 Ohm per side), the reference comes from two 0.2 V peak sines floating on REFCM through 1 kOhm each, the quadrature reference from two more that lead them by 90 degrees, and OUT, OUTQ and VREFO are each loaded with 2 pF, as the converter that reads them. EN and ENQ are driven through 1 kOhm from sources that follow VDD and are high unless a run moves their edges, and the IBIAS generator, which has 1 pF of output capacitance, is gated with EN. The rig meters the current into INP and INN, and can tie REFQP and REFQN to either rail. Every bench that loads the preamp carries both multipliers. Transient benches run 80 carrier cycles (8 ms) with a 2 us step limit and average over the last 40, and they print the CPU time of each run from ngspice's own count. In the channel bench the bridge excitation follows the supply ramp, as the sensor chip's does. Every run uses `rshunt=1e12` (1 TOhm from every node to ground), because without it the operating point at -40 C fails on the nodes between series poly resistors. The channel's configuration also sets `pivrel=1e-2`, a stricter pivot choice in ngspice's Sparse solver, because with every cell extracted the loop_vrefo operating point at tt went to NaN with the default 1e-3; it took the same Newton iterations in a channel run and gave the same output to 1 uV. Some operating points and one transient step at tt still reach NaN (signoff/pending, doc/failures.md). Where gmin and source stepping still fail (the preamp at slow_cold), ngspice reaches the operating point by its pseudo-transient method. The scripts accept that only when ngspice reports it finished, and the loop benches then check the operating state before judging a loop.
 
 The linearity bench also prints the margins of the multiplier over its grid. Bench copies of the core devices sit on the same node voltages as the cell's devices and give their threshold and saturation voltage, which works on the extracted cell too. margin_x is the least overdrive of the output devices (x_min less the 0.4 V reference peak), margin_input, margin_drain and margin_tail the least saturation margins of M1, of M3 counted from its drain DA, and of the tails, and margin_bias the least saturation margin of the bias cell's mirrors and cascodes.
 

@@ -179,6 +179,10 @@ Each note gives the failure as it was met, its cause and the fix. Figures come f
 - Newton's first iterations from the zero start reached NaN, and ngspice carried the NaN on into gmin stepping, source stepping and its pseudo-transient fallback, which all failed from there. Before the NaN, ngspice reported internal nodes of the kit's poly resistors (the follower's and lowpass's RZ, the lowpass input resistors) beyond the model's vmax. Single kit devices gave finite currents up to 1e6 V and failed at 1e9 V, so the iterations had run away by orders of magnitude.
 - The pseudo-transient method alone, from the zero start, reached the operating point in every failing run, but it left OUT 0.11 V from VREFO in loop_vrefo and failed in the model's DC sweep, since ngspice takes its state after 10 us as the point. It is not used.
 - KLU in place of Sparse converged, with 3.7 times the Newton iterations in a channel run. A pivot threshold of 1e-2 in place of 1e-3 converged with the same iterations and the same output to 1 uV; a nodeset of EN and ENQ converged only in loop_vrefo.
-The channel's configuration now sets pivrel=1e-2, and simulates each cell with its parallel fingers merged (below). With both, loop_vrefo converges at tt at every IBIAS scale (pm_vrefo 83.2 degrees), while loop_preamp at 1 and 2.5 kOhm and the model's preamp run still reach NaN, and the modes bench now stops at the falling ENQ edge of its -135 degree toggle run (4.00003 ms). Those rows stay in signoff/pending. Which runs fail moves with any change to the netlist, the threshold or the edge: the slow_cold modes run with a 1 us ENQ edge, which stopped before, now runs through and meets every mode row. The mode-pin edge of the bench stays at 100 ns, as from a logic output.
+With ngspice's debug output, dynamic gmin stepping in the failing loop_preamp run stalled at a gmin of 1.56e-7 S and source stepping at 54.19 % of the supplies, before the pseudo-transient fallback failed from there. A DC sweep of VDD from zero in 10 mV steps, with the bridge common mode held at 1.65 V, reached the operating point: the preamp outputs followed VDD up to 2.49 V and dropped to 1.07 V at 2.50 V, where the common-mode loop took hold. A nodeset of XP and XN at 1.2 V did not help.
+
+The channel's configuration now sets pivrel=1e-2, and simulates each cell with its parallel fingers merged (below). In the clean-clone check of af706f5, with both, loop_vrefo converged at tt at every IBIAS scale, while loop_preamp at 1 and 2.5 kOhm and the model's preamp run still reached NaN at tt. The modes bench stopped at tt and at fast_hot 4.00003 ms into its -135 degree toggle run, 30 ns into the falling ENQ edge. Those rows stay in signoff/pending. Which runs fail moves with any change to the netlist, the threshold or the edge: the slow_cold modes run with a 1 us ENQ edge, which stopped before, now runs through and meets every mode row, and a 33 s copy of the tt stop at the falling ENQ edge ran through with any one cell put back to its schematic, with a 10 ns or a 1 us edge, or with 1 pF on QS1, but stopped alike with the default pivot threshold or with trapezoidal integration. The mode-pin edge of the bench stays at 100 ns, as from a logic output.
+
+**ENQ pull-up joint, tried and not kept.** At the stop on the falling ENQ edge, the joint QS1 between the two 0.5u/150u pull-up PMOS had risen from 3.30 V to 3.46 V in 30 ns, above VDD, the largest move of any node but the pin's own; no node was outside -0.6 to 3.9 V. A single 0.5u/300u device, with no joint, passed DRC, LVS and the bias rows, but the modes bench then stopped at tt on the rising ENQ edge (8.00003 ms) and at fast_hot on the falling one as before. The joint is not the cause, and the pair stays.
 
 **Channel runs three times slower with the cells drawn.** Magic writes each finger of a kit transistor as a device, so the five extracted cells carried 769 transistors against 170 on the schematics, and a channel run took 139 to 204 s of one core. The CPU time goes into evaluating the PSP model, not into the wiring capacitors. scripts/reduce.tcl now merges fingers with the same nets and sizes into one device with m fingers before the channel simulates them (make pex), keeping every capacitor. The kit scales a device's mismatch with the root of m·w·l, so the merged device keeps its fingers' spread. The merged cells carry 198 transistors, and a 3 ms channel run at tt took 19.3 s in place of 62.9 s, with OUT the same to 8 uV and the supply current to 0.06 uA.
