@@ -15,84 +15,85 @@ The datasheet, doc/datasheet.md, is the guide for using the channel. It gives th
 
 ## Results
 
-Every figure below comes from the run that `make check` made in a clean clone of commit 354d398, with an empty HOME: `signoff run signoff/lahar.toml` and `signoff run signoff/multiplier.toml` both ended in SIGNOFF PASS, and the check ended with 218 passed, 0 failed. In the channel's configuration the multiplier is its layout, extracted with capacitance only, and the bias cell, ota_fd, ota_se and the follower are schematics with estimated wire loads. Those rows say "extracted multiplier". The multiplier configuration simulates the extracted multiplier with schematic bias and lowpass cells around it. The model's agreement row compares the real-number model, with parameters from block runs at the same corner, against the transistor channel with the extracted multiplier. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, slow passives) and fast_hot (ff, 3.6 V, 105 C, fast passives). IBIAS is the V/R current of the benches. The same check on a clean clone of commit 99be888, which changes the benches only in naming the input phases once and the scripts in reading figures, also ended in two SIGNOFF PASS lines with 219 passed, 0 failed, and gave every figure below again to the last digit except the CPU times, which ran up to 238 s a run because `make plots` ran beside it. A third check, on commit e920650 after the record scripts were tidied, passed alike in 24 minutes with the same figures. The check on a clean clone of commit 658e9c9, which carries the quadrature path in the model and adds the model's rows, ended in two SIGNOFF PASS lines with 250 passed, 0 failed, in 44 minutes with `make records` and a bias-cell run beside it, and gave every figure of the earlier run again except the CPU times (up to 98.3 s a run). The model rows below come from it. The check on a clean clone of commit 3ed3fff, which adds the modes, ended with SIGNOFF FAIL for the channel and SIGNOFF PASS for the multiplier (258 passed, 1 failed, 76 minutes with `make plots` beside it): the modes bench stopped at slow_cold and the planted mode fault could not be judged there (signoff/pending). Every other row passed, with the figures below again within 0.2 % except the mismatch rows, whose draws move with the added switches (OUT offset -1.12 mV, OUTQ offset -1.07 mV, gain match sigma 0.23 %), the preamp common-mode margin (61.7 degrees at fast_hot) and the CPU times. The mode rows below come from that check. The check on a clean clone of d490726, which lists those open items in signoff/pending, ended in SIGNOFF OPEN for the channel and SIGNOFF PASS for the multiplier, with 259 passed, 0 failed, in 69 minutes. The later commit 1a16d62 runs the model bench's transistor runs in one deck. Its model bench at tt gave the same figures, and it has not been through the whole check. Commit 3fe802a opens the quadrature mirror legs with series PMOS and gives the bench's mode pins a 100 ns edge. Its modes bench at slow_cold met every mode row (the slow_cold figures below), and it has not been through the whole check. The check on a clean clone of commit 6bf3c80 is the first with all five leaf cells drawn and every bench of the channel simulating them extracted. The configurations of the five cells ended in SIGNOFF PASS, and the channel's in SIGNOFF FAIL (262 passed, 1 failed). Its rows took 100 minutes. At tt the operating point failed in the model bench, loop_vrefo, loop_preamp at 1 and 2.5 kOhm and the modes bench, and two planted faults could not be judged. Those rows and faults now stand in signoff/pending. The table below keeps the figures of the earlier runs that it names, with one cell drawn, and has not been written again from that check. Project rows are the project's own, in signoff/lahar.toml, and the quadrature path has only project rows.
+Every figure below comes from the run that `make check` made in a clean clone of commit af706f5, with an empty HOME, in 38.4 minutes on 8 cores: the five cell configurations ended in SIGNOFF PASS, and the channel's in SIGNOFF FAIL, with 266 passed, 1 failed, because the modes bench also stopped at fast_hot and that row was not yet listed. The next commit, e44a0d4, lists it in signoff/pending, and its other changes are to this file and doc/failures.md. In that run every bench of the channel simulates all five leaf cells (bias, ota_fd, multiplier, ota_se, follower) extracted from their layouts with capacitance only, with parallel fingers merged; the view "five extracted cells" says so. The multiplier configuration simulates the extracted multiplier with schematic cells around it. The model rows compare the real-number model, with parameters from block runs at the same corner, against the transistor channel on the five extracted cells. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, slow passives) and fast_hot (ff, 3.6 V, 105 C, fast passives). IBIAS is the V/R current of the benches. At tt, the model bench and the preamp loop at 1 and 2.5 kOhm give no value, because the operating point reaches NaN, and the modes bench gives none at tt and fast_hot, because it stops at an ENQ edge (signoff/pending, doc/failures.md); those rows show the corners that gave values. Project rows are the project's own, in signoff/lahar.toml, and the quadrature path has only project rows.
 
-| Row | Limit | Worst figure | Worst corner or point | From | Bench |
+| Row | Limit | Figure | Worst corner or point | View | Bench |
 |---|---|---|---|---|---|
-| Conversion gain at typical | 36 to 44 V/V | 38.76 V/V | tt | extracted multiplier | channel |
-| DC from a 90 degree input against the in-phase DC | at most 10 % | 0.54 % | fast_hot | extracted multiplier | channel |
-| Supply current at 3.3 V, 27 C, both paths running | at most 1.0 mA | 0.965 mA | tt | extracted multiplier | channel |
-| 2f output ripple at full scale (reported) | none | 72.69 to 76.33 mV peak to peak | all three | extracted multiplier | channel |
-| Conversion gain against typical at the same temperature | 0.7 to 1.3 | 0.976 to 1.020 | fast_hot, 105 C, 3.6 V | extracted multiplier | gain |
-| Rejection of a 20 mV peak 30 kHz input | at least 30 dB (stretch 40 dB) | 53.4 dB | fast_hot | extracted multiplier | rejection |
-| Four-quadrant nonlinearity of the multiplier | at most 2 % | 0.61 % | fast_hot, 3.0 V | extracted multiplier | linearity |
-| Four-quadrant nonlinearity, multiplier configuration | at most 2 % | 0.61 % | fast_hot, 3.0 V | extracted layout | linearity |
-| Input-referred noise at 10 kHz (.noise estimate) | at most 40 nV/rtHz (stretch 25) | 24.73 nV/rtHz | fast_hot | extracted multiplier | noise |
-| Output offset referred to the bridge, mean and 3 sigma of 20 samples | within ±3 mV | -1.44 to +0.85 mV | tt | extracted multiplier | offset |
-| Phase margin, preamp differential loop | at least 55 deg | 87.4 deg | fast_hot | extracted multiplier | loop_preamp |
-| Phase margin, preamp common-mode loop | at least 55 deg | 59.9 deg | fast_hot | extracted multiplier | loop_preamp_cm |
-| Phase margin, lowpass loops | at least 55 deg | 71.5 deg | fast_hot | extracted multiplier | loop_lowpass |
-| Phase margin, multiplier regulator loops (least of 20 loops at 5 grid points) | at least 55 deg | 60.0 deg | fast_hot | extracted multiplier | loop_multiplier |
-| Phase margin, VREFO follower loop | at least 55 deg | 75.3 deg | fast_hot | extracted multiplier | loop_vrefo |
-| Model conversion gain against the transistor channel | at most 5 % | 2.37 % (2.24 % at tt) | slow_cold | model against extracted multiplier | model |
-| Model conversion gain of the quadrature path against the transistor channel (project row, run of 658e9c9) | at most 5 % | 2.37 % (2.24 % at tt) | slow_cold | model against extracted multiplier | model |
-| Lowpass corner of the model from a beat run (project row, run of 658e9c9) | 700 to 1300 Hz | 837.9 to 1217.5 Hz | slow_cold, fast_hot | model, parameters from extracted multiplier runs | model |
-| Zero-input DC of OUT less VREFO, model beside transistors (printed, run of 658e9c9) | none | -6.91 mV and -6.96 mV at tt, -10.66 and -10.71 mV at fast_hot | all three | model and extracted multiplier | model |
-| Current into VDD and IBIAS with EN low, ENQ high, low and open (project rows, run of 3ed3fff) | at most 1 uA at tt, 5 uA at fast_hot | 0.018 uA at tt, 0.063 uA at fast_hot | fast_hot; slow_cold 0.015 uA (run of 3fe802a) | extracted multiplier | modes |
-| RMS current from the bridge and each carrier source with EN low (project row, run of 3ed3fff) | at most 1 uA | 0.26 uA at tt, 0.41 uA at fast_hot, 0.18 uA at slow_cold (run of 3fe802a) | fast_hot | extracted multiplier | modes |
-| Wake-up from EN rising to within 1 % of an always-on run (project row, run of 3ed3fff) | at most 2 ms | 0.8 ms at tt, 0.6 ms at fast_hot, 0.9 ms at slow_cold (run of 3fe802a) | slow_cold | extracted multiplier | modes |
-| Supply current with ENQ low, 3.3 V, 27 C (project row, run of 3ed3fff) | at most 0.70 mA | 0.684 mA | tt | extracted multiplier | modes |
-| OUT with ENQ low against ENQ high, REFQ open, at VSS and at VDD (project row, run of 3ed3fff) | within 0.5 % | 0.0000 % | every corner (slow_cold in the run of 3fe802a) | extracted multiplier | modes |
-| OUTQ less VREFO with ENQ low (project row, run of 3ed3fff) | within 1 mV | 0.29 mV | fast_hot (0.26 mV at slow_cold, run of 3fe802a) | extracted multiplier | modes |
-| Worst single-cycle kick of OUT less VREFO or VREFO over 20 cycles after an ENQ edge, 0 and -135 degrees (project row, run of 3ed3fff) | within 0.5 % of full scale | 0.18 % | fast_hot (0.073 % at slow_cold, run of 3fe802a) | extracted multiplier | modes |
-| The same over the 40 cycles after each edge (project row, run of 3ed3fff) | within 0.5 % | 0.038 % | slow_cold (run of 3fe802a; 0.008 % at fast_hot) | extracted multiplier | modes |
-| Quadrature recovery from ENQ rising, -135 degrees (project row, run of 3ed3fff) | at most 2 ms | 0.7 ms at tt, 0.6 ms at fast_hot, 0.9 ms at slow_cold (run of 3fe802a) | slow_cold | extracted multiplier | modes |
-| Model wake-up beside the transistors' (printed, run of 3ed3fff) | none | 0.70 and 0.80 ms at tt, 0.90 and 0.90 ms at slow_cold, 0.60 and 0.60 ms at fast_hot | all three | model and extracted multiplier | model |
-| Quadrature conversion gain at typical (project row) | 36 to 44 V/V | 38.76 V/V | tt | extracted multiplier | channel |
-| OUT from a 90 degree input against the wanted OUTQ (project row) | at most 1 % | 0.54 % | fast_hot | extracted multiplier | channel |
-| OUTQ from a 0 degree input against the wanted OUT (project row) | at most 1 % | 0.54 % | fast_hot | extracted multiplier | channel |
-| Quadrature over in-phase gain, sigma of 20 samples (project row) | at most 0.666 %, so 3 sigma at most 2 % | 0.360 % (3 sigma 1.08 %) | tt | extracted multiplier | offset |
-| OUTQ offset referred to the bridge, mean and 3 sigma of 20 samples (project row) | within ±3 mV | -1.20 to +0.77 mV | tt | extracted multiplier | offset |
-| Rejection of a 30 kHz input on OUTQ (project row) | at least 30 dB | 54.3 dB | fast_hot | extracted multiplier | rejection |
-| Input-referred noise on OUTQ, quadrature reference at its peak (project row) | at most 40 nV/rtHz | 24.73 nV/rtHz | fast_hot | extracted multiplier | noise |
-| Phase margin, quadrature lowpass loop (project row) | at least 55 deg | 71.5 deg | fast_hot | extracted multiplier | loop_lowpass |
-| In-phase gain with REFQ open against REFQ driven (project row) | at most 1 % | 0.0000 % | all three | extracted multiplier | channel |
-| Preamp differential loop with 1 and 2.5 kOhm per side (project row) | at least 55 deg | 70.8 deg | fast_hot, 2.5 kOhm | extracted multiplier | loop_preamp |
-| DC over cycles 20 to 40 against the last 40, excitation ramped with VDD (project row) | at most 1 % | 0.0004 % | slow_cold | extracted multiplier | channel |
-| DC with the excitation up before VDD against the ramped run (project row) | at most 1 % | 0.0000 % | all three | extracted multiplier | channel |
-| CPU time of the longest channel run, one core (stretch project row) | 40 s | 82.4 s, missed | fast_hot (55.3 to 82.4 s over the corners) | extracted multiplier | channel |
-| Output pole of the lowpass (project row) | 700 to 1300 Hz | 837.8 to 1217.5 Hz | slow_cold, fast_hot | extracted multiplier | lowpass |
-| Gain with rppd high and rhigh low, against typical (project row) | 0.7 to 1.3 | 1.270 | tt, -40 C, 3.0 V | extracted multiplier | gain_skew |
-| Gain with rhigh high and rppd low, against typical (project row) | 0.7 to 1.3 | 0.769 | tt, -40 C, 3.0 V | extracted multiplier | gain_skew |
-| Nonlinearity with IBIAS 5 % low and high (project row) | at most 2 % | 0.74 % | fast_hot, IBIAS 5 % low, 3.0 V | extracted multiplier | linearity |
-| Least overdrive of the output devices, x_min less 0.4 V (project row) | at least 50 mV | 56.8 mV | slow_cold, IBIAS 5 % low, 3.0 V | extracted multiplier | linearity |
-| Least saturation margin of M1, M2, M11, M12 (project row) | at least 50 mV | 182.5 mV | slow_cold, IBIAS 5 % low, 3.0 V | extracted multiplier | linearity |
-| Least saturation margin of M3, M6, M13, M16 from DA to DD (project row) | at least 50 mV | 147.4 mV | fast_hot, IBIAS 5 % low, 3.6 V | extracted multiplier | linearity |
-| Least saturation margin of the tails (project row) | at least 50 mV | 215.2 mV | tt, IBIAS 5 % high, 3.0 V | extracted multiplier | linearity |
-| Least saturation margin of the bias mirrors and cascodes (project row) | at least 50 mV | 73.7 mV | fast_hot, IBIAS 5 % low, 3.0 V | extracted multiplier | linearity |
-| DC shift of VREFO under 100 kOhm (project row) | at most 1 mV | 0.098 mV | fast_hot, IBIAS 5 % low | extracted multiplier | vrefo_load |
-| 2f ripple on VREFO under 100 kOhm and 2 pF (project row) | at most 1 mV | 0.034 mV | slow_cold | extracted multiplier | vrefo_load |
-| Phase margin, VREFO follower with IBIAS 5 % low and high (project row) | at least 55 deg | 71.9 deg | fast_hot, IBIAS 5 % low | extracted multiplier | loop_vrefo |
-| DRC of the multiplier in the kit's KLayout deck | zero errors | zero errors | | extracted layout | drc |
-| LVS of the multiplier | match | 69 devices and 10 ports match | | extracted layout | lvs |
-| Planted faults (crossed copy drains in the schematic, strapped copy drain in the layout) | caught | both caught by LVS | | extracted layout | faults |
-| Planted fault (a lowpass R4 segment cut out by a wrong node) | caught | caught by the lowpass pole row (1623 Hz at fast_hot) | | extracted multiplier | faults |
+| Conversion gain at typical | 36 to 44 V/V | 38.76 V/V | tt | five extracted cells | channel |
+| DC from a 90 degree input against the in-phase DC | at most 10 % | 0.55 % | fast_hot | five extracted cells | channel |
+| Supply current at 3.3 V, 27 C, both paths running | at most 1.0 mA | 0.965 mA | tt | five extracted cells | channel |
+| 2f output ripple at full scale (reported) | none | 72.65 to 76.47 mV peak to peak | all three | five extracted cells | channel |
+| Conversion gain against typical at the same temperature | 0.7 to 1.3 | 0.976 to 1.020 | fast_hot, 105 C, 3.6 V | five extracted cells | gain |
+| Rejection of a 20 mV peak 30 kHz input | at least 30 dB (stretch 40 dB) | 53.5 dB | fast_hot | five extracted cells | rejection |
+| Four-quadrant nonlinearity of the multiplier | at most 2 % | 0.61 % | fast_hot, 3.0 V | five extracted cells | linearity |
+| Four-quadrant nonlinearity, multiplier configuration | at most 2 % | 0.61 % | fast_hot, 3.0 V | extracted multiplier, schematics around it | linearity |
+| Input-referred noise at 10 kHz (.noise estimate) | at most 40 nV/rtHz (stretch 25) | 24.69 nV/rtHz (19.51 at tt) | fast_hot | five extracted cells | noise |
+| Output offset referred to the bridge, mean and 3 sigma of 20 samples | within ±3 mV | -1.37 to +0.79 mV | tt | five extracted cells | offset |
+| Phase margin, preamp differential loop | at least 55 deg | 85.5 deg | fast_hot | five extracted cells | loop_preamp |
+| Phase margin, preamp common-mode loop | at least 55 deg | 67.2 deg | fast_hot | five extracted cells | loop_preamp_cm |
+| Phase margin, lowpass loops | at least 55 deg | 69.3 deg | fast_hot | five extracted cells | loop_lowpass |
+| Phase margin, multiplier regulator loops (least of 20 loops at 5 grid points) | at least 55 deg | 60.3 deg | fast_hot | five extracted cells | loop_multiplier |
+| Phase margin, VREFO follower loop | at least 55 deg | 73.7 deg | fast_hot | five extracted cells | loop_vrefo |
+| Model conversion gain against the transistor channel | at most 5 % | 2.37 % at slow_cold, 2.33 % at fast_hot; no value at tt (signoff/pending) | slow_cold | model against five extracted cells | model |
+| Model conversion gain of the quadrature path against the transistor channel (project row) | at most 5 % | 2.37 % at slow_cold, 2.33 % at fast_hot; no value at tt (signoff/pending) | slow_cold | model against five extracted cells | model |
+| Lowpass corner of the model from a beat run (project row) | 700 to 1300 Hz | 837.9 Hz at slow_cold, 1217.5 Hz at fast_hot; no value at tt (signoff/pending) | slow_cold, fast_hot | model, parameters from runs on five extracted cells | model |
+| Zero-input DC of OUT less VREFO, model beside transistors (printed) | none | -5.09 and -5.14 mV at slow_cold, -10.97 and -11.02 mV at fast_hot; no value at tt | all three | model and five extracted cells | model |
+| Current into VDD and IBIAS with EN low, ENQ high, low and open (project rows) | at most 1 uA at tt, 5 uA at fast_hot | 0.0048 uA at slow_cold; no value at tt and fast_hot (signoff/pending) | slow_cold | five extracted cells | modes |
+| RMS current from the bridge and each carrier source with EN low (project row) | at most 1 uA | 0.178 uA at slow_cold; no value at tt and fast_hot (signoff/pending) | slow_cold | five extracted cells | modes |
+| Wake-up from EN rising to within 1 % of an always-on run (project row) | at most 2 ms | 0.9 ms at slow_cold; no value at tt and fast_hot (signoff/pending) | slow_cold | five extracted cells | modes |
+| Supply current with ENQ low, 3.3 V, 27 C (project row) | at most 0.70 mA | no value at tt (signoff/pending); 0.682 mA at slow_cold, printed | tt | five extracted cells | modes |
+| OUT with ENQ low against ENQ high, REFQ open, at VSS and at VDD (project row) | within 0.5 % | 0.0000 % at slow_cold; no value at tt and fast_hot (signoff/pending) | slow_cold | five extracted cells | modes |
+| OUTQ less VREFO with ENQ low (project row) | within 1 mV | 0.26 mV at slow_cold; no value at tt and fast_hot (signoff/pending) | slow_cold | five extracted cells | modes |
+| Worst single-cycle kick of OUT less VREFO or VREFO over 20 cycles after an ENQ edge, 0 and -135 degrees (project row) | within 0.5 % of full scale | 0.070 % at slow_cold; no value at tt and fast_hot (signoff/pending) | slow_cold | five extracted cells | modes |
+| The same over the 40 cycles after each edge (project row) | within 0.5 % | 0.022 % at slow_cold; no value at tt and fast_hot (signoff/pending) | slow_cold | five extracted cells | modes |
+| Quadrature recovery from ENQ rising, -135 degrees (project row) | at most 2 ms | 0.9 ms at slow_cold; no value at tt and fast_hot (signoff/pending) | slow_cold | five extracted cells | modes |
+| Wake-up in the model bench, model beside transistors (printed) | none | 0.90 and 0.90 ms at slow_cold, 0.60 and 0.60 ms at fast_hot; no value at tt | slow_cold, fast_hot | model and five extracted cells | model |
+| Quadrature conversion gain at typical (project row) | 36 to 44 V/V | 38.76 V/V | tt | five extracted cells | channel |
+| OUT from a 90 degree input against the wanted OUTQ (project row) | at most 1 % | 0.55 % | fast_hot | five extracted cells | channel |
+| OUTQ from a 0 degree input against the wanted OUT (project row) | at most 1 % | 0.55 % | fast_hot | five extracted cells | channel |
+| Quadrature over in-phase gain, sigma of 20 samples (project row) | at most 0.666 %, so 3 sigma at most 2 % | 0.267 % (3 sigma 0.80 %) | tt | five extracted cells | offset |
+| OUTQ offset referred to the bridge, mean and 3 sigma of 20 samples (project row) | within ±3 mV | -1.48 to +0.96 mV | tt | five extracted cells | offset |
+| Rejection of a 30 kHz input on OUTQ (project row) | at least 30 dB | 54.3 dB | fast_hot | five extracted cells | rejection |
+| Input-referred noise on OUTQ, quadrature reference at its peak (project row) | at most 40 nV/rtHz | 24.69 nV/rtHz | fast_hot | five extracted cells | noise |
+| Phase margin, quadrature lowpass loop (project row) | at least 55 deg | 69.3 deg | fast_hot | five extracted cells | loop_lowpass |
+| In-phase gain with REFQ open against REFQ driven (project row) | at most 1 % | 0.0000 % | all three | five extracted cells | channel |
+| Preamp differential loop with 1 and 2.5 kOhm per side (project row) | at least 55 deg | 67.8 deg at fast_hot, 76.3 deg at slow_cold; no value at tt (signoff/pending) | fast_hot, 2.5 kOhm | five extracted cells | loop_preamp |
+| DC over cycles 20 to 40 against the last 40, excitation ramped with VDD (project row) | at most 1 % | 0.0005 % | slow_cold | five extracted cells | channel |
+| DC with the excitation up before VDD against the ramped run (project row) | at most 1 % | 0.0000 % | all three | five extracted cells | channel |
+| CPU time of the longest channel run, one core (stretch project row) | 40 s | 65.0 s, missed | fast_hot (52.5 to 65.0 s over the corners) | five extracted cells | channel |
+| Output pole of the lowpass (project row) | 700 to 1300 Hz | 837.8 to 1217.4 Hz | slow_cold, fast_hot | five extracted cells | lowpass |
+| Gain with rppd high and rhigh low, against typical (project row) | 0.7 to 1.3 | 1.270 | tt, -40 C, 3.0 V | five extracted cells | gain_skew |
+| Gain with rhigh high and rppd low, against typical (project row) | 0.7 to 1.3 | 0.769 | tt, -40 C, 3.0 V | five extracted cells | gain_skew |
+| Nonlinearity with IBIAS 5 % low and high (project row) | at most 2 % | 0.74 % | fast_hot, IBIAS 5 % low, 3.0 V | five extracted cells | linearity |
+| Least overdrive of the output devices, x_min less 0.4 V (project row) | at least 50 mV | 56.8 mV | slow_cold, IBIAS 5 % low, 3.0 V | five extracted cells | linearity |
+| Least saturation margin of M1, M2, M11, M12 (project row) | at least 50 mV | 182.6 mV | slow_cold, IBIAS 5 % low, 3.0 V | five extracted cells | linearity |
+| Least saturation margin of M3, M6, M13, M16 from DA to DD (project row) | at least 50 mV | 147.4 mV | fast_hot, IBIAS 5 % low, 3.6 V | five extracted cells | linearity |
+| Least saturation margin of the tails (project row) | at least 50 mV | 215.1 mV | tt, IBIAS 5 % high, 3.0 V | five extracted cells | linearity |
+| Least saturation margin of the bias mirrors and cascodes (project row) | at least 50 mV | 73.7 mV | fast_hot, IBIAS 5 % low, 3.0 V | five extracted cells | linearity |
+| DC shift of VREFO under 100 kOhm, and with IBIAS 5 % low (project rows) | at most 1 mV | 0.094 mV, 0.101 mV | fast_hot | five extracted cells | vrefo_load |
+| 2f ripple on VREFO under 100 kOhm and 2 pF (project row) | at most 1 mV | 0.033 mV | slow_cold | five extracted cells | vrefo_load |
+| Phase margin, VREFO follower with IBIAS 5 % low and high (project row) | at least 55 deg | 70.5 deg | fast_hot, IBIAS 5 % low | five extracted cells | loop_vrefo |
+| DRC of each drawn cell in the kit's KLayout deck | zero errors | zero errors in all five |  | extracted layout | drc |
+| LVS of each drawn cell | match | all five match |  | extracted layout | lvs |
+| Planted layout and schematic faults (crossed copy drains, strapped copy drain, mirror source on S3 in ota_se) | caught | all three caught by LVS |  | extracted layout | faults |
+| Planted fault (a lowpass R4 segment cut out by a wrong node) | caught | caught by the lowpass pole row (1622.9 Hz at fast_hot) |  | five extracted cells | faults |
+| Planted faults judged on rows that give no value at tt (the same R4 fault on the model corner, the quadrature clamp switched with ON) | caught | not judged (signoff/pending) |  | model, five extracted cells | faults |
 
-The channel bench prints the current into each block's supply from a zero-volt meter in spice/lahar.spice, averaged over the last 40 carrier cycles of its +20 mV in-phase run (same run, schematic with the extracted multiplier):
+The channel bench prints the current into each block's supply from a zero-volt meter in spice/lahar.spice, averaged over the last 40 carrier cycles of its +20 mV in-phase run (same run, five extracted cells):
 
 | Block | tt | slow_cold | fast_hot | Budget at tt |
 |---|---|---|---|---|
-| bias and levels | 68.4 uA | 61.3 uA | 76.7 uA | 70 uA |
+| bias and levels | 68.4 uA | 61.3 uA | 76.6 uA | 70 uA |
 | VREFO follower | 44.3 uA | 40.4 uA | 48.7 uA | 45 uA |
 | preamp | 280.4 uA | 256.3 uA | 308.2 uA | 285 uA |
-| multiplier, in phase | 236.6 uA | 273.9 uA | 195.3 uA | 237 uA |
-| multiplier, quadrature | 236.7 uA | 274.0 uA | 195.3 uA | 237 uA |
+| multiplier, in phase | 236.7 uA | 274.0 uA | 195.3 uA | 237 uA |
+| multiplier, quadrature | 236.7 uA | 274.0 uA | 195.4 uA | 237 uA |
 | lowpass, in phase | 44.2 uA | 40.3 uA | 48.8 uA | 45 uA |
 | lowpass, quadrature | 44.3 uA | 40.4 uA | 48.8 uA | 45 uA |
-| IBIAS | 10.1 uA | 9.3 uA | 11.1 uA | 10 uA |
-| whole channel | 965.3 uA | 996.1 uA | 933.0 uA | 974 uA |
+| IBIAS | 10.3 uA | 9.5 uA | 11.3 uA | 10 uA |
+| whole channel | 965.2 uA | 996.0 uA | 932.9 uA | 974 uA |
 
-The multiplier cell is 54,384 um² with 1123 fF of extracted wiring (same run). The noise stretch row (25 nV/rtHz) is met at every corner, with 19.52 nV/rtHz at tt and 24.73 nV/rtHz at fast_hot, where the preamp's current cut costs 0.37 nV/rtHz. `make rules` passed in the same run, with every N+ point within 7.98 um of a substrate tie and no wide-line space below its bound.
+The cells measure, with their extracted wiring (same run): bias 64,179 um² and 1936 fF, ota_fd 67,123 um² and 3720 fF, multiplier 54,773 um² and 1135 fF, ota_se 23,182 um² and 666 fF, follower 23,451 um² and 667 fF. Each cell's own row, in its configuration: bias levels and currents all within their windows, ota_fd 85.7 deg, ota_se 69.4 deg, follower 73.7 deg, multiplier nonlinearity 0.61 %. The noise stretch row (25 nV/rtHz) is met at every corner. `make rules` passed on all five GDS in the same run, with every N+ point within 11.38 um of a substrate tie and no wide-line space below its bound. Earlier runs, with one cell drawn, are in the history of this file.
 
 ## Running it
 
@@ -103,7 +104,7 @@ Two commands do everything on a fresh machine, including the installation of the
 | Run the channel at tt and print its figures | `bash scripts/setup.sh && make sim` |
 | Run the tests and every signoff configuration | `bash scripts/setup.sh && make check` |
 
-`make check` netlists the leaf cells, draws and extracts each of them (`make pex`), runs the Tcl tests and the layout rules, and then `signoff run` on each configuration in signoff/. It then prints signoff/pending under its heading and ends with a line of the form `N passed, N failed`. A configuration counts as passed when signoff exits with 0, which it does for SIGNOFF PASS and SIGNOFF OPEN. The whole check took 27 minutes on 8 cores in the run named under Results.
+`make check` netlists the leaf cells, draws and extracts each of them (`make pex`), runs the Tcl tests and the layout rules, and then `signoff run` on each configuration in signoff/. It then prints signoff/pending under its heading and ends with a line of the form `N passed, N failed`. A configuration counts as passed when signoff exits with 0, which it does for SIGNOFF PASS and SIGNOFF OPEN. The whole check took 38.4 minutes on 8 cores in the run named under Results, against the 25 minutes that the plan sets (signoff/pending, ci_time). Each transient bench prints the CPU time of each of its runs (cpu_*_s); in that run a channel run took 30.5 to 65.0 s of one core with other runs beside it.
 
 The project needs these tools on the machine, outside the package manager: ngspice 45 with the kit's OSDI models, xschem, Magic, netgen, KLayout, the klayout module of the Python at `$PYTHON_EXE` (default /opt/eda/bin/python3), and `signoff`, the sign-off command of this workplace. The kit is read from `$PDK_ROOT/ihp-sg13g2`. `signoff` judges every row of the specification from the project's benches, DRC and LVS of the drawn multiplier, and the planted faults. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
@@ -294,4 +295,11 @@ The exit status is 0 when every rule is met and 1 on any violation. It is 2 when
 
 ## Open items
 
-signoff/pending lists what is not met, with the reason, and `make check` prints it at the end of every run. The transient runs take more than the plan's 40 s of one core (stretch row run_cpu, which gates nothing), because each run simulates about 60 % more devices with both paths, and the 2 us step is the largest that keeps the 2f ripple within 2 % of a 1 us run. doc/conditions.md has not been written again since commit 31e446d (tables). Its runs used to stop at a fixed 9 uA into IBIAS at slow_cold, and with 1 pF on the bench's generator that point now runs through. Every mode row is met at every corner. The slow_cold toggle runs finish since commit 3fe802a, whose mode pins have a 100 ns edge (doc/failures.md). With all five cells extracted, the operating point at tt fails in the runs of fifteen rows, which stand in the list with the cause found so far. Every review item of doc/design_review.rst has its fix. The channel oscillates on REFCM when 12 fF or more couples VDA into NREF, and the drawn bias cell keeps that coupling at 0.6 fF, but the capacitor that would give wiring above the cell a margin is not drawn (refcm_coupling). The whole check takes far longer than the 25 minutes on 8 cores that the drawn cells are to keep (ci_time).
+signoff/pending lists what is not met, with the reason, and `make check` prints it at the end of every run:
+- The transient runs take more than the plan's 40 s of one core (stretch row run_cpu, which gates nothing): 30.5 to 65.0 s in the run named under Results, with other runs beside them. The 2 us step is the largest that keeps the 2f ripple within 2 % of a 1 us run.
+- doc/conditions.md has not been written again since commit 31e446d (tables).
+- With all five cells extracted, the operating point at tt reaches NaN in the model bench's preamp run and in the preamp loop at 1 and 2.5 kOhm, and the modes bench stops at an ENQ edge at tt and fast_hot. Those rows stand in the list with what was found of the cause (doc/failures.md), and the two planted faults judged on them cannot be judged. At slow_cold every mode row is met.
+- The channel oscillates on REFCM when 12 fF or more couples VDA into NREF. The drawn bias cell keeps that coupling at 0.6 fF, but the capacitor that would give wiring above the cell a margin is not drawn (refcm_coupling).
+- The whole check took 38.4 minutes on 8 cores, against the 25 minutes that the drawn cells are to keep (ci_time).
+
+Every review item of doc/design_review.rst has its fix.

@@ -71,18 +71,18 @@ While EN is low every amplifier is off: its bias lines sit at their off rail and
 
 With ENQ low the quadrature multiplier and lowpass are off as above, OUTQ is switched to VREFO, and a series switch opens each REFQ resistor, so REFQP and REFQN may then be open, tied to REFCM or tied to either rail. With ENQ high the rule of the quadrature reference above applies. The switch that parks OUTQ closes over about 2 us, so that the follower can carry the charge that OUTQ and its Miller capacitor hold. The in-phase path keeps running through every ENQ edge.
 
-The figures at tt and fast_hot come from the modes bench in the `make check` run on a clean clone of commit 3ed3fff, and those at slow_cold from `signoff sim signoff/lahar.toml modes --corner slow_cold` on commit 3fe802a, each with the multiplier as its extracted layout. Commit 3fe802a opens the quadrature mirror legs with series switches and gives the mode pins of the bench a 100 ns edge, and its run is the first in which the slow_cold toggle runs finish.
+The slow_cold figures come from the modes bench in the `make check` run on a clean clone of commit af706f5, with all five cells extracted. In that run the bench stopped at an ENQ edge of its toggle runs at tt and at fast_hot (signoff/pending), so the figures at those corners are still those of the `make check` run on a clean clone of commit 3ed3fff, in which only the multiplier was drawn and extracted and the mode pins of the bench had a 1 us edge. The supply current with ENQ low is judged at tt only.
 
-| Figure | Limit | tt | slow_cold | fast_hot |
+| Figure | Limit | tt (3ed3fff, extracted multiplier) | slow_cold (af706f5, five extracted cells) | fast_hot (3ed3fff, extracted multiplier) |
 |---|---|---|---|---|
-| Current into VDD and IBIAS with EN low, ENQ high, low and open | 1 uA at tt, 5 uA at fast_hot | 0.018 uA | 0.015 uA | 0.063 uA |
+| Current into VDD and IBIAS with EN low, ENQ high, low and open | 1 uA at tt, 5 uA at fast_hot | 0.018 uA | 0.0048 uA | 0.063 uA |
 | RMS current from the bridge and each carrier source with EN low, worst pin | 1 uA | 0.26 uA | 0.18 uA | 0.41 uA |
 | Wake-up from EN rising, VDD up, to within 1 % of an always-on run | 2 ms | 0.8 ms | 0.9 ms | 0.6 ms |
-| Supply current with ENQ low, 3.3 V, 27 C | 0.70 mA | 0.684 mA | not judged | not judged |
+| Supply current with ENQ low, 3.3 V, 27 C | 0.70 mA | 0.684 mA | 0.682 mA, printed | not judged |
 | OUT with ENQ low against ENQ high, REFQ open, at VSS and at VDD | 0.5 % | 0.0000 % | 0.0000 % | 0.0000 % |
 | OUTQ less VREFO with ENQ low | 1 mV | 0.26 mV | 0.26 mV | 0.29 mV |
-| Worst single-cycle kick over the 20 cycles after an ENQ edge, 0 and -135 degrees | 0.5 % of full scale | 0.055 % | 0.073 % | 0.18 % |
-| Shift of the 40-cycle mean after an ENQ edge | 0.5 % | 0.003 % | 0.038 % | 0.008 % |
+| Worst single-cycle kick over the 20 cycles after an ENQ edge, 0 and -135 degrees | 0.5 % of full scale | 0.055 % | 0.070 % | 0.18 % |
+| Shift of the 40-cycle mean after an ENQ edge | 0.5 % | 0.003 % | 0.022 % | 0.008 % |
 | Quadrature recovery from ENQ rising, -135 degrees | 2 ms | 0.7 ms | 0.9 ms | 0.6 ms |
 
 ![Wake-up](plots/wake.png)
@@ -123,63 +123,63 @@ The edges are the last steps that held, so the true edges lie up to 0.1 V furthe
 
 ## Performance
 
-Every figure comes from the `make check` run on a clean clone of commit 354d398, with an empty HOME, in which both signoff configurations ended in SIGNOFF PASS. The view says whether the figure was simulated on the schematic, with the multiplier as its extracted layout, or in the real-number model. In that run the bias cell, ota_fd, ota_se and the follower were schematics with estimated wire loads in every view. All five cells are now drawn and simulated extracted, and this table has not yet been written from a run with them. The quadrature figures are held by the project's own rows.
+Every figure comes from the `make check` run on a clean clone of commit af706f5, with an empty HOME. In that run every bench of the channel simulated all five leaf cells extracted from their layouts with capacitance only, and the view says so; the multiplier's own configuration simulates the extracted multiplier with schematic cells around it, and the model rows put the real-number model beside the transistors. At tt the model bench and the preamp loop at 1 and 2.5 kOhm gave no value, since the operating point there reaches NaN in ngspice; the Worst column then shows the corners that gave values. The mode figures are in the section Modes. The quadrature figures are held by the project's own rows.
 
 | Figure | Limit | At tt | Worst | Worst corner or point | View | Bench |
 |---|---|---|---|---|---|---|
-| Conversion gain, OUT less VREFO per in-phase bridge volt | 36 to 44 V/V | 38.76 V/V | 38.76 V/V | tt | schematic, extracted multiplier | channel |
-| Conversion gain, OUTQ less VREFO per quadrature bridge volt | 36 to 44 V/V | 38.76 V/V | 38.76 V/V | tt | schematic, extracted multiplier | channel |
-| Conversion gain against typical at the same temperature | 0.7 to 1.3 | 1.000 | 0.976 | fast_hot, 105 C, 3.6 V | schematic, extracted multiplier | gain |
-| Typical conversion gain from -40 C to 105 C | reported | 38.76 V/V at 27 C | 46.53 to 31.45 V/V | tt, -40 C to 105 C | schematic, extracted multiplier | gain |
-| DC from a 90 degree input against the in-phase DC | at most 10 % | 0.51 % | 0.54 % | fast_hot | schematic, extracted multiplier | channel |
-| Crosstalk, OUT from a 90 degree input and OUTQ from a 0 degree input, against the wanted output | at most 1 % each | 0.51 % | 0.54 % | fast_hot | schematic, extracted multiplier | channel |
-| Quadrature gain over in-phase gain, 3 sigma of 20 mismatch samples | at most 2 % | 1.08 % | 1.08 % | tt | schematic, extracted multiplier | offset |
-| In-phase gain with REFQP and REFQN open, against REFQ driven | at most 1 % | 0.0000 % | 0.0000 % | all three | schematic, extracted multiplier | channel |
-| Rejection of a 20 mV peak 30 kHz input, OUT | at least 30 dB (stretch 40 dB) | 55.7 dB | 53.4 dB | fast_hot | schematic, extracted multiplier | rejection |
-| Rejection of a 20 mV peak 30 kHz input, OUTQ | at least 30 dB | 56.8 dB | 54.3 dB | fast_hot | schematic, extracted multiplier | rejection |
-| 2f ripple at OUT at full scale, peak to peak | reported | 75.68 mV | 76.33 mV | slow_cold | schematic, extracted multiplier | channel |
-| Four-quadrant nonlinearity of the multiplier | at most 2 % of full scale | 0.54 % | 0.61 % | fast_hot, 3.0 V | schematic, extracted multiplier | linearity |
-| Four-quadrant nonlinearity, multiplier alone | at most 2 % of full scale | 0.54 % | 0.61 % | fast_hot, 3.0 V | extracted layout | linearity (multiplier configuration) |
-| Nonlinearity with IBIAS 5 % low or high | at most 2 % of full scale | 0.68 % | 0.74 % | fast_hot, IBIAS 5 % low, 3.0 V | schematic, extracted multiplier | linearity |
-| Input-referred noise at 10 kHz on OUT and on OUTQ, bridge excluded (.noise estimate) | at most 40 nV/rtHz (stretch 25) | 19.52 nV/rtHz | 24.73 nV/rtHz | fast_hot | schematic, extracted multiplier | noise |
-| Output offset referred to the bridge, mean and 3 sigma of 20 mismatch samples, OUT | within ±3 mV | -1.44 to +0.85 mV | -1.44 to +0.85 mV | tt | schematic, extracted multiplier | offset |
-| The same, OUTQ | within ±3 mV | -1.20 to +0.77 mV | -1.20 to +0.77 mV | tt | schematic, extracted multiplier | offset |
-| Supply current at 3.3 V, 27 C, both paths | at most 1.0 mA | 0.965 mA | 0.965 mA | tt | schematic, extracted multiplier | channel |
-| Start-up, DC over cycles 20 to 40 against the last 40, excitation ramped with VDD | at most 1 % | 0.0000 % | 0.0004 % | slow_cold | schematic, extracted multiplier | channel |
-| DC with the bridge excitation up before VDD, against the ramped run | at most 1 % | 0.0000 % | 0.0000 % | all three | schematic, extracted multiplier | channel |
-| Phase margin, preamp differential loop, 500 Ohm per side | at least 55 deg | 91.0 deg | 87.4 deg | fast_hot | schematic, extracted multiplier | loop_preamp |
-| Phase margin, preamp differential loop, 1 and 2.5 kOhm per side | at least 55 deg | 75.7 deg at 2.5 kOhm | 70.8 deg | fast_hot, 2.5 kOhm | schematic, extracted multiplier | loop_preamp |
-| Phase margin, preamp common-mode loop | at least 55 deg | 70.4 deg | 59.9 deg | fast_hot | schematic, extracted multiplier | loop_preamp_cm |
-| Phase margin, each lowpass loop with 2 pF on OUT or OUTQ | at least 55 deg | 79.6 deg | 71.5 deg | fast_hot | schematic, extracted multiplier | loop_lowpass |
-| Phase margin, multiplier regulator loops | at least 55 deg | 63.9 deg | 60.0 deg | fast_hot | schematic, extracted multiplier | loop_multiplier |
-| Phase margin, VREFO follower with 2 pF and 100 kOhm | at least 55 deg | 85.0 deg | 75.3 deg | fast_hot | schematic, extracted multiplier | loop_vrefo |
-| The same with IBIAS 5 % low or high | at least 55 deg | 81.5 deg | 71.9 deg | fast_hot, IBIAS 5 % low | schematic, extracted multiplier | loop_vrefo |
-| Lowpass output pole | 700 to 1300 Hz | 1003 Hz | 1217 Hz | fast_hot | schematic, extracted multiplier | lowpass |
-| DC shift of VREFO when 100 kOhm is connected | at most 1 mV | 0.059 mV | 0.098 mV | fast_hot, IBIAS 5 % low | schematic, extracted multiplier | vrefo_load |
-| 2f ripple on VREFO, peak to peak | at most 1 mV | 0.030 mV | 0.034 mV | slow_cold | schematic, extracted multiplier | vrefo_load |
-| Gain with the rppd and rhigh films skewed apart, against typical | 0.7 to 1.3 | 1.253 and 0.780 at 27 C | 1.270 and 0.769 | tt, -40 C, 3.0 V | schematic, extracted multiplier | gain_skew |
-| Model conversion gain against the transistors | at most 5 % | 2.24 % | 2.37 % | slow_cold | model against the schematic with extracted multiplier | model |
-| The same on the quadrature path (run of 658e9c9) | at most 5 % | 2.24 % | 2.37 % | slow_cold | model against the schematic with extracted multiplier | model |
-| Lowpass corner of the model from a beat run (run of 658e9c9) | 700 to 1300 Hz | 1003 Hz | 1217 Hz | fast_hot | model | model |
-| Zero-input DC of OUT less VREFO, model and transistors (run of 658e9c9) | reported | -6.91 and -6.96 mV | -10.66 and -10.71 mV | fast_hot | model and schematic with extracted multiplier | model |
+| Conversion gain, OUT less VREFO per in-phase bridge volt | 36 to 44 V/V | 38.76 V/V | 38.76 V/V | tt | five extracted cells | channel |
+| Conversion gain, OUTQ less VREFO per quadrature bridge volt | 36 to 44 V/V | 38.76 V/V | 38.76 V/V | tt | five extracted cells | channel |
+| Conversion gain against typical at the same temperature | 0.7 to 1.3 | 1.000 | 0.976 | fast_hot, 105 C, 3.6 V | five extracted cells | gain |
+| Typical conversion gain from -40 C to 105 C | reported | 38.76 V/V at 27 C | 46.52 to 31.45 V/V | tt, -40 C to 105 C | five extracted cells | gain |
+| DC from a 90 degree input against the in-phase DC | at most 10 % | 0.51 % | 0.55 % | fast_hot | five extracted cells | channel |
+| Crosstalk, OUT from a 90 degree input and OUTQ from a 0 degree input, against the wanted output | at most 1 % each | 0.51 % | 0.55 % | fast_hot | five extracted cells | channel |
+| Quadrature gain over in-phase gain, 3 sigma of 20 mismatch samples | at most 2 % | 0.80 % | 0.80 % | tt | five extracted cells | offset |
+| In-phase gain with REFQP and REFQN open, against REFQ driven | at most 1 % | 0.0000 % | 0.0000 % | all three | five extracted cells | channel |
+| Rejection of a 20 mV peak 30 kHz input, OUT | at least 30 dB (stretch 40 dB) | 55.8 dB | 53.5 dB | fast_hot | five extracted cells | rejection |
+| Rejection of a 20 mV peak 30 kHz input, OUTQ | at least 30 dB | 56.7 dB | 54.3 dB | fast_hot | five extracted cells | rejection |
+| 2f ripple at OUT at full scale, peak to peak | reported | 75.58 mV | 76.47 mV | slow_cold | five extracted cells | channel |
+| Four-quadrant nonlinearity of the multiplier | at most 2 % of full scale | 0.54 % | 0.61 % | fast_hot, 3.0 V | five extracted cells | linearity |
+| Four-quadrant nonlinearity, multiplier alone | at most 2 % of full scale | 0.54 % | 0.61 % | fast_hot, 3.0 V | extracted multiplier | linearity (multiplier configuration) |
+| Nonlinearity with IBIAS 5 % low or high | at most 2 % of full scale | 0.68 % | 0.74 % | fast_hot, IBIAS 5 % low, 3.0 V | five extracted cells | linearity |
+| Input-referred noise at 10 kHz on OUT and on OUTQ, bridge excluded (.noise estimate) | at most 40 nV/rtHz (stretch 25) | 19.51 nV/rtHz | 24.69 nV/rtHz | fast_hot | five extracted cells | noise |
+| Output offset referred to the bridge, mean and 3 sigma of 20 mismatch samples, OUT | within ±3 mV | -1.37 to +0.79 mV | -1.37 to +0.79 mV | tt | five extracted cells | offset |
+| The same, OUTQ | within ±3 mV | -1.48 to +0.96 mV | -1.48 to +0.96 mV | tt | five extracted cells | offset |
+| Supply current at 3.3 V, 27 C, both paths | at most 1.0 mA | 0.965 mA | 0.965 mA | tt | five extracted cells | channel |
+| Start-up, DC over cycles 20 to 40 against the last 40, excitation ramped with VDD | at most 1 % | 0.0001 % | 0.0005 % | slow_cold | five extracted cells | channel |
+| DC with the bridge excitation up before VDD, against the ramped run | at most 1 % | 0.0000 % | 0.0000 % | all three | five extracted cells | channel |
+| Phase margin, preamp differential loop, 500 Ohm per side | at least 55 deg | 88.9 deg | 85.5 deg | fast_hot | five extracted cells | loop_preamp |
+| Phase margin, preamp differential loop, 1 and 2.5 kOhm per side | at least 55 deg | no value (signoff/pending) | 67.8 deg | fast_hot, 2.5 kOhm | five extracted cells | loop_preamp |
+| Phase margin, preamp common-mode loop | at least 55 deg | 77.1 deg | 67.2 deg | fast_hot | five extracted cells | loop_preamp_cm |
+| Phase margin, each lowpass loop with 2 pF on OUT or OUTQ | at least 55 deg | 76.9 deg | 69.3 deg | fast_hot | five extracted cells | loop_lowpass |
+| Phase margin, multiplier regulator loops | at least 55 deg | 65.5 deg | 60.3 deg | fast_hot | five extracted cells | loop_multiplier |
+| Phase margin, VREFO follower with 2 pF and 100 kOhm | at least 55 deg | 83.2 deg | 73.7 deg | fast_hot | five extracted cells | loop_vrefo |
+| The same with IBIAS 5 % low or high | at least 55 deg | 79.8 deg | 70.5 deg | fast_hot, IBIAS 5 % low | five extracted cells | loop_vrefo |
+| Lowpass output pole | 700 to 1300 Hz | 1003 Hz | 1217 Hz | fast_hot | five extracted cells | lowpass |
+| DC shift of VREFO when 100 kOhm is connected | at most 1 mV | 0.061 mV | 0.101 mV | fast_hot, IBIAS 5 % low | five extracted cells | vrefo_load |
+| 2f ripple on VREFO, peak to peak | at most 1 mV | 0.030 mV | 0.033 mV | slow_cold | five extracted cells | vrefo_load |
+| Gain with the rppd and rhigh films skewed apart, against typical | 0.7 to 1.3 | 1.253 and 0.780 at 27 C | 1.270 and 0.769 | tt, -40 C, 3.0 V | five extracted cells | gain_skew |
+| Model conversion gain against the transistors | at most 5 % | no value (signoff/pending) | 2.37 % | slow_cold | model against five extracted cells | model |
+| The same on the quadrature path | at most 5 % | no value (signoff/pending) | 2.37 % | slow_cold | model against five extracted cells | model |
+| Lowpass corner of the model from a beat run | 700 to 1300 Hz | no value (signoff/pending) | 837.9 and 1217.5 Hz | slow_cold, fast_hot | model | model |
+| Zero-input DC of OUT less VREFO, model and transistors | reported | no value | -10.97 and -11.02 mV | fast_hot | model and five extracted cells | model |
 
-The margins of the multiplier's devices over its grid, its DRC and LVS, and the planted faults are listed with the same run in the README. The multiplier cell measures 54,384 um² with 1123 fF of extracted wiring.
+The margins of the multiplier's devices over its grid, the DRC and LVS of each cell, and the planted faults are listed with the same run in the README. The multiplier cell measures 54,773 um² with 1135 fF of extracted wiring.
 
 ## Supply current per block
 
-The channel bench measures the current into each block's supply in its +20 mV in-phase run, from a zero-volt meter per block in the lahar netlist, averaged over the last 40 carrier cycles (same run as above).
+The channel bench measures the current into each block's supply in its +20 mV in-phase run, from a zero-volt meter per block in the lahar netlist, averaged over the last 40 carrier cycles (same run as above, five extracted cells).
 
 | Block | tt (3.3 V, 27 C) | slow_cold (3.0 V, -40 C) | fast_hot (3.6 V, 105 C) |
 |---|---|---|---|
-| bias and levels | 68.4 uA | 61.3 uA | 76.7 uA |
+| bias and levels | 68.4 uA | 61.3 uA | 76.6 uA |
 | VREFO follower | 44.3 uA | 40.4 uA | 48.7 uA |
 | preamp | 280.4 uA | 256.3 uA | 308.2 uA |
-| multiplier, in phase | 236.6 uA | 273.9 uA | 195.3 uA |
-| multiplier, quadrature | 236.7 uA | 274.0 uA | 195.3 uA |
+| multiplier, in phase | 236.7 uA | 274.0 uA | 195.3 uA |
+| multiplier, quadrature | 236.7 uA | 274.0 uA | 195.4 uA |
 | lowpass, in phase | 44.2 uA | 40.3 uA | 48.8 uA |
 | lowpass, quadrature | 44.3 uA | 40.4 uA | 48.8 uA |
-| IBIAS | 10.1 uA | 9.3 uA | 11.1 uA |
-| whole channel | 965.3 uA | 996.1 uA | 933.0 uA |
+| IBIAS | 10.3 uA | 9.5 uA | 11.3 uA |
+| whole channel | 965.2 uA | 996.0 uA | 932.9 uA |
 
 ## Curves
 
