@@ -15,7 +15,7 @@ The datasheet, doc/datasheet.md, is the guide for using the channel. It gives th
 
 ## Results
 
-Every figure below comes from the run that `make check` made in a clean clone of commit af706f5, with an empty HOME, in 38.4 minutes on 8 cores: the five cell configurations ended in SIGNOFF PASS, and the channel's in SIGNOFF FAIL, with 266 passed, 1 failed, because the modes bench also stopped at fast_hot and that row was not yet listed. The next commit, e44a0d4, lists it in signoff/pending, and its other changes are to this file and doc/failures.md. In that run every bench of the channel simulates all five leaf cells (bias, ota_fd, multiplier, ota_se, follower) extracted from their layouts with capacitance only, with parallel fingers merged; the view "five extracted cells" says so. The multiplier configuration simulates the extracted multiplier with schematic cells around it. The model rows compare the real-number model, with parameters from block runs at the same corner, against the transistor channel on the five extracted cells. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, slow passives) and fast_hot (ff, 3.6 V, 105 C, fast passives). IBIAS is the V/R current of the benches. At tt, the model bench and the preamp loop at 1 and 2.5 kOhm give no value, because the operating point reaches NaN, and the modes bench gives none at tt and fast_hot, because it stops at an ENQ edge (signoff/pending, doc/failures.md); those rows show the corners that gave values. Project rows are the project's own, in signoff/lahar.toml, and the quadrature path has only project rows.
+Every figure below comes from the run that `make check` made in a clean clone of commit e44a0d4, with an empty HOME, in 34.5 minutes on 8 cores: the five cell configurations ended in SIGNOFF PASS and the channel's in SIGNOFF OPEN, with 267 passed, 0 failed. The check of the commit before, af706f5, gave the same figures but the CPU times (its channel runs took 30.5 to 65.0 s with other simulations running beside the check), and ended with 266 passed, 1 failed, because the stop of the modes bench at fast_hot was not yet listed in signoff/pending. In that run every bench of the channel simulates all five leaf cells (bias, ota_fd, multiplier, ota_se, follower) extracted from their layouts with capacitance only, with parallel fingers merged; the view "five extracted cells" says so. The multiplier configuration simulates the extracted multiplier with schematic cells around it. The model rows compare the real-number model, with parameters from block runs at the same corner, against the transistor channel on the five extracted cells. The corners are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, slow passives) and fast_hot (ff, 3.6 V, 105 C, fast passives). IBIAS is the V/R current of the benches. At tt, the model bench and the preamp loop at 1 and 2.5 kOhm give no value, because the operating point reaches NaN, and the modes bench gives none at tt and fast_hot, because it stops at an ENQ edge (signoff/pending, doc/failures.md); those rows show the corners that gave values. Project rows are the project's own, in signoff/lahar.toml, and the quadrature path has only project rows.
 
 | Row | Limit | Figure | Worst corner or point | View | Bench |
 |---|---|---|---|---|---|
@@ -60,7 +60,7 @@ Every figure below comes from the run that `make check` made in a clean clone of
 | Preamp differential loop with 1 and 2.5 kOhm per side (project row) | at least 55 deg | 67.8 deg at fast_hot, 76.3 deg at slow_cold; no value at tt (signoff/pending) | fast_hot, 2.5 kOhm | five extracted cells | loop_preamp |
 | DC over cycles 20 to 40 against the last 40, excitation ramped with VDD (project row) | at most 1 % | 0.0005 % | slow_cold | five extracted cells | channel |
 | DC with the excitation up before VDD against the ramped run (project row) | at most 1 % | 0.0000 % | all three | five extracted cells | channel |
-| CPU time of the longest channel run, one core (stretch project row) | 40 s | 65.0 s, missed | fast_hot (52.5 to 65.0 s over the corners) | five extracted cells | channel |
+| CPU time of the longest channel run, one core (stretch project row) | 40 s | 39.0 s, met | fast_hot (36.7 to 39.0 s over the corners; 65.0 s in the check of af706f5, with other simulations beside it) | five extracted cells | channel |
 | Output pole of the lowpass (project row) | 700 to 1300 Hz | 837.8 to 1217.4 Hz | slow_cold, fast_hot | five extracted cells | lowpass |
 | Gain with rppd high and rhigh low, against typical (project row) | 0.7 to 1.3 | 1.270 | tt, -40 C, 3.0 V | five extracted cells | gain_skew |
 | Gain with rhigh high and rppd low, against typical (project row) | 0.7 to 1.3 | 0.769 | tt, -40 C, 3.0 V | five extracted cells | gain_skew |
@@ -104,7 +104,7 @@ Two commands do everything on a fresh machine, including the installation of the
 | Run the channel at tt and print its figures | `bash scripts/setup.sh && make sim` |
 | Run the tests and every signoff configuration | `bash scripts/setup.sh && make check` |
 
-`make check` netlists the leaf cells, draws and extracts each of them (`make pex`), runs the Tcl tests and the layout rules, and then `signoff run` on each configuration in signoff/. It then prints signoff/pending under its heading and ends with a line of the form `N passed, N failed`. A configuration counts as passed when signoff exits with 0, which it does for SIGNOFF PASS and SIGNOFF OPEN. The whole check took 38.4 minutes on 8 cores in the run named under Results, against the 25 minutes that the plan sets (signoff/pending, ci_time). Each transient bench prints the CPU time of each of its runs (cpu_*_s); in that run a channel run took 30.5 to 65.0 s of one core with other runs beside it.
+`make check` netlists the leaf cells, draws and extracts each of them (`make pex`), runs the Tcl tests and the layout rules, and then `signoff run` on each configuration in signoff/. It then prints signoff/pending under its heading and ends with a line of the form `N passed, N failed`. A configuration counts as passed when signoff exits with 0, which it does for SIGNOFF PASS and SIGNOFF OPEN. The whole check took 34.5 minutes on 8 cores in the run named under Results, against the 25 minutes that the plan sets (signoff/pending, ci_time). Each transient bench prints the CPU time of each of its runs (cpu_*_s); in that run a channel run took 28.4 to 39.0 s of one core and a rejection run 19.8 to 47.0 s, with the check's other runs beside them.
 
 The project needs these tools on the machine, outside the package manager: ngspice 45 with the kit's OSDI models, xschem, Magic, netgen, KLayout, the klayout module of the Python at `$PYTHON_EXE` (default /opt/eda/bin/python3), and `signoff`, the sign-off command of this workplace. The kit is read from `$PDK_ROOT/ihp-sg13g2`. `signoff` judges every row of the specification from the project's benches, DRC and LVS of the drawn multiplier, and the planted faults. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
@@ -296,10 +296,10 @@ The exit status is 0 when every rule is met and 1 on any violation. It is 2 when
 ## Open items
 
 signoff/pending lists what is not met, with the reason, and `make check` prints it at the end of every run:
-- The transient runs take more than the plan's 40 s of one core (stretch row run_cpu, which gates nothing): 30.5 to 65.0 s in the run named under Results, with other runs beside them. The 2 us step is the largest that keeps the 2f ripple within 2 % of a 1 us run.
+- The channel bench's runs kept within the plan's 40 s of one core in the run named under Results (39.0 s at most, stretch row run_cpu, which gates nothing), but the rejection bench's 30 kHz runs took up to 47.0 s, and under other load the channel runs took up to 65.0 s. The 2 us step is the largest that keeps the 2f ripple within 2 % of a 1 us run.
 - doc/conditions.md has not been written again since commit 31e446d (tables).
 - With all five cells extracted, the operating point at tt reaches NaN in the model bench's preamp run and in the preamp loop at 1 and 2.5 kOhm, and the modes bench stops at an ENQ edge at tt and fast_hot. Those rows stand in the list with what was found of the cause (doc/failures.md), and the two planted faults judged on them cannot be judged. At slow_cold every mode row is met.
 - The channel oscillates on REFCM when 12 fF or more couples VDA into NREF. The drawn bias cell keeps that coupling at 0.6 fF, but the capacitor that would give wiring above the cell a margin is not drawn (refcm_coupling).
-- The whole check took 38.4 minutes on 8 cores, against the 25 minutes that the drawn cells are to keep (ci_time).
+- The whole check took 34.5 minutes on 8 cores, against the 25 minutes that the drawn cells are to keep (ci_time).
 
 Every review item of doc/design_review.rst has its fix.

@@ -71,9 +71,9 @@ While EN is low every amplifier is off: its bias lines sit at their off rail and
 
 With ENQ low the quadrature multiplier and lowpass are off as above, OUTQ is switched to VREFO, and a series switch opens each REFQ resistor, so REFQP and REFQN may then be open, tied to REFCM or tied to either rail. With ENQ high the rule of the quadrature reference above applies. The switch that parks OUTQ closes over about 2 us, so that the follower can carry the charge that OUTQ and its Miller capacitor hold. The in-phase path keeps running through every ENQ edge.
 
-The slow_cold figures come from the modes bench in the `make check` run on a clean clone of commit af706f5, with all five cells extracted. In that run the bench stopped at an ENQ edge of its toggle runs at tt and at fast_hot (signoff/pending), so the figures at those corners are still those of the `make check` run on a clean clone of commit 3ed3fff, in which only the multiplier was drawn and extracted and the mode pins of the bench had a 1 us edge. The supply current with ENQ low is judged at tt only.
+The slow_cold figures come from the modes bench in the `make check` run on a clean clone of commit e44a0d4, with all five cells extracted (the same as in the check of af706f5). In that run the bench stopped at an ENQ edge of its toggle runs at tt and at fast_hot (signoff/pending), so the figures at those corners are still those of the `make check` run on a clean clone of commit 3ed3fff, in which only the multiplier was drawn and extracted and the mode pins of the bench had a 1 us edge. The supply current with ENQ low is judged at tt only.
 
-| Figure | Limit | tt (3ed3fff, extracted multiplier) | slow_cold (af706f5, five extracted cells) | fast_hot (3ed3fff, extracted multiplier) |
+| Figure | Limit | tt (3ed3fff, extracted multiplier) | slow_cold (e44a0d4, five extracted cells) | fast_hot (3ed3fff, extracted multiplier) |
 |---|---|---|---|---|
 | Current into VDD and IBIAS with EN low, ENQ high, low and open | 1 uA at tt, 5 uA at fast_hot | 0.018 uA | 0.0048 uA | 0.063 uA |
 | RMS current from the bridge and each carrier source with EN low, worst pin | 1 uA | 0.26 uA | 0.18 uA | 0.41 uA |
@@ -123,7 +123,7 @@ The edges are the last steps that held, so the true edges lie up to 0.1 V furthe
 
 ## Performance
 
-Every figure comes from the `make check` run on a clean clone of commit af706f5, with an empty HOME. In that run every bench of the channel simulated all five leaf cells extracted from their layouts with capacitance only, and the view says so; the multiplier's own configuration simulates the extracted multiplier with schematic cells around it, and the model rows put the real-number model beside the transistors. At tt the model bench and the preamp loop at 1 and 2.5 kOhm gave no value, since the operating point there reaches NaN in ngspice; the Worst column then shows the corners that gave values. The mode figures are in the section Modes. The quadrature figures are held by the project's own rows.
+Every figure comes from the `make check` run on a clean clone of commit e44a0d4, with an empty HOME, in which the channel's configuration ended in SIGNOFF OPEN and every other in SIGNOFF PASS; the check of af706f5 gave the same figures. In that run every bench of the channel simulated all five leaf cells extracted from their layouts with capacitance only, and the view says so; the multiplier's own configuration simulates the extracted multiplier with schematic cells around it, and the model rows put the real-number model beside the transistors. At tt the model bench and the preamp loop at 1 and 2.5 kOhm gave no value, since the operating point there reaches NaN in ngspice; the Worst column then shows the corners that gave values. The mode figures are in the section Modes. The quadrature figures are held by the project's own rows.
 
 | Figure | Limit | At tt | Worst | Worst corner or point | View | Bench |
 |---|---|---|---|---|---|---|
