@@ -11,6 +11,8 @@
 # device keeps the spread of its fingers taken together. Every other line
 # (capacitors, resistors, comments) passes unchanged.
 
+source [file join [file dirname [info script]] measure.tcl]
+
 set transistors {sg13_hv_nmos sg13_hv_pmos}
 
 # Canonical terminals and sizes
@@ -62,11 +64,10 @@ proc reduce {lines transistors} {
                   && [lindex $fields 5] in $transistors} {
             lassign [finger $fields] name key m
             if {[dict exists $groups $key]} {
-                dict set groups $key [list [lindex [dict get $groups $key] 0] \
-                    [expr {[lindex [dict get $groups $key] 1] + $m}]]
-            } else {
-                dict set groups $key [list $name $m]
+                lassign [dict get $groups $key] name count
+                set m [expr {$count + $m}]
             }
+            dict set groups $key [list $name $m]
             continue
         }
         lappend out $line
@@ -79,10 +80,8 @@ if {[info exists argv0] && [file tail $argv0] eq "reduce.tcl"} {
         puts stderr "usage: tclsh scripts/reduce.tcl EXTRACTED.spice"
         exit 2
     }
-    set handle [open [lindex $argv 0]]
-    set lines [split [string trimright [read $handle] \n] \n]
-    close $handle
-    if {[string first "+" [join [lmap l $lines {string index $l 0}] ""]] >= 0} {
+    set lines [split [string trimright [measure::slurp [lindex $argv 0]] \n] \n]
+    if {[lsearch -glob $lines +*] >= 0} {
         puts stderr "reduce: continuation lines are not read: [lindex $argv 0]"
         exit 1
     }
