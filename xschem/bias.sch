@@ -91,7 +91,8 @@ while the channel or the Q path is off. They leak
 under 1 nA when open} 2050 -40 0 0 0.2 0.2 {}
 T {IBIAS to VSS zeroes every NMOS gate. VCMI would
 sit near 0.2 V for ms on the MN12 diode, and VMID
-floats once the divider opens, so both are grounded} 2050 300 0 0 0.2 0.2 {}
+floats once the divider opens, so both are grounded.
+MN28, MN33, MN32 are 1u/0.5u, as they only hold a node} 2050 300 0 0 0.2 0.2 {}
 T {mode pins and switches} 2050 -1280 0 0 0.3 0.3 {}
 T {VDD/2 divider} 900 220 0 0 0.3 0.3 {}
 T {R6, R7 100k each as four
