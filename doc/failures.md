@@ -176,7 +176,7 @@ Each note gives the failure as it was met, its cause and the fix. Figures come f
 
 **Operating point lost at tt with every cell drawn.** In the clean-clone check of 6bf3c80, the first with all five cells extracted, the operating point at tt failed ("timestep too small", trouble with node en) in the preamp block run of the model bench, in loop_vrefo at every IBIAS scale, in loop_preamp at 1 and 2.5 kOhm, and 22 us into the first run of the modes bench. slow_cold and fast_hot ran through and met every row there. EN is only the first node in ngspice's list: the failing runs end with every node at NaN. Copies of the loop_vrefo run (57 s each) showed how it arises:
 - With the extracted bias or the extracted follower put back to its schematic, it converged. With the bias cell's junction areas left to the model, it converged too, but not with any half or sixth of them, so no one device is the cause.
-- Newton's first iterations from the zero start reached NaN, and ngspice carried the NaN on into gmin stepping, source stepping and its pseudo-transient fallback, which all failed from there. Before the NaN, ngspice reported internal nodes of the kit's poly resistors (the follower's and lowpass's RZ, the lowpass input resistors) beyond the model's vmax. Single kit devices gave finite currents up to 1e6 V and failed at 1e9 V, so the iterations had run away by orders of magnitude.
+- Newton's first iterations from the zero start reached NaN. gmin stepping and source stepping then each stopped short (below), and ngspice's pseudo-transient fallback, which starts from where they left off, failed too. Before the NaN, ngspice reported internal nodes of the kit's poly resistors (the follower's and lowpass's RZ, the lowpass input resistors) beyond the model's vmax. Single kit devices gave finite currents up to 1e6 V and failed at 1e9 V, so the iterations had run away by orders of magnitude.
 - The pseudo-transient method alone, from the zero start, reached the operating point in every failing run, but it left OUT 0.11 V from VREFO in loop_vrefo and failed in the model's DC sweep, since ngspice takes its state after 10 us as the point. It is not used.
 - KLU in place of Sparse converged, with 3.7 times the Newton iterations in a channel run. A pivot threshold of 1e-2 in place of 1e-3 converged with the same iterations and the same output to 1 uV; a nodeset of EN and ENQ converged only in loop_vrefo.
 With ngspice's debug output, dynamic gmin stepping in the failing loop_preamp run stalled at a gmin of 1.56e-7 S and source stepping at 54.19 % of the supplies, before the pseudo-transient fallback failed from there. A DC sweep of VDD from zero in 10 mV steps, with the bridge common mode held at 1.65 V, reached the operating point: the preamp outputs followed VDD up to 2.49 V and dropped to 1.07 V at 2.50 V, where the common-mode loop took hold. A nodeset of XP and XN at 1.2 V did not help.
